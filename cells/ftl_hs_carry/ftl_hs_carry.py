@@ -1,0 +1,117 @@
+import sys
+
+from isofeed import generate, template
+from isofeed.slice import Slice, r3
+
+SITES = 13
+LEFT = 0.14
+NMOS_CONTACTS = (0.55, 1.00)
+PMOS_CONTACTS = (2.30, 3.26)
+
+CHANNEL = 1.50
+GATE_TRACK = 1.425
+F_TRACK = 0.55
+CON_TRACK = 0.97
+CON_UP_TRACK = 2.35
+NCLK_TRACK = 3.22
+B_TRACK = 2.78
+CI_ROW = 3.26
+VREF_VIA = template.VREF_CENTRE
+
+
+def draw(w):
+    cell = Slice("ftl_hs_carry", SITES)
+    # The footer is drawn as two fingers on either side of the VSS contact.
+    block, footer, reset = w["nmos.block"], r3(w["nmos.footer"] / 2), w["nmos.reset"]
+    nmos = cell.strip("nmos", LEFT, [
+        "CON", ("CI", block), "", ("B", block), "f", ("A", block), "", ("CI", block), "CON",
+        ("B", block), "", ("A", block), "f", ("NCLK", footer), "VSS", ("NCLK", footer), "f",
+        ("B", block), "", ("A", block), "CON", ("CLK", reset), "VREF"], window=NMOS_CONTACTS)
+    g = nmos.gates
+    con_left, con_mid, con_right = (n for n in nmos.nodes if n.net == "CON")
+    vref_n = nmos.nodes[-1]
+
+    # load and reset pair, CLK shared with the NMOS reset gate
+    pmos_x0 = r3(con_right.x0c - 0.07)
+    pmos = cell.strip("pmos", pmos_x0, ["VDD", ("CLK", w["pmos.load"]), "CON", ("NCLK", w["pmos.reset"]), "VREF"],
+                      window=PMOS_CONTACTS)
+    if abs(pmos.gates[0].x - g[10].x) > 1e-6:
+        raise ValueError("ftl_hs_carry: the load's CLK gate does not line up with the reset's")
+    vdd_p, con_p, vref_p = pmos.nodes
+    cell.poly(g[10].x0, g[10].y1, g[10].x1, pmos.gates[0].y0)
+    clk_p, nclk_p = pmos.gates
+    pmos_top = max(gate.y1 for gate in pmos.gates)
+    pad_y = r3(pmos_top + 0.14 + 0.08 + 0.12)
+
+    # diffusion nets
+    for node in nmos.nodes:
+        if node.net == "VSS":
+            cell.metal1_on(node, y0=0.0)
+        elif node.net in ("f", "CON"):
+            cell.metal1_on(node)
+    for node in (n for n in nmos.nodes if n.net == "f"):
+        cell.metal1_on(node, y0=r3(F_TRACK - 0.105))
+        cell.via(node.x, F_TRACK)
+    for node in (con_left, con_mid, con_right):
+        cell.metal1_on(node, y1=r3(CON_TRACK + 0.105))
+        cell.via(node.x, CON_TRACK)
+    cell.m2_path([(con_left.x, CON_TRACK), (con_right.x, CON_TRACK)])
+    fs = [n for n in nmos.nodes if n.net == "f"]
+    cell.m2_path([(fs[0].x, F_TRACK), (fs[-1].x, F_TRACK)])
+
+    # CON up to the load
+    cell.metal1_on(con_left, y1=r3(CON_UP_TRACK + 0.105))
+    cell.via(con_left.x, CON_UP_TRACK)
+    cell.metal1_on(con_p, y0=r3(CON_UP_TRACK - 0.105))
+    cell.via(con_p.x, CON_UP_TRACK, landing=(0.29, 0.35))
+    cell.m2_path([(con_left.x, CON_UP_TRACK), (con_p.x, CON_UP_TRACK)])
+
+    # Vref drops
+    cell.metal1_on(vref_n, y1=VREF_VIA)
+    cell.via(vref_n.x, VREF_VIA)
+    cell.metal1_on(vref_p, y0=VREF_VIA)
+    cell.via(vref_p.x, VREF_VIA)
+    cell.metal1_on(vdd_p, y1=template.VDD_RAIL[0] + 0.1)
+
+    # A on the gate track
+    a_pads = [cell.gate_pad(g[i], CHANNEL) for i in (2, 5, 9)]
+    for x in a_pads:
+        cell.via(x, GATE_TRACK, landing=(0.29, 0.32))
+    cell.m2_path([(a_pads[0], GATE_TRACK), (a_pads[-1], GATE_TRACK)])
+
+    # NCLK footers, joined in the channel and taken up to the reset PMOS
+    n1 = cell.gate_pad(g[6], CHANNEL)
+    n2 = cell.gate_pad(g[7], CHANNEL)
+    cell.m1_path([(n1, CHANNEL), (n2, CHANNEL)])
+    cell.m1_path([(n1, CHANNEL), (n1, NCLK_TRACK)])
+    cell.via(n1, NCLK_TRACK)
+    nclk_x = cell.gate_pad(nclk_p, pad_y, side="right", top=nclk_p.y1)
+    cell.via(nclk_x, NCLK_TRACK)
+    cell.m1_path([(nclk_x, NCLK_TRACK), (nclk_x, pad_y)])
+    cell.m2_path([(n1, NCLK_TRACK), (nclk_x, NCLK_TRACK)])
+
+    # CLK pad over the load, clear of the VDD drop
+    clk_x = cell.gate_pad(clk_p, pad_y, side="right", top=clk_p.y1)
+
+    # B pads above the channel on their own track
+    b_pads = [cell.gate_pad(g[i], B_TRACK, metal="wide") for i in (1, 4, 8)]
+    for x in b_pads:
+        cell.via(x, B_TRACK, landing=(0.36, 0.25))
+    cell.m2_path([(b_pads[0], B_TRACK), (b_pads[-1], B_TRACK)])
+
+    # CI pads joined by the CI pin
+    c1 = cell.gate_pad(g[0], CI_ROW, metal="wide")
+    c2 = cell.gate_pad(g[3], CI_ROW, metal="wide")
+
+    cell.pin("CI", c1 - 0.08, CI_ROW - 0.08, c2 + 0.08, CI_ROW + 0.08)
+    cell.pin("A", a_pads[0] - 0.08, CHANNEL - 0.13, a_pads[0] + 0.08, CHANNEL + 0.13)
+    cell.pin("B", b_pads[0] - 0.13, B_TRACK - 0.08, b_pads[0] + 0.13, B_TRACK + 0.08)
+    cell.pin("CON", con_left.x0c, r3(NMOS_CONTACTS[1] + 0.05), con_left.x1c, r3(CON_UP_TRACK - 0.1), direction="output")
+    cell.pin("CLK", clk_x - 0.08, pad_y - 0.13, clk_x + 0.08, pad_y + 0.47)
+    cell.pin("NCLK", n1, CHANNEL - 0.08, n2, CHANNEL + 0.08)
+    cell.supply_ports()
+    return cell
+
+
+if __name__ == "__main__":
+    sys.exit(generate.main("ftl_hs_carry", draw))

@@ -1,0 +1,108 @@
+"""Transistor-level descriptions of the cells, from which the schematics are written."""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    size: str
+
+    @property
+    def body(self):
+        return "VSS" if self.kind == "nmos" else "VDD"
+
+
+@dataclass(frozen=True)
+class Circuit:
+    name: str
+    ports: tuple
+    devices: tuple
+    sizes: dict
+
+
+HS_CARRY_SIZES = {
+    "nmos": ("block", "footer", "reset"),
+    "pmos": ("load", "reset"),
+}
+
+HS_SUM_SIZES = {
+    "nmos": ("block", "footer", "reset", "buffer", "output"),
+    "pmos": ("load", "reset", "buffer", "output"),
+}
+
+
+def ftl_gate(out, foot):
+    """Load, reset transmission gate and footer of one FTL gate."""
+    return [
+        Device("load", "pmos", out, "CLK", "VDD", "pmos.load"),
+        Device("reset_p", "pmos", out, "NCLK", "VREF", "pmos.reset"),
+        Device("reset_n", "nmos", out, "CLK", "VREF", "nmos.reset"),
+        Device("footer", "nmos", foot, "NCLK", "VSS", "nmos.footer"),
+    ]
+
+
+def inverter(name, data, out, size):
+    return [
+        Device(f"{name}_n", "nmos", out, data, "VSS", f"nmos.{size}"),
+        Device(f"{name}_p", "pmos", out, data, "VDD", f"pmos.{size}"),
+    ]
+
+
+def hs_carry():
+    # The block is four series pairs from CON to the footer, CON = !MAJ(A, B, CI).
+    # A-B and B-A are the compensated pairs: whichever of A and B is high, CON sees one
+    # branch with its upper device on and one with its lower device on. CI sits at the
+    # top of its two pairs, next to CON, because it arrives last.
+    block = [
+        Device("pair_ab_top", "nmos", "CON", "B", "n1", "nmos.block"),
+        Device("pair_ab_bottom", "nmos", "n1", "A", "f", "nmos.block"),
+        Device("pair_ba_top", "nmos", "CON", "A", "n2", "nmos.block"),
+        Device("pair_ba_bottom", "nmos", "n2", "B", "f", "nmos.block"),
+        Device("carry_a_top", "nmos", "CON", "CI", "n3", "nmos.block"),
+        Device("carry_a_bottom", "nmos", "n3", "A", "f", "nmos.block"),
+        Device("carry_b_top", "nmos", "CON", "CI", "n4", "nmos.block"),
+        Device("carry_b_bottom", "nmos", "n4", "B", "f", "nmos.block"),
+    ]
+    ports = ("A", "B", "CI", "CON", "CLK", "NCLK", "VREF", "VDD", "VSS")
+    return Circuit("ftl_hs_carry", ports, tuple(ftl_gate("CON", "f") + block), HS_CARRY_SIZES)
+
+
+def hs_sum(form):
+    """The even form works on true operands, the odd form on inverted ones."""
+    if form == "even":
+        carry_in, own_carry, x, y = "CI", "CON", "ab", "bb"
+        ports = ("A", "B", "CI", "CON", "S", "CLK", "NCLK", "VREF", "VDD", "VSS")
+    elif form == "odd":
+        carry_in, own_carry, x, y = "CIN", "CO", "an", "bn"
+        ports = ("A", "B", "CIN", "CO", "S", "CLK", "NCLK", "VREF", "VDD", "VSS")
+    else:
+        raise ValueError(f"no sum form {form!r}")
+    devices = inverter("buffer_a1", "A", "an", "buffer") + inverter("buffer_a2", "an", "ab", "buffer")
+    devices += inverter("buffer_b1", "B", "bn", "buffer") + inverter("buffer_b2", "bn", "bb", "buffer")
+    devices += ftl_gate("sn", "f")
+    devices += [
+        Device("all_c", "nmos", "sn", carry_in, "m1", "nmos.block"),
+        Device("all_y", "nmos", "m1", y, "m2", "nmos.block"),
+        Device("all_x", "nmos", "m2", x, "f", "nmos.block"),
+        Device("carry", "nmos", "sn", own_carry, "p", "nmos.block"),
+        Device("any_x", "nmos", "p", x, "f", "nmos.block"),
+        Device("any_y", "nmos", "p", y, "f", "nmos.block"),
+        Device("any_c", "nmos", "p", carry_in, "f", "nmos.block"),
+    ]
+    if form == "even":
+        devices += inverter("output", "sn", "S", "output")
+    else:
+        devices += inverter("output1", "sn", "so", "output") + inverter("output2", "so", "S", "output")
+    return Circuit(f"ftl_hs_sum_{form}", ports, tuple(devices), HS_SUM_SIZES)
+
+
+CIRCUITS = {
+    "ftl_hs_carry": hs_carry,
+    "ftl_hs_sum_even": lambda: hs_sum("even"),
+    "ftl_hs_sum_odd": lambda: hs_sum("odd"),
+}

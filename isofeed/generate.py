@@ -1,0 +1,51 @@
+"""Builds one cell's layout: sizes in, Magic Tcl, .mag and GDS out, with the template's implants."""
+
+import sys
+from pathlib import Path
+
+from isofeed import magic, sizes, template
+from isofeed.circuits import CIRCUITS
+
+
+def implants(gds, name, width):
+    """Adds the template's pSD bands to the GDS that Magic wrote, so that every slice abuts kit cells."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise magic.MagicError(f"{gds}: no cell {name}")
+    psd = layout.layer(14, 0)
+    dbu = layout.dbu
+    over = template.PSD_OVERHANG
+    for low, high in template.PSD_BANDS:
+        cell.shapes(psd).insert(db.Box(round(-over / dbu), round(low / dbu), round((width + over) / dbu), round(high / dbu)))
+    merged = db.Region(cell.shapes(psd))
+    merged.merge()
+    cell.shapes(psd).clear()
+    cell.shapes(psd).insert(merged)
+    layout.write(str(gds))
+
+
+def build(name, draw, out="build/cells"):
+    circuit = CIRCUITS[name]()
+    widths = sizes.load(Path("cells") / name / "sizes.toml", circuit.sizes)
+    drawing = draw(widths)
+    folder = Path(out) / name
+    tcl = drawing.finish(f"{name}", f"{name}")
+    findings = magic.run(tcl, folder, name)
+    if findings:
+        raise magic.MagicError(f"{name}: Magic's DRC found {len(findings)} errors: " + "; ".join(findings[:12]))
+    implants(folder / f"{name}.gds", name, drawing.width)
+    return drawing
+
+
+def main(name, draw):
+    try:
+        drawing = build(name, draw)
+    except (magic.MagicError, sizes.SizesError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    print(f"{name}: {drawing.sites} sites, {drawing.width:.2f} um")
+    return 0

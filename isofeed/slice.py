@@ -1,0 +1,228 @@
+"""Drawing of slices on the row template: rails, taps, wells, transistor strips, contacts and vias."""
+
+import math
+from dataclasses import dataclass, field
+
+from isofeed import template
+from isofeed.magic import Tcl
+
+CONTACT = 0.16
+CONTACT_TO_GATE = 0.11
+ACTIVE_OVER_CONTACT = 0.07
+# An uncontacted series node is drawn wider than the poly space so that a poly
+# pad beside a neighbouring gate line keeps 0.18 um from it.
+SERIES_SPACE = 0.265
+POLY_END = 0.18
+POLY_PAD = 0.30
+POLY_CONTACT_TO_ACTIVE = 0.14
+METAL1 = 0.16
+METAL1_END = 0.05
+VIA1 = 0.19
+METAL2 = 0.20
+
+
+@dataclass
+class Gate:
+    net: str
+    width: float
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+    @property
+    def x(self):
+        return round((self.x0 + self.x1) / 2, 3)
+
+
+@dataclass
+class Node:
+    net: str
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+    contacted: bool
+
+    @property
+    def x(self):
+        return round((self.x0 + self.x1) / 2, 3)
+
+
+@dataclass
+class Strip:
+    gates: list = field(default_factory=list)
+    nodes: list = field(default_factory=list)
+    x1: float = 0.0
+
+    def node(self, net, index=0):
+        found = [node for node in self.nodes if node.net == net]
+        return found[index]
+
+    def gate(self, net, index=0):
+        found = [gate for gate in self.gates if gate.net == net]
+        return found[index]
+
+
+def r3(value):
+    return round(value, 3)
+
+
+class Slice(Tcl):
+    """One row cell: the template's rails, taps and wells, then what the generator draws."""
+
+    def __init__(self, name, sites):
+        super().__init__(name, r3(sites * template.SITE_WIDTH))
+        self.sites = sites
+        self.draw_template()
+
+    def draw_template(self):
+        w = self.width
+        self.paint("metal1", 0, template.VSS_RAIL[0], w, template.VSS_RAIL[1])
+        self.paint("metal1", 0, template.VDD_RAIL[0], w, template.VDD_RAIL[1])
+        self.paint("psd", 0, template.SUBSTRATE_TAP[0], w, template.SUBSTRATE_TAP[1])
+        self.paint("nsd", 0, template.WELL_TAP[0], w, template.WELL_TAP[1])
+        over = template.NWELL_OVERHANG
+        self.paint("nwell", -over, template.NWELL[0], w + over, template.NWELL[1])
+        half = template.TAP_CONTACT / 2
+        for k in range(self.sites):
+            x = template.TAP_CONTACT_FIRST_X + k * template.TAP_CONTACT_PITCH
+            if x + template.TAP_CONTACT > w:
+                break
+            self.paint("psc", x, -half, x + template.TAP_CONTACT, half)
+            centre = sum(template.WELL_TAP) / 2
+            self.paint("nsc", x, centre - half, x + template.TAP_CONTACT, centre + half)
+        low, high = template.vref_track()
+        self.paint("metal2", 0, low, w, high)
+
+    def strip(self, kind, x0, items, y0=None, window=None):
+        """A diffusion strip from x0: items alternate a node (net, or '' for an uncontacted series node)
+        and a gate (net, width). Width steps are allowed only at contacted nodes."""
+        diffusion, contact = ("ndiff", "ndc") if kind == "nmos" else ("pdiff", "pdc")
+        y0 = y0 if y0 is not None else (template.NMOS_ACTIVE[0] if kind == "nmos" else template.PMOS_ACTIVE[0])
+        limit = template.NMOS_FINGER if kind == "nmos" else template.PMOS_FINGER
+        if len(items) % 2 == 0 or not items[0] or not items[-1]:
+            raise ValueError(f"{self.name}: a strip starts and ends with a contacted node")
+        strip = Strip()
+        x = x0
+        for index, item in enumerate(items):
+            if index % 2:
+                net, width = item
+                if width > limit + 1e-9:
+                    raise ValueError(f"{self.name}: {kind} {net} is {width} um wide, over one finger ({limit} um); "
+                                     "this generator draws one finger")
+                strip.gates.append(Gate(net, width, x, r3(x + template.GATE_LENGTH), y0, r3(y0 + width)))
+                x = r3(x + template.GATE_LENGTH)
+            else:
+                end = index in (0, len(items) - 1)
+                span = (ACTIVE_OVER_CONTACT + CONTACT + CONTACT_TO_GATE) if end else \
+                    (2 * CONTACT_TO_GATE + CONTACT if item else SERIES_SPACE)
+                strip.nodes.append(Node(item, x, r3(x + span), y0, y0, bool(item)))
+                x = r3(x + span)
+        strip.x1 = x
+        # diffusion: each gate at its own width, each node as its neighbours need
+        for gate in strip.gates:
+            self.paint(diffusion, gate.x0, y0, gate.x1, gate.y1)
+        for index, node in enumerate(strip.nodes):
+            left = strip.gates[index - 1] if index > 0 else None
+            right = strip.gates[index] if index < len(strip.gates) else None
+            heights = [g.width for g in (left, right) if g]
+            if not node.contacted:
+                if len(set(heights)) > 1:
+                    raise ValueError(f"{self.name}: width step at an uncontacted node near x = {node.x0}")
+                self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + heights[0]))
+                node.y1 = r3(y0 + heights[0])
+                continue
+            low, high = min(heights), max(heights)
+            node.y1 = r3(y0 + low)
+            if high == low or len(heights) == 1:
+                self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + high))
+            else:
+                # the taller part stops short of the narrower gate by the poly to diffusion space
+                tall_left = left.width > right.width
+                if tall_left:
+                    self.paint(diffusion, node.x0, y0, r3(node.x1 - 0.07), r3(y0 + high))
+                    self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + low))
+                else:
+                    self.paint(diffusion, r3(node.x0 + 0.07), y0, node.x1, r3(y0 + high))
+                    self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + low))
+            cx0 = r3(node.x0 + (ACTIVE_OVER_CONTACT if index == 0 else CONTACT_TO_GATE))
+            if index == len(strip.nodes) - 1 and index != 0:
+                cx0 = r3(node.x0 + CONTACT_TO_GATE)
+            cy0, cy1 = r3(y0 + ACTIVE_OVER_CONTACT), r3(y0 + low - ACTIVE_OVER_CONTACT)
+            if window:
+                cy0, cy1 = max(cy0, window[0]), min(cy1, window[1])
+            if cy1 - cy0 < CONTACT:
+                raise ValueError(f"{self.name}: {kind} node {node.net} is too narrow for a contact")
+            self.paint(contact, cx0, cy0, r3(cx0 + CONTACT), cy1)
+            node.x0c, node.x1c, node.y0c, node.y1c = cx0, r3(cx0 + CONTACT), cy0, cy1
+        for gate in strip.gates:
+            self.paint("poly", gate.x0, r3(gate.y0 - POLY_END), gate.x1, r3(gate.y1 + POLY_END))
+        return strip
+
+    def metal1_on(self, node, y0=None, y1=None):
+        """Metal1 over a node's contacts, stretched to y0 and y1 where given."""
+        low = min(r3(node.y0c - METAL1_END), y0) if y0 is not None else r3(node.y0c - METAL1_END)
+        high = max(r3(node.y1c + METAL1_END), y1) if y1 is not None else r3(node.y1c + METAL1_END)
+        self.paint("metal1", node.x0c, low, node.x1c, high)
+
+    def poly(self, x0, y0, x1, y1):
+        self.paint("poly", r3(min(x0, x1)), r3(min(y0, y1)), r3(max(x0, x1)), r3(max(y0, y1)))
+
+    def poly_contact(self, x, y, metal="wide"):
+        """Poly pad, contact and Metal1 centred on (x, y)."""
+        half = POLY_PAD / 2
+        self.paint("poly", r3(x - half), r3(y - half), r3(x + half), r3(y + half))
+        c = CONTACT / 2
+        self.paint("pc", r3(x - c), r3(y - c), r3(x + c), r3(y + c))
+        if metal == "wide":
+            self.paint("metal1", r3(x - c - METAL1_END), r3(y - c), r3(x + c + METAL1_END), r3(y + c))
+        else:
+            self.paint("metal1", r3(x - c), r3(y - c - METAL1_END), r3(x + c), r3(y + c + METAL1_END))
+
+    def via(self, x, y, landing=None):
+        """Via1 centred on (x, y) with Metal1 and Metal2 landings, their end caps along x.
+        landing gives a larger Metal1 pad (width, height) where a lone pad needs the area."""
+        v = VIA1 / 2
+        mw, mh = landing or (VIA1 + 2 * METAL1_END, VIA1 + 0.02)
+        self.paint("metal1", r3(x - mw / 2), r3(y - mh / 2), r3(x + mw / 2), r3(y + mh / 2))
+        self.paint("metal2", r3(x - v - METAL1_END), r3(y - v - 0.005), r3(x + v + METAL1_END), r3(y + v + 0.005))
+        # Magic's via1 area carries the 5 nm Metal2 border of its cut
+        self.paint("via1", r3(x - v - 0.005), r3(y - v - 0.005), r3(x + v + 0.005), r3(y + v + 0.005))
+
+    def m1(self, x0, y0, x1, y1):
+        self.paint("metal1", r3(min(x0, x1)), r3(min(y0, y1)), r3(max(x0, x1)), r3(max(y0, y1)))
+
+    def m1_path(self, points, width=METAL1):
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.m1(r3(min(xa, xb) - half), r3(min(ya, yb) - half), r3(max(xa, xb) + half), r3(max(ya, yb) + half))
+
+    def m2_path(self, points, width=METAL2):
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.paint("metal2", r3(min(xa, xb) - half), r3(min(ya, yb) - half), r3(max(xa, xb) + half), r3(max(ya, yb) + half))
+
+    def pin(self, name, x0, y0, x1, y1, direction="input"):
+        self.paint("metal1", x0, y0, x1, y1)
+        self.port(name, "metal1", x0, y0, x1, y1, direction=direction)
+
+    def supply_ports(self):
+        w = self.width
+        low, high = template.vref_track()
+        self.port("VREF", "metal2", 0, low, w, high, use="signal", direction="inout")
+        self.port("VDD", "metal1", 0, template.VDD_RAIL[0], w, template.VDD_RAIL[1], use="power", direction="inout")
+        self.port("VSS", "metal1", 0, template.VSS_RAIL[0], w, template.VSS_RAIL[1], use="ground", direction="inout")
+
+    def gate_pad(self, gate, y, side="centre", metal="tall", top=None):
+        """Extends a gate's poly to a pad centred at height y, the pad flush with one side of the gate
+        line where a neighbour needs room. Returns the contact centre."""
+        shift = {"centre": 0.0, "left": -(POLY_PAD - template.GATE_LENGTH) / 2, "right": (POLY_PAD - template.GATE_LENGTH) / 2}[side]
+        x = r3(gate.x + shift)
+        start = top if top is not None else gate.y1
+        if y > start:
+            self.poly(gate.x0, start, gate.x1, y)
+        else:
+            self.poly(gate.x0, y, gate.x1, gate.y0)
+        self.poly_contact(x, y, metal="wide" if metal == "wide" else "tall")
+        return x
