@@ -23,6 +23,15 @@ class Circuit:
     ports: tuple
     devices: tuple
     sizes: dict
+    outputs: tuple = ()
+
+    def direction(self, port):
+        if port in ("VDD", "VSS", "VREF"):
+            return "inout"
+        return "output" if port in self.outputs else "input"
+
+    def use(self, port):
+        return {"VDD": "power", "VSS": "ground"}.get(port, "signal")
 
 
 HS_CARRY_SIZES = {
@@ -69,7 +78,7 @@ def hs_carry():
         Device("carry_b_bottom", "nmos", "n4", "B", "f", "nmos.block"),
     ]
     ports = ("A", "B", "CI", "CON", "CLK", "NCLK", "VREF", "VDD", "VSS")
-    return Circuit("ftl_hs_carry", ports, tuple(ftl_gate("CON", "f") + block), HS_CARRY_SIZES)
+    return Circuit("ftl_hs_carry", ports, tuple(ftl_gate("CON", "f") + block), HS_CARRY_SIZES, ("CON",))
 
 
 def hs_sum(form):
@@ -98,7 +107,7 @@ def hs_sum(form):
         devices += inverter("output", "sn", "S", "output")
     else:
         devices += inverter("output1", "sn", "so", "output") + inverter("output2", "so", "S", "output")
-    return Circuit(f"ftl_hs_sum_{form}", ports, tuple(devices), HS_SUM_SIZES)
+    return Circuit(f"ftl_hs_sum_{form}", ports, tuple(devices), HS_SUM_SIZES, ("S",))
 
 
 CIRCUITS = {

@@ -28,9 +28,9 @@ def implants(gds, name, width):
     layout.write(str(gds))
 
 
-def build(name, draw, out="build/cells"):
+def build(name, draw, out="build/cells", sizes_file=None):
     circuit = CIRCUITS[name]()
-    widths = sizes.load(Path("cells") / name / "sizes.toml", circuit.sizes)
+    widths = sizes.load(sizes_file or Path("cells") / name / "sizes.toml", circuit.sizes)
     drawing = draw(widths)
     folder = Path(out) / name
     tcl = drawing.finish(f"{name}", f"{name}")

@@ -73,6 +73,8 @@ def run(tcl_text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{name}.tcl"
     script.write_text(tcl_text)
+    for suffix in (".mag", ".gds", ".magic.log"):
+        (folder / f"{name}{suffix}").unlink(missing_ok=True)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise MagicError("PDK_ROOT is not set")
@@ -88,7 +90,7 @@ def run(tcl_text, folder, name):
         raise MagicError(f"{name}: Magic did not finish in 120 s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.magic.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|unknown|invalid|can't|couldn't", line, re.I)
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b|unknown|unrecognized|invalid|can't|couldn't", line, re.I)
               and not line.startswith("isofeed-drc")]
     if done.returncode != 0 or errors:
         raise MagicError(f"{name}: Magic failed (exit {done.returncode}): {'; '.join(errors[:5]) or log[-400:]}")
@@ -99,6 +101,9 @@ def run(tcl_text, folder, name):
         if not out.is_file() or out.stat().st_size == 0:
             raise MagicError(f"{name}: Magic wrote no {out.name}")
     counts = re.findall(r"isofeed-drc-count (\d+)", log)
-    if not counts:
+    if len(counts) != 1:
         raise MagicError(f"{name}: Magic printed no DRC count")
-    return [line[len("isofeed-drc: "):] for line in log.splitlines() if line.startswith("isofeed-drc: ")]
+    findings = [line[len("isofeed-drc: "):] for line in log.splitlines() if line.startswith("isofeed-drc: ")]
+    if (int(counts[0]) == 0) != (not findings):
+        raise MagicError(f"{name}: Magic counted {counts[0]} DRC errors but listed {len(findings)}")
+    return findings

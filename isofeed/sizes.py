@@ -1,5 +1,6 @@
 """Reading and checking a cell's sizes file."""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -33,6 +34,8 @@ def load(path, required):
             value = table[name]
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise SizesError(f"{path}: [{section}] {name} is not a number")
+            if not math.isfinite(value):
+                raise SizesError(f"{path}: [{section}] {name} is not finite")
             if value < template.MIN_WIDTH:
                 raise SizesError(f"{path}: [{section}] {name} = {value} um is under the least width {template.MIN_WIDTH} um")
             widths[f"{section}.{name}"] = round(float(value), 3)
@@ -44,8 +47,10 @@ def load(path, required):
 
 def fingers(width, kind):
     """Fingers and the width of each for a device drawn in one row of the slice template."""
-    limit = template.NMOS_FINGER if kind == "nmos" else template.PMOS_FINGER
-    count = 1
-    while width / count > limit + 1e-9:
-        count += 1
+    limits = {"nmos": template.NMOS_FINGER, "pmos": template.PMOS_FINGER}
+    if kind not in limits:
+        raise ValueError(f"no device kind {kind!r}")
+    if not math.isfinite(width) or width <= 0:
+        raise ValueError(f"width {width} is not a positive finite number")
+    count = max(1, math.ceil(width / limits[kind] - 1e-9))
     return count, round(width / count, 3)

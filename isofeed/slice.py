@@ -46,6 +46,8 @@ class Node:
 
     @property
     def x(self):
+        if self.contacted and hasattr(self, "x0c"):
+            return round((self.x0c + self.x1c) / 2, 3)
         return round((self.x0 + self.x1) / 2, 3)
 
 
@@ -95,7 +97,7 @@ class Slice(Tcl):
         low, high = template.vref_track()
         self.paint("metal2", 0, low, w, high)
 
-    def strip(self, kind, x0, items, y0=None, window=None):
+    def strip(self, kind, x0, items, y0=None, window=None, series=SERIES_SPACE, windows=None):
         """A diffusion strip from x0: items alternate a node (net, or '' for an uncontacted series node)
         and a gate (net, width). Width steps are allowed only at contacted nodes."""
         diffusion, contact = ("ndiff", "ndc") if kind == "nmos" else ("pdiff", "pdc")
@@ -116,7 +118,7 @@ class Slice(Tcl):
             else:
                 end = index in (0, len(items) - 1)
                 span = (ACTIVE_OVER_CONTACT + CONTACT + CONTACT_TO_GATE) if end else \
-                    (2 * CONTACT_TO_GATE + CONTACT if item else SERIES_SPACE)
+                    (2 * CONTACT_TO_GATE + CONTACT if item else series)
                 strip.nodes.append(Node(item, x, r3(x + span), y0, y0, bool(item)))
                 x = r3(x + span)
         strip.x1 = x
@@ -150,8 +152,9 @@ class Slice(Tcl):
             if index == len(strip.nodes) - 1 and index != 0:
                 cx0 = r3(node.x0 + CONTACT_TO_GATE)
             cy0, cy1 = r3(y0 + ACTIVE_OVER_CONTACT), r3(y0 + low - ACTIVE_OVER_CONTACT)
-            if window:
-                cy0, cy1 = max(cy0, window[0]), min(cy1, window[1])
+            limit = (windows or {}).get(node.net, window)
+            if limit:
+                cy0, cy1 = max(cy0, limit[0]), min(cy1, limit[1])
             if cy1 - cy0 < CONTACT:
                 raise ValueError(f"{self.name}: {kind} node {node.net} is too narrow for a contact")
             self.paint(contact, cx0, cy0, r3(cx0 + CONTACT), cy1)
@@ -226,3 +229,14 @@ class Slice(Tcl):
             self.poly(gate.x0, y, gate.x1, gate.y0)
         self.poly_contact(x, y, metal="wide" if metal == "wide" else "tall")
         return x
+
+    def inverters(self, x0, items, wn, wp, nmos_window, pmos_window):
+        """Static inverters with shared poly: an NMOS strip and a PMOS strip on the same columns.
+        items are NMOS strip items; VSS in them becomes VDD on the PMOS side."""
+        nmos = self.strip("nmos", x0, [(net, wn) if isinstance(net, str) and i % 2 else net
+                                       for i, net in enumerate(items)], window=nmos_window)
+        pmos = self.strip("pmos", x0, [("VDD" if net == "VSS" else net) if i % 2 == 0 else (net, wp)
+                                       for i, net in enumerate(items)], window=pmos_window)
+        for low, high in zip(nmos.gates, pmos.gates):
+            self.poly(low.x0, low.y1, low.x1, high.y0)
+        return nmos, pmos

@@ -1,0 +1,113 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+.SUFFIXES:
+.ONESHELL:
+
+CELLS += ftl_hs_carry
+CELLS += ftl_hs_sum_even
+CELLS += ftl_hs_sum_odd
+
+CONFIGS := isofeed isofeed_half
+
+APT_PACKAGES := make rsync patch git ca-certificates
+TOOLS := magic netgen ngspice klayout signoff yosys
+
+PYTHON := PYTHONPATH=.$(if $(PYTHONPATH),:$(PYTHONPATH)) python3
+PACKAGE := $(wildcard isofeed/*.py)
+
+LAYOUTS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).gds)
+SCHEMATICS := $(CELLS:%=build/views/%.spice)
+ABSTRACTS := $(CELLS:%=build/lef/%.lef)
+SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
+
+.PHONY: all setup cells views update extract signoff $(SIGNOFF_RUNS) test check
+
+all: setup
+	$(MAKE) cells views signoff
+
+setup:
+	@missing=""
+	for package in $(APT_PACKAGES); do
+	  dpkg -s "$$package" >/dev/null 2>&1 || missing="$$missing $$package"
+	done
+	if [ -n "$$missing" ]; then
+	  if [ "$$(id -u)" -ne 0 ]; then echo "setup: run as root to install:$$missing" >&2; exit 1; fi
+	  export DEBIAN_FRONTEND=noninteractive
+	  apt-get update
+	  apt-get install -y --no-install-recommends $$missing
+	fi
+	python3 -m pip install --no-cache-dir --root-user-action=ignore -r requirements.txt
+	missing=""
+	for tool in $(TOOLS); do
+	  command -v "$$tool" >/dev/null || missing="$$missing $$tool"
+	done
+	if [ -z "$${PDK_ROOT:-}" ]; then
+	  missing="$$missing PDK_ROOT (not set)"
+	elif [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then
+	  missing="$$missing $$PDK_ROOT/ihp-sg13g2"
+	fi
+	if [ -n "$$missing" ]; then
+	  echo "setup: missing:$$missing. These come with the machine and no package registry provides them." >&2
+	  exit 1
+	fi
+	echo "setup: packages installed, tools and kit found"
+
+# layouts
+cells: $(LAYOUTS)
+
+define LAYOUT_RULE
+build/cells/$(1)/$(1).gds: cells/$(1)/$(1).py cells/$(1)/sizes.toml $(PACKAGE)
+	$(PYTHON) cells/$(1)/$(1).py
+
+build/lef/$(1).lef: build/cells/$(1)/$(1).gds
+endef
+$(foreach cell,$(CELLS),$(eval $(call LAYOUT_RULE,$(cell))))
+
+# schematics and abstracts
+views: $(SCHEMATICS) $(ABSTRACTS)
+
+build/views/%.spice: cells/%/sizes.toml $(PACKAGE)
+	mkdir -p $(@D)
+	$(PYTHON) -m isofeed.schematic $* --out $@
+
+$(ABSTRACTS): build/lef/%.lef: $(PACKAGE)
+	$(PYTHON) -m isofeed.lef $* --out $@
+
+update: views
+	@for cell in $(CELLS); do
+	  cp -v build/views/$$cell.spice cells/$$cell/$$cell.spice
+	  cp -v build/lef/$$cell.lef lef/$$cell.lef
+	done
+
+extract: cells
+	signoff extract signoff/isofeed.toml
+
+# sign-off
+signoff: $(SIGNOFF_RUNS)
+	@if [ -f signoff/pending ]; then
+	  echo "open items in signoff/pending:"
+	  cat signoff/pending
+	else
+	  echo "signoff/pending: no open items"
+	fi
+
+# Each run's output goes to a log beside its folder, because signoff empties build/signoff/NAME/ when it starts.
+$(SIGNOFF_RUNS): signoff-%: cells views
+	@mkdir -p build/signoff
+	log=build/signoff/$*.log
+	echo "signoff run signoff/$*.toml, log in $$log"
+	status=0
+	signoff run signoff/$*.toml >"$$log" 2>&1 || status=$$?
+	cat "$$log"
+	verdict=$$(tail -n 1 "$$log")
+	case "$$status:$$verdict" in
+	  "0:SIGNOFF PASS"* | "0:SIGNOFF OPEN"*) ;;
+	  *) echo "signoff: signoff/$*.toml ended with exit $$status and '$$verdict'" >&2; exit 1 ;;
+	esac
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: test cells views signoff

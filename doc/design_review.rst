@@ -1,0 +1,137 @@
+Design review
+=============
+
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, and rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 18 20 7 28 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The odd sum slice had the inverse of its stated function, and the function left out the own-carry pin of the mirror sum gate.
+     - For the addition 1 + 0 with carry in 0, bit 1 must give S = 0, and the old function table gave 1.
+     - high
+     - Each sum form has its own pin function, the even form ends in one inverter and the odd form in two, and the own-carry pin is tied to the operands through ``legal``.
+     - Now by sign-off ``logic`` of ``ftl_hs_sum_even`` and ``ftl_hs_sum_odd`` at tt and ss. The chain's logic is pending as ``plan:chain:ftl_hs_rca8``.
+   * - 2
+     - The clock period left out the registers.
+     - At the slow corner, clock-to-Q and the input buffers end after ``CLK`` has fallen, and setup had no place in the period.
+     - high
+     - The period runs from register to register with both phases bounded (see Clocking).
+     - Pending as ``isofeed:spec:capture_hold`` and ``isofeed:spec:carry_yield``, both run at the chosen period.
+   * - 3
+     - The chosen clock left no room for mismatch.
+     - An evaluation phase set to the nominal delay is missed by about half of the mismatch samples of an 8-bit HS0 chain at the slow corner, in the review's 12-seed run.
+     - high
+     - The evaluation time in the period is a high percentile of a pilot Monte Carlo run on seeds apart from the yield seeds (see Clocking).
+     - Pending as ``plan:rule:evaluation_time`` and ``isofeed:spec:carry_yield``.
+   * - 4
+     - A delay taken at the VDD/2 crossing misreads an FTL node.
+     - At the slow corner a node waits above VDD/2, so it crosses VDD/2 long before it reaches its level.
+     - high
+     - A node counts as evaluated at its last entry into the band around its final level, for every delay, yield sample and loop score (see Clocking).
+     - Pending as ``plan:test:delay_band``, a test of the measure on recorded waveforms with both edges.
+   * - 5
+     - At Vref = VDD/2 the HS nodes were not held at Vref during reset.
+     - Without a footer, a generate bit holds its node near VSS against the reset gate and draws static current from Vref.
+     - high
+     - A footer Tn under every logic block, and a reset-level row at both Vref values.
+     - Now by the rows ``carry_reset_level``, ``sum_even_reset_level`` and ``sum_odd_reset_level`` on single slices in both configurations. The chain's row is pending as ``isofeed:spec:reset_level`` and ``isofeed_half:spec:reset_level``.
+   * - 6
+     - The CI time budget did not close.
+     - The review's count of transients came to well over the 60 minutes that CI allows on two cores.
+     - high
+     - Characterisation steps its grid with ``alter`` in one process per cell and corner, constraint grids are smaller, cells that do not touch Vref and identical macro bits are characterised once, the yield row runs in one configuration, and the budget is re-measured at each landing.
+     - Pending as ``plan:rule:ci_budget``, a timed run of ``make check`` recorded in the README.
+   * - 7
+     - The LP carry and sum pair could not be drawn in the HS bit pitch.
+     - The gate columns of the pair need more width per column than 32 sites give.
+     - high
+     - The bit pitch is set per family by its widest drawn pair, with a larger limit for LP.
+     - Pending as ``plan:cell:ftl_lp_carry``, ``plan:cell:ftl_lp_sum_even`` and ``plan:cell:ftl_lp_sum_odd``.
+   * - 8
+     - The carry out had a tighter capture race than the sums, and nothing measured it.
+     - The raw last carry node begins its reset one inverter delay before any sum.
+     - medium
+     - Every captured output, the carry out included, leaves through a buffer, and the hold margin is measured on each.
+     - Pending as ``isofeed:spec:capture_hold``.
+   * - 9
+     - Nothing caught a runner that gives every sample the same seed.
+     - With one seed the 200 samples are one circuit, and a passing circuit reports 100% yield.
+     - medium
+     - Each sample prints the threshold shift of a reference device, and the spread check bounds its standard deviation (see Monte Carlo).
+     - Pending as ``plan:check:spread`` and ``plan:fault:same_seed``.
+   * - 10
+     - The provenance test passed a stale netlist.
+     - A point whose extraction fails leaves the previous point's extracted netlist in place.
+     - medium
+     - The netlist is deleted before extraction, a failure fails the point, and scored device sizes must match the point's sizes (see Sizing loop).
+     - Pending as ``plan:test:loop_provenance`` and ``plan:fault:prelayout_netlist``.
+   * - 11
+     - The Vref strap dropped too much along a row.
+     - With static current from Vref and the strap fed from one end, the drop grows with the row length.
+     - medium
+     - The footer removes the static current, the strap is fed at both ends of a row, and the reset-level row bounds what remains.
+     - Pending as ``isofeed:spec:reset_level`` and ``isofeed_half:spec:reset_level`` on the 8-bit chain. The single-slice rows do not see a strap along a row.
+   * - 12
+     - The loop's area score did not measure the product.
+     - At a fixed pitch every point tiles to the same 8 x 15.36 x 3.78 um2 = 464.5 um2, whatever its score.
+     - medium
+     - Wide devices become fingers, the pitch follows the sizes, and the area score is the tiled chain at that pitch.
+     - Pending as ``plan:loop:sizing``, through the Pareto table.
+   * - 13
+     - A loop point cost too much for a fine sweep, and part of the range did not work.
+     - A fine grid over every width is out of reach, and a wide Tp against a narrow pair gives an unusable low level.
+     - medium
+     - A coarse grid of ratios refined near the front, screening on a 4-bit chain, and rejection of points whose low level exceeds the swing.
+     - Pending as ``plan:loop:sizing``, through the loop's tests and the point count in the Pareto table.
+   * - 14
+     - The strap-cut fault could have planted nothing.
+     - Skipping a strap drawn over one that every slice already draws cuts no metal.
+     - low
+     - The fault cuts the strap that the slice generator draws in the bit 3 slice.
+     - Pending as ``plan:fault:vref_strap_cut``, which must fail LVS of the chain.
+   * - 15
+     - The low phase of ``CK`` had no time for the last sum gate.
+     - The sum gate of bit 7 reads its own carry out, so S7 settles after the last carry. With the review's assumed delays of 50 ps skew, 800 ps carry, 120 ps sum gate, 70 ps buffer and 80 ps setup, S7 needs 1120 ps against the 1000 ps that the plan's sum gives (both sums checked).
+     - high
+     - The case holds. The evaluation time runs to the last buffered output entering its band, and its pilot percentile plus skew and setup bound the low phase (see Clocking). It is taken at the buffered outputs rather than at the sum-gate node plus a buffer delay, because even and odd bits end in different buffers.
+     - Pending as ``plan:rule:evaluation_time``.
+   * - 16
+     - The yield row accepted carries that resolve too late to be captured.
+     - A carry in its band at the end of evaluation still has its sum gate, buffer and setup ahead, which is up to 120 + 70 + 80 = 270 ps with the same assumed delays (sum checked).
+     - high
+     - The case holds. An evaluation passes only if every carry is right and every buffered sum and the carry out is in its band one setup time before the rising edge of ``CK`` (see Monte Carlo).
+     - Pending as ``plan:rule:yield_capture`` and ``isofeed:spec:carry_yield``.
+   * - 17
+     - Each yield sample tested every carry node in one direction only.
+     - A node's high level depends on Tp and its low level on the block and footer. Two disjoint 4% failure sets report 96% yield against a real 92% (checked, and 92.2% if the sets are independent), on either side of the 95% bar.
+     - high
+     - The case holds. Each sample evaluates the full-propagate operands with CI = 1 and CI = 0 on one draw and passes only if both pass, the pilot run does the same, and the yield row's estimated cost doubles. One pull-down branch of each node is still left untested (see Monte Carlo).
+     - Pending as ``plan:rule:yield_both_levels``.
+   * - 18
+     - The loop's delay score used the VDD/2 crossing, against the band rule.
+     - A waiting node counts as resolved, so the loop ranks points on delays that are too short.
+     - medium
+     - The case holds. The delay score runs to the last entry of every carry and buffered sum into its band (see Sizing loop).
+     - Pending as ``plan:rule:loop_delay_band``.
+   * - 19
+     - The static adder was measured with its registers and the FTL chain without.
+     - From the kit's LEF, 26 ``sg13g2_dfrbp_1`` of 13.92 x 3.78 um take 1368.1 um2, about 2.9 times the chain's bound of 464.5 um2 (both computed).
+     - medium
+     - The case holds. The same 26 registers sit around both adders and count on both sides, and the report also gives each area without them (see Static comparison).
+     - Pending as ``plan:rule:comparison_boundary``.
+   * - 20
+     - The energy score left out the charge that drives ``CLK`` and ``NCLK``.
+     - Ideal clock sources supply the gate charge of Tp, Tn and Tr unmeasured, so the loop favours oversized clocked devices.
+     - medium
+     - The case holds. The loop and comparison benches drive the clocks through tapered chains of kit inverters and count their supply charge (see Clocking).
+     - Pending as ``plan:rule:clock_drive_energy``.
+
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

@@ -1,0 +1,218 @@
+"""LEF abstracts of row cells, read from the cell's GDS."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from isofeed import template
+from isofeed.circuits import CIRCUITS
+
+# name, drawing (layer, datatype), label (layer, datatype)
+METALS = (
+    ("Metal1", (8, 0), (8, 25)),
+    ("Metal2", (10, 0), (10, 25)),
+)
+OUTLINE = (189, 4)
+GRID_NM = 5
+SITE_NM = round(template.SITE_WIDTH * 1000)
+HEIGHT_NM = round(template.ROW_HEIGHT * 1000)
+ABUTMENT = ("VDD", "VSS")
+
+
+class LefError(RuntimeError):
+    pass
+
+
+def um(nm):
+    sign = "-" if nm < 0 else ""
+    nm = abs(nm)
+    return f"{sign}{nm // 1000}.{nm % 1000:03d}"
+
+
+class Geometry:
+    """The top cell of a GDS, with coordinates converted to whole nanometres."""
+
+    def __init__(self, gds, name):
+        import klayout.db as db
+
+        self.db = db
+        self.name = name
+        path = Path(gds)
+        if not path.is_file():
+            raise LefError(f"{name}: no GDS at {path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise LefError(f"{name}: cannot read {path}: {error}") from error
+        self.cell = self.layout.cell(name)
+        if self.cell is None:
+            raise LefError(f"{name}: {path} holds no cell {name}")
+        self.scale = self.layout.dbu * 1000
+
+    def nm(self, value):
+        scaled = value * self.scale
+        whole = round(scaled)
+        if abs(whole - scaled) > 1e-6:
+            raise LefError(f"{self.name}: coordinate {value} in database units is not a whole nanometre")
+        return whole
+
+    def on_grid(self, value):
+        nm = self.nm(value)
+        if nm % GRID_NM:
+            raise LefError(f"{self.name}: coordinate {um(nm)} um is off the {um(GRID_NM)} um grid")
+        return nm
+
+    def region(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return self.db.Region()
+        region = self.db.Region(self.cell.begin_shapes_rec(index))
+        region.merge()
+        return region
+
+    def labels(self, layer):
+        """Text labels drawn in the top cell itself, as (text, point) pairs."""
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return []
+        found = []
+        for shape in self.cell.shapes(index).each():
+            if shape.is_text():
+                text = shape.text
+                found.append((text.string, self.db.Point(text.x, text.y)))
+        return found
+
+    def rectangles(self, polygon):
+        boxes = []
+        for piece in polygon.decompose_trapezoids(self.db.Polygon.TD_htrapezoids):
+            if not piece.is_box():
+                raise LefError(f"{self.name}: metal near {self.point(piece.bbox().center())} is not Manhattan")
+            box = piece.bbox()
+            boxes.append(tuple(self.on_grid(v) for v in (box.left, box.bottom, box.right, box.top)))
+        return boxes
+
+    def point(self, point):
+        return f"({um(self.nm(point.x))}, {um(self.nm(point.y))})"
+
+
+def order(box):
+    x0, y0, x1, y1 = box
+    return (y0, x0, y1, x1)
+
+
+def outline(geometry):
+    """Width of the cell in nanometres, from its prBoundary."""
+    name = geometry.name
+    shapes = list(geometry.region(OUTLINE).each())
+    if not shapes:
+        raise LefError(f"{name}: no cell outline on {OUTLINE[0]}/{OUTLINE[1]}")
+    if len(shapes) > 1 or not shapes[0].is_box():
+        raise LefError(f"{name}: the cell outline on {OUTLINE[0]}/{OUTLINE[1]} is not one rectangle")
+    box = shapes[0].bbox()
+    x0, y0, x1, y1 = (geometry.nm(v) for v in (box.left, box.bottom, box.right, box.top))
+    if (x0, y0) != (0, 0):
+        raise LefError(f"{name}: the cell outline starts at ({um(x0)}, {um(y0)}), not at the origin")
+    if y1 != HEIGHT_NM:
+        raise LefError(f"{name}: the cell outline is {um(y1)} um high, not {um(HEIGHT_NM)} um")
+    if x1 % SITE_NM:
+        raise LefError(f"{name}: the cell outline is {um(x1)} um wide, not a multiple of {um(SITE_NM)} um")
+    return x1
+
+
+def abstract(gds, circuit):
+    """The LEF text of one row cell."""
+    name = circuit.name
+    geometry = Geometry(gds, name)
+    width = outline(geometry)
+
+    # label points on merged metal
+    pins = {port: [] for port in circuit.ports}
+    obstructions = []
+    for layer, drawing, label in METALS:
+        polygons = list(geometry.region(drawing).each())
+        owners = {}
+        for text, point in geometry.labels(label):
+            if text not in pins:
+                continue
+            hits = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
+            if not hits:
+                raise LefError(f"{name}: label {text} at {geometry.point(point)} lies on no {layer}")
+            for index in hits:
+                owner = owners.setdefault(index, text)
+                if owner != text:
+                    raise LefError(f"{name}: ports {owner} and {text} label the same {layer} shape, a short")
+        for index, port in owners.items():
+            pins[port].append((layer, sorted(geometry.rectangles(polygons[index]), key=order)))
+        free = [box for index, polygon in enumerate(polygons) if index not in owners for box in geometry.rectangles(polygon)]
+        if free:
+            obstructions.append((layer, free))
+
+    missing = [port for port in circuit.ports if not pins[port]]
+    if missing:
+        raise LefError(f"{name}: no label for port {', '.join(missing)}")
+
+    lines = [
+        f"# Generated by isofeed.lef from the GDS of {name}; rebuild it rather than edit it.",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {um(width)} BY {um(HEIGHT_NM)} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {template.SITE} ;",
+    ]
+    for port in circuit.ports:
+        lines += [
+            f"  PIN {port}",
+            f"    DIRECTION {circuit.direction(port).upper()} ;",
+            f"    USE {circuit.use(port).upper()} ;",
+        ]
+        if port in ABUTMENT:
+            lines.append("    SHAPE ABUTMENT ;")
+
+        # one PORT for each labelled shape, since separate shapes are not joined inside the cell
+        for layer, boxes in sorted(pins[port], key=lambda shape: (shape[0], [order(box) for box in shape[1]])):
+            lines += ["    PORT", f"      LAYER {layer} ;"]
+            lines += [f"        RECT {' '.join(um(v) for v in box)} ;" for box in boxes]
+            lines.append("    END")
+        lines.append(f"  END {port}")
+    if obstructions:
+        lines.append("  OBS")
+        for layer, boxes in obstructions:
+            lines.append(f"    LAYER {layer} ;")
+            lines += [f"      RECT {' '.join(um(v) for v in box)} ;" for box in sorted(boxes, key=order)]
+        lines.append("  END")
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m isofeed.lef", description="Write the LEF abstract of a row cell.")
+    parser.add_argument("name")
+    parser.add_argument("--gds", help="default build/cells/NAME/NAME.gds")
+    parser.add_argument("--out", help="default build/lef/NAME.lef")
+    args = parser.parse_args(argv)
+    name = args.name
+    gds = Path(args.gds or f"build/cells/{name}/{name}.gds")
+    out = Path(args.out or f"build/lef/{name}.lef")
+    if name not in CIRCUITS:
+        print(f"{name}: no circuit description", file=sys.stderr)
+        return 1
+    try:
+        text = abstract(gds, CIRCUITS[name]())
+    except LefError as error:
+        print(error, file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{name}: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+[nmos]
+block = 0.80
+footer = 1.60
+
+[pmos]
+load = 0.50
+reset = 0.50

@@ -1,0 +1,6 @@
+pmos = 0.50
+
+[nmos]
+block = 0.80
+footer = 1.60
+reset = 0.40

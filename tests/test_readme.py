@@ -1,0 +1,207 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from isofeed import readme, template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SKELETON = """# Library
+
+<!-- cells -->
+<!-- /cells -->
+
+<!-- template -->
+<!-- /template -->
+
+<!-- pitch -->
+<!-- /pitch -->
+"""
+
+
+def fake_cells(folder, **sites):
+    for name, body in sites.items():
+        path = folder / name / f"{name}.py"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(body if isinstance(body, str) else f"SITES = {body}\n")
+    return folder
+
+
+@pytest.fixture
+def library(tmp_path):
+    cells = fake_cells(tmp_path / "cells", ftl_hs_carry=13, ftl_hs_sum_even=15, ftl_hs_sum_odd=15)
+    path = tmp_path / "README.md"
+    path.write_text(SKELETON)
+    assert readme.main(["--readme", str(path), "--cells", str(cells)]) == 0
+    return path, cells
+
+
+def check(path, cells):
+    return readme.main(["--check", "--readme", str(path), "--cells", str(cells)])
+
+
+# committed file
+def test_committed_readme_agrees():
+    done = subprocess.run([sys.executable, "-m", "isofeed.readme", "--check"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert done.returncode == 0, done.stderr
+
+
+# written file
+def test_written_readme_passes_check(library):
+    path, cells = library
+    assert readme.stale(path, cells) == []
+    assert check(path, cells) == 0
+    text = path.read_text()
+    assert "| `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um |" in text
+    assert "| slice height | 3.78 um |" in text
+    assert "The drawn HS bit pitch is 28 sites, 13.44 um." in text
+
+
+def test_text_outside_markers_is_kept(library):
+    path, cells = library
+    path.write_text("intro\n" + path.read_text() + "outro\n")
+    assert readme.main(["--readme", str(path), "--cells", str(cells)]) == 0
+    text = path.read_text()
+    assert text.startswith("intro\n# Library") and text.endswith("<!-- /pitch -->\noutro\n")
+    assert check(path, cells) == 0
+
+
+def test_hand_edit_fails_check(library):
+    path, cells = library
+    path.write_text(path.read_text().replace("| 13 | 6.24 um |", "| 12 | 5.76 um |"))
+    assert readme.stale(path, cells) == ["cells"]
+    assert check(path, cells) == 1
+
+
+# template numbers
+def test_changed_template_number_fails_check(library, monkeypatch):
+    path, cells = library
+    monkeypatch.setattr(template, "ROW_HEIGHT", 3.92)
+    assert readme.stale(path, cells) == ["template"]
+    assert check(path, cells) == 1
+
+
+def test_changed_site_width_fails_cells_and_pitch(library, monkeypatch):
+    path, cells = library
+    monkeypatch.setattr(template, "SITE_WIDTH", 0.46)
+    assert readme.stale(path, cells) == ["cells", "template", "pitch"]
+
+
+def test_garbled_template_row_fails(library, monkeypatch):
+    path, cells = library
+    monkeypatch.setattr(template, "rows", lambda: [("site", "CoreSite | 0.48 um")])
+    with pytest.raises(readme.ReadmeError, match="not an item and a value"):
+        readme.stale(path, cells)
+    monkeypatch.setattr(template, "rows", lambda: [])
+    with pytest.raises(readme.ReadmeError, match="no rows"):
+        readme.stale(path, cells)
+
+
+# markers
+@pytest.mark.parametrize("marker", ["<!-- cells -->", "<!-- /cells -->", "<!-- template -->", "<!-- /template -->",
+                                    "<!-- pitch -->", "<!-- /pitch -->"])
+def test_missing_marker_fails(library, marker):
+    path, cells = library
+    path.write_text(path.read_text().replace(marker, ""))
+    with pytest.raises(readme.ReadmeError, match="0 .* markers"):
+        readme.stale(path, cells)
+    assert check(path, cells) == 1
+    before = path.read_text()
+    assert readme.main(["--readme", str(path), "--cells", str(cells)]) == 1
+    assert path.read_text() == before
+
+
+def test_doubled_marker_fails(library):
+    path, cells = library
+    path.write_text(path.read_text() + "<!-- pitch -->\n")
+    with pytest.raises(readme.ReadmeError, match="2 <!-- pitch --> markers"):
+        readme.stale(path, cells)
+
+
+def test_end_marker_before_start_fails(library):
+    path, cells = library
+    text = path.read_text().replace("<!-- pitch -->\n", "").replace("<!-- /pitch -->\n", "")
+    path.write_text("<!-- /pitch -->\n" + text + "<!-- pitch -->\n")
+    with pytest.raises(readme.ReadmeError, match="before"):
+        readme.stale(path, cells)
+
+
+def test_missing_readme_fails(tmp_path):
+    cells = fake_cells(tmp_path / "cells", ftl_hs_carry=13, ftl_hs_sum_even=15, ftl_hs_sum_odd=15)
+    assert check(tmp_path / "README.md", cells) == 1
+
+
+# generators
+@pytest.mark.parametrize("name", ["ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd"])
+def test_missing_generator_fails(library, name):
+    path, cells = library
+    (cells / name / f"{name}.py").unlink()
+    with pytest.raises(readme.ReadmeError, match=f"{name}.py: no layout generator"):
+        readme.stale(path, cells)
+    assert check(path, cells) == 1
+
+
+@pytest.mark.parametrize("body, message", [
+    ("WIDTH = 13\n", "no SITES"),
+    ("SITES = '13'\n", "not a positive whole number"),
+    ("SITES = 13.5\n", "not a positive whole number"),
+    ("SITES = 0\n", "not a positive whole number"),
+    ("SITES = True\n", "not a positive whole number"),
+    ("SITES = 13 +\n", "import failed"),
+    ("import sys\nsys.exit(1)\n", "import failed"),
+])
+def test_generator_without_sites_fails(library, body, message):
+    path, cells = library
+    fake_cells(cells, ftl_hs_sum_odd=body)
+    with pytest.raises(readme.ReadmeError, match=message):
+        readme.stale(path, cells)
+    assert check(path, cells) == 1
+
+
+def test_generator_edit_of_same_size_is_read(tmp_path):
+    cells = fake_cells(tmp_path, ftl_hs_carry=13)
+    path = cells / "ftl_hs_carry" / "ftl_hs_carry.py"
+    stamp = path.stat().st_mtime_ns
+    assert readme.generator_sites(cells, "ftl_hs_carry") == 13
+    path.write_text("SITES = 14\n")
+    os.utime(path, ns=(stamp, stamp))
+    assert readme.generator_sites(cells, "ftl_hs_carry") == 14
+
+
+# bit pitch
+@pytest.mark.parametrize("even, odd", [(10, 12), (12, 10)])
+def test_pitch_takes_wider_sum(tmp_path, even, odd):
+    cells = fake_cells(tmp_path, ftl_hs_carry=13, ftl_hs_sum_even=even, ftl_hs_sum_odd=odd)
+    text = readme.sections(cells)["pitch"]
+    assert text.startswith("The drawn HS bit pitch is 25 sites, 12.00 um.")
+
+
+def test_pitch_at_limit_passes(tmp_path):
+    carry = template.HS_PITCH_LIMIT_SITES - 15
+    cells = fake_cells(tmp_path, ftl_hs_carry=carry, ftl_hs_sum_even=15, ftl_hs_sum_odd=14)
+    assert readme.hs_pitch({"ftl_hs_carry": carry, "ftl_hs_sum_even": 15, "ftl_hs_sum_odd": 14}) == 32
+    assert f"is {template.HS_PITCH_LIMIT_SITES} sites" in readme.sections(cells)["pitch"]
+
+
+@pytest.mark.parametrize("even, odd", [(16, 15), (15, 16)])
+def test_pitch_past_limit_is_stated(tmp_path, even, odd):
+    carry = template.HS_PITCH_LIMIT_SITES - 15
+    cells = fake_cells(tmp_path, ftl_hs_carry=carry, ftl_hs_sum_even=even, ftl_hs_sum_odd=odd)
+    assert "It is 1 sites over the limit of 32 sites" in readme.sections(cells)["pitch"]
+
+
+def test_pitch_at_limit_states_no_excess(tmp_path):
+    carry = template.HS_PITCH_LIMIT_SITES - 15
+    cells = fake_cells(tmp_path, ftl_hs_carry=carry, ftl_hs_sum_even=15, ftl_hs_sum_odd=15)
+    assert "over the limit" not in readme.sections(cells)["pitch"]
+
+
+@pytest.mark.xfail(strict=True, reason="the drawn HS pair is wider than 32 sites; the odd sum form alone needs 16 NMOS "
+                                       "gates in four diffusion strips, which is 21 sites at the least, and the carry 12")
+def test_drawn_pitch_within_limit():
+    counts = {name: readme.generator_sites(Path("cells"), name) for name, _ in readme.CELLS}
+    assert readme.hs_pitch(counts) <= template.HS_PITCH_LIMIT_SITES

@@ -1,0 +1,238 @@
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from isofeed import schematic, sizes, template
+from isofeed.circuits import CIRCUITS
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "sizes"
+CELLS = sorted(CIRCUITS)
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+BODIES = {"nmos": "VSS", "pmos": "VDD"}
+SUPPLIES = {"VDD": 1, "VSS": 0, "VREF": "VREF"}
+
+
+@dataclass(frozen=True)
+class Line:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    params: dict
+
+    @property
+    def kind(self):
+        return {model: kind for kind, model in MODELS.items()}[self.model]
+
+    @property
+    def width(self):
+        return float(self.params["w"].removesuffix("u")) * int(self.params["m"])
+
+
+def committed_widths(cell):
+    return sizes.load(ROOT / "cells" / cell / "sizes.toml", CIRCUITS[cell]().sizes)
+
+
+def written(cell, widths=None):
+    return schematic.write(CIRCUITS[cell](), widths or committed_widths(cell))
+
+
+def header(text):
+    return next(line for line in text.splitlines() if line.startswith(".subckt")).split()
+
+
+def devices(text):
+    found = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            name, drain, gate, source, body, model, *params = line.split()
+            found.append(Line(name, drain, gate, source, body, model, dict(param.split("=") for param in params)))
+    return found
+
+
+def size_keys(cell):
+    return [f"{table}.{size}" for table, names in CIRCUITS[cell]().sizes.items() for size in names]
+
+
+# writer
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_subckt_has_the_ports_in_order(cell):
+    text = written(cell)
+    assert header(text) == [".subckt", cell, *CIRCUITS[cell]().ports]
+    assert text.splitlines()[0].startswith("*")
+    assert text.rstrip().splitlines()[-1] == ".ends"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_one_line_per_device(cell):
+    circuit = CIRCUITS[cell]()
+    names = [line.name for line in devices(written(cell))]
+    assert names == [f"X{device.name}" for device in circuit.devices]
+    assert len(set(names)) == len(names)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_device_lines(cell):
+    widths = committed_widths(cell)
+    for device, line in zip(CIRCUITS[cell]().devices, devices(written(cell)), strict=True):
+        assert (line.drain, line.gate, line.source) == (device.drain, device.gate, device.source)
+        assert line.model == MODELS[device.kind]
+        assert line.body == BODIES[device.kind]
+        assert line.params["l"] == f"{template.GATE_LENGTH:.2f}u"
+        assert line.params["ng"] == "1"
+        assert line.width == pytest.approx(widths[device.size], abs=0.001)
+
+
+@pytest.mark.parametrize("cell, key", [(cell, key) for cell in CELLS for key in size_keys(cell)])
+def test_one_size_changes_only_its_devices(cell, key, write_sizes):
+    widths = committed_widths(cell)
+    changed = round(widths[key] + 0.05, 3)
+    before = devices(written(cell))
+    after = devices(written(cell, sizes.load(write_sizes({**widths, key: changed}), CIRCUITS[cell]().sizes)))
+    users = {f"X{device.name}" for device in CIRCUITS[cell]().devices if device.size == key}
+    assert users
+    assert {old.name for old, new in zip(before, after, strict=True) if old != new} == users
+    for line in after:
+        if line.name in users:
+            assert line.width == pytest.approx(changed, abs=0.001)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_width_over_one_finger_is_two_fingers(cell):
+    nmos, pmos = 1.2, 1.5
+    assert template.NMOS_FINGER < nmos <= 2 * template.NMOS_FINGER
+    assert template.PMOS_FINGER < pmos <= 2 * template.PMOS_FINGER
+    widths = {**committed_widths(cell), "nmos.block": nmos, "pmos.load": pmos}
+    lines = {line.name: line for line in devices(written(cell, widths))}
+    for device in CIRCUITS[cell]().devices:
+        if device.size in ("nmos.block", "pmos.load"):
+            expected = {"nmos.block": "0.600u", "pmos.load": "0.750u"}[device.size]
+            assert (lines[f"X{device.name}"].params["w"], lines[f"X{device.name}"].params["m"]) == (expected, "2")
+
+
+# committed schematics
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_schematic_is_regenerated(cell):
+    assert (ROOT / "cells" / cell / f"{cell}.spice").read_text() == written(cell)
+
+
+# main
+
+def test_main_writes_the_schematic(tmp_path):
+    out = tmp_path / "out.spice"
+    assert schematic.main(["ftl_hs_carry", "--sizes", str(CASES / "good.toml"), "--out", str(out)]) == 0
+    assert out.read_text() == written("ftl_hs_carry", sizes.load(CASES / "good.toml", CIRCUITS["ftl_hs_carry"]().sizes))
+
+
+@pytest.mark.parametrize("case, message", [("absent.toml", "no sizes file"), ("not_toml.toml", "not TOML")])
+def test_main_fails_on_a_bad_sizes_file(case, message, tmp_path, capsys):
+    out = tmp_path / "out.spice"
+    assert schematic.main(["ftl_hs_carry", "--sizes", str(CASES / case), "--out", str(out)]) != 0
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_main_rejects_an_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        schematic.main(["no_such_cell", "--out", str(tmp_path / "out.spice")])
+    assert stop.value.code != 0
+    assert not (tmp_path / "out.spice").exists()
+
+
+# switch-level logic
+
+def conducts(kind, gate):
+    return gate == (1 if kind == "nmos" else 0)
+
+
+def drivers(net, channels, fixed):
+    seen, todo, found = {net}, [net], set()
+    while todo:
+        here = todo.pop()
+        for line in channels:
+            if here in (line.drain, line.source):
+                there = line.source if here == line.drain else line.drain
+                if there in fixed:
+                    found.add(there)
+                elif there not in seen:
+                    seen.add(there)
+                    todo.append(there)
+    return found
+
+
+def settle(lines, inputs):
+    """Net values at switch level. The load PMOS is weaker than any path through the NMOS block,
+    so a net with a strong path ignores the load. A net with no path is Z, and one driven two ways is X."""
+    fixed = {**SUPPLIES, **inputs}
+    nets = {net for line in lines for net in (line.drain, line.gate, line.source)} - set(fixed)
+    values = dict(fixed)
+    for _ in range(len(nets) + 2):
+        on = [line for line in lines if conducts(line.kind, values.get(line.gate))]
+        strong = [line for line in on if line.name != "Xload"]
+        new = {}
+        for net in nets:
+            found = drivers(net, strong, fixed) or drivers(net, on, fixed)
+            levels = {fixed[driver] for driver in found}
+            new[net] = levels.pop() if len(levels) == 1 else ("X" if levels else "Z")
+        if all(values.get(net) == value for net, value in new.items()):
+            return values
+        values.update(new)
+    raise AssertionError("the circuit does not settle")
+
+
+def majority(a, b, c):
+    return int(a + b + c >= 2)
+
+
+def vectors(cell):
+    """Inputs and expected outputs in evaluation, for every input."""
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        if cell == "ftl_hs_carry":
+            yield {"A": a, "B": b, "CI": c}, {"CON": 1 - majority(a, b, c)}
+        elif cell == "ftl_hs_sum_even":
+            yield {"A": a, "B": b, "CI": c, "CON": 1 - majority(a, b, c)}, {"S": a ^ b ^ c}
+        elif cell == "ftl_hs_sum_odd":
+            yield {"A": a, "B": b, "CIN": c, "CO": majority(a, b, 1 - c)}, {"S": a ^ b ^ (1 - c)}
+        else:
+            raise AssertionError(f"no logic stated for {cell}")
+
+
+def ftl_node(lines):
+    return next(line.drain for line in lines if line.name == "Xload")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_logic_in_evaluation(cell):
+    lines = devices(written(cell))
+    for inputs, outputs in vectors(cell):
+        values = settle(lines, {**inputs, "CLK": 0, "NCLK": 1})
+        assert values[ftl_node(lines)] in (0, 1), inputs
+        assert {port: values[port] for port in outputs} == outputs, inputs
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_reset_holds_the_node_at_vref(cell):
+    lines = devices(written(cell))
+    footer = next(line for line in lines if line.name == "Xfooter")
+    load = next(line for line in lines if line.name == "Xload")
+    for inputs, _ in vectors(cell):
+        values = settle(lines, {**inputs, "CLK": 1, "NCLK": 0})
+        assert values[ftl_node(lines)] == "VREF", inputs
+        assert not conducts(footer.kind, values[footer.gate])
+        assert not conducts(load.kind, values[load.gate])
+
+
+def test_swapped_reset_clocks_are_caught():
+    lines = devices(written("ftl_hs_carry"))
+    swap = {"CLK": "NCLK", "NCLK": "CLK"}
+    swapped = [Line(line.name, line.drain, swap[line.gate], line.source, line.body, line.model, line.params)
+               if line.name in ("Xreset_n", "Xreset_p") else line for line in lines]
+    assert settle(swapped, {"A": 0, "B": 0, "CI": 0, "CLK": 1, "NCLK": 0})["CON"] != "VREF"
+    assert settle(swapped, {"A": 1, "B": 1, "CI": 0, "CLK": 0, "NCLK": 1})["CON"] not in (0, 1)

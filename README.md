@@ -1,0 +1,114 @@
+# Isofeed
+
+Isofeed is a library of feedthrough-logic (FTL) cells for the IHP SG13G2 process. Its slices are row cells on the kit's `CoreSite`, drawn to the same row conventions as the kit's `sg13g2_stdcell` library, so they abut kit cells in every flip and route in the same blocks.
+
+An FTL gate is an NMOS logic block with a clocked PMOS load, a footer under the block and a reset transmission gate from the output node to a reference voltage, Vref. While `CLK` is high every node is held at Vref. When `CLK` falls, every node of a cascade rises together towards its switching threshold and each gate then completes a short transition once its inputs settle, so a long chain of gates evaluates much faster than a static one. The logic family is described in the thesis "Contributions to the design of high-performance circuits in CMOS technologies: the FTL-CMOS logic family" (Navarro Botello, Las Palmas, 2015).
+
+Release 1 holds the HS (pseudo-NMOS load) slices of a ripple-carry adder. The majority function is self-dual, so one carry slice serves every bit and the carry's polarity alternates from bit to bit. The sum slice comes in an even form, which works on true operands and a true carry in, and an odd form, which works on inverted operands and the inverted carry from the bit before it. Both sum forms are drawn at the same width, so every bit of a chain has the same pitch. The same slices work with Vref at 0 and at VDD/2. A static 28-transistor mirror adder, the reference slice, and a 2-bit master-slave register are still to come in release 1.
+
+Every cell is generated from Python that writes Magic Tcl. Magic writes the layout, the schematic is written from the cell's sizes file and never from the layout, and `signoff` judges the result.
+
+## Getting started
+
+On a fresh machine, run this as root from the repository's root. It installs what the project uses, builds every cell with its views and signs the library off.
+
+```
+make
+```
+
+This command runs the tests, builds the cells and their views and signs the library off, as CI does.
+
+```
+make check
+```
+
+## Tools
+
+The Makefile's `setup` step installs GNU make, rsync, patch, git and ca-certificates with `apt-get` where `dpkg` does not list them, and the Python packages in `requirements.txt` with pip. The tools below come with the machine and are not installed from a package registry. `make setup` fails and names any of them that is missing. The versions are those that the tools reported on the machine where this file was written.
+
+| tool | version | used for |
+|---|---|---|
+| `magic` | 8.3.629 | layout generation in batch mode, extraction |
+| `netgen` | 1.5.321 | LVS |
+| `ngspice` | 45 | simulation with the kit's models |
+| `klayout` | 0.30.8, Python module 0.30.12 | GDS edits, LEF abstracts, DRC |
+| `yosys` | 0.69 | the static reference adder |
+| `signoff` | | the project's sign-off |
+| IHP SG13G2 kit | | `$PDK_ROOT/ihp-sg13g2` |
+| Python | 3.11 | the `isofeed` package, with pytest and klayout |
+
+`signoff run` on a configuration ends with a verdict line. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends with `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, one row each with its reason, and `make signoff` prints that list after both configurations have run. `SIGNOFF FAIL` and `SIGNOFF ERROR` stop the build.
+
+| configuration | Vref |
+|---|---|
+| `signoff/isofeed.toml` | 0 |
+| `signoff/isofeed_half.toml` | VDD/2 |
+
+Each configuration includes a locked limits file of the same name (`signoff/isofeed.limits.toml` and `signoff/isofeed_half.limits.toml`), which the project never edits.
+
+## Cells
+
+<!-- cells -->
+| cell | function | sites | width |
+|---|---|---|---|
+| `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um |
+| `ftl_hs_sum_even` | `S = A ^ B ^ CI`, with `CON = !MAJ(A, B, CI)` | 22 | 10.56 um |
+| `ftl_hs_sum_odd` | `S = A ^ B ^ !CIN`, with `CO = MAJ(A, B, !CIN)` | 22 | 10.56 um |
+<!-- /cells -->
+
+Each cell has one folder, `cells/NAME/`, holding its layout generator `NAME.py`, its sizes `sizes.toml`, its schematic `NAME.spice` and its Verilog model `NAME.v`. Its LEF abstract is `lef/NAME.lef`. The schematic and the LEF are committed. `make views` rebuilds them under `build/`, and `make update` copies the rebuilt ones over the committed ones.
+
+## Slice template
+
+<!-- template -->
+| item | value |
+|---|---|
+| site | CoreSite, 0.48 um wide |
+| slice height | 3.78 um |
+| VSS rail | Metal1, y from -0.22 to 0.22 um |
+| VDD rail | Metal1, y from 3.56 to 4.0 um |
+| substrate tap | Activ, y from -0.15 to 0.15 um |
+| well tap | Activ, y from 3.63 to 3.93 um |
+| tap contacts | 0.16 um at x = 0.16 + 0.48k um |
+| NWell | y from 1.75 to 4.17 um, 0.24 um past each side |
+| pSD | y from -0.18 to 0.18 um and from 1.76 to 3.6 um, 0.07 um past each side |
+| Vref | Metal2, y from 1.74 to 2.04 um, full width |
+| pin grid | 0.48 um by 0.42 um |
+| NMOS finger | Activ, y from 0.48 to 1.44 um, at most 0.96 um |
+| PMOS finger | Activ, y from 2.06 to 3.33 um, at most 1.27 um |
+| HS bit pitch limit | 32 sites, 15.36 um |
+<!-- /template -->
+
+Every slice width is a whole number of sites. The Vref track is a pin of its own net and is never joined to VDD or VSS, so abutted slices form one Vref strap that is fed at both ends of a row.
+
+## Bit pitch
+
+<!-- pitch -->
+The drawn HS bit pitch is 35 sites, 16.80 um. It is the width of the carry slice plus that of the wider sum slice. It is 3 sites over the limit of 32 sites, and the limit stands open in signoff/pending.
+<!-- /pitch -->
+
+## Timing of the CI run
+
+The wall time of `.ci/run` on this machine is recorded here from a timed run.
+
+## Make targets
+
+Every step works in its own folder under `build/`, and the rules are written for parallel runs with `make -j`.
+
+| target | does |
+|---|---|
+| `all` | the default target, which runs `setup` and then `cells`, `views` and `signoff` |
+| `setup` | installs the Debian and Python packages that the project uses and checks for the tools above |
+| `cells` | runs every layout generator, giving `build/cells/NAME/NAME.mag` and `.gds` |
+| `views` | writes the schematics into `build/views/` and the LEF abstracts into `build/lef/` |
+| `update` | copies the rebuilt schematics and LEF abstracts over the committed ones, for developers only |
+| `extract` | `signoff extract signoff/isofeed.toml`, giving `build/extracted/NAME.spice` |
+| `signoff` | `signoff run` on both configurations, with logs in `build/signoff/` |
+| `test` | the project's own tests with pytest |
+| `check` | `test`, `cells`, `views` and `signoff`, which is what `.ci/run` calls |
+
+A new cell is added to the library by one `CELLS +=` line in the Makefile.
+
+## Generated parts of this file
+
+The cell table, the slice template table and the bit pitch lie between marker comments and are written by `python3 -m isofeed.readme` from the slice template and from the `SITES` constant of each cell's generator. `python3 -m isofeed.readme --check` fails when this file differs from what it would write, and the tests run that check.
