@@ -10,7 +10,7 @@ Xbuffer_b2_n bb bn VSS VSS sg13_lv_nmos w=0.500u l=0.13u ng=1 m=1
 Xbuffer_b2_p bb bn VDD VDD sg13_lv_pmos w=0.800u l=0.13u ng=1 m=1
 Xload sn CLK VDD VDD sg13_lv_pmos w=0.400u l=0.13u ng=1 m=1
 Xreset_p sn NCLK VREF VDD sg13_lv_pmos w=0.500u l=0.13u ng=1 m=1
-Xreset_n sn CLK VREF VSS sg13_lv_nmos w=0.400u l=0.13u ng=1 m=1
+Xreset_n sn CLK VREF VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xfooter f NCLK VSS VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=2
 Xall_c sn CIN m1 VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xall_y m1 bn m2 VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
