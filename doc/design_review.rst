@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, and rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, and rows 21 to 24 from drawing and simulating the release 1 HS slices. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -134,4 +134,29 @@ This table holds every finding against the Isofeed architecture with its fix and
      - The case holds. The loop and comparison benches drive the clocks through tapered chains of kit inverters and count their supply charge (see Clocking).
      - Pending as ``plan:rule:clock_drive_energy``.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+   * - 21
+     - The HS carry and sum pair cannot be drawn in 32 sites.
+     - Under the slice template every NMOS device lies in one row between y = 0.48 and 1.44 um. The odd sum form has 16 NMOS gates that need at least four diffusion strips, which is 9.80 um or 21 sites at the closest contacted spacing, and the carry has 11 gates, at least 5.32 um or 12 sites (both computed from the kit's rules for contacts, gates and diffusion spacing). The drawn pair is 13 + 22 = 35 sites.
+     - high
+     - None yet. The limit can be met only by fewer devices in the sum slice, a second NMOS row, or a wider limit, and each is a change to the plan. The drawn pitch is stated in the README.
+     - Pending as ``plan:pitch:hs_pair``, and listed as the expected failure ``test_drawn_pitch_within_limit``.
+   * - 22
+     - The plan's NMOS finger of 0.99 um does not fit the row.
+     - The kit's rule pSD.j, with the pSD band over the substrate tap, keeps an NMOS gate 0.33 um above the tap's Activ, so the finger runs from 0.48 to at most 1.44 um.
+     - low
+     - The slice template gives the NMOS finger as 0.96 um, and the schematic writer splits wider devices into fingers at that width.
+     - Magic's DRC in every generator run and sign-off ``drc``, with the finger bounds tested in ``tests/test_sizes.py``.
+   * - 23
+     - With a reset NMOS of 0.40 um the nodes did not reach Vref = VDD/2 in time.
+     - At the slow corner the carry's CON ended a 1 ns reset 52 mV below Vref on its schematic and 42 mV on its extracted netlist, and the sum forms 44 to 49 mV, against 30 mV. The NMOS of the reset gate does most of the pull towards VDD/2, and the PMOS very little.
+     - high
+     - The reset NMOS is 0.80 um in all three slices. ``signoff run signoff/isofeed_half.toml`` on commit 3fc338d gives 14.1 mV for the carry, 20.0 mV for the even sum and 18.3 mV for the odd sum at Vref = VDD/2, all at the slow corner.
+     - The rows ``carry_reset_level``, ``sum_even_reset_level`` and ``sum_odd_reset_level`` in ``signoff/isofeed_half.toml``.
+   * - 24
+     - The sum gate's series branch could not pull its node low at the slow corner.
+     - Three block devices and the footer in series against a 0.50 um load left the sum node at 0.56 V for A = B = CI = 1 on the schematic at the slow corner, and the even form's output read 0.43 V where 1 was due.
+     - high
+     - The sum slices' load is 0.40 um, which brings that node to 0.34 V on the schematic. The carry keeps its 0.50 um load, with two devices in each branch.
+     - Sign-off ``logic`` of both sum forms at tt and ss, with the carry inputs driven at the carry's stated low level of 0.35 V.
+
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, and rows 22 to 24 by checks on the drawn slices. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

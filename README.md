@@ -89,7 +89,15 @@ The drawn HS bit pitch is 35 sites, 16.80 um. It is the width of the carry slice
 
 ## Timing of the CI run
 
-The wall time of `.ci/run` on this machine is recorded here from a timed run.
+`.ci/run` on a fresh clone of commit 3fc338d, with an empty HOME and `CI=true`, took 57 s of wall time and 312 CPU-seconds on this machine's 8 cores, measured with `/usr/bin/time`. Both sign-off runs ended `SIGNOFF OPEN`. On the same commit, `make cells` took 4.5 CPU-seconds for the three slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
+
+The sign-off runs of that commit give these reset levels at the slow corner, as the largest distance of the slice's FTL node from Vref at the end of a 1 ns reset.
+
+| slice | Vref = 0 | Vref = VDD/2 |
+|---|---|---|
+| `ftl_hs_carry` | 0.26 mV | 14.1 mV |
+| `ftl_hs_sum_even` | 0.31 mV | 20.0 mV |
+| `ftl_hs_sum_odd` | 0.30 mV | 18.3 mV |
 
 ## Make targets
 
