@@ -8,6 +8,7 @@ SHELL := /bin/bash
 CELLS += ftl_hs_carry
 CELLS += ftl_hs_sum_even
 CELLS += ftl_hs_sum_odd
+CELLS += mirror_adder
 
 CONFIGS := isofeed isofeed_half
 
@@ -22,7 +23,7 @@ SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract compare signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -83,6 +84,10 @@ update: views
 
 extract: cells
 	signoff extract signoff/isofeed.toml
+
+# area beside the kit's cells
+compare:
+	$(PYTHON) -m isofeed.kit_area
 
 # sign-off
 signoff: $(SIGNOFF_RUNS)

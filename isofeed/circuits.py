@@ -110,8 +110,79 @@ def hs_sum(form):
     return Circuit(f"ftl_hs_sum_{form}", ports, tuple(devices), HS_SUM_SIZES, ("S",))
 
 
+MIRROR_SIZES = {
+    "nmos": ("carry", "sum", "output"),
+    "pmos": ("carry", "sum", "output"),
+}
+
+REGISTER_SIZES = {
+    "nmos": ("clock", "pass", "latch", "output"),
+    "pmos": ("clock", "pass", "latch", "output"),
+}
+
+
+def mirrored(name, size, drain, gate, source):
+    """An NMOS device to VSS-side nets and its PMOS mirror to the VDD-side ones."""
+    def side(net, kind):
+        if net in ("VSS", "VDD"):
+            return "VSS" if kind == "nmos" else "VDD"
+        return net if net in ("cn", "sn") else f"{net}_{kind[0]}"
+    return [
+        Device(f"{name}_n", "nmos", side(drain, "nmos"), gate, side(source, "nmos"), f"nmos.{size}"),
+        Device(f"{name}_p", "pmos", side(drain, "pmos"), gate, side(source, "pmos"), f"pmos.{size}"),
+    ]
+
+
+def mirror_adder():
+    # The carry and sum stages are mirrored: each NMOS network to VSS has a PMOS twin of the
+    # same topology to VDD, which the majority function's self-duality allows.
+    devices = []
+    for name, drain, gate, source in (
+        ("carry_pair_a", "x", "A", "VSS"), ("carry_pair_b", "cn", "B", "x"),
+        ("carry_in", "cn", "CI", "y"), ("carry_either_a", "y", "A", "VSS"), ("carry_either_b", "y", "B", "VSS"),
+    ):
+        devices += mirrored(name, "carry", drain, gate, source)
+    for name, drain, gate, source in (
+        ("sum_all_a", "p1", "A", "VSS"), ("sum_all_b", "p2", "B", "p1"), ("sum_all_c", "sn", "CI", "p2"),
+        ("sum_carry", "sn", "cn", "q"), ("sum_any_c", "q", "CI", "VSS"), ("sum_any_b", "q", "B", "VSS"),
+        ("sum_any_a", "q", "A", "VSS"),
+    ):
+        devices += mirrored(name, "sum", drain, gate, source)
+    devices += inverter("carry_out", "cn", "CO", "output") + inverter("sum_out", "sn", "S", "output")
+    return Circuit("mirror_adder", ("A", "B", "CI", "S", "CO", "VDD", "VSS"), tuple(devices), MIRROR_SIZES, ("S", "CO"))
+
+
+def transmission_gate(name, left, right, on_high, on_low, size):
+    """Conducts while on_high is 1 and on_low is 0."""
+    return [
+        Device(f"{name}_n", "nmos", right, on_high, left, f"nmos.{size}"),
+        Device(f"{name}_p", "pmos", right, on_low, left, f"pmos.{size}"),
+    ]
+
+
+def ms_reg2():
+    # Both bits share one clock driver: ckn = !CK and ckp = CK. The master is open while CK is
+    # low and the slave while CK is high, so each bit captures D on the rising edge of CK.
+    devices = inverter("clock_n", "CK", "ckn", "clock") + inverter("clock_p", "ckn", "ckp", "clock")
+    for bit in (0, 1):
+        m, mb, mf, s = (f"{net}{bit}" for net in ("m", "mb", "mf", "s"))
+        q, qn = f"Q{bit}", f"QN{bit}"
+        devices += transmission_gate(f"input{bit}", f"D{bit}", m, "ckn", "ckp", "pass")
+        devices += inverter(f"master{bit}", m, mb, "latch")
+        devices += inverter(f"master_keep{bit}", mb, mf, "latch")
+        devices += transmission_gate(f"master_hold{bit}", mf, m, "ckp", "ckn", "pass")
+        devices += transmission_gate(f"slave_pass{bit}", mb, s, "ckp", "ckn", "pass")
+        devices += inverter(f"slave{bit}", s, q, "output")
+        devices += inverter(f"slave_keep{bit}", q, qn, "output")
+        devices += transmission_gate(f"slave_hold{bit}", qn, s, "ckn", "ckp", "pass")
+    ports = ("CK", "D0", "D1", "Q0", "Q1", "QN0", "QN1", "VDD", "VSS")
+    return Circuit("ms_reg2", ports, tuple(devices), REGISTER_SIZES, ("Q0", "Q1", "QN0", "QN1"))
+
+
 CIRCUITS = {
     "ftl_hs_carry": hs_carry,
     "ftl_hs_sum_even": lambda: hs_sum("even"),
     "ftl_hs_sum_odd": lambda: hs_sum("odd"),
+    "mirror_adder": mirror_adder,
+    "ms_reg2": ms_reg2,
 }

@@ -11,6 +11,7 @@ from isofeed.circuits import CIRCUITS
 METALS = (
     ("Metal1", (8, 0), (8, 25)),
     ("Metal2", (10, 0), (10, 25)),
+    ("Metal3", (30, 0), (30, 25)),
 )
 OUTLINE = (189, 4)
 GRID_NM = 5

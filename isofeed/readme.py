@@ -14,6 +14,7 @@ CELLS = [
     ("ftl_hs_carry", "`CON = !MAJ(A, B, CI)` in evaluation"),
     ("ftl_hs_sum_even", "`S = A ^ B ^ CI`, with `CON = !MAJ(A, B, CI)`"),
     ("ftl_hs_sum_odd", "`S = A ^ B ^ !CIN`, with `CO = MAJ(A, B, !CIN)`"),
+    ("mirror_adder", "`S = A ^ B ^ CI`, `CO = MAJ(A, B, CI)`, static"),
 ]
 HS_CARRY = "ftl_hs_carry"
 HS_SUMS = ("ftl_hs_sum_even", "ftl_hs_sum_odd")

@@ -8,6 +8,7 @@ from isofeed.magic import Tcl
 
 CONTACT = 0.16
 CONTACT_TO_GATE = 0.11
+WIDE_CONTACT_TO_GATE = 0.23
 ACTIVE_OVER_CONTACT = 0.07
 # An uncontacted series node is drawn wider than the poly space so that a poly
 # pad beside a neighbouring gate line keeps 0.18 um from it.
@@ -73,9 +74,10 @@ def r3(value):
 class Slice(Tcl):
     """One row cell: the template's rails, taps and wells, then what the generator draws."""
 
-    def __init__(self, name, sites):
+    def __init__(self, name, sites, vref=True):
         super().__init__(name, r3(sites * template.SITE_WIDTH))
         self.sites = sites
+        self.vref = vref
         self.draw_template()
 
     def draw_template(self):
@@ -94,12 +96,14 @@ class Slice(Tcl):
             self.paint("psc", x, -half, x + template.TAP_CONTACT, half)
             centre = sum(template.WELL_TAP) / 2
             self.paint("nsc", x, centre - half, x + template.TAP_CONTACT, centre + half)
-        low, high = template.vref_track()
-        self.paint("metal2", 0, low, w, high)
+        if self.vref:
+            low, high = template.vref_track()
+            self.paint("metal2", 0, low, w, high)
 
-    def strip(self, kind, x0, items, y0=None, window=None, series=SERIES_SPACE, windows=None):
+    def strip(self, kind, x0, items, y0=None, window=None, series=SERIES_SPACE, windows=None, wide=()):
         """A diffusion strip from x0: items alternate a node (net, or '' for an uncontacted series node)
-        and a gate (net, width). Width steps are allowed only at contacted nodes."""
+        and a gate (net, width). Width steps are allowed only at contacted nodes. Nodes named in wide
+        keep WIDE_CONTACT_TO_GATE from their gates, room for a Metal1 riser between gate pads."""
         diffusion, contact = ("ndiff", "ndc") if kind == "nmos" else ("pdiff", "pdc")
         y0 = y0 if y0 is not None else (template.NMOS_ACTIVE[0] if kind == "nmos" else template.PMOS_ACTIVE[0])
         limit = template.NMOS_FINGER if kind == "nmos" else template.PMOS_FINGER
@@ -117,8 +121,9 @@ class Slice(Tcl):
                 x = r3(x + template.GATE_LENGTH)
             else:
                 end = index in (0, len(items) - 1)
-                span = (ACTIVE_OVER_CONTACT + CONTACT + CONTACT_TO_GATE) if end else \
-                    (2 * CONTACT_TO_GATE + CONTACT if item else series)
+                gap = WIDE_CONTACT_TO_GATE if item in wide else CONTACT_TO_GATE
+                span = (ACTIVE_OVER_CONTACT + CONTACT + gap) if end else \
+                    (2 * gap + CONTACT if item else series)
                 strip.nodes.append(Node(item, x, r3(x + span), y0, y0, bool(item)))
                 x = r3(x + span)
         strip.x1 = x
@@ -148,9 +153,8 @@ class Slice(Tcl):
                 else:
                     self.paint(diffusion, r3(node.x0 + 0.07), y0, node.x1, r3(y0 + high))
                     self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + low))
-            cx0 = r3(node.x0 + (ACTIVE_OVER_CONTACT if index == 0 else CONTACT_TO_GATE))
-            if index == len(strip.nodes) - 1 and index != 0:
-                cx0 = r3(node.x0 + CONTACT_TO_GATE)
+            gap = WIDE_CONTACT_TO_GATE if node.net in wide else CONTACT_TO_GATE
+            cx0 = r3(node.x0 + (ACTIVE_OVER_CONTACT if index == 0 else gap))
             cy0, cy1 = r3(y0 + ACTIVE_OVER_CONTACT), r3(y0 + low - ACTIVE_OVER_CONTACT)
             limit = (windows or {}).get(node.net, window)
             if limit:
@@ -183,13 +187,16 @@ class Slice(Tcl):
         else:
             self.paint("metal1", r3(x - c), r3(y - c - METAL1_END), r3(x + c), r3(y + c + METAL1_END))
 
-    def via(self, x, y, landing=None):
-        """Via1 centred on (x, y) with Metal1 and Metal2 landings, their end caps along x.
-        landing gives a larger Metal1 pad (width, height) where a lone pad needs the area."""
+    def via(self, x, y, landing=None, upright=False):
+        """Via1 centred on (x, y) with Metal1 and Metal2 landings, their end caps along x, or the
+        Metal2 one along y where upright. landing gives a larger Metal1 pad (width, height)."""
         v = VIA1 / 2
         mw, mh = landing or (VIA1 + 2 * METAL1_END, VIA1 + 0.02)
         self.paint("metal1", r3(x - mw / 2), r3(y - mh / 2), r3(x + mw / 2), r3(y + mh / 2))
-        self.paint("metal2", r3(x - v - METAL1_END), r3(y - v - 0.005), r3(x + v + METAL1_END), r3(y + v + 0.005))
+        if upright:
+            self.paint("metal2", r3(x - v - 0.005), r3(y - v - METAL1_END), r3(x + v + 0.005), r3(y + v + METAL1_END))
+        else:
+            self.paint("metal2", r3(x - v - METAL1_END), r3(y - v - 0.005), r3(x + v + METAL1_END), r3(y + v + 0.005))
         # Magic's via1 area carries the 5 nm Metal2 border of its cut
         self.paint("via1", r3(x - v - 0.005), r3(y - v - 0.005), r3(x + v + 0.005), r3(y + v + 0.005))
 
@@ -212,8 +219,9 @@ class Slice(Tcl):
 
     def supply_ports(self):
         w = self.width
-        low, high = template.vref_track()
-        self.port("VREF", "metal2", 0, low, w, high, use="signal", direction="inout")
+        if self.vref:
+            low, high = template.vref_track()
+            self.port("VREF", "metal2", 0, low, w, high, use="signal", direction="inout")
         self.port("VDD", "metal1", 0, template.VDD_RAIL[0], w, template.VDD_RAIL[1], use="power", direction="inout")
         self.port("VSS", "metal1", 0, template.VSS_RAIL[0], w, template.VSS_RAIL[1], use="ground", direction="inout")
 
@@ -240,3 +248,32 @@ class Slice(Tcl):
         for low, high in zip(nmos.gates, pmos.gates):
             self.poly(low.x0, low.y1, low.x1, high.y0)
         return nmos, pmos
+
+    def via2(self, x, y):
+        """Via2 centred on (x, y) with a Metal2 landing along y and a Metal3 landing along x."""
+        v = VIA1 / 2
+        self.paint("metal2", r3(x - v - 0.005), r3(y - v - METAL1_END), r3(x + v + 0.005), r3(y + v + METAL1_END))
+        self.paint("metal3", r3(x - v - METAL1_END), r3(y - v - 0.005), r3(x + v + METAL1_END), r3(y + v + 0.005))
+        self.paint("via2", r3(x - v - 0.005), r3(y - v - 0.005), r3(x + v + 0.005), r3(y + v + 0.005))
+
+    def m3_path(self, points, width=METAL2):
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.paint("metal3", r3(min(xa, xb) - half), r3(min(ya, yb) - half), r3(max(xa, xb) + half), r3(max(ya, yb) + half))
+
+    def stack(self, x, y_from, y_to, stretch="middle"):
+        """Via1 at y_from, a Metal2 riser and Via2 at y_to, all at x. A short riser is stretched
+        about its middle, or down or up, to Metal2's least area."""
+        self.via(x, y_from, landing=(VIA1 + 0.02, VIA1 + 2 * METAL1_END), upright=True)
+        low, high = min(y_from, y_to), max(y_from, y_to)
+        least = 0.144 / METAL2 - METAL2
+        if high - low < least:
+            if stretch == "down":
+                low = high - least
+            elif stretch == "up":
+                high = low + least
+            else:
+                middle = (low + high) / 2
+                low, high = middle - least / 2, middle + least / 2
+        self.m2_path([(x, r3(low)), (x, r3(high))])
+        self.via2(x, y_to)

@@ -10,6 +10,7 @@ from isofeed.circuits import CIRCUITS
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizes"
 CELLS = sorted(CIRCUITS)
+FTL_CELLS = [cell for cell in CELLS if cell.startswith("ftl_")]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODIES = {"nmos": "VSS", "pmos": "VDD"}
 SUPPLIES = {"VDD": 1, "VSS": 0, "VREF": "VREF"}
@@ -208,7 +209,7 @@ def ftl_node(lines):
     return next(line.drain for line in lines if line.name == "Xload")
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", FTL_CELLS)
 def test_logic_in_evaluation(cell):
     lines = devices(written(cell))
     for inputs, outputs in vectors(cell):
@@ -217,7 +218,7 @@ def test_logic_in_evaluation(cell):
         assert {port: values[port] for port in outputs} == outputs, inputs
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", FTL_CELLS)
 def test_reset_holds_the_node_at_vref(cell):
     lines = devices(written(cell))
     footer = next(line for line in lines if line.name == "Xfooter")

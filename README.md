@@ -54,6 +54,7 @@ Each configuration includes a locked limits file of the same name (`signoff/isof
 | `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um |
 | `ftl_hs_sum_even` | `S = A ^ B ^ CI`, with `CON = !MAJ(A, B, CI)` | 22 | 10.56 um |
 | `ftl_hs_sum_odd` | `S = A ^ B ^ !CIN`, with `CO = MAJ(A, B, !CIN)` | 22 | 10.56 um |
+| `mirror_adder` | `S = A ^ B ^ CI`, `CO = MAJ(A, B, CI)`, static | 19 | 9.12 um |
 <!-- /cells -->
 
 Each cell has one folder, `cells/NAME/`, holding its layout generator `NAME.py`, its sizes `sizes.toml`, its schematic `NAME.spice` and its Verilog model `NAME.v`. Its LEF abstract is `lef/NAME.lef`. The schematic and the LEF are committed. `make views` rebuilds them under `build/`, and `make update` copies the rebuilt ones over the committed ones.
