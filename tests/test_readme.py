@@ -23,6 +23,8 @@ SKELETON = """# Library
 
 
 def fake_cells(folder, **sites):
+    # cells the test does not name get a fixed width, so each test states only what it varies
+    sites = {**{name: 10 for name, _ in readme.CELLS}, **sites}
     for name, body in sites.items():
         path = folder / name / f"{name}.py"
         path.parent.mkdir(parents=True, exist_ok=True)
