@@ -9,6 +9,7 @@ CELLS += ftl_hs_carry
 CELLS += ftl_hs_sum_even
 CELLS += ftl_hs_sum_odd
 CELLS += mirror_adder
+CELLS += ms_reg2
 
 CONFIGS := isofeed isofeed_half
 
@@ -23,7 +24,7 @@ SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract compare signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract compare compare-check signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -89,6 +90,9 @@ extract: cells
 compare:
 	$(PYTHON) -m isofeed.kit_area
 
+compare-check:
+	$(PYTHON) -m isofeed.kit_area --check
+
 # sign-off
 signoff: $(SIGNOFF_RUNS)
 	@if [ -f signoff/pending ]; then
@@ -115,4 +119,4 @@ $(SIGNOFF_RUNS): signoff-%: cells views
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test cells views signoff
+check: test compare-check cells views signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, and rows 21 to 24 from drawing and simulating the release 1 HS slices. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, and rows 25 and 26 from drawing the static reference cells. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -159,4 +159,17 @@ This table holds every finding against the Isofeed architecture with its fix and
      - The sum slices' load is 0.40 um, which brings that node to 0.34 V on the schematic. The carry keeps its 0.50 um load, with two devices in each branch.
      - Sign-off ``logic`` of both sum forms at tt and ss, with the carry inputs driven at the carry's stated low level of 0.35 V.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, and rows 22 to 24 by checks on the drawn slices. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+   * - 25
+     - A register output taken from a latch node puts the output's load on the stored value.
+     - In a master-slave bit whose slave holds its value through an inverter and a transmission gate, that inverter's output is the natural ``QN``, and any load on ``QN`` then sits on the slave's hold path while ``CK`` is low.
+     - medium
+     - Each latch of ``ms_reg2`` passes data through a transmission gate and holds it with a clocked inverter, and ``QN`` comes from an inverter of its own on ``Q``. The bit has 18 transistors and the cell 40, with the shared clock driver.
+     - Sign-off ``logic`` of ``ms_reg2`` at tt and ss, and the ngspice test of its schematic in ``tests/test_static_cells.py``.
+   * - 26
+     - The static cells carry no Vref strap, so a row that places one of them between FTL slices breaks the strap there.
+     - ``mirror_adder`` and ``ms_reg2`` do not touch Vref, and the plan draws the strap only across FTL slices.
+     - low
+     - None in the cells. The tiler of the pipelined macro keeps the FTL slices of a row contiguous, or feeds each run of slices at both ends.
+     - Pending as ``plan:macro:ftl_add8p``.
+
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, and row 25 by the register's checks. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

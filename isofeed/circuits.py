@@ -160,21 +160,32 @@ def transmission_gate(name, left, right, on_high, on_low, size):
     ]
 
 
+def clocked_inverter(name, data, out, on_high, on_low, size):
+    """Drives out with !data while on_high is 1 and on_low is 0; the clock devices sit next to out."""
+    return [
+        Device(f"{name}_clock_n", "nmos", out, on_high, f"{name}_n", f"nmos.{size}"),
+        Device(f"{name}_data_n", "nmos", f"{name}_n", data, "VSS", f"nmos.{size}"),
+        Device(f"{name}_clock_p", "pmos", out, on_low, f"{name}_p", f"pmos.{size}"),
+        Device(f"{name}_data_p", "pmos", f"{name}_p", data, "VDD", f"pmos.{size}"),
+    ]
+
+
 def ms_reg2():
     # Both bits share one clock driver: ckn = !CK and ckp = CK. The master is open while CK is
     # low and the slave while CK is high, so each bit captures D on the rising edge of CK.
+    # Each latch passes data through a transmission gate and holds it with a clocked inverter,
+    # and QN comes from its own inverter so that no load on QN sits on the stored node.
     devices = inverter("clock_n", "CK", "ckn", "clock") + inverter("clock_p", "ckn", "ckp", "clock")
     for bit in (0, 1):
-        m, mb, mf, s = (f"{net}{bit}" for net in ("m", "mb", "mf", "s"))
+        m, mb, s = (f"{net}{bit}" for net in ("m", "mb", "s"))
         q, qn = f"Q{bit}", f"QN{bit}"
         devices += transmission_gate(f"input{bit}", f"D{bit}", m, "ckn", "ckp", "pass")
         devices += inverter(f"master{bit}", m, mb, "latch")
-        devices += inverter(f"master_keep{bit}", mb, mf, "latch")
-        devices += transmission_gate(f"master_hold{bit}", mf, m, "ckp", "ckn", "pass")
+        devices += clocked_inverter(f"master_keep{bit}", mb, m, "ckp", "ckn", "latch")
         devices += transmission_gate(f"slave_pass{bit}", mb, s, "ckp", "ckn", "pass")
         devices += inverter(f"slave{bit}", s, q, "output")
-        devices += inverter(f"slave_keep{bit}", q, qn, "output")
-        devices += transmission_gate(f"slave_hold{bit}", qn, s, "ckn", "ckp", "pass")
+        devices += clocked_inverter(f"slave_keep{bit}", q, s, "ckn", "ckp", "latch")
+        devices += inverter(f"slave_out{bit}", q, qn, "output")
     ports = ("CK", "D0", "D1", "Q0", "Q1", "QN0", "QN1", "VDD", "VSS")
     return Circuit("ms_reg2", ports, tuple(devices), REGISTER_SIZES, ("Q0", "Q1", "QN0", "QN1"))
 

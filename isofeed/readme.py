@@ -15,7 +15,11 @@ CELLS = [
     ("ftl_hs_sum_even", "`S = A ^ B ^ CI`, with `CON = !MAJ(A, B, CI)`"),
     ("ftl_hs_sum_odd", "`S = A ^ B ^ !CIN`, with `CO = MAJ(A, B, !CIN)`"),
     ("mirror_adder", "`S = A ^ B ^ CI`, `CO = MAJ(A, B, CI)`, static"),
+    ("ms_reg2", "two positive-edge master-slave bits, `Q` and `QN`"),
 ]
+# rows of the kit comparison report that the cell table quotes
+KIT_ROWS = {"mirror_adder": ("full adder", "of the kit's full adder"),
+            "ms_reg2": ("register bit", "per bit of `sg13g2_dfrbp_1`")}
 HS_CARRY = "ftl_hs_carry"
 HS_SUMS = ("ftl_hs_sum_even", "ftl_hs_sum_odd")
 
@@ -66,9 +70,36 @@ def hs_pitch(counts):
     return counts[HS_CARRY] + max(counts[name] for name in HS_SUMS)
 
 
-def cell_table(counts):
-    lines = ["| cell | function | sites | width |", "|---|---|---|---|"]
-    lines += [f"| `{name}` | {function} | {counts[name]} | {width(counts[name])} |" for name, function in CELLS]
+def area(count):
+    return f"{count * template.SITE_WIDTH * template.ROW_HEIGHT:.2f} um2"
+
+
+def kit_ratios(report):
+    """The ratio and the kit's area for each cell that the kit comparison report covers."""
+    path = Path(report)
+    if not path.is_file():
+        raise ReadmeError(f"{path}: no kit comparison report; run python3 -m isofeed.kit_area")
+    rows = {}
+    for line in path.read_text().splitlines():
+        fields = [field.strip() for field in line.strip().strip("|").split("|")]
+        for name, (function, words) in KIT_ROWS.items():
+            if len(fields) == 6 and fields[0] == function:
+                kit_area, ratio = fields[2], fields[5]
+                try:
+                    float(kit_area), float(ratio)
+                except ValueError:
+                    raise ReadmeError(f"{path}: the {function} row has no figures: {line.strip()}") from None
+                rows[name] = f"{ratio} {words}, {kit_area} um2"
+    missing = sorted(set(KIT_ROWS) - set(rows))
+    if missing:
+        raise ReadmeError(f"{path}: no row for {', '.join(missing)}")
+    return rows
+
+
+def cell_table(counts, ratios):
+    lines = ["| cell | function | sites | width | area | against the kit |", "|---|---|---|---|---|---|"]
+    lines += [f"| `{name}` | {function} | {counts[name]} | {width(counts[name])} | {area(counts[name])} | {ratios.get(name, '')} |"
+              for name, function in CELLS]
     return "\n".join(lines) + "\n"
 
 
@@ -95,9 +126,9 @@ def pitch_text(counts):
     return text + "\n"
 
 
-def sections(cells):
+def sections(cells, report=ROOT / "doc" / "kit_area.md"):
     counts = {name: generator_sites(cells, name) for name, _ in CELLS}
-    return {"cells": cell_table(counts), "template": template_table(), "pitch": pitch_text(counts)}
+    return {"cells": cell_table(counts, kit_ratios(report)), "template": template_table(), "pitch": pitch_text(counts)}
 
 
 def rewrite(text, parts):
@@ -115,10 +146,10 @@ def rewrite(text, parts):
     return text
 
 
-def stale(readme, cells):
+def stale(readme, cells, report=ROOT / "doc" / "kit_area.md"):
     """Names of the marked parts of readme that differ from what would be written."""
     text = Path(readme).read_text()
-    parts = sections(cells)
+    parts = sections(cells, report)
     return [key for key in SECTIONS if rewrite(text, {key: parts[key]}) != text]
 
 
@@ -127,17 +158,18 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="exit 1 when README.md differs from what would be written")
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of cell generators")
+    parser.add_argument("--kit-report", default=str(ROOT / "doc" / "kit_area.md"), help="the kit comparison report")
     args = parser.parse_args(argv)
     readme = Path(args.readme)
     try:
         if args.check:
-            differing = stale(readme, args.cells)
+            differing = stale(readme, args.cells, args.kit_report)
             if differing:
                 print(f"{readme}: out of date in {', '.join(differing)}; run python3 -m isofeed.readme", file=sys.stderr)
                 return 1
             return 0
         text = readme.read_text()
-        written = rewrite(text, sections(args.cells))
+        written = rewrite(text, sections(args.cells, args.kit_report))
     except (ReadmeError, OSError) as error:
         print(f"readme: {error}", file=sys.stderr)
         return 1

@@ -83,7 +83,7 @@ def test_hand_edit_fails_check(library):
 def test_changed_template_number_fails_check(library, monkeypatch):
     path, cells = library
     monkeypatch.setattr(template, "ROW_HEIGHT", 3.92)
-    assert readme.stale(path, cells) == ["template"]
+    assert readme.stale(path, cells) == ["cells", "template"]
     assert check(path, cells) == 1
 
 
@@ -207,3 +207,38 @@ def test_pitch_at_limit_states_no_excess(tmp_path):
 def test_drawn_pitch_within_limit():
     counts = {name: readme.generator_sites(Path("cells"), name) for name, _ in readme.CELLS}
     assert readme.hs_pitch(counts) <= template.HS_PITCH_LIMIT_SITES
+
+
+# kit comparison
+KIT_REPORT = """| function | kit | kit area (um2) | Isofeed | Isofeed area (um2) | ratio |
+|---|---|---|---|---|---|
+| full adder | 2 x sg13g2_xnor2_1 | 50.80 | `mirror_adder` | 34.47 | 0.68 |
+| register bit | 1 x sg13g2_dfrbp_1 | 52.62 | `ms_reg2`, per bit | 29.03 | 0.55 |
+"""
+
+
+def test_kit_ratios_quote_the_report(tmp_path):
+    report = tmp_path / "kit_area.md"
+    report.write_text(KIT_REPORT)
+    ratios = readme.kit_ratios(report)
+    assert ratios["mirror_adder"] == "0.68 of the kit's full adder, 50.80 um2"
+    assert ratios["ms_reg2"] == "0.55 per bit of `sg13g2_dfrbp_1`, 52.62 um2"
+
+
+def test_missing_kit_report_fails(tmp_path):
+    with pytest.raises(readme.ReadmeError, match="no kit comparison report"):
+        readme.kit_ratios(tmp_path / "absent.md")
+
+
+def test_kit_report_without_a_row_fails(tmp_path):
+    report = tmp_path / "kit_area.md"
+    report.write_text("\n".join(line for line in KIT_REPORT.splitlines() if "register bit" not in line))
+    with pytest.raises(readme.ReadmeError, match="no row for ms_reg2"):
+        readme.kit_ratios(report)
+
+
+def test_kit_report_with_garbled_figures_fails(tmp_path):
+    report = tmp_path / "kit_area.md"
+    report.write_text(KIT_REPORT.replace("0.68", "not drawn yet"))
+    with pytest.raises(readme.ReadmeError, match="full adder row has no figures"):
+        readme.kit_ratios(report)

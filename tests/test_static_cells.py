@@ -567,7 +567,7 @@ def test_a_clock_driver_for_each_bit_is_caught():
     assert clock_inverters(devices + extra) != CLOCK_DRIVER
 
 
-@pytest.mark.parametrize("cell, count", [("mirror_adder", 28), ("ms_reg2", 36)])
+@pytest.mark.parametrize("cell, count", [("mirror_adder", 28), ("ms_reg2", 40)])
 def test_transistor_count(cell, count, schematics):
     assert len(CIRCUITS[cell]().devices) == count
     assert len(transistors((schematics / f"{cell}.spice").read_text(), cell)) == count

@@ -4,7 +4,9 @@ Isofeed is a library of feedthrough-logic (FTL) cells for the IHP SG13G2 process
 
 An FTL gate is an NMOS logic block with a clocked PMOS load, a footer under the block and a reset transmission gate from the output node to a reference voltage, Vref. While `CLK` is high every node is held at Vref. When `CLK` falls, every node of a cascade rises together towards its switching threshold and each gate then completes a short transition once its inputs settle, so a long chain of gates evaluates much faster than a static one. The logic family is described in the thesis "Contributions to the design of high-performance circuits in CMOS technologies: the FTL-CMOS logic family" (Navarro Botello, Las Palmas, 2015).
 
-Release 1 holds the HS (pseudo-NMOS load) slices of a ripple-carry adder. The majority function is self-dual, so one carry slice serves every bit and the carry's polarity alternates from bit to bit. The sum slice comes in an even form, which works on true operands and a true carry in, and an odd form, which works on inverted operands and the inverted carry from the bit before it. Both sum forms are drawn at the same width, so every bit of a chain has the same pitch. The same slices work with Vref at 0 and at VDD/2. A static 28-transistor mirror adder, the reference slice, and a 2-bit master-slave register are still to come in release 1.
+Release 1 holds the HS (pseudo-NMOS load) slices of a ripple-carry adder. The majority function is self-dual, so one carry slice serves every bit and the carry's polarity alternates from bit to bit. The sum slice comes in an even form, which works on true operands and a true carry in, and an odd form, which works on inverted operands and the inverted carry from the bit before it. Both sum forms are drawn at the same width, so every bit of a chain has the same pitch. The same slices work with Vref at 0 and at VDD/2.
+
+Two static cells complete release 1. `mirror_adder` is the 28-transistor mirror adder, sized as the kit sizes a single-drive cell with 0.74 um NMOS and 1.12 um PMOS for every device, and is the reference beside which the FTL slices are measured. `ms_reg2` holds two positive-edge master-slave bits that share one clock driver of two inverters. Each latch passes data through a transmission gate and holds it with a clocked inverter, and each bit drives `QN` from an inverter of its own. Neither static cell touches Vref, so neither carries the Vref strap. Both route their gate nets on short Metal2 risers and Metal3 trunks inside the cell, and their pins are on Metal1.
 
 Every cell is generated from Python that writes Magic Tcl. Magic writes the layout, the schematic is written from the cell's sizes file and never from the layout, and `signoff` judges the result.
 
@@ -49,12 +51,13 @@ Each configuration includes a locked limits file of the same name (`signoff/isof
 ## Cells
 
 <!-- cells -->
-| cell | function | sites | width |
-|---|---|---|---|
-| `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um |
-| `ftl_hs_sum_even` | `S = A ^ B ^ CI`, with `CON = !MAJ(A, B, CI)` | 22 | 10.56 um |
-| `ftl_hs_sum_odd` | `S = A ^ B ^ !CIN`, with `CO = MAJ(A, B, !CIN)` | 22 | 10.56 um |
-| `mirror_adder` | `S = A ^ B ^ CI`, `CO = MAJ(A, B, CI)`, static | 19 | 9.12 um |
+| cell | function | sites | width | area | against the kit |
+|---|---|---|---|---|---|
+| `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um | 23.59 um2 |  |
+| `ftl_hs_sum_even` | `S = A ^ B ^ CI`, with `CON = !MAJ(A, B, CI)` | 22 | 10.56 um | 39.92 um2 |  |
+| `ftl_hs_sum_odd` | `S = A ^ B ^ !CIN`, with `CO = MAJ(A, B, !CIN)` | 22 | 10.56 um | 39.92 um2 |  |
+| `mirror_adder` | `S = A ^ B ^ CI`, `CO = MAJ(A, B, CI)`, static | 19 | 9.12 um | 34.47 um2 | 0.68 of the kit's full adder, 50.80 um2 |
+| `ms_reg2` | two positive-edge master-slave bits, `Q` and `QN` | 32 | 15.36 um | 58.06 um2 | 0.55 per bit of `sg13g2_dfrbp_1`, 52.62 um2 |
 <!-- /cells -->
 
 Each cell has one folder, `cells/NAME/`, holding its layout generator `NAME.py`, its sizes `sizes.toml`, its schematic `NAME.spice` and its Verilog model `NAME.v`. Its LEF abstract is `lef/NAME.lef`. The schematic and the LEF are committed. `make views` rebuilds them under `build/`, and `make update` copies the rebuilt ones over the committed ones.

@@ -9,9 +9,7 @@ The static reference cells stand beside the kit's own full adder and register. T
 | function | kit | kit area (um2) | Isofeed | Isofeed area (um2) | ratio |
 |---|---|---|---|---|---|
 | full adder | 1 x sg13g2_inv_1, 1 x sg13g2_nand2_1, 1 x sg13g2_o21ai_1, 2 x sg13g2_xnor2_1 | 50.80 | `mirror_adder` | 34.47 | 0.68 |
-| register bit | 1 x sg13g2_dfrbp_1 | 52.62 | `ms_reg2`, per bit | not drawn yet | not drawn yet |
-
-`lef/ms_reg2.lef` did not exist when this report was written, so the report was written with `--allow-missing`.
+| register bit | 1 x sg13g2_dfrbp_1 | 52.62 | `ms_reg2`, per bit | 29.03 | 0.55 |
 
 ## Kit full adder
 
