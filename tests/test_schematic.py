@@ -6,6 +6,7 @@ import pytest
 
 from isofeed import schematic, sizes, template
 from isofeed.circuits import CIRCUITS
+from switch_level import conducts, reached
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizes"
@@ -149,25 +150,6 @@ def test_main_rejects_an_unknown_cell(tmp_path):
 
 # switch-level logic
 
-def conducts(kind, gate):
-    return gate == (1 if kind == "nmos" else 0)
-
-
-def drivers(net, channels, fixed):
-    seen, todo, found = {net}, [net], set()
-    while todo:
-        here = todo.pop()
-        for line in channels:
-            if here in (line.drain, line.source):
-                there = line.source if here == line.drain else line.drain
-                if there in fixed:
-                    found.add(there)
-                elif there not in seen:
-                    seen.add(there)
-                    todo.append(there)
-    return found
-
-
 def settle(lines, inputs):
     """Net values at switch level. The load PMOS is weaker than any path through the NMOS block,
     so a net with a strong path ignores the load. A net with no path is Z, and one driven two ways is X."""
@@ -179,7 +161,7 @@ def settle(lines, inputs):
         strong = [line for line in on if line.name != "Xload"]
         new = {}
         for net in nets:
-            found = drivers(net, strong, fixed) or drivers(net, on, fixed)
+            found = reached(net, strong, fixed) or reached(net, on, fixed)
             levels = {fixed[driver] for driver in found}
             new[net] = levels.pop() if len(levels) == 1 else ("X" if levels else "Z")
         if all(values.get(net) == value for net, value in new.items()):

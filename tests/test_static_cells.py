@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from isofeed.circuits import CIRCUITS
+from switch_level import conducts, reached
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "static_cells"
@@ -93,25 +94,6 @@ def case_devices(name):
 
 
 # switch level
-
-def conducts(kind, gate):
-    return gate == (1 if kind == "nmos" else 0)
-
-
-def reached(net, channels, fixed):
-    seen, todo, found = {net}, [net], set()
-    while todo:
-        here = todo.pop()
-        for device in channels:
-            if here in (device.drain, device.source):
-                there = device.source if here == device.drain else device.drain
-                if there in fixed:
-                    found.add(there)
-                elif there not in seen:
-                    seen.add(there)
-                    todo.append(there)
-    return found
-
 
 def evaluate(devices, inputs, outputs):
     """Net values at switch level. A net that reaches both levels is a short, and a gate or an

@@ -93,9 +93,9 @@ The drawn HS bit pitch is 35 sites, 16.80 um. It is the width of the carry slice
 
 ## Timing of the CI run
 
-`.ci/run` on a fresh clone of commit 3fc338d, with an empty HOME and `CI=true`, took 57 s of wall time and 312 CPU-seconds on this machine's 8 cores, measured with `/usr/bin/time`. Both sign-off runs ended `SIGNOFF OPEN`. On the same commit, `make cells` took 4.5 CPU-seconds for the three slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
+`.ci/run` on a fresh clone of commit 7879ba3, with a copy of the shared lock beside it, an empty HOME and `CI=true`, took 60 s of wall time and 411 CPU-seconds on this machine's 8 cores, measured with `/usr/bin/time`. Both sign-off runs ended `SIGNOFF OPEN`. On commit 3fc338d, `make cells` took 4.5 CPU-seconds for the three HS slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
 
-The sign-off runs of that commit give these reset levels at the slow corner, as the largest distance of the slice's FTL node from Vref at the end of a 1 ns reset.
+The sign-off runs of commit 3fc338d give these reset levels at the slow corner, as the largest distance of the slice's FTL node from Vref at the end of a 1 ns reset.
 
 | slice | Vref = 0 | Vref = VDD/2 |
 |---|---|---|
