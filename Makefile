@@ -24,7 +24,7 @@ SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract compare compare-check signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract lib compare compare-check compare-delay signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -77,14 +77,42 @@ build/views/%.spice: cells/%/sizes.toml $(PACKAGE)
 $(ABSTRACTS): build/lef/%.lef: $(PACKAGE)
 	$(PYTHON) -m isofeed.lef $* --out $@
 
-update: views
+update: views lib
 	@for cell in $(CELLS); do
 	  cp -v build/views/$$cell.spice cells/$$cell/$$cell.spice
 	  cp -v build/lef/$$cell.lef lef/$$cell.lef
 	done
+	cp -v $(LIBRARIES) lib/
+	$(PYTHON) -m isofeed.specify
 
-extract: cells
+extract: build/extracted/.done
+
+build/extracted/.done: $(LAYOUTS) $(wildcard cells/*/*.spice)
 	signoff extract signoff/isofeed.toml
+	touch $@
+
+# characterisation: one run for each cell, corner and Vref value, then one library for each corner and Vref
+CORNERS := tt ss
+FTL_CELLS := $(filter ftl_%,$(CELLS))
+STATIC_CELLS := $(filter-out ftl_%,$(CELLS))
+RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(cell)_$(corner)_zero.json) \
+             $(foreach cell,$(FTL_CELLS),build/characterise/$(cell)_$(corner)_half.json))
+LIBRARIES := $(foreach corner,$(CORNERS),build/lib/isofeed_$(corner)_vref0.lib build/lib/isofeed_$(corner)_vrefhalf.lib)
+
+lib: $(LIBRARIES)
+
+build/characterise/%.json: build/extracted/.done isofeed/characterise.py isofeed/measure.py
+	@name=$*; vref=$${name##*_}; rest=$${name%_*}; corner=$${rest##*_}; cell=$${rest%_*}
+	$(PYTHON) -m isofeed.characterise $$cell --corner $$corner --vref $$vref --out $@
+
+define LIBRARY_RULE
+build/lib/isofeed_$(1)_vref0.lib: $(foreach cell,$(CELLS),build/characterise/$(cell)_$(1)_zero.json) isofeed/liberty.py
+	$(PYTHON) -m isofeed.liberty --corner $(1) --vref zero --cells $(CELLS) --out $$@
+
+build/lib/isofeed_$(1)_vrefhalf.lib: $(foreach cell,$(FTL_CELLS),build/characterise/$(cell)_$(1)_half.json) isofeed/liberty.py
+	$(PYTHON) -m isofeed.liberty --corner $(1) --vref half --cells $(FTL_CELLS) --out $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call LIBRARY_RULE,$(corner))))
 
 # area beside the kit's cells
 compare:
@@ -92,6 +120,10 @@ compare:
 
 compare-check:
 	$(PYTHON) -m isofeed.kit_area --check
+
+# delay beside the kit's cells
+compare-delay:
+	$(PYTHON) -m isofeed.kit_delay
 
 # sign-off
 signoff: $(SIGNOFF_RUNS)
@@ -116,7 +148,7 @@ $(SIGNOFF_RUNS): signoff-%: cells views
 	  *) echo "signoff: signoff/$*.toml ended with exit $$status and '$$verdict'" >&2; exit 1 ;;
 	esac
 
-test:
+test: extract
 	$(PYTHON) -m pytest -q tests
 
-check: test compare-check cells views signoff
+check: test compare-check cells views lib signoff

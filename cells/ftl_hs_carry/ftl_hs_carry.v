@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // CLK and NCLK are complementary; reset holds CON at Vref, which reads as 0 at Vref = 0.
 module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
   input A, B, CI, CLK, NCLK;
@@ -7,4 +8,14 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
   wire evaluate = ~CLK & NCLK;
 
   assign CON = reset ? 1'b0 : evaluate ? ~((A & B) | (A & CI) | (B & CI)) : 1'bx;
+
+  // specify from Liberty
+  // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  specify
+    (A => CON) = (0.135, 0.365);
+    (B => CON) = (0.136, 0.366);
+    (CI => CON) = (0.069, 0.351);
+    (CLK => CON) = (0.241, 0.086);
+  endspecify
+  // end specify
 endmodule

@@ -19,6 +19,6 @@ Xcarry sn CON p VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xany_x p ab f VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xany_y p bb f VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xany_c p CI f VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
-Xoutput_n S sn VSS VSS sg13_lv_nmos w=0.600u l=0.13u ng=1 m=1
+Xoutput_n S sn VSS VSS sg13_lv_nmos w=0.360u l=0.13u ng=1 m=1
 Xoutput_p S sn VDD VDD sg13_lv_pmos w=0.960u l=0.13u ng=1 m=1
 .ends

@@ -19,8 +19,8 @@ Xcarry sn CO p VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xany_x p an f VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xany_y p bn f VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
 Xany_c p CIN f VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
-Xoutput1_n so sn VSS VSS sg13_lv_nmos w=0.600u l=0.13u ng=1 m=1
+Xoutput1_n so sn VSS VSS sg13_lv_nmos w=0.360u l=0.13u ng=1 m=1
 Xoutput1_p so sn VDD VDD sg13_lv_pmos w=0.960u l=0.13u ng=1 m=1
-Xoutput2_n S so VSS VSS sg13_lv_nmos w=0.600u l=0.13u ng=1 m=1
+Xoutput2_n S so VSS VSS sg13_lv_nmos w=0.360u l=0.13u ng=1 m=1
 Xoutput2_p S so VDD VDD sg13_lv_pmos w=0.960u l=0.13u ng=1 m=1
 .ends

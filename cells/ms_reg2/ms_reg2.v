@@ -17,5 +17,20 @@ module ms_reg2 (CK, D0, D1, Q0, Q1, QN0, QN1);
   not (QN0, bit0);
   buf (Q1, bit1);
   not (QN1, bit1);
+
+  // specify from Liberty
+  // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  specify
+    (posedge CK => (Q0 +: D0)) = (0.47, 0.39);
+    (posedge CK => (Q1 +: D1)) = (0.47, 0.39);
+    (posedge CK => (QN0 : D0)) = (0.41, 0.47);
+    (posedge CK => (QN1 : D1)) = (0.4, 0.47);
+
+    $setup(D0, posedge CK, -0.2);
+    $hold(posedge CK, D0, -0.06);
+    $setup(D1, posedge CK, -0.2);
+    $hold(posedge CK, D1, -0.06);
+  endspecify
+  // end specify
 endmodule
 `endcelldefine

@@ -1,0 +1,20 @@
+`timescale 1ns/1ps
+// The carry slice at Vref = VDD/2: CLK and NCLK are complementary, and reset holds CON at
+// Vref, which is no logic value there and reads as x.
+module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
+  input A, B, CI, CLK, NCLK;
+  output CON;
+
+  wire evaluate = ~CLK & NCLK;
+
+  assign CON = evaluate ? ~((A & B) | (A & CI) | (B & CI)) : 1'bx;
+
+  // specify from Liberty
+  // written by python3 -m isofeed.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
+  specify
+    (A => CON) = (0.135, 0.354);
+    (B => CON) = (0.136, 0.353);
+    (CI => CON) = (0.069, 0.339);
+  endspecify
+  // end specify
+endmodule

@@ -1,0 +1,6 @@
+module toy_and (A, B, Y);
+  input A, B;
+  output Y;
+
+  and (Y, A, B);
+endmodule

@@ -1,0 +1,7 @@
+`timescale 1ps/1ps
+module toy_and (A, B, Y);
+  input A, B;
+  output Y;
+
+  and (Y, A, B);
+endmodule

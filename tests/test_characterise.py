@@ -1,0 +1,180 @@
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from isofeed import characterise, liberty, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# arcs from the functions
+
+def arcs_of(cell, half=False):
+    spec = characterise.SPECS[cell]
+    return characterise.arcs(spec.evaluating() if half else spec)
+
+
+def test_mirror_adder_arcs_and_senses():
+    table = arcs_of("mirror_adder")
+    assert sorted(table) == sorted((pin, out) for pin in ("A", "B", "CI") for out in ("S", "CO"))
+    assert characterise.sense(table[("A", "CO")], "A") == "positive_unate"
+    assert characterise.sense(table[("A", "S")], "A") == "non_unate"
+
+
+def test_carry_arcs_at_vref_zero_include_the_clock():
+    table = arcs_of("ftl_hs_carry")
+    assert ("CLK", "CON") in table and ("NCLK", "CON") not in table
+    assert characterise.sense(table[("CLK", "CON")], "CLK") == "negative_unate"
+    assert characterise.sense(table[("A", "CON")], "A") == "negative_unate"
+
+
+def test_arcs_at_vref_half_leave_the_clock_out():
+    table = arcs_of("ftl_hs_sum_odd", half=True)
+    assert not any(pin in ("CLK", "NCLK") for pin, _ in table)
+    assert ("CO", "S") in table
+
+
+def test_own_carry_moves_with_the_operands():
+    table = arcs_of("ftl_hs_sum_even")
+    moved = {change.moved for change in table[("CON", "S")]}
+    assert all(len(pins) > 1 for pins in moved)
+
+
+# waveform files
+
+def run_of(stop=1e-9):
+    return characterise.Run("r", {}, stop, ())
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no waveform"):
+        characterise.read_run(tmp_path / "run0.txt", run_of(), "cell", "tt")
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "run0.txt"
+    path.write_text("time v(A)\n0 0\n1e-12 nonsense\n")
+    with pytest.raises(characterise.CharacteriseError, match="unparsed"):
+        characterise.read_run(path, run_of(), "cell", "tt")
+
+
+def test_cut_waveform_fails(tmp_path):
+    path = tmp_path / "run0.txt"
+    path.write_text("time v(A)\n" + "".join(f"{k * 1e-11} 0\n" for k in range(20)))
+    with pytest.raises(characterise.CharacteriseError, match="ends at"):
+        characterise.read_run(path, run_of(stop=1e-9), "cell", "tt")
+
+
+def test_register_stored_value():
+    vdd = 1.2
+    run = {"v(Q0)": np.array([0.0, 1.19]), "v(QN0)": np.array([1.2, 0.02])}
+    assert characterise.stored(run, 0, 1, vdd)
+    assert not characterise.stored(run, 0, 0, vdd)
+    # within 30% of the rail, just inside and just past
+    run = {"v(Q0)": np.array([0.0, 0.85]), "v(QN0)": np.array([1.2, 0.02])}
+    assert characterise.stored(run, 0, 1, vdd)
+    run = {"v(Q0)": np.array([0.0, 0.83]), "v(QN0)": np.array([1.2, 0.02])}
+    assert not characterise.stored(run, 0, 1, vdd)
+
+
+# ngspice
+
+def test_missing_netlist_fails(tmp_path):
+    deck = characterise.Deck("mirror_adder", characterise.SPECS["mirror_adder"], tmp_path / "absent.spice", "tt", "zero",
+                             os.environ["PDK_ROOT"])
+    deck.add("r", {"A": 0, "B": 0, "CI": 0}, {"A": 1, "B": 0, "CI": 0}, ("A",), 20e-12, 1e-15, 1e-9)
+    with pytest.raises(characterise.CharacteriseError, match="no netlist"):
+        deck.simulate(tmp_path / "run")
+
+
+def test_ngspice_error_fails(tmp_path):
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(".subckt mirror_adder A B CI S CO VDD VSS\nXbad S A VSS VSS no_such_model w=1u l=0.13u\n.ends\n")
+    deck = characterise.Deck("mirror_adder", characterise.SPECS["mirror_adder"], netlist, "tt", "zero", os.environ["PDK_ROOT"])
+    deck.add("r", {"A": 0, "B": 0, "CI": 0}, {"A": 1, "B": 0, "CI": 0}, ("A",), 20e-12, 1e-15, 1e-9)
+    with pytest.raises(characterise.CharacteriseError):
+        deck.simulate(tmp_path / "run")
+
+
+# the libraries
+
+def test_missing_characterisation_fails(tmp_path, capsys):
+    assert liberty.main(["--corner", "tt", "--vref", "zero", "--cells", "mirror_adder", "--results", str(tmp_path)]) == 1
+    assert "no characterisation" in capsys.readouterr().err
+
+
+def test_garbled_characterisation_fails(tmp_path, capsys):
+    (tmp_path / "mirror_adder_tt_zero.json").write_text("{not json")
+    assert liberty.main(["--corner", "tt", "--vref", "zero", "--cells", "mirror_adder", "--results", str(tmp_path)]) == 1
+    assert "not JSON" in capsys.readouterr().err
+
+
+def committed_table(path, cell, output, related, group):
+    text = Path(path).read_text()
+    cell_text = text[text.index(f"cell ({cell})"):]
+    pin_text = cell_text[cell_text.index(f"pin ({output})"):]
+    arc = pin_text[pin_text.index(f'related_pin : "{related}"'):]
+    values = arc[arc.index(f"{group} (delay_3x3)"):]
+    values = values[values.index("values"):values.index(");")]
+    return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+
+
+def test_a_table_corner_agrees_with_a_second_simulation(tmp_path):
+    """The sign-off re-simulates one grid point of each table; this deck, written apart from the
+    characteriser with ngspice's own measures, checks the far corner of one delay table."""
+    table = committed_table(ROOT / "lib" / "isofeed_tt_vref0.lib", "mirror_adder", "CO", "CI", "cell_rise")
+    stated = table[2][2] * 1e-9
+    pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {pdk / 'osdi' / name}\n" for name in characterise.OSDI_MODELS))
+    ramp = 0.4e-9 / 0.6
+    deck = f"""mirror adder carry at the far corner of its table
+.lib {pdk / 'models' / 'cornerMOSlv.lib'} mos_tt
+.temp 25
+.include {ROOT / 'build' / 'extracted' / 'mirror_adder.spice'}
+Vvdd VDD 0 1.2
+Vvss VSS 0 0
+VA A 0 1.2
+VB B 0 0
+VCI CI 0 PWL(0 0 {1e-9 - ramp / 2} 0 {1e-9 + ramp / 2} 1.2)
+Xcell A B CI S CO VDD VSS mirror_adder
+CS S 0 30f
+CCO CO 0 30f
+.control
+set num_threads=1
+tran 2p 3n
+meas tran delay trig v(CI) val=0.6 rise=1 targ v(CO) val=1.08 rise=1
+.endc
+.end
+"""
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = re.search(r"^delay\s*=\s*(\S+)", done.stdout, re.M)
+    assert done.returncode == 0 and found, done.stdout[-500:]
+    assert float(found.group(1)) == pytest.approx(stated, rel=0.05)
+
+
+def test_half_configuration_walks_as_the_characteriser_does():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "isofeed_half.toml").read_text())
+    vectors = {cell["name"]: cell.get("vectors") for cell in config["cell"]}
+    for cell in ("ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd"):
+        assert vectors[cell] == characterise.walk_vectors(cell)
+
+
+def test_walk_takes_every_change_both_ways():
+    walk = characterise.euler_walk(3)
+    steps = list(zip(walk, walk[1:]))
+    assert walk[0] == walk[-1] == (0, 0, 0)
+    assert len(steps) == len(set(steps)) == 24
+    assert all(sum(a != b for a, b in zip(before, after)) == 1 for before, after in steps)
+
+
+def test_specify_blocks_are_current():
+    done = subprocess.run(["python3", "-m", "isofeed.specify", "--check"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert done.returncode == 0, done.stderr

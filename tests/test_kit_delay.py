@@ -1,0 +1,488 @@
+import bisect
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from isofeed import kit_area, kit_delay
+from isofeed.kit_delay import Arc, KitDelayError
+
+CASES = Path(__file__).resolve().parent / "cases" / "kit_delay"
+
+# The standard output of a real run of build/kit_delay/full_adder.tcl (OpenSTA 3.1.0), recorded unchanged.
+RECORDED = (CASES / "full_adder_sta_recorded.txt").read_text()
+SMALL = CASES / "small.lib"
+SMALL_TEXT = SMALL.read_text()
+
+CELLS = {"sg13g2_inv_1": 1, "sg13g2_nand2_1": 1, "sg13g2_o21ai_1": 1, "sg13g2_xnor2_1": 2}
+
+HEADER = """library (test) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 90;
+  output_threshold_pct_fall : 10;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1, 0.4");
+    index_2 ("0.001, 0.008, 0.03");
+  }
+"""
+
+
+def section(key):
+    start = RECORDED.index(f"kit_delay path {key}\n")
+    end = RECORDED.find("kit_delay path", start + 1)
+    return RECORDED[start:end if end >= 0 else len(RECORDED)]
+
+
+def edited(old, new, key=None):
+    """The recorded report with old replaced by new, inside one path's section when key is given."""
+    if key is None:
+        assert RECORDED.count(old) == 1
+        return RECORDED.replace(old, new)
+    part = section(key)
+    assert part.count(old) == 1
+    return RECORDED.replace(part, part.replace(old, new))
+
+
+def kit_liberty():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / kit_area.LIBERTY
+    assert path.is_file(), f"no kit Liberty at {path}"
+    return path
+
+
+def library(text):
+    return kit_delay.parse_liberty(text, "test.lib")
+
+
+def arc(cell, related="A", pin="Y"):
+    return Arc(cell, related, pin, ("CI", "CO"))
+
+
+def table(name, middle):
+    rows = [[round(middle + 0.01 * (row - 1) + 0.001 * (column - 1) + (0.0 if (row, column) == (1, 1) else 0.1), 6)
+             for column in range(3)] for row in range(3)]
+    rows[1][1] = middle
+    text = ", ".join(f'"{", ".join(f"{value:g}" for value in row)}"' for row in rows)
+    return f"        {name} (delay_3x3) {{\n          values ({text});\n        }}\n"
+
+
+def project_liberty(folder, delays):
+    """A Liberty file holding the compared arcs, with the given rise and fall at the middle entry."""
+    cells = {}
+    for (cell, related, pin), (rise, fall) in delays.items():
+        cells.setdefault(cell, {}).setdefault(pin, []).append(
+            f'      timing () {{\n        related_pin : "{related}";\n' + table("cell_rise", rise) +
+            table("cell_fall", fall) + "      }\n")
+    body = "".join(f"  cell ({cell}) {{\n" + "".join(f"    pin ({pin}) {{\n      direction : output;\n" + "".join(arcs) +
+                                                       "    }\n" for pin, arcs in pins.items()) + "  }\n"
+                   for cell, pins in cells.items())
+    path = folder / "project.lib"
+    path.write_text(HEADER + body + "}\n")
+    return path
+
+
+DELAYS = {
+    ("ftl_hs_carry", "CI", "CON"): (0.101, 0.202),
+    ("ftl_hs_sum_even", "CI", "S"): (0.303, 0.204),
+    ("ftl_hs_sum_odd", "CIN", "S"): (0.105, 0.306),
+    ("mirror_adder", "CI", "CO"): (0.207, 0.108),
+    ("mirror_adder", "CI", "S"): (0.109, 0.210),
+}
+
+
+@pytest.fixture
+def recorded_run(monkeypatch):
+    """main() with the recorded sta report in place of the Yosys and sta runs."""
+    kit_liberty()
+    monkeypatch.setattr(kit_delay, "map_adder", lambda liberty, build, env: ("Yosys 0.69+post", CELLS))
+    monkeypatch.setattr(kit_delay, "run_sta", lambda build, env: ("3.1.0", RECORDED))
+
+
+def fake_tool(folder, name, version, body):
+    folder.mkdir(exist_ok=True)
+    path = folder / name
+    path.write_text(f'#!/bin/sh\nif [ "$1" = {"-V" if name == "yosys" else "-version"} ]; then echo "{version}"; exit 0; fi\n'
+                    + body)
+    path.chmod(0o755)
+    return folder
+
+
+@pytest.fixture
+def fake_kit(tmp_path):
+    liberty = tmp_path / "pdk" / kit_area.LIBERTY
+    liberty.parent.mkdir(parents=True)
+    liberty.write_text("library (fake) { }\n")
+    return liberty
+
+
+# sta report parsing
+def test_recorded_report_parses():
+    paths = kit_delay.parse_report(RECORDED)
+    assert len(paths) == 6
+    rise, fall = paths[("CI", "CO", "rise")], paths[("CI", "CO", "fall")]
+    assert (rise.delay, rise.slew, rise.cells) == (0.1708, 0.1207, ("sg13g2_inv_1", "sg13g2_o21ai_1"))
+    assert (fall.delay, fall.slew) == (0.1358, 0.0678)
+    assert (paths[("CI", "S", "rise")].delay, paths[("CI", "S", "rise")].slew) == (0.1264, 0.1093)
+    assert paths[("A", "S", "fall")].delay == 0.2679
+    assert paths[("A", "S", "rise")].cells == ("sg13g2_xnor2_1", "sg13g2_xnor2_1")
+
+
+@pytest.mark.parametrize("old, new, key, message", [
+    ("                                 0.1708   data arrival time\n", "", "CI CO rise", "0 data arrival time lines"),
+    ("0.1708   data arrival time", "0.17O8   data arrival time", "CI CO rise", "cannot read sta line"),
+    ("0.1207    0.0000    0.1708 ^ CO (out)", "0.1207    0.0000    0.1708 v CO (out)", "CI CO rise", "ends on a v edge"),
+    ("0.1207    0.0000    0.1708 ^ CO (out)", "0.1207    0.0000    0.1709 ^ CO (out)", "CI CO rise", "data arrival time is"),
+    ("0.1207    0.0000    0.1708 ^ CO (out)", "0.0000    0.1708 ^ CO (out)", "CI CO rise", "with its slew"),
+    ("Startpoint: CI (input port)", "Startpoint: B (input port)", "CI CO rise", "runs from"),
+    ("Path Type: max", "Path Type: min", "CI S fall", "not one max path"),
+    ("(Path is unconstrained)", "Warning: unit scaling", "A S rise", "cannot read sta line"),
+    ("^ _6_/A (sg13g2_xnor2_1)", "^ _6_/A sg13g2_xnor2_1", "CI S rise", "cannot read sta path point"),
+])
+def test_garbled_report_fails(old, new, key, message):
+    with pytest.raises(KitDelayError, match=message):
+        kit_delay.parse_report(edited(old, new, key))
+
+
+def test_report_with_no_path_fails():
+    part = section("CI S fall")
+    text = RECORDED.replace(part, "kit_delay path CI S fall\nNo paths found.\n\n")
+    with pytest.raises(KitDelayError, match="no path from CI to S with a fall at S"):
+        kit_delay.parse_report(text)
+
+
+def test_report_missing_a_path_fails():
+    with pytest.raises(KitDelayError, match="no report for A to S, fall"):
+        kit_delay.parse_report(RECORDED.replace(section("A S fall"), ""))
+
+
+def test_report_with_a_path_twice_fails():
+    with pytest.raises(KitDelayError, match="twice"):
+        kit_delay.parse_report(RECORDED + section("CI S rise"))
+
+
+def test_warning_before_the_paths_fails():
+    with pytest.raises(KitDelayError, match="cannot read sta line"):
+        kit_delay.parse_report("Warning: module sg13g2_inv_1 not found.\n" + RECORDED)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "Error: cannot read file.\n"])
+def test_empty_or_foreign_report_fails(text):
+    with pytest.raises(KitDelayError):
+        kit_delay.parse_report(text)
+
+
+# kit figures against the kit's own tables
+def interpolate(library, timing, kind, slew, load):
+    tables = [group for group in timing.groups if group.kind == kind]
+    assert len(tables) == 1
+    slews, loads = kit_delay.axes(library, tables[0], kind)
+    values = [kit_delay.numbers(row, kind) for row in tables[0].lists["values"][0]]
+    row = min(max(bisect.bisect(slews, slew) - 1, 0), len(slews) - 2)
+    column = min(max(bisect.bisect(loads, load) - 1, 0), len(loads) - 2)
+    x = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    y = (load - loads[column]) / (loads[column + 1] - loads[column])
+    return ((1 - x) * (1 - y) * values[row][column] + x * (1 - y) * values[row + 1][column]
+            + (1 - x) * y * values[row][column + 1] + x * y * values[row + 1][column + 1])
+
+
+def worst(library, cell, inputs, kind, edge, load):
+    """The worst of a kind of table over every arc into Y, each input edge taken at its own slew."""
+    found = []
+    for related, slews in inputs.items():
+        for timing in kit_delay.timing_groups(library, cell, "Y", related, "kit"):
+            sense = timing.attributes["timing_sense"]
+            edges = {"positive_unate": [edge], "negative_unate": [{"rise": "fall", "fall": "rise"}[edge]],
+                     "non_unate": ["rise", "fall"]}[sense]
+            found += [interpolate(library, timing, kind, slews[input_edge], load) for input_edge in edges]
+    return max(found)
+
+
+def pin_slew(key, point):
+    found = re.search(rf"^\s+([0-9.]+)\s+[0-9.]+\s+[0-9.]+ [\^v] {re.escape(point)} ", section(key), re.M)
+    return float(found.group(1))
+
+
+def test_kit_ci_to_s_from_the_kit_tables():
+    # CI drives input A of the XNOR gate on S directly, and its other input B is the XNOR of A and B.
+    library = kit_delay.read_liberty(kit_liberty())
+    paths = kit_delay.parse_report(RECORDED)
+    at_a = {"rise": 0.1, "fall": 0.1}
+    at_b = {"rise": pin_slew("A S rise", "_6_/B"), "fall": pin_slew("A S fall", "_6_/B")}
+    assert at_b == {"rise": 0.1208, "fall": 0.0778}
+    for edge in ("rise", "fall"):
+        path = paths[("CI", "S", edge)]
+        delay = worst(library, "sg13g2_xnor2_1", {"A": at_a}, f"cell_{edge}", edge, 0.008)
+        slew = worst(library, "sg13g2_xnor2_1", {"A": at_a, "B": at_b}, f"{edge}_transition", edge, 0.008)
+        assert path.delay == pytest.approx(delay, abs=1e-4)
+        assert path.slew == pytest.approx(slew, abs=1e-4)
+
+    # the edges differ by far more than the tolerance, so a swap would show
+    assert abs(paths[("CI", "S", "rise")].slew - paths[("CI", "S", "fall")].slew) > 0.03
+    assert abs(paths[("CI", "S", "rise")].delay - paths[("CI", "S", "fall")].delay) > 0.01
+
+
+# liberty lookup
+def test_rise_above_fall_is_read_by_edge():
+    # cell_rise middle entry 0.222, cell_fall middle entry 0.111 in small.lib
+    assert kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("rise_slow"), SMALL) == {"rise": 0.222, "fall": 0.111}
+
+
+def test_fall_above_rise_is_read_by_edge():
+    # cell_fall comes first in this cell: 0.244 falling, 0.133 rising
+    assert kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("fall_slow"), SMALL) == {"rise": 0.133, "fall": 0.244}
+
+
+def test_table_with_its_own_index():
+    # index_1 holds 0.1 third and index_2 holds 0.008 first, so the entries are row 3, column 1
+    assert kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("own_index"), SMALL) == {"rise": 0.305, "fall": 0.405}
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("no_slew_point", r"index_1 \(0.02, 0.4\) does not hold 0.1"),
+    ("no_load_point", r"index_2 \(0.001, 0.03\) does not hold 0.008"),
+    ("swapped_axes", "has variables"),
+    ("short_row", "not 3 by 3"),
+    ("rise_only", "cell_fall: 0 tables"),
+    ("two_arcs", "2 timing arcs from A to Y"),
+    ("absent", "0 cell groups named absent"),
+])
+def test_bad_cell_fails(cell, message):
+    with pytest.raises(KitDelayError, match=message):
+        kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc(cell), SMALL)
+
+
+def test_missing_arc_fails():
+    with pytest.raises(KitDelayError, match="0 timing arcs from B to Y"):
+        kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("rise_slow", related="B"), SMALL)
+
+
+def test_missing_pin_fails():
+    with pytest.raises(KitDelayError, match="0 pin groups named Z"):
+        kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("rise_slow", pin="Z"), SMALL)
+
+
+@pytest.mark.parametrize("entry, passes", [("0.10000005", True), ("0.1000002", False), ("0.09999995", True),
+                                           ("0.0999998", False)])
+def test_index_point_tolerance(entry, passes):
+    text = SMALL_TEXT.replace('index_1 ("0.02, 0.1, 0.4");\n    index_2 ("0.001, 0.008',
+                              f'index_1 ("0.02, {entry}, 0.4");\n    index_2 ("0.001, 0.008')
+    assert text != SMALL_TEXT
+    if passes:
+        assert kit_delay.arc_delays(library(text), arc("rise_slow"), SMALL)["rise"] == 0.222
+    else:
+        with pytest.raises(KitDelayError, match="does not hold 0.1"):
+            kit_delay.arc_delays(library(text), arc("rise_slow"), SMALL)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(KitDelayError, match="no Liberty file"):
+        kit_delay.read_liberty(tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (a) {\n  cell (b) {\n", "ends inside"),
+    ("library (a) {\n  time_unit : ;\n}\n", "has no value"),
+    ("library (a) {\n  time_unit : 1ns\n}\n", "expected ';'"),
+    ("library (a) {\n  @\n}\n", "cannot read"),
+    ("library (a) {\n  /* open\n}\n", "cannot read"),
+    ("library (a) {\n  time_unit : 1ns;\n  time_unit : 1ps;\n}\n", "second time_unit"),
+    ("library (a) { }\nlibrary (b) { }\n", "2 library groups"),
+    ("cell (a) { }\n", "0 library groups"),
+])
+def test_garbled_liberty_fails(text, message):
+    with pytest.raises(KitDelayError, match=message):
+        library(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit"),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);", "capacitive_load_unit"),
+    ("capacitive_load_unit (1, pf);", "", "capacitive_load_unit"),
+])
+def test_other_units_fail(old, new, message):
+    with pytest.raises(KitDelayError, match=message):
+        kit_delay.check_units(library(SMALL_TEXT.replace(old, new)), SMALL)
+
+
+def test_units_of_both_libraries_pass():
+    kit_delay.check_units(kit_delay.read_liberty(SMALL), SMALL)
+    kit_delay.check_units(kit_delay.read_liberty(kit_liberty()), kit_liberty())
+
+
+# thresholds
+def test_thresholds_read():
+    values = kit_delay.thresholds(kit_delay.read_liberty(SMALL), SMALL)
+    assert (values["output_threshold_pct_rise"], values["output_threshold_pct_fall"]) == (90, 10)
+    kit = kit_delay.thresholds(kit_delay.read_liberty(kit_liberty()), kit_liberty())
+    assert (kit["output_threshold_pct_rise"], kit["output_threshold_pct_fall"]) == (50, 50)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  output_threshold_pct_fall : 10;\n", "", "no output_threshold_pct_fall"),
+    ("output_threshold_pct_fall : 10;", "output_threshold_pct_fall : ten;", "not a number"),
+    ("output_threshold_pct_fall : 10;", "output_threshold_pct_fall : 100;", "not between 0 and 100"),
+])
+def test_bad_thresholds_fail(old, new, message):
+    with pytest.raises(KitDelayError, match=message):
+        kit_delay.thresholds(library(SMALL_TEXT.replace(old, new)), SMALL)
+
+
+def thresholds(input_rise=50, input_fall=50, rise=50, fall=50):
+    values = dict.fromkeys(kit_delay.THRESHOLDS, 50.0)
+    values.update(input_threshold_pct_rise=input_rise, input_threshold_pct_fall=input_fall,
+                  output_threshold_pct_rise=rise, output_threshold_pct_fall=fall)
+    return values
+
+
+@pytest.mark.parametrize("rise, fall", [(51, 49), (90, 10)])
+def test_later_project_thresholds_pass(rise, fall):
+    kit_delay.check_thresholds(thresholds(rise=rise, fall=fall), thresholds())
+
+
+@pytest.mark.parametrize("rise, fall", [(50, 49), (51, 50), (49, 10), (90, 51)])
+def test_project_thresholds_not_later_fail(rise, fall):
+    with pytest.raises(KitDelayError, match="only for later project thresholds"):
+        kit_delay.check_thresholds(thresholds(rise=rise, fall=fall), thresholds())
+
+
+@pytest.mark.parametrize("project, kit", [((51, 50), (50, 50)), ((50, 50), (50, 51)), ((49, 50), (50, 50))])
+def test_other_input_thresholds_fail(project, kit):
+    with pytest.raises(KitDelayError, match="same input point"):
+        kit_delay.check_thresholds(thresholds(*project, rise=90, fall=10), thresholds(*kit))
+
+
+# report
+def test_report_rows(recorded_run, tmp_path):
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
+    text = out.read_text()
+    assert "| `ftl_hs_carry` CI to CON | 0.101 | 0.202 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |" in text
+    assert "| `ftl_hs_sum_even` CI to S | 0.303 | 0.204 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |" in text
+    assert "| `ftl_hs_sum_odd` CIN to S | 0.105 | 0.306 | CI to S |" in text
+    assert "| `mirror_adder` CI to CO | 0.207 | 0.108 | CI to CO |" in text
+    assert "| `mirror_adder` CI to S | 0.109 | 0.210 | CI to S |" in text
+    assert "| A to S | fall | sg13g2_xnor2_1, sg13g2_xnor2_1 | 0.268 | 0.072 |" in text
+    assert "| kit, `sg13g2_stdcell_typ_1p20V_25C.lib` | 50%, 50% | 50% | 50% | 20% to 80% | 20% to 80% |" in text
+    assert "end at 90% of a rising output and 10% of a falling one" in text
+    assert "`CON` of `ftl_hs_carry` swings from 0.35 V to VDD - 0.05 V" in text
+    assert str(kit_delay.ROOT) not in text and os.environ["PDK_ROOT"] not in text
+
+
+def test_missing_project_arc_fails(recorded_run, tmp_path, capsys):
+    delays = {key: value for key, value in DELAYS.items() if key[0] != "ftl_hs_sum_odd"}
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, delays))]) == 1
+    assert not out.exists()
+    assert "0 cell groups named ftl_hs_sum_odd" in capsys.readouterr().err
+
+
+def test_missing_project_liberty_fails(recorded_run, tmp_path, capsys):
+    assert kit_delay.main(["--out", str(tmp_path / "kit_delay.md"), "--liberty", str(tmp_path / "none.lib")]) == 1
+    assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_check(recorded_run, tmp_path):
+    out = tmp_path / "kit_delay.md"
+    arguments = ["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]
+    assert kit_delay.main(["--check"] + arguments) == 1
+    assert kit_delay.main(arguments) == 0
+    assert kit_delay.main(["--check"] + arguments) == 0
+    out.write_text(out.read_text().replace("| 0.101 |", "| 0.102 |"))
+    assert kit_delay.main(["--check"] + arguments) == 1
+
+
+def test_documented_commands_are_the_ones_run():
+    argv = kit_delay.yosys_command("$LIB", "build/kit_delay/full_adder.v")
+    assert argv[:-1] == kit_area.yosys_command("$LIB")[:-1]
+    assert argv[-1] == kit_area.yosys_command("$LIB")[-1] + "; write_verilog -noattr build/kit_delay/full_adder.v"
+    assert kit_delay.command_text(argv) == " ".join(argv[:-1]) + f' "{argv[-1]}"'
+    script = kit_delay.sta_script(kit_delay.BUILD / kit_delay.NETLIST)
+    assert script.count("report_checks") == 6 and "read_verilog build/kit_delay/full_adder.v" in script
+
+
+# running the tools
+def test_no_pdk_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert kit_delay.main(["--out", str(tmp_path / "kit_delay.md")]) == 1
+
+
+def test_missing_kit_liberty_fails(tmp_path):
+    with pytest.raises(KitDelayError, match="no Liberty file"):
+        kit_delay.map_adder(tmp_path / "none.lib", tmp_path / "build", dict(os.environ))
+
+
+def test_missing_yosys_fails(monkeypatch, fake_kit, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KitDelayError, match="yosys is not on PATH"):
+        kit_delay.map_adder(fake_kit, tmp_path / "build", dict(os.environ))
+
+
+def test_failing_yosys_fails(monkeypatch, fake_kit, tmp_path):
+    folder = fake_tool(tmp_path / "bin", "yosys", "Yosys 0.0", "echo \"ERROR: Can't open input file\" >&2\nexit 1\n")
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(KitDelayError, match="yosys ended with exit 1:\nERROR: Can't open input file"):
+        kit_delay.map_adder(fake_kit, tmp_path / "build", dict(os.environ))
+
+
+def test_yosys_without_netlist_fails(monkeypatch, fake_kit, tmp_path):
+    stat = (Path(__file__).resolve().parent / "cases" / "kit_area" / "full_adder_stat_recorded.txt").read_text()
+    (tmp_path / "stat.txt").write_text(stat)
+    folder = fake_tool(tmp_path / "bin", "yosys", "Yosys 0.0", f"cat {tmp_path / 'stat.txt'}\n")
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(KitDelayError, match="without writing"):
+        kit_delay.map_adder(fake_kit, tmp_path / "build", dict(os.environ))
+
+
+def test_missing_sta_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(KitDelayError, match="sta is not on PATH"):
+        kit_delay.run_sta(tmp_path, dict(os.environ))
+
+
+def test_failing_sta_fails(monkeypatch, tmp_path):
+    folder = fake_tool(tmp_path / "bin", "sta", "3.1.0", "echo 'Error: cannot read file x.lib.'\nexit 1\n")
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(KitDelayError, match="sta ended with exit 1:\nError: cannot read file"):
+        kit_delay.run_sta(tmp_path, dict(os.environ))
+
+
+def test_sta_writing_to_stderr_fails(monkeypatch, tmp_path):
+    folder = fake_tool(tmp_path / "bin", "sta", "3.1.0", "echo 'Error: link failed' >&2\nexit 0\n")
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(KitDelayError, match="sta ended with exit 0"):
+        kit_delay.run_sta(tmp_path, dict(os.environ))
+
+
+def test_garbled_sta_version_fails(monkeypatch, tmp_path):
+    folder = fake_tool(tmp_path / "bin", "sta", "unknown", "exit 0\n")
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(KitDelayError, match="sta -version"):
+        kit_delay.run_sta(tmp_path, dict(os.environ))
+
+
+def test_stalled_sta_fails(monkeypatch, tmp_path):
+    folder = fake_tool(tmp_path / "bin", "sta", "3.1.0", "exec sleep 5\n")
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setattr(kit_area, "TIMEOUT", 0.5)
+    with pytest.raises(kit_area.KitAreaError, match="did not end within"):
+        kit_delay.run_sta(tmp_path, dict(os.environ))
+
+
+def test_real_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit_delay, "BUILD", tmp_path / "build")
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
+    text = out.read_text()
+    assert "| `ftl_hs_carry` CI to CON | 0.101 | 0.202 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |" in text
+    assert (tmp_path / "build" / "full_adder.v").is_file()
