@@ -135,7 +135,7 @@ signoff: $(SIGNOFF_RUNS)
 	fi
 
 # Each run's output goes to a log beside its folder, because signoff empties build/signoff/NAME/ when it starts.
-$(SIGNOFF_RUNS): signoff-%: cells views
+$(SIGNOFF_RUNS): signoff-%: cells views lib
 	@mkdir -p build/signoff
 	log=build/signoff/$*.log
 	echo "signoff run signoff/$*.toml, log in $$log"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, and rows 25 and 26 from drawing the static reference cells. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, and rows 27 to 30 from characterising the cells. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - At the slow corner a node waits above VDD/2, so it crosses VDD/2 long before it reaches its level.
      - high
      - A node counts as evaluated at its last entry into the band around its final level, for every delay, yield sample and loop score (see Clocking).
-     - Pending as ``plan:test:delay_band``, a test of the measure on recorded waveforms with both edges.
+     - ``tests/test_measure.py`` on waveforms of both edges, among them one that waits above VDD/2 and one that ends just outside the band, and sign-off ``arcs`` on every table of the libraries, whose output thresholds are 90% and 10%.
    * - 5
      - At Vref = VDD/2 the HS nodes were not held at Vref during reset.
      - Without a footer, a generate bit holds its node near VSS against the reset gate and draws static current from Vref.
@@ -172,4 +172,29 @@ This table holds every finding against the Isofeed architecture with its fix and
      - None in the cells. The tiler of the pipelined macro keeps the FTL slices of a row contiguous, or feeds each run of slices at both ends.
      - Pending as ``plan:macro:ftl_add8p``.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, and row 25 by the register's checks. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+   * - 27
+     - At Vref = VDD/2 no Liberty function can state an FTL cell's reset level.
+     - A reset holds the node at 0.6 V, which is neither 0 nor 1, so a function with ``CLK`` in it is wrong in reset and one without it is wrong there too.
+     - medium
+     - The libraries at Vref = VDD/2 leave ``CLK`` out of the function and hold every arc while ``CLK`` is low. The configuration judges these cells through vectors that leave the reset unjudged, and their Verilog there, ``cells/NAME/NAME_half.v``, reads x in reset.
+     - Sign-off ``logic``, ``liberty`` and ``arcs`` in ``signoff/isofeed_half.toml``.
+   * - 28
+     - An HS block's inner nodes carry charge from one input state to the next, so a delay depends on the way the inputs came.
+     - On the carry at Vref = VDD/2, B falling from A = B = CI = 1 took 136 ps when the inputs walked there and 122 ps from an operating point.
+     - medium
+     - At Vref = VDD/2 the characteriser measures each arc along the same walk of single-input changes that the sign-off's vectors take, written once by ``isofeed.characterise.walk_vectors``.
+     - Sign-off ``arcs`` at Vref = VDD/2, and ``test_half_configuration_walks_as_the_characteriser_does``.
+   * - 29
+     - The even sum slice's single output inverter rose slowly on its reduced-swing input.
+     - At the slow corner S reached 0.887 V in 1 ns against a band from 0.972 V, with a 0.60 um output NMOS.
+     - medium
+     - The sum slices' output NMOS is 0.36 um, and the slow corner's characterisation runs twice as long.
+     - Sign-off ``arcs`` of both sum forms at the slow corner.
+   * - 30
+     - The slowest side state at the middle of the grid was not the slowest at its corners.
+     - The carry's CI to CON fall at 20 ps and 30 fF at the slow corner gave 1012 ps in the table and 1224 ps in another side state.
+     - medium
+     - Every side state within 15% of the slowest at the middle of the grid is carried through the grid, and each point keeps the slowest.
+     - Sign-off ``arcs`` at both corners.
+
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, and rows 4 and 27 to 30 by the characterisation's tests and sign-off checks. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

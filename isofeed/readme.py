@@ -23,7 +23,7 @@ KIT_ROWS = {"mirror_adder": ("full adder", "of the kit's full adder"),
 HS_CARRY = "ftl_hs_carry"
 HS_SUMS = ("ftl_hs_sum_even", "ftl_hs_sum_odd")
 
-SECTIONS = ("cells", "template", "pitch")
+SECTIONS = ("cells", "template", "pitch", "delay")
 
 
 class ReadmeError(RuntimeError):
@@ -126,9 +126,27 @@ def pitch_text(counts):
     return text + "\n"
 
 
-def sections(cells, report=ROOT / "doc" / "kit_area.md"):
+def delay_table(report):
+    """The delay table of the kit delay report, as it stands there."""
+    path = Path(report)
+    if not path.is_file():
+        raise ReadmeError(f"{path}: no kit delay report; run python3 -m isofeed.kit_delay")
+    lines = path.read_text().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith("| Isofeed arc |")), None)
+    if start is None:
+        raise ReadmeError(f"{path}: no delay table")
+    end = start
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    if end - start < 3:
+        raise ReadmeError(f"{path}: the delay table has no rows")
+    return "\n".join(lines[start:end]) + "\n"
+
+
+def sections(cells, report=ROOT / "doc" / "kit_area.md", delays=ROOT / "doc" / "kit_delay.md"):
     counts = {name: generator_sites(cells, name) for name, _ in CELLS}
-    return {"cells": cell_table(counts, kit_ratios(report)), "template": template_table(), "pitch": pitch_text(counts)}
+    return {"cells": cell_table(counts, kit_ratios(report)), "template": template_table(), "pitch": pitch_text(counts),
+            "delay": delay_table(delays)}
 
 
 def rewrite(text, parts):
@@ -146,10 +164,10 @@ def rewrite(text, parts):
     return text
 
 
-def stale(readme, cells, report=ROOT / "doc" / "kit_area.md"):
+def stale(readme, cells, report=ROOT / "doc" / "kit_area.md", delays=ROOT / "doc" / "kit_delay.md"):
     """Names of the marked parts of readme that differ from what would be written."""
     text = Path(readme).read_text()
-    parts = sections(cells, report)
+    parts = sections(cells, report, delays)
     return [key for key in SECTIONS if rewrite(text, {key: parts[key]}) != text]
 
 
@@ -159,17 +177,18 @@ def main(argv=None):
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of cell generators")
     parser.add_argument("--kit-report", default=str(ROOT / "doc" / "kit_area.md"), help="the kit comparison report")
+    parser.add_argument("--delay-report", default=str(ROOT / "doc" / "kit_delay.md"), help="the kit delay report")
     args = parser.parse_args(argv)
     readme = Path(args.readme)
     try:
         if args.check:
-            differing = stale(readme, args.cells, args.kit_report)
+            differing = stale(readme, args.cells, args.kit_report, args.delay_report)
             if differing:
                 print(f"{readme}: out of date in {', '.join(differing)}; run python3 -m isofeed.readme", file=sys.stderr)
                 return 1
             return 0
         text = readme.read_text()
-        written = rewrite(text, sections(args.cells, args.kit_report))
+        written = rewrite(text, sections(args.cells, args.kit_report, args.delay_report))
     except (ReadmeError, OSError) as error:
         print(f"readme: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,9 @@ SKELETON = """# Library
 
 <!-- pitch -->
 <!-- /pitch -->
+
+<!-- delay -->
+<!-- /delay -->
 """
 
 
@@ -68,7 +71,7 @@ def test_text_outside_markers_is_kept(library):
     path.write_text("intro\n" + path.read_text() + "outro\n")
     assert readme.main(["--readme", str(path), "--cells", str(cells)]) == 0
     text = path.read_text()
-    assert text.startswith("intro\n# Library") and text.endswith("<!-- /pitch -->\noutro\n")
+    assert text.startswith("intro\n# Library") and text.endswith("<!-- /delay -->\noutro\n")
     assert check(path, cells) == 0
 
 
@@ -105,7 +108,7 @@ def test_garbled_template_row_fails(library, monkeypatch):
 
 # markers
 @pytest.mark.parametrize("marker", ["<!-- cells -->", "<!-- /cells -->", "<!-- template -->", "<!-- /template -->",
-                                    "<!-- pitch -->", "<!-- /pitch -->"])
+                                    "<!-- pitch -->", "<!-- /pitch -->", "<!-- delay -->", "<!-- /delay -->"])
 def test_missing_marker_fails(library, marker):
     path, cells = library
     path.write_text(path.read_text().replace(marker, ""))
@@ -242,3 +245,40 @@ def test_kit_report_with_garbled_figures_fails(tmp_path):
     report.write_text(KIT_REPORT.replace("0.68", "not drawn yet"))
     with pytest.raises(readme.ReadmeError, match="full adder row has no figures"):
         readme.kit_ratios(report)
+
+
+# kit delay table
+
+DELAY_REPORT = """# Kit delay comparison
+
+| Isofeed arc | rise (ns) | fall (ns) |
+|---|---|---|
+| `ftl_hs_carry` CI to CON | 0.178 | 0.349 |
+
+Text after the table.
+"""
+
+
+def test_delay_table_is_quoted_whole(tmp_path):
+    report = tmp_path / "kit_delay.md"
+    report.write_text(DELAY_REPORT)
+    assert readme.delay_table(report) == "\n".join(DELAY_REPORT.splitlines()[2:5]) + "\n"
+
+
+def test_missing_delay_report_fails(tmp_path):
+    with pytest.raises(readme.ReadmeError, match="no kit delay report"):
+        readme.delay_table(tmp_path / "absent.md")
+
+
+def test_delay_report_without_table_fails(tmp_path):
+    report = tmp_path / "kit_delay.md"
+    report.write_text("# Kit delay comparison\n\nNo table here.\n")
+    with pytest.raises(readme.ReadmeError, match="no delay table"):
+        readme.delay_table(report)
+
+
+def test_delay_table_without_rows_fails(tmp_path):
+    report = tmp_path / "kit_delay.md"
+    report.write_text("| Isofeed arc | rise (ns) |\n|---|---|\n")
+    with pytest.raises(readme.ReadmeError, match="no rows"):
+        readme.delay_table(report)

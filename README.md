@@ -91,6 +91,34 @@ Every slice width is a whole number of sites. The Vref track is a pin of its own
 The drawn HS bit pitch is 35 sites, 16.80 um. It is the width of the carry slice plus that of the wider sum slice. It is 3 sites over the limit of 32 sites, and the limit stands open in signoff/pending.
 <!-- /pitch -->
 
+## Timing views
+
+Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.characterise` and `python3 -m isofeed.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold the three HS slices at Vref = VDD/2. Delays run from the input's 50% point to the output's last entry into the band within 10% of its final level, so the libraries state their output thresholds as 90% rising and 10% falling. Slews run from 20% to 80%, and the delay and slew tables take three input slews by three loads.
+
+| item | definition |
+|---|---|
+| side state | each delay is that of the slowest side state, found at the middle of the grid among every state that moves the output, with every state within 15% of it carried through the grid |
+| reduced swing | `CON` of the carry is measured on the levels it settles to, and the sum slices' `CI`, `CON`, `CIN` and `CO` are driven from 0.35 V to VDD |
+| Vref = VDD/2 | the reset level is no logic value, so the library leaves `CLK` out of the function, its arcs hold while `CLK` is low, and the slices are measured along the walk of inputs that the sign-off's vectors take; these cells' Verilog at this Vref is `cells/NAME/NAME_half.v`, which reads x in reset |
+| `ms_reg2` | clock-to-output arcs on the rising edge of `CK`, setup and hold of `D0` by bisection to 3 ps on two by two tables of clock and data slew, taken for `D1` as well since both bits are drawn alike |
+| energy | supply energy beyond the static power before and after the edge and beyond the charge that reaches the load of a rising output |
+
+`python3 -m isofeed.specify` writes each Verilog model's specify block from these libraries.
+
+## Delay against the kit
+
+`python3 -m isofeed.kit_delay` reads these delays from `lib/isofeed_tt_vref0.lib` at 0.1 ns input slew and 8 fF load, and the kit's from OpenSTA on a full adder that Yosys maps onto `sg13g2_stdcell`; `doc/kit_delay.md` gives the commands. The kit's library measures to 50% of the output edge and this one to 90% or 10%, so the table favours the kit and is no like-for-like measure.
+
+<!-- delay -->
+| Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
+|---|---|---|---|---|---|---|---|
+| `ftl_hs_carry` CI to CON | 0.178 | 0.349 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_sum_even` CI to S | 0.419 | 0.222 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_sum_odd` CIN to S | 0.220 | 0.369 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `mirror_adder` CI to CO | 0.203 | 0.223 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `mirror_adder` CI to S | 0.295 | 0.270 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+<!-- /delay -->
+
 ## Timing of the CI run
 
 `.ci/run` on a fresh clone of commit 7879ba3, with a copy of the shared lock beside it, an empty HOME and `CI=true`, took 60 s of wall time and 411 CPU-seconds on this machine's 8 cores, measured with `/usr/bin/time`. Both sign-off runs ended `SIGNOFF OPEN`. On commit 3fc338d, `make cells` took 4.5 CPU-seconds for the three HS slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
