@@ -24,7 +24,7 @@ SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract lib compare compare-check compare-delay signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract lib compare compare-check compare-delay block block-check signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -45,6 +45,9 @@ setup:
 	for tool in $(TOOLS); do
 	  command -v "$$tool" >/dev/null || missing="$$missing $$tool"
 	done
+	if [ ! -f "$${FLOW_HOME:-}/Makefile" ]; then
+	  missing="$$missing FLOW_HOME (the flow's folder)"
+	fi
 	if [ -z "$${PDK_ROOT:-}" ]; then
 	  missing="$$missing PDK_ROOT (not set)"
 	elif [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then
@@ -109,8 +112,10 @@ define LIBRARY_RULE
 build/lib/isofeed_$(1)_vref0.lib: $(foreach cell,$(CELLS),build/characterise/$(cell)_$(1)_zero.json) isofeed/liberty.py
 	$(PYTHON) -m isofeed.liberty --corner $(1) --vref zero --cells $(CELLS) --out $$@
 
-build/lib/isofeed_$(1)_vrefhalf.lib: $(foreach cell,$(FTL_CELLS),build/characterise/$(cell)_$(1)_half.json) isofeed/liberty.py
-	$(PYTHON) -m isofeed.liberty --corner $(1) --vref half --cells $(FTL_CELLS) --out $$@
+# The static cells have no Vref pin, so the libraries at Vref = VDD/2 take their results at Vref = 0.
+build/lib/isofeed_$(1)_vrefhalf.lib: $(foreach cell,$(FTL_CELLS),build/characterise/$(cell)_$(1)_half.json) \
+    $(foreach cell,$(STATIC_CELLS),build/characterise/$(cell)_$(1)_zero.json) isofeed/liberty.py
+	$(PYTHON) -m isofeed.liberty --corner $(1) --vref half --cells $(CELLS) --out $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call LIBRARY_RULE,$(corner))))
 
@@ -125,6 +130,35 @@ compare-check:
 compare-delay:
 	$(PYTHON) -m isofeed.kit_delay
 
+# routed block from the committed LEF and Liberty and the built GDS
+BLOCK := build/block/results/ihp-sg13g2/isofeed_block/base
+BLOCK_LOGS := build/block/logs/ihp-sg13g2/isofeed_block/base
+BLOCK_INPUTS := $(wildcard flow/block/*) $(wildcard lef/*.lef) lib/isofeed_tt_vref0.lib lib/isofeed_ss_vref0.lib $(LAYOUTS)
+
+block: $(BLOCK)/6_final.odb
+
+# The flow starts from an empty folder, since it keeps any stage that is newer than its inputs.
+# It runs without this make's flags, whose jobserver it would otherwise share.
+$(BLOCK)/6_final.odb: $(BLOCK_INPUTS)
+	@rm -rf build/block
+	mkdir -p build/block
+	cd build/block
+	TIMEFORMAT='block: flow took %R s wall, %U s user and %S s system CPU'
+	status=0
+	{ time env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$$FLOW_HOME/Makefile" \
+	    DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(CURDIR)/build/block NUM_CORES=2 >flow.log 2>&1 ; } 2>time.txt || status=$$?
+	if [ "$$status" -ne 0 ] || [ ! -f $(CURDIR)/$@ ]; then
+	  tail -n 40 flow.log
+	  echo "block: the flow ended with exit $$status; its log is build/block/flow.log" >&2
+	  exit 1
+	fi
+	cat time.txt
+	cd $(CURDIR)
+	$(PYTHON) -m isofeed.block --report $(BLOCK_LOGS)/6_report.json
+
+block-check:
+	$(PYTHON) -m isofeed.block
+
 # sign-off
 signoff: $(SIGNOFF_RUNS)
 	@if [ -f signoff/pending ]; then
@@ -135,7 +169,7 @@ signoff: $(SIGNOFF_RUNS)
 	fi
 
 # Each run's output goes to a log beside its folder, because signoff empties build/signoff/NAME/ when it starts.
-$(SIGNOFF_RUNS): signoff-%: cells views lib
+$(SIGNOFF_RUNS): signoff-%: cells views lib block
 	@mkdir -p build/signoff
 	log=build/signoff/$*.log
 	echo "signoff run signoff/$*.toml, log in $$log"
@@ -151,4 +185,4 @@ $(SIGNOFF_RUNS): signoff-%: cells views lib
 test: extract
 	$(PYTHON) -m pytest -q tests
 
-check: test compare-check cells views lib signoff
+check: test compare-check block-check cells views lib block signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, and rows 27 to 30 from characterising the cells. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, and rows 31 to 33 from routing the block. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -196,5 +196,23 @@ This table holds every finding against the Isofeed architecture with its fix and
      - medium
      - Every side state within 15% of the slowest at the middle of the grid is carried through the grid, and each point keeps the slowest.
      - Sign-off ``arcs`` at both corners.
+   * - 31
+     - The LEF abstracts gave only the labelled Metal1 of a pin, so a Metal2 wire of the pin's own net stood over it as an obstruction.
+     - The router found no access point for ``A`` of ``ftl_hs_carry``, ``A`` of ``mirror_adder`` and the carry inputs of both sum forms in the first routed block.
+     - high
+     - A pin holds every shape of its net that joins the labelled one through Via1 and Via2.
+     - ``tests/test_lef.py`` and sign-off ``routed``.
+   * - 32
+     - Three pins lay under Metal2 wires of other nets with no room beside them for the router's via.
+     - ``CLK`` of the carry and both sum forms and ``D0`` of ``ms_reg2`` had no access point.
+     - high
+     - Each of these pins has a Via1 and a Metal2 pad of its own in the cell, placed where the router can reach it from Metal2 or through Via2. The carry's NCLK track rose by 15 nm to make room.
+     - Sign-off ``routed``, ``drc``, ``lvs`` and ``arcs`` on the redrawn cells.
+   * - 33
+     - The router's vias overlapped the cuts of the cells, which the LEF did not show.
+     - KLayout's deck found six Via1 width errors (V1.a) and four Metal2 end-cap errors (M2.c1) where the router's vias met vias inside the two carry instances.
+     - high
+     - The LEF gives every Via1 and Via2 cut of a cell as an obstruction.
+     - ``test_cuts_of_unlabelled_nets_are_obstructions`` and sign-off ``routed``.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, and rows 4 and 27 to 30 by the characterisation's tests and sign-off checks. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, and rows 31 to 33 by the routed block. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

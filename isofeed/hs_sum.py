@@ -130,6 +130,12 @@ def draw(name, form, w):
     clk_x = cell.gate_pad(clk_p, pad_y, side="left", top=clk_p.y1)
     cell.pin("CLK", r3(clk_x - 0.08), r3(pad_y - 0.13), r3(clk_x + 0.08), r3(pad_y + 0.47))
 
+    # CLK access on Metal2 above the NCLK track, since Metal2 wires cover the pad and the
+    # router finds no place of its own for a via there
+    clk_via = r3(clk_x - 0.03)
+    cell.via(clk_via, r3(NCLK_TRACK + 0.045), landing=(0.21, 0.29), upright=True)
+    cell.paint("metal2", r3(clk_via - 0.1), r3(NCLK_TRACK - 0.1), r3(clk_x + 0.40), r3(NCLK_TRACK + 0.19))
+
     # output inverters
     if form == "odd":
         s_link, so_link = out_n.nodes[0], out_n.nodes[-1]

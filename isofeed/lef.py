@@ -13,6 +13,12 @@ METALS = (
     ("Metal2", (10, 0), (10, 25)),
     ("Metal3", (30, 0), (30, 25)),
 )
+# lower metal, upper metal, cut
+CUTS = (
+    ("Metal1", "Metal2", (19, 0)),
+    ("Metal2", "Metal3", (29, 0)),
+)
+CUT_NAMES = {(19, 0): "Via1", (29, 0): "Via2"}
 OUTLINE = (189, 4)
 GRID_NM = 5
 SITE_NM = round(template.SITE_WIDTH * 1000)
@@ -127,27 +133,57 @@ def abstract(gds, circuit):
     geometry = Geometry(gds, name)
     width = outline(geometry)
 
-    # label points on merged metal
-    pins = {port: [] for port in circuit.ports}
-    obstructions = []
+    # merged metal and the vias between layers
+    nodes = []
     for layer, drawing, label in METALS:
-        polygons = list(geometry.region(drawing).each())
-        owners = {}
+        nodes += [(layer, polygon) for polygon in geometry.region(drawing).each()]
+    parent = list(range(len(nodes)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for lower, upper, cut in CUTS:
+        for via in geometry.region(cut).each():
+            touched = [index for index, (layer, polygon) in enumerate(nodes)
+                       if layer in (lower, upper) and not (geometry.db.Region(polygon) & geometry.db.Region(via)).is_empty()]
+            for index in touched[1:]:
+                parent[root(index)] = root(touched[0])
+
+    # label points name whole nets
+    owners = {}
+    for layer, drawing, label in METALS:
         for text, point in geometry.labels(label):
-            if text not in pins:
+            if text not in circuit.ports:
                 continue
-            hits = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
+            hits = [index for index, (shape_layer, polygon) in enumerate(nodes)
+                    if shape_layer == layer and polygon.inside(point)]
             if not hits:
                 raise LefError(f"{name}: label {text} at {geometry.point(point)} lies on no {layer}")
             for index in hits:
-                owner = owners.setdefault(index, text)
+                owner = owners.setdefault(root(index), text)
                 if owner != text:
-                    raise LefError(f"{name}: ports {owner} and {text} label the same {layer} shape, a short")
-        for index, port in owners.items():
-            pins[port].append((layer, sorted(geometry.rectangles(polygons[index]), key=order)))
-        free = [box for index, polygon in enumerate(polygons) if index not in owners for box in geometry.rectangles(polygon)]
-        if free:
-            obstructions.append((layer, free))
+                    raise LefError(f"{name}: ports {owner} and {text} label the same {layer} net, a short")
+
+    pins = {port: [] for port in circuit.ports}
+    nets = {}
+    free = {}
+    for index, (layer, polygon) in enumerate(nodes):
+        group = root(index)
+        target = nets.setdefault(group, {}) if group in owners else free
+        target.setdefault(layer, []).extend(geometry.rectangles(polygon))
+    for group, shapes in nets.items():
+        pins[owners[group]].append([(layer, sorted(boxes, key=order)) for layer, boxes in sorted(shapes.items())])
+    obstructions = [(layer, free[layer]) for layer, drawing, label in METALS if layer in free]
+
+    # Cuts are obstructions, whatever their net, so that the router keeps its own vias clear of them
+    # rather than dropping one that overlaps a cut of the cell.
+    for lower, upper, cut in CUTS:
+        boxes = [box for polygon in geometry.region(cut).each() for box in geometry.rectangles(polygon)]
+        if boxes:
+            obstructions.append((CUT_NAMES[cut], boxes))
 
     missing = [port for port in circuit.ports if not pins[port]]
     if missing:
@@ -176,10 +212,12 @@ def abstract(gds, circuit):
         if port in ABUTMENT:
             lines.append("    SHAPE ABUTMENT ;")
 
-        # one PORT for each labelled shape, since separate shapes are not joined inside the cell
-        for layer, boxes in sorted(pins[port], key=lambda shape: (shape[0], [order(box) for box in shape[1]])):
-            lines += ["    PORT", f"      LAYER {layer} ;"]
-            lines += [f"        RECT {' '.join(um(v) for v in box)} ;" for box in boxes]
+        # one PORT for each labelled net, since separate nets are not joined inside the cell
+        for shapes in sorted(pins[port], key=lambda net: [(layer, [order(box) for box in boxes]) for layer, boxes in net]):
+            lines.append("    PORT")
+            for layer, boxes in shapes:
+                lines.append(f"      LAYER {layer} ;")
+                lines += [f"        RECT {' '.join(um(v) for v in box)} ;" for box in boxes]
             lines.append("    END")
         lines.append(f"  END {port}")
     if obstructions:

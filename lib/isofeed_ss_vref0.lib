@@ -116,19 +116,19 @@ library (isofeed_ss_vref0) {
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00535885;
+      capacitance : 0.00534981;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00295832;
+      capacitance : 0.0029585;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00243213;
+      capacitance : 0.00294052;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00445636;
+      capacitance : 0.00455394;
     }
     pin (VREF) {
       direction : input;
@@ -143,30 +143,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.216843, 0.359397, 0.805264", \
-          "0.194313, 0.335727, 0.781026", \
-          "0.134593, 0.274137, 0.705447" \
+          "0.218563, 0.361076, 0.806996", \
+          "0.195983, 0.337406, 0.782764", \
+          "0.13626, 0.275918, 0.707126" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.118973, 0.207432, 0.485392", \
-          "0.129167, 0.21226, 0.48517", \
-          "0.165532, 0.240683, 0.501513" \
+          "0.120024, 0.208472, 0.486478", \
+          "0.130128, 0.213244, 0.486236", \
+          "0.166377, 0.241649, 0.502552" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.364995, 0.579072, 1.24366", \
-          "0.39721, 0.610224, 1.27833", \
-          "0.558913, 0.755274, 1.40861" \
+          "0.367627, 0.581629, 1.24616", \
+          "0.399809, 0.612847, 1.2809", \
+          "0.561262, 0.757708, 1.4112" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.213768, 0.355842, 0.789303", \
-          "0.21267, 0.355051, 0.790802", \
-          "0.279877, 0.393081, 0.797164" \
+          "0.215546, 0.35753, 0.790956", \
+          "0.214409, 0.356765, 0.792461", \
+          "0.281143, 0.394537, 0.798799" \
           );
         }
       }
@@ -176,30 +176,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.218324, 0.360909, 0.806866", \
-          "0.195686, 0.337164, 0.782592", \
-          "0.135729, 0.275994, 0.706941" \
+          "0.220004, 0.362653, 0.808588", \
+          "0.197319, 0.338869, 0.78432", \
+          "0.137375, 0.277753, 0.708622" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.118927, 0.207366, 0.485378", \
-          "0.129526, 0.212253, 0.485144", \
-          "0.165775, 0.241286, 0.50226" \
+          "0.119956, 0.208488, 0.48647", \
+          "0.130461, 0.213293, 0.486239", \
+          "0.166612, 0.242245, 0.503292" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.365844, 0.580105, 1.24489", \
-          "0.397902, 0.611102, 1.27944", \
-          "0.559782, 0.756094, 1.40953" \
+          "0.368465, 0.582694, 1.24738", \
+          "0.400537, 0.613717, 1.282", \
+          "0.562117, 0.758529, 1.41211" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.213885, 0.355994, 0.789446", \
-          "0.212774, 0.355236, 0.790963", \
-          "0.280094, 0.393303, 0.797296" \
+          "0.215675, 0.357686, 0.791097", \
+          "0.214521, 0.35695, 0.79262", \
+          "0.281369, 0.394759, 0.798928" \
           );
         }
       }
@@ -209,30 +209,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.185043, 0.316009, 0.726852", \
-          "0.156938, 0.286501, 0.696539", \
-          "0.0686912, 0.188722, 0.589004" \
+          "0.186671, 0.317604, 0.728441", \
+          "0.158398, 0.288031, 0.698107", \
+          "0.0700204, 0.190228, 0.590595" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.107157, 0.188074, 0.442601", \
-          "0.116832, 0.193727, 0.44258", \
-          "0.174525, 0.23487, 0.462239" \
+          "0.10813, 0.18904, 0.443585", \
+          "0.117807, 0.194718, 0.443552", \
+          "0.175209, 0.235645, 0.46317" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.350182, 0.562973, 1.22655", \
-          "0.385238, 0.596088, 1.26192", \
-          "0.56211, 0.755514, 1.40292" \
+          "0.352775, 0.565587, 1.22904", \
+          "0.387739, 0.598643, 1.26448", \
+          "0.564375, 0.757913, 1.40548" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.212739, 0.355308, 0.789319", \
-          "0.213398, 0.354487, 0.790735", \
-          "0.291119, 0.401121, 0.798308" \
+          "0.214515, 0.357014, 0.790966", \
+          "0.21517, 0.356192, 0.792428", \
+          "0.2924, 0.402536, 0.799948" \
           );
         }
       }
@@ -242,30 +242,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.240259, 0.393416, 0.873208", \
-          "0.277466, 0.430786, 0.910835", \
-          "0.418584, 0.571858, 1.0515" \
+          "0.245027, 0.39825, 0.878131", \
+          "0.281749, 0.43516, 0.915468", \
+          "0.422599, 0.575732, 1.05563" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.140678, 0.236888, 0.538603", \
-          "0.140682, 0.236906, 0.538638", \
-          "0.177722, 0.253685, 0.538694" \
+          "0.141835, 0.238125, 0.539778", \
+          "0.141851, 0.238146, 0.539805", \
+          "0.177968, 0.25425, 0.539858" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0859895, 0.131689, 0.278148", \
-          "0.125258, 0.171241, 0.316918", \
-          "0.253013, 0.313499, 0.462902" \
+          "0.0872903, 0.133186, 0.279485", \
+          "0.126394, 0.172572, 0.318182", \
+          "0.254897, 0.315047, 0.464209" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0504358, 0.08171, 0.178341", \
-          "0.0624347, 0.0865798, 0.178397", \
-          "0.145068, 0.164561, 0.222131" \
+          "0.0508746, 0.0820558, 0.178714", \
+          "0.0622542, 0.0866601, 0.178743", \
+          "0.144724, 0.164265, 0.221969" \
           );
         }
       }
@@ -273,16 +273,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00993984, 0.00998754, 0.0100121", \
-          "0.0084853, 0.00851506, 0.00855768", \
-          "0.00445106, 0.00408748, 0.00359296" \
+          "0.0100339, 0.010081, 0.0101048", \
+          "0.00857895, 0.00860862, 0.0086509", \
+          "0.0045385, 0.00417746, 0.00368522" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00572507, -0.00838184, -0.0166903", \
-          "-0.00768492, -0.0103751, -0.0187576", \
-          "-0.0137673, -0.0167491, -0.025554" \
+          "-0.00576308, -0.00841973, -0.0167257", \
+          "-0.00772364, -0.0104136, -0.0187946", \
+          "-0.0138109, -0.0167903, -0.0255932" \
           );
         }
       }
@@ -290,16 +290,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0104686, 0.0105194, 0.0105458", \
-          "0.00901143, 0.00904586, 0.00909387", \
-          "0.00496949, 0.00460884, 0.00412046" \
+          "0.0105617, 0.0106118, 0.0106374", \
+          "0.00910404, 0.00913834, 0.00918598", \
+          "0.00505585, 0.00469774, 0.00421161" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00624503, -0.00889796, -0.0172021", \
-          "-0.00821439, -0.0109015, -0.0192787", \
-          "-0.0142959, -0.0172773, -0.0260798" \
+          "-0.00628188, -0.00893471, -0.0172364", \
+          "-0.00825197, -0.0109388, -0.0193146", \
+          "-0.0143383, -0.0173174, -0.0261179" \
           );
         }
       }
@@ -307,16 +307,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00811354, 0.00812634, 0.00813044", \
-          "0.00637054, 0.00636204, 0.00635739", \
-          "0.000101853, -0.000142546, -0.000426048" \
+          "0.008192, 0.0082047, 0.00820842", \
+          "0.00644862, 0.00644028, 0.00643561", \
+          "0.00017609, -6.63145e-05, -0.000348251" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00506568, -0.00774862, -0.0160892", \
-          "-0.00695217, -0.00967656, -0.0181045", \
-          "-0.0131748, -0.0161574, -0.0250002" \
+          "-0.0051038, -0.0077864, -0.0161246", \
+          "-0.00699112, -0.00971497, -0.018141", \
+          "-0.0132178, -0.0161983, -0.0250389" \
           );
         }
       }
@@ -324,16 +324,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0111781, 0.0111962, 0.0111833", \
-          "0.0111449, 0.0111695, 0.0111972", \
-          "0.0112204, 0.0112142, 0.0112246" \
+          "0.0114946, 0.0115197, 0.0115121", \
+          "0.0114272, 0.0114644, 0.0115096", \
+          "0.0114735, 0.0114757, 0.0115043" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000348077, 0.000351819, 0.0003545", \
-          "0.000320008, 0.000332532, 0.000344354", \
-          "0.000393552, 0.000373974, 0.000362177" \
+          "0.000307296, 0.000314642, 0.000320061", \
+          "0.000255594, 0.000279546, 0.00030215", \
+          "0.000297267, 0.000290992, 0.000299828" \
           );
         }
       }
@@ -408,7 +408,7 @@ library (isofeed_ss_vref0) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00240339;
+      capacitance : 0.00240617;
     }
     pin (B) {
       direction : input;
@@ -424,11 +424,11 @@ library (isofeed_ss_vref0) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00230572;
+      capacitance : 0.00253739;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00429546;
+      capacitance : 0.00433529;
     }
     pin (VREF) {
       direction : input;
@@ -443,30 +443,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.567494, 0.866832, 1.70933", \
-          "0.603833, 0.903167, 1.74567", \
-          "0.698625, 0.99806, 1.84065" \
+          "0.567509, 0.866853, 1.70935", \
+          "0.603849, 0.903188, 1.74569", \
+          "0.698643, 0.998082, 1.84067" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.147999, 0.310819, 0.829234", \
-          "0.148009, 0.310819, 0.829233", \
-          "0.147992, 0.310761, 0.829237" \
+          "0.148005, 0.310827, 0.829237", \
+          "0.148015, 0.310827, 0.829235", \
+          "0.147998, 0.310769, 0.82924" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.29964, 0.431744, 0.805019", \
-          "0.335193, 0.46725, 0.840423", \
-          "0.417022, 0.549314, 0.922532" \
+          "0.299654, 0.431765, 0.805038", \
+          "0.335207, 0.467267, 0.840442", \
+          "0.417035, 0.549333, 0.92255" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.058203, 0.127348, 0.353757", \
-          "0.0582783, 0.127361, 0.353766", \
-          "0.0581859, 0.12739, 0.353764" \
+          "0.0582042, 0.12735, 0.353758", \
+          "0.0582803, 0.127363, 0.353767", \
+          "0.0581872, 0.127394, 0.353765" \
           );
         }
       }
@@ -476,30 +476,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.553488, 0.852835, 1.69538", \
-          "0.589812, 0.88917, 1.73172", \
-          "0.68521, 0.984553, 1.82703" \
+          "0.554643, 0.853969, 1.69649", \
+          "0.590974, 0.890305, 1.73283", \
+          "0.686255, 0.98563, 1.82811" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.148026, 0.310783, 0.829232", \
-          "0.148019, 0.310776, 0.829234", \
-          "0.147958, 0.310823, 0.829241" \
+          "0.148046, 0.310813, 0.829229", \
+          "0.148044, 0.310808, 0.829231", \
+          "0.147952, 0.310823, 0.829246" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.301177, 0.434427, 0.808349", \
-          "0.336713, 0.469681, 0.843693", \
-          "0.418015, 0.551329, 0.925263" \
+          "0.30147, 0.4348, 0.808706", \
+          "0.337022, 0.470072, 0.84406", \
+          "0.418395, 0.551785, 0.9257" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0588455, 0.128342, 0.354846", \
-          "0.0589831, 0.128269, 0.354827", \
-          "0.0589604, 0.128448, 0.354888" \
+          "0.0588182, 0.128369, 0.354855", \
+          "0.0589699, 0.128305, 0.354839", \
+          "0.0589314, 0.128477, 0.354897" \
           );
         }
       }
@@ -509,30 +509,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.427298, 0.726773, 1.56929", \
-          "0.451408, 0.75061, 1.59306", \
-          "0.606873, 0.90491, 1.74627" \
+          "0.427318, 0.726799, 1.56932", \
+          "0.45143, 0.750637, 1.59308", \
+          "0.606892, 0.904935, 1.74629" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.147985, 0.310742, 0.829219", \
-          "0.148017, 0.310848, 0.829242", \
-          "0.14833, 0.311659, 0.829468" \
+          "0.147991, 0.31075, 0.829222", \
+          "0.148023, 0.310856, 0.829245", \
+          "0.148335, 0.311665, 0.829471" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.236878, 0.369409, 0.74304", \
-          "0.229732, 0.362099, 0.735383", \
-          "0.218563, 0.36159, 0.737205" \
+          "0.236891, 0.369424, 0.743056", \
+          "0.229748, 0.362115, 0.735399", \
+          "0.218576, 0.361605, 0.737221" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0583228, 0.127593, 0.354369", \
-          "0.0579911, 0.12753, 0.353926", \
-          "0.0732769, 0.143729, 0.36244" \
+          "0.0583262, 0.127596, 0.35437", \
+          "0.0579937, 0.127533, 0.353927", \
+          "0.0732781, 0.143731, 0.362441" \
           );
         }
       }
@@ -542,30 +542,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0932369, 0.176502, 0.427417", \
-          "0.13186, 0.215021, 0.466346", \
-          "0.232803, 0.320553, 0.571694" \
+          "0.093267, 0.17651, 0.427419", \
+          "0.131889, 0.215035, 0.466358", \
+          "0.232852, 0.320585, 0.571727" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0283537, 0.0745106, 0.22748", \
-          "0.0290526, 0.0749716, 0.227736", \
-          "0.0461618, 0.0851055, 0.229075" \
+          "0.0283599, 0.0744984, 0.227472", \
+          "0.0290585, 0.0749626, 0.227732", \
+          "0.0461759, 0.0851072, 0.229071" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.261485, 0.394814, 0.770028", \
-          "0.298459, 0.43177, 0.806819", \
-          "0.441395, 0.573717, 0.94818" \
+          "0.261526, 0.394868, 0.770056", \
+          "0.298514, 0.431816, 0.806826", \
+          "0.441449, 0.573767, 0.948218" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.057989, 0.127473, 0.354908", \
-          "0.0579907, 0.127491, 0.354912", \
-          "0.0582488, 0.127658, 0.354917" \
+          "0.0579922, 0.127477, 0.354909", \
+          "0.0579935, 0.127495, 0.354913", \
+          "0.0582563, 0.127659, 0.354916" \
           );
         }
       }
@@ -575,30 +575,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.203026, 0.361697, 0.819622", \
-          "0.232611, 0.390767, 0.848637", \
-          "0.377762, 0.538392, 0.996678" \
+          "0.203046, 0.361718, 0.819642", \
+          "0.232626, 0.390784, 0.848655", \
+          "0.377772, 0.538407, 0.996692" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0680299, 0.152078, 0.432627", \
-          "0.0679115, 0.152317, 0.432622", \
-          "0.077535, 0.167871, 0.435993" \
+          "0.0680317, 0.152081, 0.432628", \
+          "0.067914, 0.152321, 0.432624", \
+          "0.0775363, 0.167874, 0.435994" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.19615, 0.327563, 0.700711", \
-          "0.188138, 0.31969, 0.693105", \
-          "0.172306, 0.314079, 0.688211" \
+          "0.196163, 0.327578, 0.700726", \
+          "0.188149, 0.319706, 0.693121", \
+          "0.172322, 0.314094, 0.688225" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0566527, 0.126132, 0.353418", \
-          "0.0562674, 0.125982, 0.35341", \
-          "0.0776261, 0.144565, 0.359342" \
+          "0.0566553, 0.126134, 0.353419", \
+          "0.05627, 0.125986, 0.353411", \
+          "0.0776263, 0.144567, 0.359342" \
           );
         }
       }
@@ -606,16 +606,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "-0.000410747, -0.000432594, -0.00246414", \
-          "-0.00234266, -0.00235608, -0.002995", \
-          "-0.0067936, -0.00680672, -0.00675669" \
+          "-0.000411864, -0.000433746, -0.00246554", \
+          "-0.0023438, -0.00235724, -0.00299623", \
+          "-0.00679478, -0.00680792, -0.0067579" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0183275, 0.0184504, 0.0185446", \
-          "0.0199744, 0.0200861, 0.0201711", \
-          "0.0240654, 0.024162, 0.0242365" \
+          "0.0183301, 0.0184531, 0.0185472", \
+          "0.0199769, 0.0200887, 0.0201737", \
+          "0.0240679, 0.0241646, 0.024239" \
           );
         }
       }
@@ -623,16 +623,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00119811, -0.00121869, -0.00311032", \
-          "-0.00313191, -0.00314573, -0.0037367", \
-          "-0.00759163, -0.00760534, -0.00755536" \
+          "-0.00112631, -0.00114716, -0.00304969", \
+          "-0.00305999, -0.00307397, -0.00366868", \
+          "-0.00751953, -0.0075334, -0.0074835" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0185118, 0.0186499, 0.018778", \
-          "0.0201646, 0.0202877, 0.0204021", \
-          "0.0242668, 0.024368, 0.0244616" \
+          "0.0185231, 0.0186612, 0.0187894", \
+          "0.0201765, 0.0202995, 0.020414", \
+          "0.0242822, 0.0243833, 0.024477" \
           );
         }
       }
@@ -640,16 +640,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00193337, -0.00194203, -0.00291059", \
-          "-0.00237533, -0.00239342, -0.00265463", \
-          "-0.0034732, -0.00354177, -0.00353474" \
+          "-0.0019351, -0.00194378, -0.00291249", \
+          "-0.00237703, -0.00239515, -0.0026564", \
+          "-0.00347498, -0.00354356, -0.00353654" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00962562, 0.00977177, 0.00988787", \
-          "0.00928597, 0.00939058, 0.00948777", \
-          "0.00927856, 0.00931236, 0.00938209" \
+          "0.00962811, 0.00977426, 0.00989036", \
+          "0.00928843, 0.00939303, 0.00949022", \
+          "0.00928098, 0.00931477, 0.0093845" \
           );
         }
       }
@@ -657,16 +657,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00491184, 0.00503411, 0.00504924", \
-          "0.00479514, 0.00492754, 0.00498076", \
-          "0.00475165, 0.00484989, 0.00494146" \
+          "0.00472539, 0.00484762, 0.00486264", \
+          "0.00460674, 0.00473916, 0.00479233", \
+          "0.00456275, 0.00466099, 0.00475255" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0100392, 0.0102075, 0.00898023", \
-          "0.0099788, 0.0101325, 0.00888307", \
-          "0.00999632, 0.0100972, 0.00879275" \
+          "0.0100967, 0.010265, 0.00916868", \
+          "0.0100372, 0.0101908, 0.00907158", \
+          "0.0100548, 0.0101557, 0.0089826" \
           );
         }
       }
@@ -674,16 +674,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CON";
         rise_power (energy_3x3) {
           values ( \
-          "0.00143651, 0.00159173, 0.00169388", \
-          "0.00109897, 0.00122299, 0.00133418", \
-          "0.00105231, 0.00624633, 0.00634085" \
+          "0.00143463, 0.00158984, 0.001692", \
+          "0.00109705, 0.00122107, 0.00133226", \
+          "0.00105031, 0.00624433, 0.00633885" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0151274, 0.0152483, 0.0153439", \
-          "0.0145425, 0.0146424, 0.0147399", \
-          "0.0141558, 0.0141987, 0.0142843" \
+          "0.0151299, 0.0152508, 0.0153463", \
+          "0.014545, 0.0146448, 0.0147423", \
+          "0.0141582, 0.0142011, 0.0142867" \
           );
         }
       }
@@ -758,7 +758,7 @@ library (isofeed_ss_vref0) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00241187;
+      capacitance : 0.00241465;
     }
     pin (B) {
       direction : input;
@@ -774,11 +774,11 @@ library (isofeed_ss_vref0) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00230412;
+      capacitance : 0.00253577;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00432074;
+      capacitance : 0.00436057;
     }
     pin (VREF) {
       direction : input;
@@ -793,30 +793,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.300378, 0.381982, 0.633761", \
-          "0.335392, 0.416761, 0.668319", \
-          "0.418025, 0.500134, 0.751777" \
+          "0.300389, 0.381999, 0.633777", \
+          "0.335404, 0.416774, 0.668333", \
+          "0.418034, 0.500149, 0.75179" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0314262, 0.0749408, 0.229377", \
-          "0.0317161, 0.0749256, 0.229392", \
-          "0.0318474, 0.0749996, 0.229378" \
+          "0.0314283, 0.0749408, 0.229377", \
+          "0.0317137, 0.0749263, 0.229392", \
+          "0.0318515, 0.0749993, 0.229378" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.61016, 0.732482, 1.09922", \
-          "0.64669, 0.768979, 1.13573", \
-          "0.769932, 0.892387, 1.25896" \
+          "0.610184, 0.732513, 1.09925", \
+          "0.646715, 0.769011, 1.13576", \
+          "0.76997, 0.89242, 1.259" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0638526, 0.122637, 0.346175", \
-          "0.0638514, 0.122635, 0.346173", \
-          "0.0637662, 0.12271, 0.346211" \
+          "0.0638541, 0.122638, 0.346176", \
+          "0.0638529, 0.122637, 0.346173", \
+          "0.0637655, 0.122712, 0.346211" \
           );
         }
       }
@@ -826,30 +826,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.303174, 0.385058, 0.636605", \
-          "0.337366, 0.419144, 0.67087", \
-          "0.417478, 0.499343, 0.751036" \
+          "0.303598, 0.385388, 0.636921", \
+          "0.337657, 0.419579, 0.671266", \
+          "0.418136, 0.500345, 0.751959" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0321177, 0.0749044, 0.229346", \
-          "0.0316955, 0.0750326, 0.2294", \
-          "0.0321549, 0.0752078, 0.22944" \
+          "0.0321603, 0.0749353, 0.229356", \
+          "0.0317054, 0.0750234, 0.229394", \
+          "0.0322121, 0.0751774, 0.229423" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.601528, 0.724209, 1.09083", \
-          "0.638031, 0.760668, 1.12727", \
-          "0.76406, 0.886199, 1.25288" \
+          "0.602876, 0.725388, 1.09195", \
+          "0.639306, 0.761852, 1.12838", \
+          "0.765432, 0.887571, 1.25435" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0638331, 0.122644, 0.346209", \
-          "0.0638388, 0.122632, 0.346168", \
-          "0.0637619, 0.122707, 0.346164" \
+          "0.0637863, 0.1227, 0.346204", \
+          "0.0637966, 0.122692, 0.346172", \
+          "0.0638159, 0.122639, 0.346184" \
           );
         }
       }
@@ -859,30 +859,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.277439, 0.358787, 0.610298", \
-          "0.270084, 0.351897, 0.603442", \
-          "0.259072, 0.340671, 0.592352" \
+          "0.277452, 0.3588, 0.610311", \
+          "0.270102, 0.351911, 0.603455", \
+          "0.259084, 0.340687, 0.592367" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0319443, 0.0749613, 0.229393", \
-          "0.0319473, 0.0748116, 0.229322", \
-          "0.0349134, 0.0765573, 0.22981" \
+          "0.0319432, 0.0749612, 0.229393", \
+          "0.0319494, 0.0748133, 0.229322", \
+          "0.0349125, 0.0765563, 0.22981" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.491907, 0.614579, 0.981188", \
-          "0.516305, 0.638491, 1.00534", \
-          "0.671662, 0.793922, 1.16051" \
+          "0.491934, 0.614601, 0.981201", \
+          "0.516323, 0.638515, 1.00536", \
+          "0.671684, 0.793942, 1.16053" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0638135, 0.122659, 0.346215", \
-          "0.0638389, 0.122624, 0.346215", \
-          "0.0638184, 0.122759, 0.346204" \
+          "0.063814, 0.122661, 0.346207", \
+          "0.0638406, 0.122626, 0.346216", \
+          "0.0638207, 0.12276, 0.346204" \
           );
         }
       }
@@ -892,30 +892,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.301757, 0.38399, 0.635609", \
-          "0.338925, 0.421019, 0.672614", \
-          "0.482001, 0.56348, 0.814983" \
+          "0.301837, 0.384047, 0.635662", \
+          "0.338988, 0.421065, 0.672658", \
+          "0.482058, 0.56353, 0.815032" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0317787, 0.0748789, 0.229349", \
-          "0.0318451, 0.0748581, 0.22934", \
-          "0.0320585, 0.0749406, 0.229362" \
+          "0.0317903, 0.0748763, 0.229348", \
+          "0.0318533, 0.0748555, 0.229339", \
+          "0.0320588, 0.074943, 0.229363" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.148105, 0.266903, 0.634723", \
-          "0.186067, 0.304966, 0.67289", \
-          "0.287766, 0.406099, 0.774379" \
+          "0.148127, 0.266927, 0.634748", \
+          "0.186087, 0.304989, 0.672914", \
+          "0.2878, 0.406133, 0.774415" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.031623, 0.10428, 0.339702", \
-          "0.0314764, 0.104259, 0.339722", \
-          "0.0335633, 0.104657, 0.339759" \
+          "0.0316185, 0.104279, 0.339702", \
+          "0.0314709, 0.104257, 0.339722", \
+          "0.0335614, 0.104656, 0.339759" \
           );
         }
       }
@@ -925,30 +925,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.236716, 0.318063, 0.569552", \
-          "0.227733, 0.309676, 0.561367", \
-          "0.210912, 0.29308, 0.54459" \
+          "0.236729, 0.318075, 0.569564", \
+          "0.227743, 0.30969, 0.56138", \
+          "0.210922, 0.293095, 0.544603" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0316921, 0.0748069, 0.229323", \
-          "0.0312867, 0.0747683, 0.229323", \
-          "0.0354936, 0.0767135, 0.229788" \
+          "0.0316916, 0.0748072, 0.229324", \
+          "0.0312909, 0.074768, 0.229322", \
+          "0.0354965, 0.0767134, 0.229788" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.27023, 0.389169, 0.757216", \
-          "0.296451, 0.415325, 0.78333", \
-          "0.446596, 0.565169, 0.933068" \
+          "0.270242, 0.389183, 0.75723", \
+          "0.296462, 0.415338, 0.783343", \
+          "0.446605, 0.56518, 0.933079" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0414749, 0.108513, 0.341492", \
-          "0.0414783, 0.108515, 0.341474", \
-          "0.0428137, 0.108956, 0.341521" \
+          "0.0414733, 0.108513, 0.341492", \
+          "0.0414771, 0.108514, 0.341474", \
+          "0.0428128, 0.108955, 0.341521" \
           );
         }
       }
@@ -956,16 +956,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0154185, 0.0155575, 0.0156474", \
-          "0.0170505, 0.0171796, 0.0172611", \
-          "0.0211655, 0.0212828, 0.0213552" \
+          "0.015421, 0.0155601, 0.01565", \
+          "0.017053, 0.0171821, 0.0172636", \
+          "0.021168, 0.0212852, 0.0213576" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00574004, 0.00583345, 0.00595416", \
-          "0.00391501, 0.00399219, 0.00411127", \
-          "-0.00175197, -0.00167757, -0.00155912" \
+          "0.00573876, 0.00583218, 0.00595289", \
+          "0.00391367, 0.00399085, 0.00410993", \
+          "-0.0017536, -0.0016792, -0.00156075" \
           );
         }
       }
@@ -973,16 +973,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0158662, 0.0160217, 0.0161448", \
-          "0.0174867, 0.0176288, 0.0177393", \
-          "0.0215241, 0.021648, 0.0217405" \
+          "0.015875, 0.0160305, 0.0161537", \
+          "0.0174999, 0.017642, 0.0177526", \
+          "0.0215619, 0.0216859, 0.0217784" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00481816, 0.00491018, 0.00503031", \
-          "0.00298893, 0.00306589, 0.00318489", \
-          "-0.00267722, -0.00260284, -0.00248441" \
+          "0.00488947, 0.00498168, 0.00510181", \
+          "0.00306094, 0.00313791, 0.00325696", \
+          "-0.00262482, -0.00255045, -0.00243203" \
           );
         }
       }
@@ -990,16 +990,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CIN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0120229, 0.0121728, 0.012287", \
-          "0.0116809, 0.0118112, 0.011901", \
-          "0.0116504, 0.0117567, 0.0118358" \
+          "0.0120254, 0.0121753, 0.0122895", \
+          "0.0116833, 0.0118136, 0.0119035", \
+          "0.0116528, 0.0117591, 0.0118382" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000282506, 0.000363382, 0.000482639", \
-          "-0.00015812, -8.2797e-05, 3.58413e-05", \
-          "-0.00126447, -0.0011905, -0.00107357" \
+          "0.000280752, 0.000361627, 0.000480888", \
+          "-0.000159838, -8.45184e-05, 3.41188e-05", \
+          "-0.00126625, -0.00119229, -0.00107535" \
           );
         }
       }
@@ -1007,16 +1007,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0124259, 0.0125774, 0.0126932", \
-          "0.012366, 0.0125059, 0.0126107", \
-          "0.0123788, 0.0125021, 0.0125898" \
+          "0.0124835, 0.012635, 0.0127508", \
+          "0.0124244, 0.0125643, 0.0126691", \
+          "0.0124374, 0.0125606, 0.0126483" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00731334, 0.00746972, 0.00749656", \
-          "0.00718261, 0.00733613, 0.00737298", \
-          "0.00707284, 0.00721678, 0.0072942" \
+          "0.00712687, 0.00728322, 0.00731", \
+          "0.00699417, 0.00714768, 0.00718451", \
+          "0.00688392, 0.00702786, 0.00710527" \
           );
         }
       }
@@ -1024,16 +1024,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CO";
         rise_power (energy_3x3) {
           values ( \
-          "0.0200273, 0.0201599, 0.0202565", \
-          "0.01951, 0.019638, 0.0197299", \
-          "0.0190536, 0.0191609, 0.0192538" \
+          "0.0200299, 0.0201625, 0.0202591", \
+          "0.0195124, 0.0196405, 0.0197323", \
+          "0.019056, 0.0191633, 0.0192562" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00546494, 0.00559703, 0.00571424", \
-          "0.00490248, 0.00503466, 0.00515095", \
-          "0.00501252, 0.00512188, 0.00523886" \
+          "0.00546306, 0.00559515, 0.00571236", \
+          "0.00490057, 0.00503275, 0.00514904", \
+          "0.0050105, 0.00511986, 0.00523685" \
           );
         }
       }
@@ -1427,24 +1427,24 @@ library (isofeed_ss_vref0) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.00320917;
+      capacitance : 0.00321243;
     }
     pin (D0) {
       direction : input;
-      capacitance : 0.00523863;
+      capacitance : 0.0055287;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "-0.104167, 0.0286458", \
-          "-0.269987, -0.128385" \
+          "-0.102865, 0.0292969", \
+          "-0.268099, -0.128385" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "0.0104167, 0.143229", \
-          "-0.0962891, 0.0528646" \
+          "0.0110677, 0.143229", \
+          "-0.094401, 0.0547526" \
           );
         }
       }
@@ -1453,34 +1453,34 @@ library (isofeed_ss_vref0) {
         timing_type : hold_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "0.120443, 0.0345052", \
-          "0.288867, 0.18125" \
+          "0.119141, 0.0338542", \
+          "0.286979, 0.18125" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "-0.000651042, -0.0983073", \
-          "0.115169, -0.0151042" \
+          "-0.00130208, -0.0976562", \
+          "0.113281, -0.0151042" \
           );
         }
       }
     }
     pin (D1) {
       direction : input;
-      capacitance : 0.00523048;
+      capacitance : 0.00543264;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "-0.104167, 0.0286458", \
-          "-0.269987, -0.128385" \
+          "-0.102865, 0.0292969", \
+          "-0.268099, -0.128385" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "0.0104167, 0.143229", \
-          "-0.0962891, 0.0528646" \
+          "0.0110677, 0.143229", \
+          "-0.094401, 0.0547526" \
           );
         }
       }
@@ -1489,14 +1489,14 @@ library (isofeed_ss_vref0) {
         timing_type : hold_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "0.120443, 0.0345052", \
-          "0.288867, 0.18125" \
+          "0.119141, 0.0338542", \
+          "0.286979, 0.18125" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "-0.000651042, -0.0983073", \
-          "0.115169, -0.0151042" \
+          "-0.00130208, -0.0976562", \
+          "0.113281, -0.0151042" \
           );
         }
       }
@@ -1511,30 +1511,30 @@ library (isofeed_ss_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.466018, 0.52957, 0.745443", \
-          "0.502743, 0.566292, 0.782166", \
-          "0.635404, 0.698763, 0.914793" \
+          "0.467347, 0.530789, 0.74677", \
+          "0.504069, 0.567506, 0.783493", \
+          "0.636748, 0.700234, 0.916128" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0703132, 0.105963, 0.234495", \
-          "0.0703075, 0.105963, 0.234489", \
-          "0.0699359, 0.105874, 0.234453" \
+          "0.0702366, 0.106003, 0.234512", \
+          "0.0702283, 0.106001, 0.234511", \
+          "0.0701579, 0.105937, 0.234465" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.387647, 0.446346, 0.623247", \
-          "0.424778, 0.483486, 0.660395", \
-          "0.559072, 0.61773, 0.794902" \
+          "0.387856, 0.446563, 0.623449", \
+          "0.424986, 0.483701, 0.660598", \
+          "0.559346, 0.61796, 0.795136" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0799682, 0.11039, 0.21123", \
-          "0.0799819, 0.110372, 0.21123", \
-          "0.0800836, 0.110698, 0.211386" \
+          "0.0798847, 0.110294, 0.211157", \
+          "0.0798957, 0.110275, 0.211156", \
+          "0.0799606, 0.110632, 0.211327" \
           );
         }
       }
@@ -1542,16 +1542,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0327061, 0.0330568, 0.0332433", \
-          "0.0326382, 0.0328051, 0.0329824", \
-          "0.0320463, 0.0322024, 0.0323727" \
+          "0.0329047, 0.0332654, 0.0334527", \
+          "0.0328466, 0.0330132, 0.0331912", \
+          "0.0322531, 0.0324088, 0.0325796" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0328368, 0.0414295, 0.0673533", \
-          "0.0327867, 0.0411887, 0.0671029", \
-          "0.0321437, 0.0405208, 0.0664255" \
+          "0.03305, 0.0416448, 0.0675681", \
+          "0.033002, 0.0414033, 0.0673171", \
+          "0.0323575, 0.040734, 0.0666382" \
           );
         }
       }
@@ -1566,30 +1566,30 @@ library (isofeed_ss_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.465617, 0.52902, 0.744806", \
-          "0.502343, 0.565743, 0.781533", \
-          "0.63499, 0.698157, 0.914175" \
+          "0.466895, 0.5302, 0.746073", \
+          "0.503617, 0.566917, 0.782796", \
+          "0.636309, 0.699538, 0.915442" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0703162, 0.105673, 0.234208", \
-          "0.0703115, 0.105673, 0.234208", \
-          "0.0699784, 0.105618, 0.234182" \
+          "0.0702656, 0.105713, 0.234217", \
+          "0.0702582, 0.105712, 0.234216", \
+          "0.0700746, 0.105649, 0.234165" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.387076, 0.445371, 0.622192", \
-          "0.424218, 0.482525, 0.65935", \
-          "0.558508, 0.616887, 0.793935" \
+          "0.387233, 0.445503, 0.622297", \
+          "0.424374, 0.482657, 0.659457", \
+          "0.558721, 0.617043, 0.794078" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0800163, 0.110253, 0.211009", \
-          "0.0800402, 0.110241, 0.211012", \
-          "0.0802346, 0.110479, 0.211128" \
+          "0.0799148, 0.110126, 0.210907", \
+          "0.0799368, 0.110113, 0.21091", \
+          "0.0801024, 0.110377, 0.211037" \
           );
         }
       }
@@ -1597,16 +1597,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.032651, 0.0330035, 0.0331972", \
-          "0.0325777, 0.0327515, 0.0329362", \
-          "0.0319855, 0.0321486, 0.0323261" \
+          "0.0328442, 0.0332053, 0.0333991", \
+          "0.0327793, 0.0329529, 0.0331376", \
+          "0.0321855, 0.0323482, 0.0325257" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0326157, 0.0412041, 0.0671303", \
-          "0.0325628, 0.0409632, 0.0668799", \
-          "0.0319207, 0.0402968, 0.0662033" \
+          "0.0328122, 0.0414029, 0.0673289", \
+          "0.0327611, 0.0411614, 0.0670779", \
+          "0.0321174, 0.0404934, 0.0663998" \
           );
         }
       }
@@ -1621,30 +1621,30 @@ library (isofeed_ss_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.401611, 0.529798, 0.901932", \
-          "0.438908, 0.566892, 0.939083", \
-          "0.5741, 0.701466, 1.07363" \
+          "0.402172, 0.530138, 0.902284", \
+          "0.439483, 0.567229, 0.939434", \
+          "0.574536, 0.701903, 1.07401" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0349115, 0.0772009, 0.21907", \
-          "0.0349397, 0.0771519, 0.219072", \
-          "0.0349294, 0.0772209, 0.218964" \
+          "0.0349921, 0.0772338, 0.219149", \
+          "0.0349928, 0.0771802, 0.21915", \
+          "0.0349702, 0.0773204, 0.219036" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.469803, 0.587249, 0.942784", \
-          "0.506522, 0.623974, 0.979509", \
-          "0.638676, 0.75642, 1.11223" \
+          "0.470916, 0.588617, 0.944272", \
+          "0.507624, 0.625335, 0.980996", \
+          "0.640763, 0.757703, 1.1137" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0301564, 0.0692671, 0.19801", \
-          "0.0301798, 0.0692666, 0.19801", \
-          "0.0305749, 0.0695424, 0.197932" \
+          "0.0305304, 0.0694783, 0.198044", \
+          "0.0305382, 0.0694852, 0.198042", \
+          "0.0306173, 0.0696825, 0.197993" \
           );
         }
       }
@@ -1652,16 +1652,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0316704, 0.0320983, 0.0323613", \
-          "0.0316203, 0.0318575, 0.0321109", \
-          "0.0309773, 0.0311896, 0.0314336" \
+          "0.0318836, 0.0323136, 0.0325762", \
+          "0.0318356, 0.0320721, 0.0323251", \
+          "0.0311911, 0.0314028, 0.0316462" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0338725, 0.042388, 0.0682352", \
-          "0.0338046, 0.0421362, 0.0679743", \
-          "0.0332127, 0.0415336, 0.0673646" \
+          "0.0340711, 0.0425966, 0.0684446", \
+          "0.034013, 0.0423444, 0.0681831", \
+          "0.0334195, 0.04174, 0.0675716" \
           );
         }
       }
@@ -1676,30 +1676,30 @@ library (isofeed_ss_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.399439, 0.527288, 0.89938", \
-          "0.436492, 0.564417, 0.936501", \
-          "0.571128, 0.698568, 1.07101" \
+          "0.399596, 0.527434, 0.899485", \
+          "0.436646, 0.564562, 0.936607", \
+          "0.571406, 0.698787, 1.07116" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0338695, 0.0763524, 0.218039", \
-          "0.0337953, 0.0763369, 0.218052", \
-          "0.0340259, 0.0762345, 0.218042" \
+          "0.0338172, 0.0763329, 0.218039", \
+          "0.0337388, 0.0763146, 0.218051", \
+          "0.0340337, 0.0762136, 0.218034" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.467972, 0.585207, 0.940835", \
-          "0.504693, 0.621936, 0.977559", \
-          "0.636835, 0.754566, 1.11024" \
+          "0.469038, 0.586504, 0.942063", \
+          "0.50575, 0.623226, 0.978788", \
+          "0.637807, 0.755767, 1.11157" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0290011, 0.0686028, 0.197218", \
-          "0.0289999, 0.0685955, 0.197218", \
-          "0.0296074, 0.0685845, 0.197177" \
+          "0.0291916, 0.0685252, 0.19721", \
+          "0.0292127, 0.0685249, 0.197209", \
+          "0.029799, 0.0687341, 0.197151" \
           );
         }
       }
@@ -1707,16 +1707,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0314493, 0.0318729, 0.0321383", \
-          "0.0313964, 0.031632, 0.031888", \
-          "0.0307543, 0.0309656, 0.0312114" \
+          "0.0316458, 0.0320717, 0.0323369", \
+          "0.0315947, 0.0318302, 0.0320859", \
+          "0.030951, 0.0311622, 0.0314078" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0338174, 0.0423347, 0.0681891", \
-          "0.0337441, 0.0420827, 0.0679281", \
-          "0.0331519, 0.0414798, 0.067318" \
+          "0.0340106, 0.0425364, 0.068391", \
+          "0.0339457, 0.042284, 0.0681295", \
+          "0.0333519, 0.0416794, 0.0675176" \
           );
         }
       }

@@ -116,19 +116,19 @@ library (isofeed_tt_vref0) {
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00550748;
+      capacitance : 0.00549844;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00306662;
+      capacitance : 0.0030668;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00252169;
+      capacitance : 0.00303008;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00459207;
+      capacitance : 0.00469018;
     }
     pin (VREF) {
       direction : input;
@@ -143,30 +143,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.138241, 0.230383, 0.518492", \
-          "0.121266, 0.210845, 0.497643", \
-          "0.0816867, 0.163647, 0.440601" \
+          "0.139316, 0.231439, 0.519588", \
+          "0.122375, 0.211985, 0.498749", \
+          "0.0827315, 0.164727, 0.441686" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0761588, 0.133195, 0.311925", \
-          "0.0872937, 0.139963, 0.312707", \
-          "0.132245, 0.175391, 0.333753" \
+          "0.0769224, 0.133902, 0.312602", \
+          "0.0878786, 0.140604, 0.313395", \
+          "0.132783, 0.175955, 0.33441" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.20621, 0.324476, 0.688831", \
-          "0.239613, 0.355656, 0.72184", \
-          "0.408123, 0.507748, 0.855589" \
+          "0.207658, 0.325919, 0.690138", \
+          "0.241063, 0.357047, 0.723214", \
+          "0.409298, 0.509028, 0.85696" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.119334, 0.196852, 0.435129", \
-          "0.124904, 0.197521, 0.436444", \
-          "0.218953, 0.265954, 0.464201" \
+          "0.120272, 0.197793, 0.435999", \
+          "0.125779, 0.198413, 0.437359", \
+          "0.219432, 0.266586, 0.465042" \
           );
         }
       }
@@ -176,30 +176,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.139109, 0.231291, 0.519483", \
-          "0.122195, 0.211776, 0.498587", \
-          "0.0822423, 0.16443, 0.441631" \
+          "0.140161, 0.232437, 0.520572", \
+          "0.123278, 0.212901, 0.499731", \
+          "0.0832791, 0.165502, 0.442709" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0762217, 0.133193, 0.311896", \
-          "0.0877156, 0.140258, 0.312644", \
-          "0.132326, 0.175577, 0.33441" \
+          "0.0769664, 0.13389, 0.312579", \
+          "0.0882838, 0.14089, 0.313327", \
+          "0.132859, 0.176137, 0.335075" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.206694, 0.325091, 0.689535", \
-          "0.240076, 0.35615, 0.722465", \
-          "0.408702, 0.508273, 0.856123" \
+          "0.208136, 0.326529, 0.690838", \
+          "0.241519, 0.357536, 0.723837", \
+          "0.409895, 0.509589, 0.857492" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.119402, 0.196959, 0.435187", \
-          "0.124999, 0.197548, 0.436531", \
-          "0.219174, 0.266123, 0.464316" \
+          "0.120345, 0.197898, 0.436056", \
+          "0.125841, 0.198437, 0.437444", \
+          "0.219656, 0.266774, 0.465155" \
           );
         }
       }
@@ -209,30 +209,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.119139, 0.204636, 0.472855", \
-          "0.0957529, 0.177815, 0.444923", \
-          "0.027942, 0.0979447, 0.352279" \
+          "0.120107, 0.205705, 0.473914", \
+          "0.0966485, 0.17884, 0.445948", \
+          "0.0287241, 0.0988212, 0.353269" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0695725, 0.122218, 0.287973", \
-          "0.0803562, 0.128817, 0.290123", \
-          "0.152336, 0.187962, 0.318529" \
+          "0.0702531, 0.122828, 0.288614", \
+          "0.0809421, 0.129421, 0.290774", \
+          "0.152731, 0.18841, 0.319118" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.197067, 0.314499, 0.678325", \
-          "0.235131, 0.349462, 0.713851", \
-          "0.421239, 0.519287, 0.862756" \
+          "0.198482, 0.315935, 0.679638", \
+          "0.236462, 0.350908, 0.715214", \
+          "0.422384, 0.520578, 0.864129" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.118879, 0.196589, 0.435269", \
-          "0.126978, 0.198111, 0.436458", \
-          "0.231941, 0.277157, 0.468783" \
+          "0.11983, 0.197533, 0.436144", \
+          "0.127813, 0.199021, 0.437371", \
+          "0.232393, 0.277802, 0.469609" \
           );
         }
       }
@@ -242,30 +242,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.157285, 0.255786, 0.56437", \
-          "0.192997, 0.29145, 0.600378", \
-          "0.326089, 0.426204, 0.735113" \
+          "0.160032, 0.258738, 0.567449", \
+          "0.195465, 0.294097, 0.603222", \
+          "0.328801, 0.428542, 0.73757" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0904269, 0.15213, 0.345328", \
-          "0.0914532, 0.152166, 0.345431", \
-          "0.150201, 0.19305, 0.353917" \
+          "0.0911641, 0.152804, 0.346103", \
+          "0.0919571, 0.152871, 0.346216", \
+          "0.150505, 0.193378, 0.3544" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.056489, 0.0837284, 0.172216", \
-          "0.0937157, 0.122097, 0.210184", \
-          "0.192341, 0.24269, 0.350465" \
+          "0.0572123, 0.0846352, 0.173112", \
+          "0.0945212, 0.122927, 0.211021", \
+          "0.193795, 0.243871, 0.351338" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0313952, 0.0495577, 0.107585", \
-          "0.0497432, 0.0612597, 0.109642", \
-          "0.12171, 0.138454, 0.178724" \
+          "0.0314258, 0.0497669, 0.107764", \
+          "0.0496251, 0.0611961, 0.10979", \
+          "0.121691, 0.138354, 0.178546" \
           );
         }
       }
@@ -273,16 +273,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0120402, 0.0121079, 0.011741", \
-          "0.00973983, 0.00970493, 0.00953795", \
-          "0.00380976, 0.00310261, 0.00194941" \
+          "0.0121567, 0.0122226, 0.0118477", \
+          "0.0098541, 0.00981975, 0.00964966", \
+          "0.00391424, 0.00321081, 0.00206162" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.0071203, -0.0101639, -0.019632", \
-          "-0.0104823, -0.0136612, -0.0233072", \
-          "-0.0206832, -0.0245048, -0.0352586" \
+          "-0.00716432, -0.0102071, -0.0196718", \
+          "-0.0105291, -0.0137061, -0.0233489", \
+          "-0.0207396, -0.0245568, -0.0353053" \
           );
         }
       }
@@ -290,16 +290,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0126883, 0.0127615, 0.0123958", \
-          "0.0103833, 0.0103542, 0.0101948", \
-          "0.00444555, 0.00374104, 0.00259432" \
+          "0.0128036, 0.0128749, 0.0125011", \
+          "0.0104963, 0.0104677, 0.0103051", \
+          "0.00454867, 0.00384792, 0.00270518" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00776067, -0.0107985, -0.0202599", \
-          "-0.0111332, -0.014309, -0.023948", \
-          "-0.0213316, -0.0251533, -0.0359053" \
+          "-0.00780323, -0.0108404, -0.0202982", \
+          "-0.0111786, -0.0143525, -0.0239883", \
+          "-0.0213866, -0.0252038, -0.0359507" \
           );
         }
       }
@@ -307,16 +307,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00992877, 0.00993881, 0.0096899", \
-          "0.00679589, 0.00675095, 0.0066184", \
-          "-0.0041654, -0.00464771, -0.00533679" \
+          "0.010027, 0.0100364, 0.00978274", \
+          "0.00689303, 0.00684856, 0.00671437", \
+          "-0.00407475, -0.00455422, -0.00524027" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00629805, -0.00938363, -0.0189056", \
-          "-0.00972928, -0.0129588, -0.0226828", \
-          "-0.0207556, -0.0245491, -0.0353242" \
+          "-0.0063424, -0.00942693, -0.0189453", \
+          "-0.00977641, -0.013004, -0.0227243", \
+          "-0.0208109, -0.0246005, -0.0353706" \
           );
         }
       }
@@ -324,16 +324,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0137824, 0.013777, 0.0130825", \
-          "0.0137429, 0.0137541, 0.013395", \
-          "0.0140388, 0.0139754, 0.013866" \
+          "0.0141586, 0.0141633, 0.0134609", \
+          "0.0140714, 0.0140971, 0.0137521", \
+          "0.0143393, 0.0142836, 0.0141906" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000367347, 0.000374839, 0.000380566", \
-          "0.000346375, 0.000357164, 0.000369961", \
-          "0.000686811, 0.000593649, 0.000498593" \
+          "0.000310708, 0.000325203, 0.000336396", \
+          "0.000252114, 0.000279928, 0.000311193", \
+          "0.000555971, 0.000476367, 0.000407151" \
           );
         }
       }
@@ -408,7 +408,7 @@ library (isofeed_tt_vref0) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00248619;
+      capacitance : 0.00248897;
     }
     pin (B) {
       direction : input;
@@ -424,11 +424,11 @@ library (isofeed_tt_vref0) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00239053;
+      capacitance : 0.00262219;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00444454;
+      capacitance : 0.00448438;
     }
     pin (VREF) {
       direction : input;
@@ -443,30 +443,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.318927, 0.478141, 0.930507", \
-          "0.351517, 0.510648, 0.963089", \
-          "0.417659, 0.577022, 1.02947" \
+          "0.318933, 0.478151, 0.930518", \
+          "0.351525, 0.510658, 0.963099", \
+          "0.417666, 0.577032, 1.02948" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0769085, 0.163261, 0.439988", \
-          "0.0768003, 0.163264, 0.439969", \
-          "0.0769512, 0.163242, 0.439978" \
+          "0.0769118, 0.163265, 0.43999", \
+          "0.0768033, 0.163268, 0.439971", \
+          "0.0769543, 0.163246, 0.43998" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.18889, 0.268442, 0.490085", \
-          "0.219296, 0.298992, 0.520919", \
-          "0.273669, 0.353367, 0.575046" \
+          "0.188899, 0.268453, 0.490096", \
+          "0.21931, 0.299005, 0.520931", \
+          "0.273681, 0.353378, 0.575057" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0359604, 0.0769949, 0.209699", \
-          "0.036289, 0.0771034, 0.20978", \
-          "0.0362992, 0.0770192, 0.209756" \
+          "0.0359614, 0.0769966, 0.209701", \
+          "0.0362901, 0.0771058, 0.209781", \
+          "0.0362998, 0.0770209, 0.209757" \
           );
         }
       }
@@ -476,30 +476,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.310406, 0.469711, 0.922106", \
-          "0.343237, 0.502355, 0.954736", \
-          "0.409802, 0.568995, 1.0215" \
+          "0.311019, 0.470373, 0.922817", \
+          "0.343921, 0.503055, 0.955423", \
+          "0.410573, 0.569727, 1.0222" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.07696, 0.16322, 0.439983", \
-          "0.0768131, 0.163288, 0.439985", \
-          "0.0769644, 0.163261, 0.439957" \
+          "0.0769643, 0.163242, 0.43998", \
+          "0.0768127, 0.163294, 0.43999", \
+          "0.0769521, 0.163269, 0.439965" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.189662, 0.269636, 0.491704", \
-          "0.220225, 0.300178, 0.522399", \
-          "0.274027, 0.354027, 0.576103" \
+          "0.189845, 0.269843, 0.491945", \
+          "0.220548, 0.300462, 0.522661", \
+          "0.274401, 0.354328, 0.576405" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0363404, 0.0774601, 0.210289", \
-          "0.0367153, 0.0776525, 0.210326", \
-          "0.0368315, 0.0775753, 0.210301" \
+          "0.0364125, 0.0774622, 0.210297", \
+          "0.0367012, 0.0776672, 0.210327", \
+          "0.0368068, 0.0775823, 0.210296" \
           );
         }
       }
@@ -509,30 +509,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.23046, 0.389857, 0.842298", \
-          "0.260162, 0.41914, 0.871527", \
-          "0.429051, 0.586678, 1.03737" \
+          "0.230469, 0.389869, 0.842312", \
+          "0.260174, 0.419154, 0.871541", \
+          "0.429062, 0.58669, 1.03738" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0769325, 0.163167, 0.439969", \
-          "0.0768097, 0.16332, 0.439977", \
-          "0.0814402, 0.165565, 0.440492" \
+          "0.0769356, 0.163171, 0.439971", \
+          "0.0768117, 0.163324, 0.439979", \
+          "0.0814413, 0.165568, 0.440494" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.146254, 0.225845, 0.447723", \
-          "0.142819, 0.222193, 0.443929", \
-          "0.13033, 0.223269, 0.453235" \
+          "0.146262, 0.225856, 0.447733", \
+          "0.142827, 0.222203, 0.443938", \
+          "0.130337, 0.22328, 0.453244" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0359803, 0.0771541, 0.209952", \
-          "0.0369027, 0.0776218, 0.209888", \
-          "0.0522645, 0.0962233, 0.225225" \
+          "0.0359821, 0.0771558, 0.209952", \
+          "0.0369028, 0.0776235, 0.209888", \
+          "0.0522646, 0.0962248, 0.225225" \
           );
         }
       }
@@ -542,30 +542,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0611496, 0.115473, 0.278611", \
-          "0.0960131, 0.150007, 0.313645", \
-          "0.166597, 0.227145, 0.390122" \
+          "0.0611585, 0.115477, 0.278611", \
+          "0.0960315, 0.150022, 0.313656", \
+          "0.166622, 0.227169, 0.390147" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0190374, 0.0480744, 0.147224", \
-          "0.0203355, 0.0489501, 0.147391", \
-          "0.036888, 0.0618205, 0.149781" \
+          "0.0190398, 0.0480671, 0.147218", \
+          "0.0203386, 0.0489437, 0.147388", \
+          "0.0368877, 0.0618178, 0.14978" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.163866, 0.24389, 0.466588", \
-          "0.198996, 0.279211, 0.502004", \
-          "0.330232, 0.410272, 0.632477" \
+          "0.163864, 0.243891, 0.46659", \
+          "0.199004, 0.279218, 0.50201", \
+          "0.330261, 0.410308, 0.632509" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.036315, 0.0772367, 0.210013", \
-          "0.0363979, 0.0772199, 0.210032", \
-          "0.0403198, 0.0794478, 0.210303" \
+          "0.0363162, 0.0772378, 0.210013", \
+          "0.0362616, 0.0772212, 0.210033", \
+          "0.040332, 0.0794513, 0.210301" \
           );
         }
       }
@@ -575,30 +575,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.118717, 0.214213, 0.49219", \
-          "0.15088, 0.246017, 0.524128", \
-          "0.293392, 0.396933, 0.673926" \
+          "0.118725, 0.214225, 0.492202", \
+          "0.150889, 0.246025, 0.524137", \
+          "0.2934, 0.396941, 0.673935" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0398031, 0.0906702, 0.260438", \
-          "0.0400594, 0.0909458, 0.260408", \
-          "0.0820022, 0.115761, 0.265022" \
+          "0.0398033, 0.0906712, 0.260439", \
+          "0.0400614, 0.0909477, 0.260409", \
+          "0.0820012, 0.115762, 0.265023" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.119578, 0.198677, 0.419935", \
-          "0.11489, 0.193585, 0.414858", \
-          "0.0894002, 0.18588, 0.414394" \
+          "0.119585, 0.198686, 0.419945", \
+          "0.114897, 0.193595, 0.414868", \
+          "0.0894078, 0.185889, 0.414403" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.034874, 0.076089, 0.209001", \
-          "0.0359256, 0.0764027, 0.209105", \
-          "0.0571334, 0.102086, 0.225571" \
+          "0.0348771, 0.0760905, 0.209002", \
+          "0.0359258, 0.0764037, 0.209105", \
+          "0.0571344, 0.102087, 0.22557" \
           );
         }
       }
@@ -606,16 +606,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "-0.000401575, -0.000715247, -0.00843956", \
-          "-0.00360572, -0.00367436, -0.00746349", \
-          "-0.00938559, -0.00943354, -0.00947165" \
+          "-0.000402952, -0.000716692, -0.00844159", \
+          "-0.00360713, -0.0036758, -0.00746517", \
+          "-0.00938709, -0.00943508, -0.00947321" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0229565, 0.0231299, 0.0233027", \
-          "0.0259478, 0.0261019, 0.0262584", \
-          "0.0317201, 0.0318403, 0.0319587" \
+          "0.0229598, 0.0231332, 0.023306", \
+          "0.025951, 0.0261051, 0.0262616", \
+          "0.0317232, 0.0318434, 0.0319618" \
           );
         }
       }
@@ -623,16 +623,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00148162, -0.00174062, -0.00901075", \
-          "-0.00470107, -0.00476641, -0.00829726", \
-          "-0.0104942, -0.0105434, -0.0105746" \
+          "-0.00139398, -0.00165729, -0.00896465", \
+          "-0.0046116, -0.00467751, -0.00822928", \
+          "-0.0104058, -0.0104553, -0.0104872" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.02313, 0.023321, 0.0235307", \
-          "0.0261098, 0.0262762, 0.0264648", \
-          "0.0318898, 0.0320129, 0.0321511" \
+          "0.0231444, 0.0233354, 0.0235454", \
+          "0.0261273, 0.0262936, 0.0264824", \
+          "0.031912, 0.0320349, 0.0321731" \
           );
         }
       }
@@ -640,16 +640,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00229779, -0.00236168, -0.00621221", \
-          "-0.0031488, -0.00321688, -0.00492874", \
-          "-0.00499856, -0.00520956, -0.00539789" \
+          "-0.00229996, -0.00236387, -0.00621483", \
+          "-0.00315096, -0.00321906, -0.00493114", \
+          "-0.00500081, -0.00521183, -0.00540018" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0118916, 0.0120799, 0.0122641", \
-          "0.0115904, 0.0117039, 0.0118524", \
-          "0.0125457, 0.0125262, 0.0126022" \
+          "0.0118947, 0.012083, 0.0122672", \
+          "0.0115934, 0.0117069, 0.0118554", \
+          "0.0125487, 0.0125291, 0.0126052" \
           );
         }
       }
@@ -657,16 +657,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00616841, 0.00634405, 0.00637973", \
-          "0.006041, 0.00620024, 0.0062947", \
-          "0.00629397, 0.00636271, 0.00647538" \
+          "0.00593821, 0.0061138, 0.00614928", \
+          "0.00580824, 0.00596746, 0.00606187", \
+          "0.00606065, 0.00612938, 0.00624203" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0106478, 0.010838, 0.011087", \
-          "0.0105532, 0.0107245, 0.0109592", \
-          "0.0125916, 0.0108656, 0.0110436" \
+          "0.0108787, 0.011069, 0.011318", \
+          "0.012361, 0.0109574, 0.0111922", \
+          "0.0126638, 0.0111001, 0.0112781" \
           );
         }
       }
@@ -674,16 +674,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CON";
         rise_power (energy_3x3) {
           values ( \
-          "0.0017748, 0.00195471, 0.00205396", \
-          "0.00126365, 0.00137903, 0.00151057", \
-          "0.00872009, 0.00863095, 0.00866027" \
+          "0.0017725, 0.0019524, 0.00205165", \
+          "0.00126125, 0.00137663, 0.00150817", \
+          "0.00871757, 0.00862842, 0.00865773" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0186923, 0.0188343, 0.0189543", \
-          "0.0179763, 0.0180705, 0.0181912", \
-          "0.0182269, 0.0181906, 0.0182568" \
+          "0.0186953, 0.0188373, 0.0189574", \
+          "0.0179794, 0.0180736, 0.0181942", \
+          "0.0182298, 0.0181936, 0.0182597" \
           );
         }
       }
@@ -758,11 +758,11 @@ library (isofeed_tt_vref0) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00249465;
+      capacitance : 0.00249743;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00249543;
+      capacitance : 0.00249544;
     }
     pin (CIN) {
       direction : input;
@@ -774,11 +774,11 @@ library (isofeed_tt_vref0) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00238985;
+      capacitance : 0.0026215;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00446395;
+      capacitance : 0.00450378;
     }
     pin (VREF) {
       direction : input;
@@ -793,30 +793,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.189429, 0.24147, 0.405286", \
-          "0.219486, 0.272447, 0.435786", \
-          "0.280482, 0.332919, 0.496688" \
+          "0.189436, 0.241477, 0.405296", \
+          "0.219501, 0.272456, 0.435794", \
+          "0.280488, 0.332926, 0.496695" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0210841, 0.0486017, 0.148177", \
-          "0.0216223, 0.0482055, 0.148165", \
-          "0.0216728, 0.0486576, 0.14816" \
+          "0.0210878, 0.0486019, 0.148177", \
+          "0.021622, 0.0482053, 0.148165", \
+          "0.0216746, 0.0486571, 0.14816" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.343739, 0.415924, 0.634085", \
-          "0.378078, 0.450679, 0.668891", \
-          "0.475833, 0.547652, 0.766134" \
+          "0.343758, 0.415939, 0.6341", \
+          "0.37809, 0.450697, 0.668907", \
+          "0.475848, 0.547668, 0.766152" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0350854, 0.0708883, 0.204135", \
-          "0.0353162, 0.0708868, 0.204136", \
-          "0.0350481, 0.0706899, 0.204116" \
+          "0.0350832, 0.0708884, 0.204135", \
+          "0.0353163, 0.0708877, 0.204136", \
+          "0.0350471, 0.0706925, 0.204117" \
           );
         }
       }
@@ -826,30 +826,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.190564, 0.243265, 0.406873", \
-          "0.220974, 0.273471, 0.436746", \
-          "0.278731, 0.330775, 0.494436" \
+          "0.190703, 0.243497, 0.407074", \
+          "0.221398, 0.273784, 0.437045", \
+          "0.279316, 0.331395, 0.495165" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0215948, 0.0485781, 0.148203", \
-          "0.0216165, 0.0482156, 0.148153", \
-          "0.021102, 0.0488761, 0.14825" \
+          "0.0216293, 0.0485585, 0.148203", \
+          "0.0215633, 0.0481971, 0.148141", \
+          "0.0214481, 0.0488947, 0.14824" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.339117, 0.410934, 0.629405", \
-          "0.37414, 0.445927, 0.664238", \
-          "0.475215, 0.547011, 0.765421" \
+          "0.339702, 0.411554, 0.630098", \
+          "0.374801, 0.446587, 0.664964", \
+          "0.476214, 0.548053, 0.76658" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0350221, 0.0706661, 0.204101", \
-          "0.0351359, 0.0706138, 0.204121", \
-          "0.0351198, 0.0705996, 0.204107" \
+          "0.0351409, 0.0707476, 0.20412", \
+          "0.035103, 0.0705449, 0.204115", \
+          "0.035148, 0.0707526, 0.20413" \
           );
         }
       }
@@ -859,30 +859,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.170951, 0.223906, 0.387435", \
-          "0.167498, 0.220357, 0.383912", \
-          "0.156529, 0.209035, 0.372338" \
+          "0.170957, 0.223915, 0.387444", \
+          "0.167503, 0.220366, 0.38392", \
+          "0.156538, 0.209043, 0.372347" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0215724, 0.0484503, 0.148187", \
-          "0.0216391, 0.0485206, 0.148193", \
-          "0.0248044, 0.0503942, 0.148635" \
+          "0.0215736, 0.0484494, 0.148187", \
+          "0.0216404, 0.0485198, 0.148193", \
+          "0.0248037, 0.0503958, 0.148636" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.267963, 0.339749, 0.558114", \
-          "0.297051, 0.369183, 0.587597", \
-          "0.465842, 0.53765, 0.756069" \
+          "0.267973, 0.339759, 0.558124", \
+          "0.29706, 0.369196, 0.587607", \
+          "0.46585, 0.537658, 0.756079" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0351029, 0.0705322, 0.204119", \
-          "0.035265, 0.0708153, 0.204146", \
-          "0.0352893, 0.0708206, 0.204134" \
+          "0.0351029, 0.0705331, 0.204118", \
+          "0.0352668, 0.0708165, 0.204147", \
+          "0.0352889, 0.0708222, 0.204135" \
           );
         }
       }
@@ -892,30 +892,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.189482, 0.241533, 0.405369", \
-          "0.225277, 0.27727, 0.440893", \
-          "0.35576, 0.407883, 0.571615" \
+          "0.189485, 0.241537, 0.405374", \
+          "0.225287, 0.277278, 0.440904", \
+          "0.355789, 0.407913, 0.571651" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0211213, 0.0486123, 0.148182", \
-          "0.0206188, 0.0485895, 0.148161", \
-          "0.0216505, 0.0487955, 0.148209" \
+          "0.0211232, 0.0486124, 0.148182", \
+          "0.0206018, 0.048574, 0.148157", \
+          "0.0216591, 0.0487966, 0.148209" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0942575, 0.164542, 0.383218", \
-          "0.127987, 0.198694, 0.417734", \
-          "0.199292, 0.269336, 0.488176" \
+          "0.0942765, 0.164557, 0.383233", \
+          "0.128, 0.198716, 0.417752", \
+          "0.199311, 0.269358, 0.488199" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0199628, 0.0619356, 0.201165", \
-          "0.0202849, 0.0619312, 0.201155", \
-          "0.0222081, 0.0627094, 0.20123" \
+          "0.0199586, 0.0619349, 0.201165", \
+          "0.0202847, 0.0619314, 0.201155", \
+          "0.0222066, 0.0627117, 0.20123" \
           );
         }
       }
@@ -925,30 +925,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.145481, 0.197683, 0.360933", \
-          "0.138677, 0.191948, 0.355342", \
-          "0.114098, 0.167274, 0.330332" \
+          "0.14549, 0.19769, 0.36094", \
+          "0.138691, 0.191956, 0.355349", \
+          "0.11411, 0.167283, 0.33034" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0210332, 0.0480457, 0.148071", \
-          "0.0215115, 0.0481582, 0.148149", \
-          "0.02577, 0.0508894, 0.148838" \
+          "0.0210315, 0.0480475, 0.148071", \
+          "0.0215115, 0.0481567, 0.148149", \
+          "0.0257705, 0.0508875, 0.148838" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.157864, 0.228045, 0.446811", \
-          "0.188323, 0.259312, 0.478236", \
-          "0.333671, 0.404593, 0.623073" \
+          "0.157871, 0.228052, 0.446819", \
+          "0.188328, 0.25932, 0.478242", \
+          "0.333678, 0.4046, 0.62308" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0251642, 0.0644289, 0.202067", \
-          "0.0253723, 0.064501, 0.202131", \
-          "0.0292118, 0.0658361, 0.202306" \
+          "0.0251637, 0.0644287, 0.202066", \
+          "0.0253708, 0.064501, 0.202131", \
+          "0.0292105, 0.0658352, 0.202306" \
           );
         }
       }
@@ -956,16 +956,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0193343, 0.0195324, 0.0196998", \
-          "0.0222524, 0.0224355, 0.0225891", \
-          "0.028595, 0.0287513, 0.0288708" \
+          "0.0193374, 0.0195355, 0.0197029", \
+          "0.0222555, 0.0224385, 0.0225921", \
+          "0.0285979, 0.0287543, 0.0288738" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00720137, 0.00742575, 0.0075932", \
-          "0.00391484, 0.00405001, 0.00420719", \
-          "-0.00416361, -0.0040577, -0.00390401" \
+          "0.00719978, 0.00742419, 0.00759166", \
+          "0.00391312, 0.00404831, 0.00420549", \
+          "-0.00416569, -0.00405979, -0.0039061" \
           );
         }
       }
@@ -973,16 +973,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0198379, 0.0200554, 0.0202589", \
-          "0.0227033, 0.0229019, 0.0230874", \
-          "0.0288944, 0.0290595, 0.0292009" \
+          "0.0198493, 0.0200669, 0.0202706", \
+          "0.0227267, 0.0229255, 0.0231111", \
+          "0.0289577, 0.0291225, 0.0292639" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00594093, 0.00615711, 0.0063235", \
-          "0.00265006, 0.00278321, 0.00294", \
-          "-0.00548586, -0.00538029, -0.00522681" \
+          "0.00602907, 0.00624638, 0.00641293", \
+          "0.00273773, 0.00287118, 0.00302791", \
+          "-0.00544504, -0.00533952, -0.00518605" \
           );
         }
       }
@@ -990,16 +990,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CIN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0149035, 0.0151063, 0.0152905", \
-          "0.0145936, 0.014765, 0.0149118", \
-          "0.0155157, 0.0156449, 0.0157791" \
+          "0.0149066, 0.0151094, 0.0152936", \
+          "0.0145966, 0.014768, 0.0149148", \
+          "0.0155186, 0.0156479, 0.0157821" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000433221, 0.000574192, 0.000732147", \
-          "-0.000409792, -0.00029569, -0.000140995", \
-          "-0.00228311, -0.00218574, -0.00203953" \
+          "0.000431006, 0.000572004, 0.000729965", \
+          "-0.000411967, -0.00029786, -0.000143164", \
+          "-0.00228537, -0.00218801, -0.00204179" \
           );
         }
       }
@@ -1007,16 +1007,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0136438, 0.0138233, 0.0139702", \
-          "0.0135517, 0.0137225, 0.0138625", \
-          "0.0155669, 0.0157206, 0.015862" \
+          "0.0138753, 0.0140547, 0.0142016", \
+          "0.0153598, 0.015552, 0.0157245", \
+          "0.0156391, 0.0157929, 0.0159343" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00913223, 0.0093385, 0.00937765", \
-          "0.00896258, 0.00915934, 0.00922206", \
-          "0.00912406, 0.00929656, 0.00941271" \
+          "0.00890192, 0.00910814, 0.00914719", \
+          "0.00872969, 0.00892648, 0.00898918", \
+          "0.00889072, 0.00906321, 0.00917935" \
           );
         }
       }
@@ -1024,16 +1024,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CO";
         rise_power (energy_3x3) {
           values ( \
-          "0.0249378, 0.0251035, 0.0252266", \
-          "0.024242, 0.0244014, 0.0245227", \
-          "0.0244629, 0.0245738, 0.0246952" \
+          "0.024941, 0.0251067, 0.0252298", \
+          "0.024245, 0.0244044, 0.0245258", \
+          "0.0244658, 0.0245768, 0.0246982" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00659749, 0.00676995, 0.00691514", \
-          "0.00582519, 0.0059937, 0.00613816", \
-          "0.00700113, 0.00710634, 0.00725254" \
+          "0.00659517, 0.00676763, 0.00691282", \
+          "0.0058228, 0.00599131, 0.00613576", \
+          "0.00699859, 0.00710379, 0.00724999" \
           );
         }
       }
@@ -1427,24 +1427,24 @@ library (isofeed_tt_vref0) {
     pin (CK) {
       direction : input;
       clock : true;
-      capacitance : 0.0033275;
+      capacitance : 0.00333076;
     }
     pin (D0) {
       direction : input;
-      capacitance : 0.00522938;
+      capacitance : 0.00551928;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "-0.063151, 0.0559896", \
+          "-0.0625, 0.0559896", \
           "-0.203906, -0.0755208" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "0.00455729, 0.108724", \
-          "-0.0830729, 0.0434245" \
+          "0.00520833, 0.108724", \
+          "-0.0830729, 0.0453125" \
           );
         }
       }
@@ -1453,34 +1453,34 @@ library (isofeed_tt_vref0) {
         timing_type : hold_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "0.0735677, 0.00976562", \
+          "0.0729167, 0.00911458", \
           "0.217122, 0.124609" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "0.00130208, -0.0670573", \
-          "0.094401, -0.0094401" \
+          "0.000651042, -0.0664062", \
+          "0.092513, -0.0094401" \
           );
         }
       }
     }
     pin (D1) {
       direction : input;
-      capacitance : 0.00522237;
+      capacitance : 0.00542507;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "-0.063151, 0.0559896", \
+          "-0.0625, 0.0559896", \
           "-0.203906, -0.0755208" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "0.00455729, 0.108724", \
-          "-0.0830729, 0.0434245" \
+          "0.00520833, 0.108724", \
+          "-0.0830729, 0.0453125" \
           );
         }
       }
@@ -1489,14 +1489,14 @@ library (isofeed_tt_vref0) {
         timing_type : hold_rising;
         rise_constraint (constraint_2x2) {
           values ( \
-          "0.0735677, 0.00976562", \
+          "0.0729167, 0.00911458", \
           "0.217122, 0.124609" \
           );
         }
         fall_constraint (constraint_2x2) {
           values ( \
-          "0.00130208, -0.0670573", \
-          "0.094401, -0.0094401" \
+          "0.000651042, -0.0664062", \
+          "0.092513, -0.0094401" \
           );
         }
       }
@@ -1511,30 +1511,30 @@ library (isofeed_tt_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.290019, 0.331376, 0.471301", \
-          "0.325761, 0.36722, 0.507073", \
-          "0.440207, 0.481953, 0.621688" \
+          "0.290801, 0.332219, 0.472122", \
+          "0.326554, 0.367922, 0.507842", \
+          "0.44106, 0.482816, 0.622537" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0464609, 0.0688844, 0.151733", \
-          "0.0463499, 0.0689281, 0.151749", \
-          "0.0467287, 0.0685634, 0.151662" \
+          "0.0466401, 0.0688568, 0.151732", \
+          "0.0464655, 0.0689313, 0.151757", \
+          "0.0466875, 0.0686363, 0.151705" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.241238, 0.277598, 0.385516", \
-          "0.277599, 0.313906, 0.421797", \
-          "0.393163, 0.428586, 0.536793" \
+          "0.241355, 0.277732, 0.385641", \
+          "0.277718, 0.314041, 0.421924", \
+          "0.39332, 0.428769, 0.53692" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0506912, 0.0685719, 0.129466", \
-          "0.050719, 0.068616, 0.129496", \
-          "0.0512054, 0.069335, 0.129867" \
+          "0.0506302, 0.0685233, 0.129419", \
+          "0.0506622, 0.068553, 0.129449", \
+          "0.0511625, 0.0692905, 0.12982" \
           );
         }
       }
@@ -1542,16 +1542,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00307893, 0.00122309, 0.0385828", \
-          "-0.00108271, 0.0126002, 0.0398144", \
-          "0.0396553, 0.0398646, 0.0400952" \
+          "-0.00308299, 0.00119692, 0.0388125", \
+          "-0.00122902, 0.0125986, 0.0400646", \
+          "0.0399105, 0.0401192, 0.0403503" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.0016075, 0.012598, 0.0771867", \
-          "0.000659787, 0.0235247, 0.081182", \
-          "0.0396051, 0.0499579, 0.0819558" \
+          "-0.00161178, 0.0125766, 0.0774286", \
+          "0.000516111, 0.0236653, 0.0814402", \
+          "0.039868, 0.0502202, 0.0822174" \
           );
         }
       }
@@ -1566,30 +1566,30 @@ library (isofeed_tt_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.289637, 0.331078, 0.470931", \
-          "0.325377, 0.366914, 0.506699", \
-          "0.439826, 0.481586, 0.621284" \
+          "0.290392, 0.331772, 0.471659", \
+          "0.326137, 0.367593, 0.507431", \
+          "0.440647, 0.482423, 0.622094" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0464634, 0.0687287, 0.151555", \
-          "0.0464102, 0.0687621, 0.151568", \
-          "0.0467829, 0.0684135, 0.151465" \
+          "0.0466544, 0.0687014, 0.151546", \
+          "0.0464754, 0.0687649, 0.151568", \
+          "0.0467643, 0.0684062, 0.151495" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.240926, 0.277036, 0.384889", \
-          "0.277281, 0.31334, 0.421172", \
-          "0.392767, 0.428039, 0.536232" \
+          "0.241017, 0.27712, 0.384955", \
+          "0.277372, 0.313426, 0.421239", \
+          "0.392887, 0.42812, 0.536305" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0507735, 0.0684951, 0.129334", \
-          "0.050793, 0.068568, 0.129382", \
-          "0.0512266, 0.0692004, 0.129718" \
+          "0.0507072, 0.0684058, 0.129268", \
+          "0.0507303, 0.0684817, 0.129311", \
+          "0.0511733, 0.0691355, 0.129653" \
           );
         }
       }
@@ -1597,16 +1597,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00307733, 0.00124387, 0.0385631", \
-          "-0.00105344, 0.0126693, 0.0397671", \
-          "0.0395802, 0.0397976, 0.0400364" \
+          "-0.00308118, 0.00121996, 0.0387869", \
+          "-0.00119712, 0.0126737, 0.0400093", \
+          "0.0398269, 0.0400438, 0.0402825" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00160138, 0.0126538, 0.0771083", \
-          "0.000735616, 0.023637, 0.0809662", \
-          "0.0393339, 0.0496851, 0.0816842" \
+          "-0.00160516, 0.0126352, 0.0773481", \
+          "0.000597362, 0.0237915, 0.0812095", \
+          "0.0395754, 0.0499266, 0.0819255" \
           );
         }
       }
@@ -1621,30 +1621,30 @@ library (isofeed_tt_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.249863, 0.329763, 0.563487", \
-          "0.286254, 0.3661, 0.599757", \
-          "0.401631, 0.481212, 0.714907" \
+          "0.250064, 0.329974, 0.563713", \
+          "0.286458, 0.366314, 0.599985", \
+          "0.40198, 0.481493, 0.71513" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.022837, 0.0500563, 0.141068", \
-          "0.0228851, 0.0500276, 0.141082", \
-          "0.0233696, 0.0498303, 0.141022" \
+          "0.0228848, 0.0501107, 0.14111", \
+          "0.0229019, 0.0500865, 0.141125", \
+          "0.0233766, 0.0498296, 0.141082" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.289798, 0.361645, 0.582489", \
-          "0.325746, 0.397565, 0.618152", \
-          "0.439863, 0.512593, 0.732934" \
+          "0.290437, 0.362802, 0.583446", \
+          "0.326419, 0.39826, 0.619082", \
+          "0.441186, 0.513514, 0.733834" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0202404, 0.0432324, 0.122315", \
-          "0.0200308, 0.0433067, 0.122312", \
-          "0.019912, 0.0433933, 0.122434" \
+          "0.0203538, 0.043368, 0.122385", \
+          "0.0202654, 0.0432649, 0.122357", \
+          "0.0196263, 0.0435027, 0.122473" \
           );
         }
       }
@@ -1652,16 +1652,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "-0.0030475, 0.00107799, 0.0339868", \
-          "-0.000780215, 0.0120048, 0.037982", \
-          "0.0381651, 0.0384379, 0.0387558" \
+          "-0.00305178, 0.0010566, 0.0342286", \
+          "-0.000923891, 0.0121453, 0.0382402", \
+          "0.038428, 0.0387002, 0.0390174" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00163893, 0.0127431, 0.0817827", \
-          "0.000357289, 0.0241201, 0.0830144", \
-          "0.0410953, 0.0513846, 0.0832952" \
+          "-0.00164298, 0.0127169, 0.0820124", \
+          "0.000210985, 0.0241186, 0.0832646", \
+          "0.0413505, 0.0516392, 0.0835503" \
           );
         }
       }
@@ -1676,30 +1676,30 @@ library (isofeed_tt_vref0) {
         timing_type : rising_edge;
         cell_rise (delay_3x3) {
           values ( \
-          "0.248507, 0.32825, 0.561725", \
-          "0.284864, 0.364568, 0.598038", \
-          "0.399106, 0.479299, 0.713279" \
+          "0.248613, 0.328344, 0.561801", \
+          "0.284973, 0.364663, 0.598104", \
+          "0.399338, 0.479435, 0.713363" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.022137, 0.0493211, 0.140459", \
-          "0.022056, 0.0492655, 0.140465", \
-          "0.0229263, 0.0494035, 0.140301" \
+          "0.0221418, 0.0493264, 0.140455", \
+          "0.022075, 0.0492731, 0.140462", \
+          "0.0229179, 0.0493786, 0.140305" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.288771, 0.360667, 0.581265", \
-          "0.324641, 0.396554, 0.617063", \
-          "0.438005, 0.511246, 0.731719" \
+          "0.289375, 0.361285, 0.582034", \
+          "0.325291, 0.397192, 0.61777", \
+          "0.438907, 0.512129, 0.732531" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0195315, 0.0428326, 0.121808", \
-          "0.0191159, 0.0429383, 0.121796", \
-          "0.0197407, 0.0428175, 0.121942" \
+          "0.0197528, 0.0427234, 0.12181", \
+          "0.0194712, 0.0428586, 0.121805", \
+          "0.0195366, 0.0429251, 0.121954" \
           );
         }
       }
@@ -1707,16 +1707,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00304138, 0.00113384, 0.0339083", \
-          "-0.000704385, 0.012117, 0.0377662", \
-          "0.0378939, 0.0381651, 0.0384843" \
+          "-0.00304516, 0.00111516, 0.0341481", \
+          "-0.000842639, 0.0122715, 0.0380095", \
+          "0.0381354, 0.0384066, 0.0387255" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00163732, 0.0127638, 0.0817631", \
-          "0.000386567, 0.0241893, 0.0829671", \
-          "0.0410202, 0.0513176, 0.0832364" \
+          "-0.00164117, 0.0127399, 0.0819869", \
+          "0.000242887, 0.0241936, 0.0832093", \
+          "0.0412669, 0.0515638, 0.0834825" \
           );
         }
       }

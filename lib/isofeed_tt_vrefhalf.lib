@@ -84,19 +84,19 @@ library (isofeed_tt_vrefhalf) {
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00550748;
+      capacitance : 0.00549844;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00306662;
+      capacitance : 0.0030668;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00203767;
+      capacitance : 0.00247289;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00463079;
+      capacitance : 0.0047278;
     }
     pin (VREF) {
       direction : input;
@@ -112,30 +112,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.138302, 0.230467, 0.518836", \
-          "0.121302, 0.210894, 0.497753", \
-          "0.0817035, 0.163661, 0.440591" \
+          "0.139375, 0.231523, 0.519936", \
+          "0.12241, 0.212033, 0.498868", \
+          "0.0827481, 0.164741, 0.441675" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0761883, 0.133234, 0.312072", \
-          "0.0873073, 0.139982, 0.312756", \
-          "0.13225, 0.175396, 0.333749" \
+          "0.0769517, 0.13394, 0.312751", \
+          "0.0878921, 0.140623, 0.313444", \
+          "0.132789, 0.17596, 0.334405" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.199042, 0.318026, 0.68933", \
-          "0.233069, 0.349156, 0.718812", \
-          "0.402833, 0.502352, 0.849736" \
+          "0.200447, 0.319451, 0.690747", \
+          "0.234461, 0.350624, 0.720263", \
+          "0.403964, 0.503632, 0.851128" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.113975, 0.191779, 0.433883", \
-          "0.120244, 0.192613, 0.433468", \
-          "0.214917, 0.261878, 0.460043" \
+          "0.11492, 0.192713, 0.434824", \
+          "0.121089, 0.193544, 0.434397", \
+          "0.215389, 0.262534, 0.460869" \
           );
         }
       }
@@ -146,30 +146,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.139168, 0.231373, 0.519825", \
-          "0.12223, 0.211823, 0.498704", \
-          "0.082259, 0.164444, 0.441621" \
+          "0.140219, 0.232532, 0.520919", \
+          "0.123313, 0.212948, 0.499849", \
+          "0.0832955, 0.165516, 0.442698" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0762503, 0.133231, 0.312042", \
-          "0.087729, 0.140277, 0.312693", \
-          "0.132331, 0.175582, 0.334405" \
+          "0.0769947, 0.133928, 0.312735", \
+          "0.0882969, 0.140908, 0.313376", \
+          "0.132865, 0.176142, 0.33507" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.198921, 0.317983, 0.689344", \
-          "0.233329, 0.3494, 0.719065", \
-          "0.403391, 0.502875, 0.850207" \
+          "0.200329, 0.31941, 0.690761", \
+          "0.234716, 0.350865, 0.720514", \
+          "0.404512, 0.50415, 0.851596" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.114025, 0.191813, 0.433883", \
-          "0.120447, 0.192687, 0.433484", \
-          "0.21515, 0.262094, 0.460173" \
+          "0.114968, 0.192747, 0.434825", \
+          "0.121287, 0.193616, 0.434412", \
+          "0.215618, 0.262747, 0.460998" \
           );
         }
       }
@@ -180,30 +180,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.11919, 0.204712, 0.473129", \
-          "0.0957855, 0.177859, 0.445027", \
-          "0.0279563, 0.0979555, 0.352316" \
+          "0.120157, 0.20578, 0.474192", \
+          "0.0966806, 0.178891, 0.446054", \
+          "0.0287383, 0.0988319, 0.353307" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0695968, 0.122248, 0.288056", \
-          "0.0803711, 0.128837, 0.290132", \
-          "0.152341, 0.187966, 0.31843" \
+          "0.0702772, 0.122858, 0.288698", \
+          "0.080957, 0.129441, 0.290782", \
+          "0.152737, 0.188414, 0.319017" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.190277, 0.308628, 0.679258", \
-          "0.22914, 0.344056, 0.712022", \
-          "0.416059, 0.514372, 0.857733" \
+          "0.191654, 0.310043, 0.680674", \
+          "0.230578, 0.345459, 0.713453", \
+          "0.417139, 0.515616, 0.859101" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.11339, 0.191428, 0.433759", \
-          "0.12195, 0.193088, 0.433331", \
-          "0.226459, 0.271839, 0.463944" \
+          "0.114347, 0.192364, 0.4347", \
+          "0.122792, 0.193979, 0.434275", \
+          "0.226912, 0.27247, 0.464754" \
           );
         }
       }
@@ -212,16 +212,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0118729, 0.0119465, 0.0119842", \
-          "0.00928845, 0.00924918, 0.00921787", \
-          "0.00333397, 0.00261941, 0.00144564" \
+          "0.0119897, 0.0120623, 0.0120992", \
+          "0.00940284, 0.0093642, 0.00933287", \
+          "0.00343846, 0.00272762, 0.00155782" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00758107, -0.0106708, -0.0204811", \
-          "-0.0100683, -0.0132765, -0.0231558", \
-          "-0.0202254, -0.0240531, -0.0348167" \
+          "-0.00762567, -0.010716, -0.0205262", \
+          "-0.0101155, -0.0133224, -0.0232009", \
+          "-0.0202818, -0.0241051, -0.0348634" \
           );
         }
       }
@@ -230,16 +230,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0119558, 0.0120351, 0.0120773", \
-          "0.00935913, 0.00932574, 0.00930312", \
-          "0.00339705, 0.00268515, 0.00151792" \
+          "0.0120713, 0.0121495, 0.0121909", \
+          "0.00947223, 0.00943943, 0.00941675", \
+          "0.0035002, 0.00279206, 0.00162874" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00756488, -0.0106517, -0.0204581", \
-          "-0.0100849, -0.0132928, -0.0231682", \
-          "-0.0202699, -0.0240979, -0.0348616" \
+          "-0.00760806, -0.0106955, -0.0205018", \
+          "-0.0101307, -0.0133373, -0.023212", \
+          "-0.020325, -0.0241485, -0.0349069" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00930605, 0.00931693, 0.00930958", \
-          "0.00590275, 0.00585375, 0.00579221", \
-          "-0.00508616, -0.00557179, -0.00627471" \
+          "0.00940445, 0.00941514, 0.00940753", \
+          "0.006, 0.00595151, 0.00589011", \
+          "-0.00499549, -0.00547828, -0.0061782" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.00632541, -0.00945009, -0.0192958", \
-          "-0.00901339, -0.0122514, -0.0221771", \
-          "-0.0201248, -0.0239036, -0.0346466" \
+          "-0.00637023, -0.00949514, -0.0193405", \
+          "-0.0090605, -0.0122973, -0.0222219", \
+          "-0.0201799, -0.0239549, -0.0346928" \
           );
         }
       }
@@ -300,7 +300,7 @@ library (isofeed_tt_vrefhalf) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00248619;
+      capacitance : 0.00248897;
     }
     pin (B) {
       direction : input;
@@ -316,11 +316,11 @@ library (isofeed_tt_vrefhalf) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00192535;
+      capacitance : 0.00215565;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00447863;
+      capacitance : 0.00451846;
     }
     pin (VREF) {
       direction : input;
@@ -336,30 +336,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.3155, 0.474614, 0.92703", \
-          "0.347754, 0.507116, 0.959572", \
-          "0.414476, 0.573633, 1.026" \
+          "0.315505, 0.474622, 0.927038", \
+          "0.347758, 0.507124, 0.95958", \
+          "0.414483, 0.573642, 1.02601" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0768121, 0.163279, 0.439976", \
-          "0.0769597, 0.163236, 0.439976", \
-          "0.07668, 0.163295, 0.439991" \
+          "0.0768148, 0.163282, 0.439978", \
+          "0.0769624, 0.16324, 0.439978", \
+          "0.0766834, 0.163298, 0.439993" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.18889, 0.268441, 0.490084", \
-          "0.219296, 0.298992, 0.520919", \
-          "0.273669, 0.353367, 0.575045" \
+          "0.188899, 0.268452, 0.490095", \
+          "0.219309, 0.299005, 0.520931", \
+          "0.27368, 0.353377, 0.575056" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0359604, 0.0769948, 0.209699", \
-          "0.0362889, 0.0771032, 0.20978", \
-          "0.0362991, 0.0770191, 0.209756" \
+          "0.0359614, 0.0769965, 0.2097", \
+          "0.03629, 0.0771057, 0.209781", \
+          "0.0362998, 0.0770208, 0.209756" \
           );
         }
       }
@@ -370,30 +370,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.308993, 0.468198, 0.920554", \
-          "0.341646, 0.50076, 0.953186", \
-          "0.40808, 0.567462, 1.01994" \
+          "0.309634, 0.468881, 0.921242", \
+          "0.342369, 0.501477, 0.953878", \
+          "0.408813, 0.568112, 1.02064" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0769119, 0.163267, 0.43999", \
-          "0.0768027, 0.163273, 0.439972", \
-          "0.0769665, 0.163263, 0.439977" \
+          "0.07695, 0.163255, 0.439991", \
+          "0.0768186, 0.16329, 0.439981", \
+          "0.0769799, 0.163274, 0.439971" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.194851, 0.274693, 0.496901", \
-          "0.225405, 0.305303, 0.527421", \
-          "0.279214, 0.358914, 0.581392" \
+          "0.195121, 0.274946, 0.49714", \
+          "0.225629, 0.305552, 0.527676", \
+          "0.279477, 0.35928, 0.581718" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0366071, 0.0777226, 0.210397", \
-          "0.0364236, 0.0775392, 0.210353", \
-          "0.0365233, 0.077503, 0.210427" \
+          "0.0365755, 0.0777281, 0.210395", \
+          "0.0364231, 0.0775451, 0.210363", \
+          "0.0365201, 0.0775138, 0.210431" \
           );
         }
       }
@@ -404,30 +404,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.23046, 0.389857, 0.842298", \
-          "0.260162, 0.41914, 0.871527", \
-          "0.429051, 0.586678, 1.03737" \
+          "0.230469, 0.389869, 0.842312", \
+          "0.260174, 0.419154, 0.871542", \
+          "0.429062, 0.58669, 1.03738" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0769325, 0.163167, 0.439969", \
-          "0.0768098, 0.163321, 0.439977", \
-          "0.0814402, 0.165565, 0.440492" \
+          "0.0769356, 0.163171, 0.439971", \
+          "0.0768117, 0.163324, 0.439979", \
+          "0.0814413, 0.165568, 0.440494" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.146254, 0.225845, 0.447723", \
-          "0.142819, 0.222193, 0.443928", \
-          "0.13033, 0.223269, 0.453235" \
+          "0.146262, 0.225856, 0.447733", \
+          "0.142827, 0.222203, 0.443938", \
+          "0.130337, 0.22328, 0.453244" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0359803, 0.0771541, 0.209951", \
-          "0.0369027, 0.0776218, 0.209888", \
-          "0.0522645, 0.0962233, 0.225225" \
+          "0.0359821, 0.0771558, 0.209952", \
+          "0.0369028, 0.0776235, 0.209888", \
+          "0.0522646, 0.0962248, 0.225225" \
           );
         }
       }
@@ -438,30 +438,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.118733, 0.214232, 0.492207", \
-          "0.150896, 0.246029, 0.52414", \
-          "0.290606, 0.393255, 0.670119" \
+          "0.118741, 0.214243, 0.492219", \
+          "0.150905, 0.246038, 0.524149", \
+          "0.290612, 0.393264, 0.670129" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0397998, 0.0906683, 0.260437", \
-          "0.0400638, 0.0909471, 0.260407", \
-          "0.0601746, 0.11562, 0.265348" \
+          "0.0398, 0.0906693, 0.260438", \
+          "0.0400659, 0.090949, 0.260408", \
+          "0.060174, 0.115621, 0.265349" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.119562, 0.198657, 0.419918", \
-          "0.114905, 0.193572, 0.414847", \
-          "0.089414, 0.185924, 0.414625" \
+          "0.119568, 0.198666, 0.419927", \
+          "0.114912, 0.193581, 0.414856", \
+          "0.0894216, 0.185934, 0.414633" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0348392, 0.0760786, 0.209003", \
-          "0.0359299, 0.0763817, 0.209099", \
-          "0.0571337, 0.10209, 0.225746" \
+          "0.0348423, 0.07608, 0.209004", \
+          "0.03593, 0.0763827, 0.209099", \
+          "0.0571346, 0.102091, 0.225743" \
           );
         }
       }
@@ -470,16 +470,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "-0.0016993, -0.0017475, -0.0017431", \
-          "-0.00433475, -0.0043829, -0.00439658", \
-          "-0.0101379, -0.0101865, -0.0102711" \
+          "-0.00170075, -0.00174898, -0.00174458", \
+          "-0.00433624, -0.00438442, -0.00439811", \
+          "-0.0101395, -0.0101881, -0.0102728" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0238929, 0.0240035, 0.0240961", \
-          "0.0266254, 0.0267353, 0.0268281", \
-          "0.0323067, 0.0324124, 0.0325059" \
+          "0.0238961, 0.0240068, 0.0240993", \
+          "0.0266285, 0.0267385, 0.0268313", \
+          "0.0323098, 0.0324155, 0.032509" \
           );
         }
       }
@@ -488,16 +488,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00204721, -0.00209613, -0.00208857", \
-          "-0.00468608, -0.00473494, -0.00474444", \
-          "-0.0105015, -0.0105512, -0.0106284" \
+          "-0.00195767, -0.00200685, -0.00199977", \
+          "-0.00459633, -0.00464546, -0.00465553", \
+          "-0.0104131, -0.010463, -0.0105411" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0239082, 0.0240105, 0.0241043", \
-          "0.0266165, 0.0267178, 0.0268119", \
-          "0.0322749, 0.0323705, 0.0324655" \
+          "0.0239237, 0.0240257, 0.0241196", \
+          "0.0266347, 0.0267358, 0.0268299", \
+          "0.0322976, 0.032393, 0.032488" \
           );
         }
       }
@@ -506,16 +506,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "-0.00332454, -0.00336416, -0.00331974", \
-          "-0.00355702, -0.00362289, -0.00360077", \
-          "-0.00541402, -0.00562504, -0.00586842" \
+          "-0.00332666, -0.00336629, -0.00332189", \
+          "-0.00355919, -0.00362508, -0.00360297", \
+          "-0.00541628, -0.00562731, -0.00587072" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0124164, 0.0125448, 0.0126387", \
-          "0.0118201, 0.0119014, 0.0119989", \
-          "0.0127156, 0.01268, 0.0127284" \
+          "0.0124194, 0.0125479, 0.0126417", \
+          "0.0118231, 0.0119045, 0.0120019", \
+          "0.0127186, 0.012683, 0.0127314" \
           );
         }
       }
@@ -524,16 +524,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00155765, 0.00173724, 0.00187281", \
-          "0.00168687, 0.00180226, 0.00194583", \
-          "0.00218872, 0.00951216, 0.00955033" \
+          "0.00155532, 0.00173489, 0.00187047", \
+          "0.00168448, 0.00179986, 0.00194344", \
+          "0.0021862, 0.00950962, 0.00954778" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0177158, 0.017839, 0.0179279", \
-          "0.0168132, 0.0168945, 0.01699", \
-          "0.0170422, 0.0169998, 0.0164757" \
+          "0.0177189, 0.017842, 0.017931", \
+          "0.0168163, 0.0168976, 0.0169931", \
+          "0.0170451, 0.0170028, 0.0166234" \
           );
         }
       }
@@ -576,11 +576,11 @@ library (isofeed_tt_vrefhalf) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00249465;
+      capacitance : 0.00249743;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00249543;
+      capacitance : 0.00249544;
     }
     pin (CIN) {
       direction : input;
@@ -592,11 +592,11 @@ library (isofeed_tt_vrefhalf) {
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00193107;
+      capacitance : 0.00216139;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00449956;
+      capacitance : 0.00453938;
     }
     pin (VREF) {
       direction : input;
@@ -612,30 +612,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.18945, 0.241493, 0.405315", \
-          "0.219533, 0.272477, 0.435813", \
-          "0.280504, 0.33295, 0.496718" \
+          "0.189457, 0.2415, 0.405324", \
+          "0.219547, 0.272486, 0.435822", \
+          "0.28051, 0.332958, 0.496725" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0210962, 0.0486028, 0.148178", \
-          "0.0216222, 0.0482056, 0.148165", \
-          "0.0216806, 0.0486562, 0.14816" \
+          "0.0210999, 0.0486029, 0.148178", \
+          "0.0216219, 0.0482054, 0.148164", \
+          "0.0216824, 0.0486557, 0.14816" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.340205, 0.412252, 0.630698", \
-          "0.375399, 0.447199, 0.665621", \
-          "0.473133, 0.544959, 0.763211" \
+          "0.340215, 0.412267, 0.6307", \
+          "0.375411, 0.447212, 0.665635", \
+          "0.47315, 0.544975, 0.763228" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0352468, 0.0708028, 0.204128", \
-          "0.0350557, 0.0706046, 0.204082", \
-          "0.0351911, 0.0707565, 0.204152" \
+          "0.0352491, 0.0708042, 0.204118", \
+          "0.0350553, 0.070607, 0.204083", \
+          "0.0351915, 0.0707552, 0.204152" \
           );
         }
       }
@@ -646,30 +646,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.188095, 0.240069, 0.403581", \
-          "0.217202, 0.269876, 0.433494", \
-          "0.27603, 0.328168, 0.491519" \
+          "0.188269, 0.240246, 0.403793", \
+          "0.217424, 0.270247, 0.433815", \
+          "0.276832, 0.328876, 0.492292" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0202769, 0.0485375, 0.14814", \
-          "0.0215084, 0.0485297, 0.148189", \
-          "0.021412, 0.0483751, 0.148201" \
+          "0.020367, 0.0485538, 0.148146", \
+          "0.0215595, 0.0484987, 0.148189", \
+          "0.0211615, 0.0485065, 0.14821" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.337901, 0.409686, 0.628016", \
-          "0.372909, 0.444747, 0.662983", \
-          "0.474184, 0.545971, 0.764288" \
+          "0.338537, 0.410332, 0.628722", \
+          "0.373638, 0.445438, 0.663697", \
+          "0.475256, 0.547053, 0.765467" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.035116, 0.0705483, 0.204095", \
-          "0.0351575, 0.0707575, 0.204142", \
-          "0.0351819, 0.0706372, 0.204135" \
+          "0.035075, 0.0705735, 0.204078", \
+          "0.0351528, 0.0706812, 0.204115", \
+          "0.0351194, 0.0706081, 0.204106" \
           );
         }
       }
@@ -680,30 +680,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.170951, 0.223906, 0.387435", \
-          "0.167498, 0.220357, 0.383912", \
-          "0.156529, 0.209035, 0.372338" \
+          "0.170957, 0.223915, 0.387444", \
+          "0.167503, 0.220366, 0.38392", \
+          "0.156538, 0.209043, 0.372347" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0215724, 0.0484503, 0.148187", \
-          "0.0216391, 0.0485206, 0.148193", \
-          "0.0248044, 0.0503942, 0.148635" \
+          "0.0215736, 0.0484495, 0.148187", \
+          "0.0216404, 0.0485198, 0.148193", \
+          "0.0248037, 0.0503958, 0.148636" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.267963, 0.339749, 0.558114", \
-          "0.297051, 0.369183, 0.587597", \
-          "0.465842, 0.53765, 0.756069" \
+          "0.267973, 0.339759, 0.558124", \
+          "0.29706, 0.369196, 0.587607", \
+          "0.46585, 0.537658, 0.756079" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0351029, 0.0705323, 0.204119", \
-          "0.035265, 0.0708153, 0.204146", \
-          "0.0352893, 0.0708206, 0.204134" \
+          "0.0351029, 0.0705331, 0.204118", \
+          "0.0352668, 0.0708165, 0.204147", \
+          "0.0352889, 0.0708222, 0.204135" \
           );
         }
       }
@@ -714,30 +714,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.145506, 0.197703, 0.360953", \
-          "0.138677, 0.191948, 0.355342", \
-          "0.114096, 0.167274, 0.33033" \
+          "0.145515, 0.19771, 0.36096", \
+          "0.138691, 0.191957, 0.355349", \
+          "0.114108, 0.167282, 0.330338" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0210281, 0.0480502, 0.14807", \
-          "0.0215165, 0.0481621, 0.148149", \
-          "0.0257698, 0.0508896, 0.148838" \
+          "0.0210263, 0.0480521, 0.14807", \
+          "0.0215165, 0.0481607, 0.148149", \
+          "0.0257703, 0.0508877, 0.148837" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.155308, 0.225559, 0.444279", \
-          "0.186489, 0.256907, 0.475863", \
-          "0.330205, 0.400507, 0.619006" \
+          "0.155317, 0.225567, 0.444287", \
+          "0.186494, 0.256914, 0.47587", \
+          "0.33021, 0.400515, 0.619014" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0251477, 0.0644178, 0.202077", \
-          "0.0253774, 0.0643611, 0.20207", \
-          "0.0291899, 0.0660972, 0.202337" \
+          "0.0251478, 0.064418, 0.202077", \
+          "0.0253783, 0.0643618, 0.20207", \
+          "0.0291913, 0.0660972, 0.202337" \
           );
         }
       }
@@ -746,16 +746,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0202746, 0.0204175, 0.0205118", \
-          "0.0229837, 0.0231268, 0.0232213", \
-          "0.0292392, 0.0293808, 0.029475" \
+          "0.0202778, 0.0204207, 0.0205149", \
+          "0.0229868, 0.0231299, 0.0232244", \
+          "0.0292421, 0.0293838, 0.029478" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00594675, 0.00605334, 0.00620745", \
-          "0.00316254, 0.00326917, 0.00342327", \
-          "-0.00487007, -0.00476426, -0.00461065" \
+          "0.00594512, 0.0060517, 0.00620591", \
+          "0.00316077, 0.00326739, 0.00342149", \
+          "-0.00487217, -0.00476636, -0.00461275" \
           );
         }
       }
@@ -764,16 +764,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0196487, 0.0197925, 0.0198867", \
-          "0.0222798, 0.0224222, 0.0225164", \
-          "0.0282848, 0.0284276, 0.0285222" \
+          "0.0196606, 0.0198043, 0.0198985", \
+          "0.0223037, 0.022446, 0.0225404", \
+          "0.0283485, 0.0284913, 0.0285859" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00545069, 0.00555716, 0.00571128", \
-          "0.00265878, 0.00276527, 0.00291934", \
-          "-0.00546632, -0.00536079, -0.00520735" \
+          "0.00554031, 0.00564673, 0.00580085", \
+          "0.00274695, 0.00285355, 0.00300765", \
+          "-0.00542588, -0.0053204, -0.00516697" \
           );
         }
       }
@@ -782,16 +782,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0154244, 0.0155678, 0.015662", \
-          "0.0148181, 0.0149572, 0.0150527", \
-          "0.0156803, 0.0157934, 0.0158999" \
+          "0.0154275, 0.0155709, 0.0156651", \
+          "0.0148212, 0.0149602, 0.0150558", \
+          "0.0156833, 0.0157963, 0.0159029" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "-0.000573995, -0.000467032, -0.000312622", \
-          "-0.000809373, -0.000702635, -0.000548674", \
-          "-0.00269314, -0.00259583, -0.00244962" \
+          "-0.000576176, -0.000469219, -0.000314809", \
+          "-0.000811543, -0.00070481, -0.00055085", \
+          "-0.0026954, -0.00259809, -0.00245189" \
           );
         }
       }
@@ -800,16 +800,699 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0241371, 0.0242843, 0.0243771", \
-          "0.0232148, 0.0233614, 0.023458", \
-          "0.0234101, 0.0235151, 0.0236222" \
+          "0.0241403, 0.0242875, 0.0243803", \
+          "0.0232178, 0.0233645, 0.0234611", \
+          "0.023413, 0.023518, 0.0236251" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00685852, 0.00703534, 0.00717816", \
-          "0.00676215, 0.00693371, 0.00707575", \
-          "0.00793434, 0.00804431, 0.00819036" \
+          "0.00685625, 0.00703308, 0.0071759", \
+          "0.00675975, 0.00693132, 0.00707335", \
+          "0.00793179, 0.00804176, 0.00818782" \
+          );
+        }
+      }
+    }
+  }
+  cell (mirror_adder) {
+    area : 34.4736;
+    cell_leakage_power : 355.924;
+    leakage_power () {
+      value : 422.435;
+      when : "!A&!B&!CI";
+    }
+    leakage_power () {
+      value : 432.915;
+      when : "!A&!B&CI";
+    }
+    leakage_power () {
+      value : 385.731;
+      when : "!A&B&!CI";
+    }
+    leakage_power () {
+      value : 351.369;
+      when : "!A&B&CI";
+    }
+    leakage_power () {
+      value : 368.664;
+      when : "A&!B&!CI";
+    }
+    leakage_power () {
+      value : 323.57;
+      when : "A&!B&CI";
+    }
+    leakage_power () {
+      value : 311.952;
+      when : "A&B&!CI";
+    }
+    leakage_power () {
+      value : 250.759;
+      when : "A&B&CI";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0126785;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.0119741;
+    }
+    pin (CI) {
+      direction : input;
+      capacitance : 0.0103997;
+    }
+    pin (S) {
+      direction : output;
+      function : "(A^B^CI)";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.23805, 0.283023, 0.422377", \
+          "0.261422, 0.306614, 0.445966", \
+          "0.343199, 0.388118, 0.527303" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0281298, 0.0512636, 0.132483", \
+          "0.028711, 0.0512334, 0.13246", \
+          "0.029091, 0.051689, 0.132716" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.209568, 0.248692, 0.354205", \
+          "0.238163, 0.27732, 0.382031", \
+          "0.330225, 0.367948, 0.472385" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0248289, 0.0484627, 0.106934", \
+          "0.0246509, 0.0444898, 0.106922", \
+          "0.0252437, 0.0445282, 0.104808" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.227015, 0.271095, 0.410713", \
+          "0.254255, 0.298249, 0.437943", \
+          "0.351738, 0.396143, 0.535127" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0254566, 0.0496988, 0.132734", \
+          "0.0254199, 0.0496921, 0.132745", \
+          "0.0279068, 0.0510698, 0.132572" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.207146, 0.246257, 0.350744", \
+          "0.236229, 0.275618, 0.38035", \
+          "0.328016, 0.366979, 0.47227" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0251687, 0.0453994, 0.105478", \
+          "0.0256182, 0.0453416, 0.105565", \
+          "0.0271786, 0.04739, 0.106611" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CI";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.222653, 0.267871, 0.407169", \
+          "0.250211, 0.295086, 0.434407", \
+          "0.346189, 0.389921, 0.528782" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0254865, 0.0494296, 0.132679", \
+          "0.0255517, 0.0495424, 0.132699", \
+          "0.0257915, 0.0503046, 0.133131" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.201008, 0.240558, 0.345633", \
+          "0.231458, 0.270418, 0.375292", \
+          "0.326684, 0.364109, 0.468247" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0254252, 0.0453261, 0.105536", \
+          "0.0253481, 0.0454385, 0.105515", \
+          "0.0256071, 0.0458531, 0.106023" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          values ( \
+          "0.0307078, 0.0310253, 0.0315033", \
+          "0.030258, 0.0305318, 0.03098", \
+          "0.0302108, 0.0303342, 0.0306821" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "0.0121045, 0.0123982, 0.0128298", \
+          "0.0113835, 0.011709, 0.0120243", \
+          "0.0110929, 0.0112784, 0.0116287" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_3x3) {
+          values ( \
+          "0.0286915, 0.0290064, 0.0294276", \
+          "0.0283649, 0.0286301, 0.0290354", \
+          "0.0288996, 0.028986, 0.0293018" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "0.0130667, 0.0134464, 0.0139363", \
+          "0.0124721, 0.0128148, 0.0132833", \
+          "0.0132654, 0.0134031, 0.0137018" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CI";
+        rise_power (energy_3x3) {
+          values ( \
+          "0.0270865, 0.0273889, 0.0278019", \
+          "0.0267327, 0.0269733, 0.0273653", \
+          "0.0269201, 0.0269493, 0.027221" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "0.0153299, 0.0157053, 0.0161924", \
+          "0.0148341, 0.0151477, 0.0155959", \
+          "0.0148645, 0.0149799, 0.0152988" \
+          );
+        }
+      }
+    }
+    pin (CO) {
+      direction : output;
+      function : "((A&B)|(A&CI)|(B&CI))";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.13303, 0.185279, 0.330662", \
+          "0.163093, 0.214685, 0.360001", \
+          "0.253458, 0.308447, 0.454576" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0276146, 0.0531945, 0.137486", \
+          "0.0270859, 0.0530513, 0.137438", \
+          "0.033558, 0.0588177, 0.140387" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.167795, 0.217079, 0.331094", \
+          "0.19123, 0.240367, 0.354735", \
+          "0.271577, 0.324614, 0.440167" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0310923, 0.0550812, 0.117081", \
+          "0.0315694, 0.0549346, 0.117086", \
+          "0.036891, 0.0604172, 0.120906" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.124123, 0.176147, 0.321228", \
+          "0.155108, 0.206637, 0.351722", \
+          "0.256696, 0.310715, 0.455904" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0276568, 0.0533154, 0.138071", \
+          "0.0271586, 0.0532756, 0.137021", \
+          "0.0359883, 0.0603813, 0.139594" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.156906, 0.206236, 0.320229", \
+          "0.18394, 0.233215, 0.347094", \
+          "0.284303, 0.33587, 0.450885" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0313006, 0.0551625, 0.117088", \
+          "0.0312095, 0.0551743, 0.117046", \
+          "0.0384006, 0.0612444, 0.120199" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CI";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.119879, 0.171511, 0.317371", \
+          "0.15114, 0.202971, 0.348061", \
+          "0.25014, 0.305414, 0.450721" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0274436, 0.0532268, 0.137397", \
+          "0.0273383, 0.0531362, 0.137448", \
+          "0.0365058, 0.0608583, 0.140418" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.145798, 0.194733, 0.310797", \
+          "0.173543, 0.222503, 0.338342", \
+          "0.271079, 0.323508, 0.440732" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0302665, 0.0567384, 0.119331", \
+          "0.0300129, 0.0569408, 0.119411", \
+          "0.0384075, 0.0657308, 0.124144" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_3x3) {
+          values ( \
+          "0.0121045, 0.0124531, 0.0129241", \
+          "0.0113835, 0.011709, 0.012152", \
+          "0.0110929, 0.0112784, 0.0116287" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "0.0307078, 0.0310253, 0.0315033", \
+          "0.030258, 0.0305318, 0.03098", \
+          "0.0302108, 0.0303342, 0.0306821" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_3x3) {
+          values ( \
+          "0.0137513, 0.0140796, 0.0139363", \
+          "0.0132066, 0.0135124, 0.013911", \
+          "0.0132654, 0.0134031, 0.0137018" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "0.0289472, 0.0292602, 0.0297333", \
+          "0.0286159, 0.0288847, 0.0293211", \
+          "0.0288996, 0.028986, 0.0293018" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CI";
+        rise_power (energy_3x3) {
+          values ( \
+          "0.0147712, 0.015114, 0.0155592", \
+          "0.0142822, 0.0145921, 0.0150061", \
+          "0.0141382, 0.014275, 0.0145807" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "0.0267755, 0.0273889, 0.0278019", \
+          "0.0264155, 0.0269733, 0.0273653", \
+          "0.0264344, 0.0269493, 0.027221" \
+          );
+        }
+      }
+    }
+  }
+  cell (ms_reg2) {
+    area : 58.0608;
+    cell_leakage_power : 481.011;
+    leakage_power () {
+      value : 474.903;
+      when : "!CK&!D0&!D1";
+    }
+    leakage_power () {
+      value : 482.975;
+      when : "!CK&!D0&D1";
+    }
+    leakage_power () {
+      value : 477.174;
+      when : "CK&D0&!D1";
+    }
+    leakage_power () {
+      value : 488.991;
+      when : "CK&D0&D1";
+    }
+    ff (IQ0, IQN0) {
+      clocked_on : "CK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "CK";
+      next_state : "D1";
+    }
+    pin (CK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.00333076;
+    }
+    pin (D0) {
+      direction : input;
+      capacitance : 0.00551928;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          values ( \
+          "-0.0625, 0.0559896", \
+          "-0.203906, -0.0755208" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+          "0.00520833, 0.108724", \
+          "-0.0830729, 0.0453125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          values ( \
+          "0.0729167, 0.00911458", \
+          "0.217122, 0.124609" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+          "0.000651042, -0.0664062", \
+          "0.092513, -0.0094401" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      capacitance : 0.00542507;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_2x2) {
+          values ( \
+          "-0.0625, 0.0559896", \
+          "-0.203906, -0.0755208" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+          "0.00520833, 0.108724", \
+          "-0.0830729, 0.0453125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_2x2) {
+          values ( \
+          "0.0729167, 0.00911458", \
+          "0.217122, 0.124609" \
+          );
+        }
+        fall_constraint (constraint_2x2) {
+          values ( \
+          "0.000651042, -0.0664062", \
+          "0.092513, -0.0094401" \
+          );
+        }
+      }
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.290801, 0.332219, 0.472122", \
+          "0.326554, 0.367922, 0.507842", \
+          "0.44106, 0.482816, 0.622537" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0466401, 0.0688568, 0.151732", \
+          "0.0464655, 0.0689313, 0.151757", \
+          "0.0466875, 0.0686363, 0.151705" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.241355, 0.277732, 0.385641", \
+          "0.277718, 0.314041, 0.421924", \
+          "0.39332, 0.428769, 0.53692" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0506302, 0.0685233, 0.129419", \
+          "0.0506622, 0.068553, 0.129449", \
+          "0.0511625, 0.0692905, 0.12982" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_3x3) {
+          values ( \
+          "-0.00308299, 0.00119692, 0.0388125", \
+          "-0.00122902, 0.0125986, 0.0400646", \
+          "0.0399105, 0.0401192, 0.0403503" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "-0.00161178, 0.0125766, 0.0774286", \
+          "0.000516111, 0.0236653, 0.0814402", \
+          "0.039868, 0.0502202, 0.0822174" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQ1";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.290392, 0.331772, 0.471659", \
+          "0.326137, 0.367593, 0.507431", \
+          "0.440647, 0.482423, 0.622094" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0466544, 0.0687014, 0.151546", \
+          "0.0464754, 0.0687649, 0.151568", \
+          "0.0467643, 0.0684062, 0.151495" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.241017, 0.27712, 0.384955", \
+          "0.277372, 0.313426, 0.421239", \
+          "0.392887, 0.42812, 0.536305" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0507072, 0.0684058, 0.129268", \
+          "0.0507303, 0.0684817, 0.129311", \
+          "0.0511733, 0.0691355, 0.129653" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_3x3) {
+          values ( \
+          "-0.00308118, 0.00121996, 0.0387869", \
+          "-0.00119712, 0.0126737, 0.0400093", \
+          "0.0398269, 0.0400438, 0.0402825" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "-0.00160516, 0.0126352, 0.0773481", \
+          "0.000597362, 0.0237915, 0.0812095", \
+          "0.0395754, 0.0499266, 0.0819255" \
+          );
+        }
+      }
+    }
+    pin (QN0) {
+      direction : output;
+      function : "IQN0";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.250064, 0.329974, 0.563713", \
+          "0.286458, 0.366314, 0.599985", \
+          "0.40198, 0.481493, 0.71513" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0228848, 0.0501107, 0.14111", \
+          "0.0229019, 0.0500865, 0.141125", \
+          "0.0233766, 0.0498296, 0.141082" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.290437, 0.362802, 0.583446", \
+          "0.326419, 0.39826, 0.619082", \
+          "0.441186, 0.513514, 0.733834" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0203538, 0.043368, 0.122385", \
+          "0.0202654, 0.0432649, 0.122357", \
+          "0.0196263, 0.0435027, 0.122473" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_3x3) {
+          values ( \
+          "-0.00305178, 0.0010566, 0.0342286", \
+          "-0.000923891, 0.0121453, 0.0382402", \
+          "0.038428, 0.0387002, 0.0390174" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "-0.00164298, 0.0127169, 0.0820124", \
+          "0.000210985, 0.0241186, 0.0832646", \
+          "0.0413505, 0.0516392, 0.0835503" \
+          );
+        }
+      }
+    }
+    pin (QN1) {
+      direction : output;
+      function : "IQN1";
+      max_capacitance : 0.03;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          values ( \
+          "0.248613, 0.328344, 0.561801", \
+          "0.284973, 0.364663, 0.598104", \
+          "0.399338, 0.479435, 0.713363" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          values ( \
+          "0.0221418, 0.0493264, 0.140455", \
+          "0.022075, 0.0492731, 0.140462", \
+          "0.0229179, 0.0493786, 0.140305" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          values ( \
+          "0.289375, 0.361285, 0.582034", \
+          "0.325291, 0.397192, 0.61777", \
+          "0.438907, 0.512129, 0.732531" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          values ( \
+          "0.0197528, 0.0427234, 0.12181", \
+          "0.0194712, 0.0428586, 0.121805", \
+          "0.0195366, 0.0429251, 0.121954" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CK";
+        rise_power (energy_3x3) {
+          values ( \
+          "-0.00304516, 0.00111516, 0.0341481", \
+          "-0.000842639, 0.0122715, 0.0380095", \
+          "0.0381354, 0.0384066, 0.0387255" \
+          );
+        }
+        fall_power (energy_3x3) {
+          values ( \
+          "-0.00164117, 0.0127399, 0.0819869", \
+          "0.000242887, 0.0241936, 0.0832093", \
+          "0.0412669, 0.0515638, 0.0834825" \
           );
         }
       }

@@ -8,6 +8,8 @@ TOY = Circuit("toy", ("A", "Y", "VREF", "VDD", "VSS"), (), {}, ("Y",))
 
 METAL1, METAL1_LABEL = (8, 0), (8, 25)
 METAL2, METAL2_LABEL = (10, 0), (10, 25)
+METAL3 = (30, 0)
+VIA1, VIA2 = (19, 0), (29, 0)
 OUTLINE = (189, 4)
 
 A_PAD = (0.40, 1.00, 0.56, 1.50)
@@ -185,6 +187,59 @@ def test_port_in_two_pieces(tmp_path):
     assert macro["pins"]["Y"]["ports"] == [{"Metal1": [(1300, 600, 1460, 1400)]}, {"Metal1": [(1600, 1000, 1760, 1400)]}]
 
 
+A_RISER = (0.30, 1.10, 1.00, 1.30)
+A_VIA = (0.43, 1.15, 0.53, 1.25)
+
+
+def test_pin_follows_via_to_metal2(tmp_path):
+    drawing = toy()
+    drawing.box(METAL2, *A_RISER)
+    drawing.box(VIA1, *A_VIA)
+    macro = parse(lef.abstract(drawing.write(tmp_path / "toy.gds"), TOY))
+    assert macro["pins"]["A"]["ports"] == [{"Metal1": [(400, 1000, 560, 1500)], "Metal2": [(300, 1100, 1000, 1300)]}]
+    assert macro["obs"]["Metal2"] == [(300, 2600, 1600, 2800)]
+    assert macro["obs"]["Via1"] == [(430, 1150, 530, 1250)]
+
+
+def test_pin_follows_vias_to_metal3(tmp_path):
+    drawing = toy()
+    drawing.box(METAL2, *A_RISER)
+    drawing.box(VIA1, *A_VIA)
+    drawing.box(METAL3, 0.70, 0.80, 0.90, 1.60)
+    drawing.box(VIA2, 0.75, 1.15, 0.85, 1.25)
+    macro = parse(lef.abstract(drawing.write(tmp_path / "toy.gds"), TOY))
+    assert macro["pins"]["A"]["ports"] == [
+        {"Metal1": [(400, 1000, 560, 1500)], "Metal2": [(300, 1100, 1000, 1300)], "Metal3": [(700, 800, 900, 1600)]}]
+    assert "Metal3" not in macro["obs"]
+    assert macro["obs"]["Via1"] == [(430, 1150, 530, 1250)]
+    assert macro["obs"]["Via2"] == [(750, 1150, 850, 1250)]
+
+
+def test_cuts_of_unlabelled_nets_are_obstructions(tmp_path):
+    drawing = toy()
+    drawing.box(VIA1, 1.00, 2.65, 1.10, 2.75)
+    macro = parse(lef.abstract(drawing.write(tmp_path / "toy.gds"), TOY))
+    assert macro["obs"]["Via1"] == [(1000, 2650, 1100, 2750)]
+    assert "Via2" not in macro["obs"]
+
+
+def test_via_beside_pad_joins_nothing(tmp_path):
+    drawing = toy()
+    drawing.box(METAL2, *A_RISER)
+    drawing.box(VIA1, 0.56, 1.15, 0.66, 1.25)
+    macro = parse(lef.abstract(drawing.write(tmp_path / "toy.gds"), TOY))
+    assert macro["pins"]["A"]["ports"] == [{"Metal1": [(400, 1000, 560, 1500)]}]
+    assert macro["obs"]["Metal2"] == [(300, 1100, 1000, 1300), (300, 2600, 1600, 2800)]
+
+
+def test_unlabelled_metal2_over_pad_stays_obstruction(tmp_path):
+    drawing = toy()
+    drawing.box(METAL2, *A_RISER)
+    macro = parse(lef.abstract(drawing.write(tmp_path / "toy.gds"), TOY))
+    assert macro["pins"]["A"]["ports"] == [{"Metal1": [(400, 1000, 560, 1500)]}]
+    assert (300, 1100, 1000, 1300) in macro["obs"]["Metal2"]
+
+
 def test_label_on_edge_of_metal(tmp_path):
     drawing = toy(without=("A label",))
     drawing.label(METAL1_LABEL, "A", 0.56, 1.50)
@@ -290,6 +345,14 @@ def test_short_in_both_label_orders(tmp_path, capsys, toy_cell, order):
     for index in order:
         drawing.label(METAL1_LABEL, *labels[index])
     drawing.box(METAL1, 0.56, 1.20, 1.30, 1.30)
+    fails(capsys, tmp_path, drawing, ["A", "Y", "short"])
+
+
+def test_short_through_vias(tmp_path, capsys, toy_cell):
+    drawing = toy()
+    drawing.box(METAL2, 0.30, 1.10, 1.46, 1.30)
+    drawing.box(VIA1, *A_VIA)
+    drawing.box(VIA1, 1.33, 1.15, 1.43, 1.25)
     fails(capsys, tmp_path, drawing, ["A", "Y", "short"])
 
 

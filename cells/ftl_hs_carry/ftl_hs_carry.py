@@ -13,7 +13,8 @@ GATE_TRACK = 1.425
 F_TRACK = 0.55
 CON_TRACK = 0.97
 CON_UP_TRACK = 2.35
-NCLK_TRACK = 3.22
+NCLK_TRACK = 3.235
+CLK_ACCESS = 2.825
 B_TRACK = 2.78
 CI_ROW = 3.26
 VREF_VIA = template.VREF_CENTRE
@@ -108,6 +109,12 @@ def draw(w):
     cell.pin("B", b_pads[0] - 0.13, B_TRACK - 0.08, b_pads[0] + 0.13, B_TRACK + 0.08)
     cell.pin("CON", con_left.x0c, r3(NMOS_CONTACTS[1] + 0.05), con_left.x1c, r3(CON_UP_TRACK - 0.1), direction="output")
     cell.pin("CLK", clk_x - 0.08, pad_y - 0.13, clk_x + 0.08, pad_y + 0.47)
+
+    # CLK access on Metal2 under the NCLK track, since that track covers the pad and the
+    # router finds no place of its own for a via there
+    clk_via = r3(clk_x + 0.065)
+    cell.via(clk_via, CLK_ACCESS)
+    cell.m2_path([(r3(clk_via - 0.27), CLK_ACCESS), (r3(clk_via + 0.27), CLK_ACCESS)])
     cell.pin("NCLK", n1, CHANNEL - 0.08, n2, CHANNEL + 0.08)
     cell.supply_ports()
     return cell

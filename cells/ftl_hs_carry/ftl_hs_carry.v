@@ -12,10 +12,10 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
   // specify from Liberty
   // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
-    (A => CON) = (0.135, 0.365);
-    (B => CON) = (0.136, 0.366);
-    (CI => CON) = (0.069, 0.351);
-    (CLK => CON) = (0.241, 0.086);
+    (A => CON) = (0.137, 0.368);
+    (B => CON) = (0.138, 0.369);
+    (CI => CON) = (0.071, 0.353);
+    (CLK => CON) = (0.246, 0.088);
   endspecify
   // end specify
 endmodule

@@ -12,9 +12,9 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
   // specify from Liberty
   // written by python3 -m isofeed.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
-    (A => CON) = (0.135, 0.354);
-    (B => CON) = (0.136, 0.353);
-    (CI => CON) = (0.069, 0.339);
+    (A => CON) = (0.137, 0.356);
+    (B => CON) = (0.138, 0.356);
+    (CI => CON) = (0.071, 0.342);
   endspecify
   // end specify
 endmodule

@@ -14,7 +14,7 @@ module ftl_hs_sum_even (A, B, CI, CON, S, CLK, NCLK);
   // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
     (A => S) = (0.568, 0.3);
-    (B => S) = (0.554, 0.302);
+    (B => S) = (0.555, 0.302);
     (CI => S) = (0.428, 0.219);
     (CLK => S) = (0.094, 0.262);
     (CON => S) = (0.204, 0.173);

@@ -13,7 +13,7 @@ module ftl_hs_sum_even (A, B, CI, CON, S, CLK, NCLK);
   // written by python3 -m isofeed.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
     (A => S) = (0.563, 0.3);
-    (B => S) = (0.552, 0.308);
+    (B => S) = (0.553, 0.308);
     (CI => S) = (0.428, 0.219);
     (CON => S) = (0.204, 0.173);
   endspecify

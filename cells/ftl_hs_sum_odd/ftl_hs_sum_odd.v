@@ -15,7 +15,7 @@ module ftl_hs_sum_odd (A, B, CIN, CO, S, CLK, NCLK);
   // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
     (A => S) = (0.301, 0.611);
-    (B => S) = (0.304, 0.602);
+    (B => S) = (0.304, 0.603);
     (CIN => S) = (0.26, 0.492);
     (CLK => S) = (0.302, 0.149);
     (CO => S) = (0.211, 0.271);

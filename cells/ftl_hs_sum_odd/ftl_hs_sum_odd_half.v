@@ -13,7 +13,7 @@ module ftl_hs_sum_odd (A, B, CIN, CO, S, CLK, NCLK);
   // written by python3 -m isofeed.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
     (A => S) = (0.301, 0.606);
-    (B => S) = (0.299, 0.6);
+    (B => S) = (0.299, 0.601);
     (CIN => S) = (0.26, 0.492);
     (CO => S) = (0.211, 0.267);
   endspecify

@@ -99,6 +99,11 @@ def draw(w):
         cell.m1_path([(q_pad, P_ROW), (qn_pad, P_ROW)])
 
         cell.port(d, "metal1", node[d].x0c, r3(N_ROW - 0.1), node[d].x1c, r3(P_ROW + 0.1))
+
+        # D strap on Metal2 for the router, set left of the column to clear the clock risers
+        strap = r3(node[d].x - 0.05)
+        cell.via(strap, MID_ROW, landing=(0.21, 0.29), upright=True)
+        cell.m2_path([(strap, N_ROW), (strap, P_ROW)])
         cell.port(q, "metal1", node[q].x0c, r3(N_ROW - 0.1), node[q].x1c, r3(MID_ROW + 0.1), direction="output")
         qn_node = out_n.nodes[-1]
         cell.port(qn, "metal1", qn_node.x0c, r3(N_ROW - 0.1), qn_node.x1c, r3(P_ROW + 0.1), direction="output")

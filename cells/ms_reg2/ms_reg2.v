@@ -23,7 +23,7 @@ module ms_reg2 (CK, D0, D1, Q0, Q1, QN0, QN1);
   specify
     (posedge CK => (Q0 +: D0)) = (0.47, 0.39);
     (posedge CK => (Q1 +: D1)) = (0.47, 0.39);
-    (posedge CK => (QN0 : D0)) = (0.41, 0.47);
+    (posedge CK => (QN0 : D0)) = (0.41, 0.48);
     (posedge CK => (QN1 : D1)) = (0.4, 0.47);
 
     $setup(D0, posedge CK, -0.2);

@@ -34,8 +34,9 @@ The Makefile's `setup` step installs GNU make, rsync, patch, git and ca-certific
 | `netgen` | 1.5.321 | LVS |
 | `ngspice` | 45 | simulation with the kit's models |
 | `klayout` | 0.30.8, Python module 0.30.12 | GDS edits, LEF abstracts, DRC |
-| `yosys` | 0.69 | the static reference adder |
+| `yosys` | 0.69 | the static reference adder, the block check |
 | `signoff` | | the project's sign-off |
+| OpenROAD flow | OpenROAD 26Q2 | the routed block, from `$FLOW_HOME` |
 | IHP SG13G2 kit | | `$PDK_ROOT/ihp-sg13g2` |
 | Python | 3.11 | the `isofeed` package, with pytest and klayout |
 
@@ -93,7 +94,7 @@ The drawn HS bit pitch is 35 sites, 16.80 um. It is the width of the carry slice
 
 ## Timing views
 
-Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.characterise` and `python3 -m isofeed.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold the three HS slices at Vref = VDD/2. Delays run from the input's 50% point to the output's last entry into the band within 10% of its final level, so the libraries state their output thresholds as 90% rising and 10% falling. Slews run from 20% to 80%, and the delay and slew tables take three input slews by three loads.
+Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.characterise` and `python3 -m isofeed.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold them at Vref = VDD/2. The static cells have no Vref pin, so both pairs give them the same tables, and both configurations list all five cells because the routed block holds them all. Delays run from the input's 50% point to the output's last entry into the band within 10% of its final level, so the libraries state their output thresholds as 90% rising and 10% falling. Slews run from 20% to 80%, and the delay and slew tables take three input slews by three loads.
 
 | item | definition |
 |---|---|
@@ -112,12 +113,28 @@ Each configuration has a Liberty library for each corner, written by `python3 -m
 <!-- delay -->
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
 |---|---|---|---|---|---|---|---|
-| `ftl_hs_carry` CI to CON | 0.178 | 0.349 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_carry` CI to CON | 0.179 | 0.351 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
 | `ftl_hs_sum_even` CI to S | 0.419 | 0.222 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `ftl_hs_sum_odd` CIN to S | 0.220 | 0.369 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `mirror_adder` CI to CO | 0.203 | 0.223 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
 | `mirror_adder` CI to S | 0.295 | 0.270 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 <!-- /delay -->
+
+## Routed block
+
+`flow/block/` holds a small block that the flow in `$FLOW_HOME` places and routes on the `ihp-sg13g2` platform, so that sign-off's `routed` check sees every row cell as it is drawn. Two `ms_reg2` registers hold the operands of a 2-bit FTL adder, built from two `ftl_hs_carry` slices and one slice of each sum form, and a third register holds its sum. The static `mirror_adder` adds bit 0 beside it. Kit cells derive `CLK` and `NCLK` from the block clock, combine the static results with the registered FTL sum and drive the outputs.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | input | block clock, which clocks the registers and, through kit buffers and an inverter, the FTL slices |
+| `vref` | input | Vref of the FTL slices, routed as its own net |
+| `a[1:0]`, `b[1:0]` | input | operands |
+| `ci` | input | carry into bit 0 |
+| `sum[1:0]` | output | registered sum |
+| `carry` | output | carry out of bit 1, from the FTL carry slice through a kit buffer |
+| `check` | output | the XNOR of the static bit-0 sum and the registered FTL bit-0 sum, ANDed with the static carry |
+
+The flow reads `lef/*.lef` and `lib/isofeed_tt_vref0.lib` (with `lib/isofeed_ss_vref0.lib` as its slow corner) for the row cells, and their GDS from `build/cells/` for the final stream. `make block` runs it from an empty `build/block/` and prints the flow's time, the cells' area, the core area and the utilisation from the flow's final report. The core is 120 um square and holds two of the power grid's TopMetal stripes, which are 75.6 um apart, so the cells fill only a small part of it. `make block-check` reads the block's Verilog with Yosys and the project's and the kit's Liberty, and fails when a row cell of `signoff/isofeed.toml` is left out or the file can't be read. The block's final database and GDS are the `[routed]` entry of both sign-off configurations. The flow's own `make lvs` fails as installed, so sign-off's `routed` check, which runs the kit's DRC deck and an LVS of the whole block, is the LVS of record. The block's timing is not signed off.
 
 ## Timing of the CI run
 
@@ -143,9 +160,12 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `views` | writes the schematics into `build/views/` and the LEF abstracts into `build/lef/` |
 | `update` | copies the rebuilt schematics and LEF abstracts over the committed ones, for developers only |
 | `extract` | `signoff extract signoff/isofeed.toml`, giving `build/extracted/NAME.spice` |
+| `lib` | characterises every cell at both corners and Vref values and writes the libraries into `build/lib/` |
+| `block` | places and routes the block of `flow/block/` in `build/block/` |
+| `block-check` | checks that the block's Verilog uses every row cell |
 | `signoff` | `signoff run` on both configurations, with logs in `build/signoff/` |
 | `test` | the project's own tests with pytest |
-| `check` | `test`, `cells`, `views` and `signoff`, which is what `.ci/run` calls |
+| `check` | `test`, `block-check`, `cells`, `views`, `lib`, `block` and `signoff`, with the area comparison's check, which is what `.ci/run` calls |
 
 A new cell is added to the library by one `CELLS +=` line in the Makefile.
 

@@ -10,7 +10,7 @@ The kit's output slew is the slew that OpenSTA carries at the output port. It is
 
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
 |---|---|---|---|---|---|---|---|
-| `ftl_hs_carry` CI to CON | 0.178 | 0.349 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_carry` CI to CON | 0.179 | 0.351 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
 | `ftl_hs_sum_even` CI to S | 0.419 | 0.222 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `ftl_hs_sum_odd` CIN to S | 0.220 | 0.369 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `mirror_adder` CI to CO | 0.203 | 0.223 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
