@@ -14,7 +14,7 @@ CELLS += ms_reg2
 CONFIGS := isofeed isofeed_half
 
 APT_PACKAGES := make rsync patch git ca-certificates
-TOOLS := magic netgen ngspice klayout signoff yosys
+TOOLS := magic netgen ngspice klayout signoff yosys sta
 
 PYTHON := PYTHONPATH=.$(if $(PYTHONPATH),:$(PYTHONPATH)) python3
 PACKAGE := $(wildcard isofeed/*.py)
@@ -24,7 +24,7 @@ SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract lib compare compare-check compare-delay block block-check signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract lib compare compare-check compare-delay compare-delay-check block block-check signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -130,6 +130,9 @@ compare-check:
 compare-delay:
 	$(PYTHON) -m isofeed.kit_delay
 
+compare-delay-check:
+	$(PYTHON) -m isofeed.kit_delay --check
+
 # routed block from the committed LEF and Liberty and the built GDS
 BLOCK := build/block/results/ihp-sg13g2/isofeed_block/base
 BLOCK_LOGS := build/block/logs/ihp-sg13g2/isofeed_block/base
@@ -185,4 +188,4 @@ $(SIGNOFF_RUNS): signoff-%: cells views lib block
 test: extract
 	$(PYTHON) -m pytest -q tests
 
-check: test compare-check block-check cells views lib block signoff
+check: test compare-check compare-delay-check block-check cells views lib block signoff

@@ -201,7 +201,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - The router found no access point for ``A`` of ``ftl_hs_carry``, ``A`` of ``mirror_adder`` and the carry inputs of both sum forms in the first routed block.
      - high
      - A pin holds every shape of its net that joins the labelled one through Via1 and Via2.
-     - ``tests/test_lef.py`` and sign-off ``routed``.
+     - ``test_pin_follows_via_to_metal2``, ``test_pin_follows_vias_to_metal3``, ``test_short_through_vias`` and sign-off ``routed``.
    * - 32
      - Three pins lay under Metal2 wires of other nets with no room beside them for the router's via.
      - ``CLK`` of the carry and both sum forms and ``D0`` of ``ms_reg2`` had no access point.

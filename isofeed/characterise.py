@@ -225,16 +225,21 @@ class Deck:
                 lines.append(f"V{pin} {pin} 0 PWL(0 {{{pin}_from}} {{{pin}_at}} {{{pin}_from}} {{{pin}_at + {pin}_ramp}} {{{pin}_to}})")
         ports = " ".join(self.circuit.ports)
         lines.append(f"Xcell {ports} {self.cell}")
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+        lines += self.control(TIME_STEP)
+        return "\n".join(lines)
+
+    def control(self, step):
+        """ngspice's control section, in which each run sets its parameters, resets and writes its probes.
+        A run that stops at 0 is an operating point."""
+        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
         for index, run in enumerate(self.runs):
             for key, value in run.params.items():
                 lines.append(f"alterparam {key}={value:.6g}")
             if run.stop == 0:
                 lines += ["reset", "op", f"wrdata run{index}.txt i(vvdd) i(vvref)"]
             else:
-                lines += ["reset", f"tran {TIME_STEP:.3g} {run.stop:.6g}", f"wrdata run{index}.txt {' '.join(run.probes)}"]
-        lines += ["quit", ".endc", ".end", ""]
-        return "\n".join(lines)
+                lines += ["reset", f"tran {step:.3g} {run.stop:.6g}", f"wrdata run{index}.txt {' '.join(run.probes)}"]
+        return lines + ["quit", ".endc", ".end", ""]
 
     def simulate(self, folder):
         folder = Path(folder)
@@ -502,12 +507,7 @@ class RegisterDeck(Deck):
         # Gear integration damps the trapezoidal rule's ringing on the supply current, which would
         # swamp a latch's leakage; it is used only for the leakage runs, whose edges are not measured.
         lines += [".options method=gear"] * self.gear
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-        for index, run in enumerate(self.runs):
-            for key, value in run.params.items():
-                lines.append(f"alterparam {key}={value:.6g}")
-            lines += ["reset", f"tran {self.step:.3g} {run.stop:.6g}", f"wrdata run{index}.txt {' '.join(run.probes)}"]
-        lines += ["quit", ".endc", ".end", ""]
+        lines += self.control(self.step)
         return "\n".join(lines)
 
 
@@ -735,12 +735,7 @@ class WalkDeck(Deck):
                     points.append(f"{{{at:.6g} - ramp / 2}} {before:.6g} {{{at:.6g} + ramp / 2}} {after:.6g}")
             lines.append(f"V{pin} {pin} 0 PWL({' '.join(points)})")
         lines.append(f"Xcell {' '.join(self.circuit.ports)} {self.cell}")
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-        for index, run in enumerate(self.runs):
-            for key, value in run.params.items():
-                lines.append(f"alterparam {key}={value:.6g}")
-            lines += ["reset", f"tran {TIME_STEP:.3g} {run.stop:.6g}", f"wrdata run{index}.txt {' '.join(run.probes)}"]
-        lines += ["quit", ".endc", ".end", ""]
+        lines += self.control(TIME_STEP)
         return "\n".join(lines)
 
 

@@ -356,20 +356,25 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
-    if args.check:
+    return check_or_write("kit_area", out, text, args.check)
+
+
+def check_or_write(program, out, text, check):
+    """Compares a report with the committed one where check is set, and writes it otherwise."""
+    if check:
         try:
             current = out.read_text()
         except OSError as error:
-            print(f"kit_area: cannot read {out}: {error.strerror}", file=sys.stderr)
+            print(f"{program}: cannot read {out}: {error.strerror}", file=sys.stderr)
             return 1
         if current != text:
-            print(f"kit_area: {out} is out of date; run python3 -m isofeed.kit_area", file=sys.stderr)
+            print(f"{program}: {out} is out of date; run python3 -m isofeed.{program}", file=sys.stderr)
             return 1
         return 0
 
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
-    print(f"kit_area: wrote {out}")
+    print(f"{program}: wrote {out}")
     return 0
 
 

@@ -675,21 +675,7 @@ def main(argv=None):
         print(f"kit_delay: {error}", file=sys.stderr)
         return 1
 
-    if args.check:
-        try:
-            current = out.read_text()
-        except OSError as error:
-            print(f"kit_delay: cannot read {out}: {error.strerror}", file=sys.stderr)
-            return 1
-        if current != text:
-            print(f"kit_delay: {out} is out of date; run python3 -m isofeed.kit_delay", file=sys.stderr)
-            return 1
-        return 0
-
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"kit_delay: wrote {out}")
-    return 0
+    return kit_area.check_or_write("kit_delay", out, text, args.check)
 
 
 if __name__ == "__main__":

@@ -296,3 +296,33 @@ def test_real_yosys_run(tmp_path):
     assert kit_area.main(["--allow-missing", "--out", str(out), "--lef-dir", str(tmp_path / "lef")]) == 0
     text = out.read_text()
     assert "| total |" in text and "from the LEF sum" in text
+
+
+# check or write
+
+def test_check_passes_on_the_same_report(tmp_path, capsys):
+    out = tmp_path / "report.md"
+    out.write_text("same\n")
+    assert kit_area.check_or_write("kit_area", out, "same\n", True) == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_check_fails_on_one_changed_character(tmp_path, capsys):
+    out = tmp_path / "report.md"
+    out.write_text("same\n")
+    assert kit_area.check_or_write("kit_delay", out, "sane\n", True) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("kit_delay: ") and "out of date" in error
+    assert out.read_text() == "same\n"
+
+
+def test_check_fails_on_a_missing_report(tmp_path, capsys):
+    assert kit_area.check_or_write("kit_area", tmp_path / "none.md", "text\n", True) == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "none.md").exists()
+
+
+def test_write_makes_the_folder(tmp_path, capsys):
+    out = tmp_path / "doc" / "report.md"
+    assert kit_area.check_or_write("kit_area", out, "text\n", False) == 0
+    assert out.read_text() == "text\n"

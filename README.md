@@ -35,6 +35,7 @@ The Makefile's `setup` step installs GNU make, rsync, patch, git and ca-certific
 | `ngspice` | 45 | simulation with the kit's models |
 | `klayout` | 0.30.8, Python module 0.30.12 | GDS edits, LEF abstracts, DRC |
 | `yosys` | 0.69 | the static reference adder, the block check |
+| `sta` | OpenSTA 3.1.0 | the kit's full-adder delays beside the library's |
 | `signoff` | | the project's sign-off |
 | OpenROAD flow | OpenROAD 26Q2 | the routed block, from `$FLOW_HOME` |
 | IHP SG13G2 kit | | `$PDK_ROOT/ihp-sg13g2` |
@@ -161,11 +162,13 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `update` | copies the rebuilt schematics and LEF abstracts over the committed ones, for developers only |
 | `extract` | `signoff extract signoff/isofeed.toml`, giving `build/extracted/NAME.spice` |
 | `lib` | characterises every cell at both corners and Vref values and writes the libraries into `build/lib/` |
+| `compare`, `compare-check` | write, or check against the committed one, `doc/kit_area.md` |
+| `compare-delay`, `compare-delay-check` | write, or check against the committed one, `doc/kit_delay.md` |
 | `block` | places and routes the block of `flow/block/` in `build/block/` |
 | `block-check` | checks that the block's Verilog uses every row cell |
 | `signoff` | `signoff run` on both configurations, with logs in `build/signoff/` |
 | `test` | the project's own tests with pytest |
-| `check` | `test`, `block-check`, `cells`, `views`, `lib`, `block` and `signoff`, with the area comparison's check, which is what `.ci/run` calls |
+| `check` | `test`, `compare-check`, `compare-delay-check`, `block-check`, `cells`, `views`, `lib`, `block` and `signoff`, which is what `.ci/run` calls |
 
 A new cell is added to the library by one `CELLS +=` line in the Makefile.
 
