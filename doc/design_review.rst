@@ -99,7 +99,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - Pending as ``plan:fault:vref_strap_cut``, which must fail LVS of the chain.
    * - 15
      - The low phase of ``CK`` had no time for the last sum gate.
-     - The sum gate of bit 7 reads its own carry out, so S7 settles after the last carry. With the review's assumed delays of 50 ps skew, 800 ps carry, 120 ps sum gate, 70 ps buffer and 80 ps setup, S7 needs 1120 ps against the 1000 ps that the plan's sum gives (both sums checked).
+     - The sum gate of bit 7 reads its own carry out, so S7 settles after the last carry. With the review's assumed delays of 50 ps skew, 800 ps carry, 120 ps sum gate, 70 ps buffer and 80 ps setup, S7 needs 1120 ps against the 1000 ps that the plan's sum gives. Both sums were computed from those figures.
      - high
      - The case holds. The evaluation time runs to the last buffered output entering its band, and its pilot percentile plus skew and setup bound the low phase (see Clocking). It is taken at the buffered outputs rather than at the sum-gate node plus a buffer delay, because even and odd bits end in different buffers.
      - Pending as ``plan:rule:evaluation_time``.
