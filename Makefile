@@ -17,14 +17,26 @@ APT_PACKAGES := make rsync patch git ca-certificates
 TOOLS := magic netgen ngspice klayout signoff yosys sta
 
 PYTHON := PYTHONPATH=.$(if $(PYTHONPATH),:$(PYTHONPATH)) python3
-PACKAGE := $(wildcard isofeed/*.py)
+
+# Each stage's outputs depend on the descriptions and on that stage's code only, so an edit in one
+# stage rebuilds no other stage's outputs.
+DESCRIPTIONS := isofeed/cell.py isofeed/logic.py $(CELLS:%=cells/%/cell.toml)
+LAYOUT_CODE := $(DESCRIPTIONS) $(wildcard isofeed/layout/*.py) isofeed/views/circuits.py
+VIEW_CODE := $(DESCRIPTIONS) $(wildcard isofeed/views/*.py) isofeed/layout/sizes.py isofeed/layout/template.py
+TIMING_CODE := $(DESCRIPTIONS) $(wildcard isofeed/timing/*.py) isofeed/views/circuits.py
+
+# The cells with a Vref pin are also characterised at Vref = VDD/2, as their descriptions say.
+HALF_CELLS := $(shell $(PYTHON) -m isofeed.cell --vref half || echo FAILED)
+ifneq ($(filter FAILED,$(HALF_CELLS)),)
+$(error the cell descriptions cannot be read; run python3 -m isofeed.cell to see why)
+endif
 
 LAYOUTS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).gds)
 SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract lib compare compare-check compare-delay compare-delay-check block block-check signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract lib compare compare-check compare-delay compare-delay-check block block-check signoff-config signoff-config-check signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -63,7 +75,7 @@ setup:
 cells: $(LAYOUTS)
 
 define LAYOUT_RULE
-build/cells/$(1)/$(1).gds: cells/$(1)/$(1).py cells/$(1)/sizes.toml $(PACKAGE)
+build/cells/$(1)/$(1).gds: cells/$(1)/$(1).py cells/$(1)/sizes.toml $(LAYOUT_CODE)
 	$(PYTHON) cells/$(1)/$(1).py
 
 build/lef/$(1).lef: build/cells/$(1)/$(1).gds
@@ -73,12 +85,12 @@ $(foreach cell,$(CELLS),$(eval $(call LAYOUT_RULE,$(cell))))
 # schematics and abstracts
 views: $(SCHEMATICS) $(ABSTRACTS)
 
-build/views/%.spice: cells/%/sizes.toml $(PACKAGE)
+build/views/%.spice: cells/%/sizes.toml $(VIEW_CODE)
 	mkdir -p $(@D)
-	$(PYTHON) -m isofeed.schematic $* --out $@
+	$(PYTHON) -m isofeed.views.schematic $* --out $@
 
-$(ABSTRACTS): build/lef/%.lef: $(PACKAGE)
-	$(PYTHON) -m isofeed.lef $* --out $@
+$(ABSTRACTS): build/lef/%.lef: $(VIEW_CODE)
+	$(PYTHON) -m isofeed.views.lef $* --out $@
 
 update: views lib
 	@for cell in $(CELLS); do
@@ -86,7 +98,8 @@ update: views lib
 	  cp -v build/lef/$$cell.lef lef/$$cell.lef
 	done
 	cp -v $(LIBRARIES) lib/
-	$(PYTHON) -m isofeed.specify
+	$(PYTHON) -m isofeed.views.specify
+	$(PYTHON) -m isofeed.views.signoff
 
 extract: build/extracted/.done
 
@@ -96,42 +109,39 @@ build/extracted/.done: $(LAYOUTS) $(wildcard cells/*/*.spice)
 
 # characterisation: one run for each cell, corner and Vref value, then one library for each corner and Vref
 CORNERS := tt ss
-FTL_CELLS := $(filter ftl_%,$(CELLS))
-STATIC_CELLS := $(filter-out ftl_%,$(CELLS))
-RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/characterise/$(cell)_$(corner)_zero.json) \
-             $(foreach cell,$(FTL_CELLS),build/characterise/$(cell)_$(corner)_half.json))
+ZERO_CELLS := $(filter-out $(HALF_CELLS),$(CELLS))
 LIBRARIES := $(foreach corner,$(CORNERS),build/lib/isofeed_$(corner)_vref0.lib build/lib/isofeed_$(corner)_vrefhalf.lib)
 
 lib: $(LIBRARIES)
 
-build/characterise/%.json: build/extracted/.done isofeed/characterise.py isofeed/measure.py
+build/characterise/%.json: build/extracted/.done $(TIMING_CODE)
 	@name=$*; vref=$${name##*_}; rest=$${name%_*}; corner=$${rest##*_}; cell=$${rest%_*}
-	$(PYTHON) -m isofeed.characterise $$cell --corner $$corner --vref $$vref --out $@
+	$(PYTHON) -m isofeed.timing.characterise $$cell --corner $$corner --vref $$vref --out $@
 
 define LIBRARY_RULE
-build/lib/isofeed_$(1)_vref0.lib: $(foreach cell,$(CELLS),build/characterise/$(cell)_$(1)_zero.json) isofeed/liberty.py
-	$(PYTHON) -m isofeed.liberty --corner $(1) --vref zero --cells $(CELLS) --out $$@
+build/lib/isofeed_$(1)_vref0.lib: $(foreach cell,$(CELLS),build/characterise/$(cell)_$(1)_zero.json) $(VIEW_CODE)
+	$(PYTHON) -m isofeed.views.liberty --corner $(1) --vref zero --out $$@
 
-# The static cells have no Vref pin, so the libraries at Vref = VDD/2 take their results at Vref = 0.
-build/lib/isofeed_$(1)_vrefhalf.lib: $(foreach cell,$(FTL_CELLS),build/characterise/$(cell)_$(1)_half.json) \
-    $(foreach cell,$(STATIC_CELLS),build/characterise/$(cell)_$(1)_zero.json) isofeed/liberty.py
-	$(PYTHON) -m isofeed.liberty --corner $(1) --vref half --cells $(CELLS) --out $$@
+# Cells without a Vref pin have no results at Vref = VDD/2, so those libraries take their results at Vref = 0.
+build/lib/isofeed_$(1)_vrefhalf.lib: $(foreach cell,$(HALF_CELLS),build/characterise/$(cell)_$(1)_half.json) \
+    $(foreach cell,$(ZERO_CELLS),build/characterise/$(cell)_$(1)_zero.json) $(VIEW_CODE)
+	$(PYTHON) -m isofeed.views.liberty --corner $(1) --vref half --out $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call LIBRARY_RULE,$(corner))))
 
 # area beside the kit's cells
 compare:
-	$(PYTHON) -m isofeed.kit_area
+	$(PYTHON) -m isofeed.reports.kit_area
 
 compare-check:
-	$(PYTHON) -m isofeed.kit_area --check
+	$(PYTHON) -m isofeed.reports.kit_area --check
 
 # delay beside the kit's cells
 compare-delay:
-	$(PYTHON) -m isofeed.kit_delay
+	$(PYTHON) -m isofeed.reports.kit_delay
 
 compare-delay-check:
-	$(PYTHON) -m isofeed.kit_delay --check
+	$(PYTHON) -m isofeed.reports.kit_delay --check
 
 # routed block from the committed LEF and Liberty and the built GDS
 BLOCK := build/block/results/ihp-sg13g2/isofeed_block/base
@@ -157,10 +167,17 @@ $(BLOCK)/6_final.odb: $(BLOCK_INPUTS)
 	fi
 	cat time.txt
 	cd $(CURDIR)
-	$(PYTHON) -m isofeed.block --report $(BLOCK_LOGS)/6_report.json
+	$(PYTHON) -m isofeed.benches.block --report $(BLOCK_LOGS)/6_report.json
 
 block-check:
-	$(PYTHON) -m isofeed.block
+	$(PYTHON) -m isofeed.benches.block
+
+# sign-off configurations' cell entries from the descriptions
+signoff-config:
+	$(PYTHON) -m isofeed.views.signoff
+
+signoff-config-check:
+	$(PYTHON) -m isofeed.views.signoff --check
 
 # sign-off
 signoff: $(SIGNOFF_RUNS)
@@ -172,7 +189,7 @@ signoff: $(SIGNOFF_RUNS)
 	fi
 
 # Each run's output goes to a log beside its folder, because signoff empties build/signoff/NAME/ when it starts.
-$(SIGNOFF_RUNS): signoff-%: cells views lib block
+$(SIGNOFF_RUNS): signoff-%: signoff-config-check cells views lib block
 	@mkdir -p build/signoff
 	log=build/signoff/$*.log
 	echo "signoff run signoff/$*.toml, log in $$log"
@@ -188,4 +205,4 @@ $(SIGNOFF_RUNS): signoff-%: cells views lib block
 test: extract
 	$(PYTHON) -m pytest -q tests
 
-check: test compare-check compare-delay-check block-check cells views lib block signoff
+check: test compare-check compare-delay-check block-check signoff-config-check cells views lib block signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, and rows 31 to 33 from routing the block. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, and rows 34 and 35 from moving every cell into one description. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - Without a footer, a generate bit holds its node near VSS against the reset gate and draws static current from Vref.
      - high
      - A footer Tn under every logic block, and a reset-level row at both Vref values.
-     - Now by the rows ``carry_reset_level``, ``sum_even_reset_level`` and ``sum_odd_reset_level`` on single slices in both configurations. The chain's row is pending as ``isofeed:spec:reset_level`` and ``isofeed_half:spec:reset_level``.
+     - Now by the rows ``ftl_hs_carry_reset_level``, ``ftl_hs_sum_even_reset_level`` and ``ftl_hs_sum_odd_reset_level`` on single slices in both configurations. The chain's row is pending as ``isofeed:spec:reset_level`` and ``isofeed_half:spec:reset_level``.
    * - 6
      - The CI time budget did not close.
      - The review's count of transients came to well over the 60 minutes that CI allows on two cores.
@@ -151,7 +151,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - At the slow corner the carry's CON ended a 1 ns reset 52 mV below Vref on its schematic and 42 mV on its extracted netlist, and the sum forms 44 to 49 mV, against 30 mV. The NMOS of the reset gate does most of the pull towards VDD/2, and the PMOS very little.
      - high
      - The reset NMOS is 0.80 um in all three slices. ``signoff run signoff/isofeed_half.toml`` on commit 3fc338d gives 14.1 mV for the carry, 20.0 mV for the even sum and 18.3 mV for the odd sum at Vref = VDD/2, all at the slow corner.
-     - The rows ``carry_reset_level``, ``sum_even_reset_level`` and ``sum_odd_reset_level`` in ``signoff/isofeed_half.toml``.
+     - The rows ``ftl_hs_carry_reset_level``, ``ftl_hs_sum_even_reset_level`` and ``ftl_hs_sum_odd_reset_level`` of the configuration at Vref = VDD/2, written into ``signoff/cells_vrefhalf.toml``.
    * - 24
      - The sum gate's series branch could not pull its node low at the slow corner.
      - Three block devices and the footer in series against a 0.50 um load left the sum node at 0.56 V for A = B = CI = 1 on the schematic at the slow corner, and the even form's output read 0.43 V where 1 was due.
@@ -182,7 +182,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - An HS block's inner nodes carry charge from one input state to the next, so a delay depends on the way the inputs came.
      - On the carry at Vref = VDD/2, B falling from A = B = CI = 1 took 136 ps when the inputs walked there and 122 ps from an operating point.
      - medium
-     - At Vref = VDD/2 the characteriser measures each arc along the same walk of single-input changes that the sign-off's vectors take, written once by ``isofeed.characterise.walk_vectors``.
+     - At Vref = VDD/2 the characteriser measures each arc along the same walk of single-input changes that the sign-off's vectors take, written once by ``isofeed.timing.arcs.walk_vectors``.
      - Sign-off ``arcs`` at Vref = VDD/2, and ``test_half_configuration_walks_as_the_characteriser_does``.
    * - 29
      - The even sum slice's single output inverter rose slowly on its reduced-swing input.
@@ -215,4 +215,17 @@ This table holds every finding against the Isofeed architecture with its fix and
      - The LEF gives every Via1 and Via2 cut of a cell as an obstruction.
      - ``test_cuts_of_unlabelled_nets_are_obstructions`` and sign-off ``routed``.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, and rows 31 to 33 by the routed block. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+   * - 34
+     - The characteriser accepted an extracted netlist whose ports stood in another order than the cell's.
+     - With ``A`` and ``CI`` swapped on the ``.subckt`` line of ``ftl_hs_carry``, the characteriser of commit aa5db75 ended with exit 0 at tt and Vref = 0 and wrote the ``CI`` to ``CON`` fall delay at the middle of the grid as 357.0 ps and the ``A`` to ``CON`` one as 350.9 ps, the other way round from the true netlist, with the input capacitances of ``A`` and ``CI`` swapped too.
+     - high
+     - The characteriser and the reset-level bench read the port order of the netlist's ``.subckt`` line and stop when it differs from the cell's description, before any simulation.
+     - ``test_swapped_ports_stop_the_characteriser`` and the port-order tests in ``tests/test_ngspice.py`` and ``tests/test_reset_level.py``.
+   * - 35
+     - The three places that ran ngspice each had their own error pattern, and each pattern missed lines that another caught.
+     - The characteriser's pattern lacked ``no such vector`` and ``failed``, the reset-level bench's lacked ``singular`` and ``fatal``, and the register test had a third copy.
+     - medium
+     - One runner, ``isofeed/timing/ngspice.py``, holds the model setup and one pattern that is the union of the three, and every caller uses it.
+     - ``tests/test_ngspice.py``, which shows that the pattern matches no line of a full characterisation's logs and matches each failure case.
+
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, and rows 34 and 35 by the project's tests. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

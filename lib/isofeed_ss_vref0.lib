@@ -1,5 +1,5 @@
 library (isofeed_ss_vref0) {
-  comment : "written by python3 -m isofeed.liberty from the project's ngspice runs on extracted netlists";
+  comment : "written by python3 -m isofeed.views.liberty from the project's ngspice runs on extracted netlists";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import block
+from isofeed.benches import block
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/block"
@@ -33,8 +33,8 @@ def without(cell, tmp_path):
 
 # the block
 
-def test_config_lists_the_row_cells(in_root):
-    assert block.row_cells(block.CONFIG) == ROW_CELLS
+def test_descriptions_give_the_row_cells():
+    assert block.row_cells() == ROW_CELLS
 
 
 def test_block_uses_every_row_cell(capsys, in_root):
@@ -100,16 +100,63 @@ def test_missing_liberty(capsys, in_root, tmp_path):
     assert "no Liberty" in err
 
 
+# descriptions
+
+def library(tmp_path, names, descriptions=None):
+    """A folder with a Makefile of those cells and their descriptions, some of them replaced."""
+    descriptions = descriptions or {}
+    (tmp_path / "Makefile").write_text("".join(f"CELLS += {name}\n" for name in names))
+    for name in names:
+        folder = tmp_path / "cells" / name
+        folder.mkdir(parents=True)
+        kept = ROOT / "cells" / name / "cell.toml"
+        if name in descriptions:
+            (folder / "cell.toml").write_text(descriptions[name])
+        elif kept.is_file():
+            (folder / "cell.toml").write_text(kept.read_text())
+    return tmp_path
+
+
+def test_described_cell_that_the_block_lacks(capsys, in_root, tmp_path):
+    extra = (ROOT / "cells" / "mirror_adder" / "cell.toml").read_text()
+    root = library(tmp_path, ROW_CELLS + ["mirror_adder_x2"], {"mirror_adder_x2": extra})
+    code, out, err = run(capsys, "--root", root)
+    assert code == 1
+    assert err.strip().endswith("leaves out the row cells mirror_adder_x2")
+
+
 @pytest.mark.parametrize("text, word", [
-    ("[library]\n", "names no library cells"),
-    ("[library\ncells = [\n", "cannot read"),
+    ('summary = "two bits"\nfamily = "register\n', "not TOML"),
+    ('summary = "two bits"\nfamily = "dynamic"\n', "family 'dynamic'"),
 ])
-def test_config_that_names_no_cells(capsys, in_root, tmp_path, text, word):
-    config = tmp_path / "config.toml"
-    config.write_text(text)
-    code, out, err = run(capsys, "--config", config)
+def test_garbled_description(capsys, in_root, tmp_path, text, word):
+    code, out, err = run(capsys, "--root", library(tmp_path, ROW_CELLS, {"ms_reg2": text}))
+    assert code == 1
+    assert "cannot read the cell descriptions" in err and word in err
+
+
+def test_missing_description(capsys, in_root, tmp_path):
+    code, out, err = run(capsys, "--root", library(tmp_path, ROW_CELLS + ["ftl_hs_none"]))
+    assert code == 1
+    assert "cannot read the cell descriptions" in err and "ftl_hs_none: no description at" in err
+
+
+@pytest.mark.parametrize("text, word", [
+    ("CELLS := ftl_hs_carry\n", "has no CELLS += lines"),
+    ("CELLS += ftl_hs_carry\nCELLS += ftl_hs_carry\n", "lists ftl_hs_carry twice"),
+])
+def test_makefile_that_names_no_cells_once(capsys, in_root, tmp_path, text, word):
+    library(tmp_path, ["ftl_hs_carry"])
+    (tmp_path / "Makefile").write_text(text)
+    code, out, err = run(capsys, "--root", tmp_path)
     assert code == 1
     assert word in err
+
+
+def test_missing_makefile(capsys, in_root, tmp_path):
+    code, out, err = run(capsys, "--root", tmp_path)
+    assert code == 1
+    assert "no Makefile at" in err
 
 
 def test_without_yosys(capsys, in_root, monkeypatch):

@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import subprocess
@@ -7,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isofeed import characterise, liberty, measure
+from isofeed import cell as cells
+from isofeed.timing import arcs, characterise, deck, ngspice, register
+from isofeed.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -15,22 +16,21 @@ ROOT = Path(__file__).resolve().parent.parent
 # arcs from the functions
 
 def arcs_of(cell, half=False):
-    spec = characterise.SPECS[cell]
-    return characterise.arcs(spec.evaluating() if half else spec)
+    return arcs.arcs(arcs.spec(cells.named(cell), "half" if half else "zero"))
 
 
 def test_mirror_adder_arcs_and_senses():
     table = arcs_of("mirror_adder")
     assert sorted(table) == sorted((pin, out) for pin in ("A", "B", "CI") for out in ("S", "CO"))
-    assert characterise.sense(table[("A", "CO")], "A") == "positive_unate"
-    assert characterise.sense(table[("A", "S")], "A") == "non_unate"
+    assert arcs.sense(table[("A", "CO")], "A") == "positive_unate"
+    assert arcs.sense(table[("A", "S")], "A") == "non_unate"
 
 
 def test_carry_arcs_at_vref_zero_include_the_clock():
     table = arcs_of("ftl_hs_carry")
     assert ("CLK", "CON") in table and ("NCLK", "CON") not in table
-    assert characterise.sense(table[("CLK", "CON")], "CLK") == "negative_unate"
-    assert characterise.sense(table[("A", "CON")], "A") == "negative_unate"
+    assert arcs.sense(table[("CLK", "CON")], "CLK") == "negative_unate"
+    assert arcs.sense(table[("A", "CON")], "A") == "negative_unate"
 
 
 def test_arcs_at_vref_half_leave_the_clock_out():
@@ -48,69 +48,73 @@ def test_own_carry_moves_with_the_operands():
 # waveform files
 
 def run_of(stop=1e-9):
-    return characterise.Run("r", {}, stop, ())
+    return deck.Run("r", {}, stop, ())
 
 
 def test_missing_waveform_fails(tmp_path):
-    with pytest.raises(characterise.CharacteriseError, match="no waveform"):
-        characterise.read_run(tmp_path / "run0.txt", run_of(), "cell", "tt")
+    with pytest.raises(deck.CharacteriseError, match="no waveform"):
+        deck.read_run(tmp_path / "run0.txt", run_of(), "cell", "tt")
 
 
 def test_garbled_waveform_fails(tmp_path):
     path = tmp_path / "run0.txt"
     path.write_text("time v(A)\n0 0\n1e-12 nonsense\n")
-    with pytest.raises(characterise.CharacteriseError, match="unparsed"):
-        characterise.read_run(path, run_of(), "cell", "tt")
+    with pytest.raises(deck.CharacteriseError, match="unparsed"):
+        deck.read_run(path, run_of(), "cell", "tt")
 
 
 def test_cut_waveform_fails(tmp_path):
     path = tmp_path / "run0.txt"
     path.write_text("time v(A)\n" + "".join(f"{k * 1e-11} 0\n" for k in range(20)))
-    with pytest.raises(characterise.CharacteriseError, match="ends at"):
-        characterise.read_run(path, run_of(stop=1e-9), "cell", "tt")
+    with pytest.raises(deck.CharacteriseError, match="ends at"):
+        deck.read_run(path, run_of(stop=1e-9), "cell", "tt")
+
+
+FIRST_BIT = cells.Bit("D0", "Q0", "QN0")
 
 
 def test_register_stored_value():
     vdd = 1.2
     run = {"v(Q0)": np.array([0.0, 1.19]), "v(QN0)": np.array([1.2, 0.02])}
-    assert characterise.stored(run, 0, 1, vdd)
-    assert not characterise.stored(run, 0, 0, vdd)
+    assert register.stored(run, FIRST_BIT, 1, vdd)
+    assert not register.stored(run, FIRST_BIT, 0, vdd)
     # within 30% of the rail, just inside and just past
     run = {"v(Q0)": np.array([0.0, 0.85]), "v(QN0)": np.array([1.2, 0.02])}
-    assert characterise.stored(run, 0, 1, vdd)
+    assert register.stored(run, FIRST_BIT, 1, vdd)
     run = {"v(Q0)": np.array([0.0, 0.83]), "v(QN0)": np.array([1.2, 0.02])}
-    assert not characterise.stored(run, 0, 1, vdd)
+    assert not register.stored(run, FIRST_BIT, 1, vdd)
 
 
 # ngspice
 
 def test_missing_netlist_fails(tmp_path):
-    deck = characterise.Deck("mirror_adder", characterise.SPECS["mirror_adder"], tmp_path / "absent.spice", "tt", "zero",
-                             os.environ["PDK_ROOT"])
-    deck.add("r", {"A": 0, "B": 0, "CI": 0}, {"A": 1, "B": 0, "CI": 0}, ("A",), 20e-12, 1e-15, 1e-9)
-    with pytest.raises(characterise.CharacteriseError, match="no netlist"):
-        deck.simulate(tmp_path / "run")
+    adder = cells.named("mirror_adder")
+    run = deck.Deck(adder, arcs.spec(adder, "zero"), tmp_path / "absent.spice", "tt", "zero", os.environ["PDK_ROOT"])
+    run.add("r", {"A": 0, "B": 0, "CI": 0}, {"A": 1, "B": 0, "CI": 0}, ("A",), 20e-12, 1e-15, 1e-9)
+    with pytest.raises(deck.CharacteriseError, match="no netlist"):
+        run.simulate(tmp_path / "run")
 
 
 def test_ngspice_error_fails(tmp_path):
     netlist = tmp_path / "broken.spice"
     netlist.write_text(".subckt mirror_adder A B CI S CO VDD VSS\nXbad S A VSS VSS no_such_model w=1u l=0.13u\n.ends\n")
-    deck = characterise.Deck("mirror_adder", characterise.SPECS["mirror_adder"], netlist, "tt", "zero", os.environ["PDK_ROOT"])
-    deck.add("r", {"A": 0, "B": 0, "CI": 0}, {"A": 1, "B": 0, "CI": 0}, ("A",), 20e-12, 1e-15, 1e-9)
-    with pytest.raises(characterise.CharacteriseError):
-        deck.simulate(tmp_path / "run")
+    adder = cells.named("mirror_adder")
+    run = deck.Deck(adder, arcs.spec(adder, "zero"), netlist, "tt", "zero", os.environ["PDK_ROOT"])
+    run.add("r", {"A": 0, "B": 0, "CI": 0}, {"A": 1, "B": 0, "CI": 0}, ("A",), 20e-12, 1e-15, 1e-9)
+    with pytest.raises(deck.CharacteriseError, match="ngspice failed"):
+        run.simulate(tmp_path / "run")
 
 
 # the libraries
 
 def test_missing_characterisation_fails(tmp_path, capsys):
-    assert liberty.main(["--corner", "tt", "--vref", "zero", "--cells", "mirror_adder", "--results", str(tmp_path)]) == 1
+    assert liberty.main(["--corner", "tt", "--vref", "zero", "--results", str(tmp_path)]) == 1
     assert "no characterisation" in capsys.readouterr().err
 
 
 def test_garbled_characterisation_fails(tmp_path, capsys):
-    (tmp_path / "mirror_adder_tt_zero.json").write_text("{not json")
-    assert liberty.main(["--corner", "tt", "--vref", "zero", "--cells", "mirror_adder", "--results", str(tmp_path)]) == 1
+    (tmp_path / "ftl_hs_carry_tt_zero.json").write_text("{not json")
+    assert liberty.main(["--corner", "tt", "--vref", "zero", "--results", str(tmp_path)]) == 1
     assert "not JSON" in capsys.readouterr().err
 
 
@@ -130,7 +134,7 @@ def test_a_table_corner_agrees_with_a_second_simulation(tmp_path):
     table = committed_table(ROOT / "lib" / "isofeed_tt_vref0.lib", "mirror_adder", "CO", "CI", "cell_rise")
     stated = table[2][2] * 1e-9
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (tmp_path / ".spiceinit").write_text("".join(f"osdi {pdk / 'osdi' / name}\n" for name in characterise.OSDI_MODELS))
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {pdk / 'osdi' / name}\n" for name in ngspice.OSDI_MODELS))
     ramp = 0.4e-9 / 0.6
     deck = f"""mirror adder carry at the far corner of its table
 .lib {pdk / 'models' / 'cornerMOSlv.lib'} mos_tt
@@ -160,14 +164,14 @@ meas tran delay trig v(CI) val=0.6 rise=1 targ v(CO) val=1.08 rise=1
 
 def test_half_configuration_walks_as_the_characteriser_does():
     import tomllib
-    config = tomllib.loads((ROOT / "signoff" / "isofeed_half.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / "cells_vrefhalf.toml").read_text())
     vectors = {cell["name"]: cell.get("vectors") for cell in config["cell"]}
     for cell in ("ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd"):
-        assert vectors[cell] == characterise.walk_vectors(cell)
+        assert vectors[cell] == arcs.walk_vectors(cells.named(cell))
 
 
 def test_walk_takes_every_change_both_ways():
-    walk = characterise.euler_walk(3)
+    walk = arcs.euler_walk(3)
     steps = list(zip(walk, walk[1:]))
     assert walk[0] == walk[-1] == (0, 0, 0)
     assert len(steps) == len(set(steps)) == 24
@@ -175,6 +179,59 @@ def test_walk_takes_every_change_both_ways():
 
 
 def test_specify_blocks_are_current():
-    done = subprocess.run(["python3", "-m", "isofeed.specify", "--check"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run(["python3", "-m", "isofeed.views.specify", "--check"], cwd=ROOT, capture_output=True, text=True,
                           env={**os.environ, "PYTHONPATH": str(ROOT)})
     assert done.returncode == 0, done.stderr
+
+
+# port order of the extracted netlist
+
+def swapped_netlist(tmp_path, cell):
+    """The extracted netlist of cell with its first and third ports swapped on the .subckt line."""
+    text = (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
+    header = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+    ports = header.split()[2:]
+    ports[0], ports[2] = ports[2], ports[0]
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(text.replace(header, " ".join(header.split()[:2] + ports)))
+    return path
+
+
+def test_swapped_ports_stop_the_characteriser(tmp_path, capsys):
+    netlist = swapped_netlist(tmp_path, "ftl_hs_carry")
+    out = tmp_path / "result.json"
+    code = characterise.main(["ftl_hs_carry", "--corner", "tt", "--netlist", str(netlist), "--out", str(out)])
+    error = capsys.readouterr().err
+    assert code == 1
+    assert "has the ports CI B A CON" in error and "the description gives A B CI CON" in error
+    assert not out.exists()
+
+
+def test_netlist_without_the_cell_stops_the_characteriser(tmp_path, capsys):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A B\n.ends\n")
+    assert characterise.main(["mirror_adder", "--corner", "tt", "--netlist", str(netlist), "--out", str(tmp_path / "r.json")]) == 1
+    assert "no subcircuit mirror_adder" in capsys.readouterr().err
+
+
+def test_static_cell_has_no_half_characterisation(capsys):
+    assert characterise.main(["mirror_adder", "--corner", "tt", "--vref", "half"]) == 1
+    assert "Vref = 0 only" in capsys.readouterr().err
+
+
+def test_arc_list_names_every_cell(capsys):
+    assert characterise.main(["--arcs"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "ftl_hs_carry zero CLK>CON negative_unate" in lines
+    assert "ftl_hs_carry half CI>CON negative_unate" in lines
+    assert "ms_reg2 zero CK>QN1 rise_edge" in lines
+    assert {line.split()[0] for line in lines} == {cell.name for cell in cells.library()}
+
+
+@pytest.mark.parametrize("count, states", [
+    (1, [((0,), 0), ((1,), 1)]),
+    (2, [((0, 0), 0), ((1, 1), 1), ((0, 1), 0), ((1, 0), 1)]),
+    (4, [((0, 0, 0, 0), 0), ((1, 1, 1, 1), 1), ((0, 1, 0, 1), 0), ((1, 0, 1, 0), 1)]),
+])
+def test_stored_states(count, states):
+    assert register.stored_states(count) == states

@@ -3,8 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import kit_area
-from isofeed.kit_area import KitAreaError
+from isofeed import cell as cells
+from isofeed.reports import kit_area
+from isofeed.reports.kit_area import KitAreaError
+from isofeed.views import lef, liberty
+from isofeed.views.lef import LefReadError
+from edited_cells import edited_library, unreadable
 
 CASES = Path(__file__).resolve().parent / "cases" / "kit_area"
 
@@ -115,20 +119,20 @@ def test_empty_or_foreign_output_fails(text):
 
 # LEF reading
 def test_small_lef_sizes():
-    sizes = kit_area.read_sizes(SMALL_LEF)
+    sizes = lef.read_sizes(SMALL_LEF)
     assert sizes == {"sg13g2_inv_1": (1.44, 3.78), "sg13g2_nand2_1": (1.92, 3.78), "sg13g2_o21ai_1": (2.4, 3.78),
                      "sg13g2_nosize_1": None}
 
 
 def test_cell_missing_from_lef_fails():
     stat = kit_area.parse_stat(RECORDED)
-    with pytest.raises(KitAreaError, match="has no MACRO sg13g2_xnor2_1"):
-        kit_area.lef_sum(stat, kit_area.read_sizes(SMALL_LEF), SMALL_LEF)
+    with pytest.raises(LefReadError, match="has no MACRO sg13g2_xnor2_1"):
+        kit_area.lef_sum(stat, lef.read_sizes(SMALL_LEF), SMALL_LEF)
 
 
 def test_cell_without_size_fails():
-    with pytest.raises(KitAreaError, match="MACRO sg13g2_nosize_1 has no SIZE"):
-        kit_area.size_of(kit_area.read_sizes(SMALL_LEF), "sg13g2_nosize_1", SMALL_LEF)
+    with pytest.raises(LefReadError, match="MACRO sg13g2_nosize_1 has no SIZE"):
+        lef.size_of(lef.read_sizes(SMALL_LEF), "sg13g2_nosize_1", SMALL_LEF)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -140,13 +144,50 @@ def test_cell_without_size_fails():
     ("MACRO a\nEND a\nMACRO a\nEND a\n", "second MACRO a"),
 ])
 def test_garbled_lef_fails(text, message):
-    with pytest.raises(KitAreaError, match=message):
-        kit_area.macro_sizes(text, "test.lef")
+    with pytest.raises(LefReadError, match=message):
+        lef.macro_sizes(text, "test.lef")
 
 
 def test_missing_lef_fails(tmp_path):
-    with pytest.raises(KitAreaError, match="cannot read"):
-        kit_area.read_sizes(tmp_path / "none.lef")
+    with pytest.raises(LefReadError, match="cannot read"):
+        lef.read_sizes(tmp_path / "none.lef")
+
+
+def test_lef_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "binary.lef"
+    path.write_bytes(b"MACRO a\n  SIZE \xff\xfe BY 3.78 ;\nEND a\n")
+    with pytest.raises(LefReadError, match="binary.lef: it is not text"):
+        lef.read_sizes(path)
+
+
+# Liberty areas from the same LEF reader
+def test_liberty_area_is_the_lef_size(tmp_path):
+    project_lef(tmp_path, "mirror_adder", "  SIZE 7.68 BY 3.78 ;\n")
+    assert liberty.cell_area("mirror_adder", tmp_path) == pytest.approx(7.68 * 3.78, abs=1e-12)
+
+
+def test_liberty_area_of_the_committed_lef():
+    # 19 sites of 0.48 um by a slice height of 3.78 um
+    assert liberty.cell_area("mirror_adder", kit_area.ROOT / "lef") == pytest.approx(9.12 * 3.78, abs=1e-12)
+
+
+@pytest.mark.parametrize("body, message", [
+    (None, "mirror_adder: no LEF at"),
+    ("  ORIGIN 0 0 ;\n", "MACRO mirror_adder has no SIZE"),
+    ("  SIZE 7.68 BY x ;\n", "cannot read"),
+    ("  SIZE 7.68 BY 3.78 ;\nMACRO other\n", "MACRO inside MACRO mirror_adder"),
+])
+def test_liberty_area_of_a_bad_lef_fails(tmp_path, body, message):
+    if body is not None:
+        project_lef(tmp_path, "mirror_adder", body)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.cell_area("mirror_adder", tmp_path)
+
+
+def test_liberty_area_of_another_macro_fails(tmp_path):
+    (tmp_path / "mirror_adder.lef").write_text("MACRO ms_reg2\n  SIZE 7.68 BY 3.78 ;\nEND ms_reg2\n")
+    with pytest.raises(liberty.LibertyError, match="has no MACRO mirror_adder"):
+        liberty.cell_area("mirror_adder", tmp_path)
 
 
 # kit areas against a hand calculation
@@ -154,12 +195,12 @@ def test_kit_full_adder_area_by_hand():
     stat = kit_area.parse_stat(RECORDED)
     path = kit_lef()
     # (1.44 + 1.92 + 2.40 + 2 x 3.84) um x 3.78 um = 13.44 um x 3.78 um
-    assert kit_area.lef_sum(stat, kit_area.read_sizes(path), path) == pytest.approx(50.8032, abs=1e-9)
+    assert kit_area.lef_sum(stat, lef.read_sizes(path), path) == pytest.approx(50.8032, abs=1e-9)
 
 
 def test_kit_register_area_by_hand():
     path = kit_lef()
-    size = kit_area.size_of(kit_area.read_sizes(path), "sg13g2_dfrbp_1", path)
+    size = lef.size_of(lef.read_sizes(path), "sg13g2_dfrbp_1", path)
     assert kit_area.area_of(size) == pytest.approx(13.92 * 3.78, abs=1e-9)
     assert kit_area.area_of(size) == pytest.approx(52.6176, abs=1e-9)
 
@@ -185,13 +226,64 @@ def test_gather_rejects_disagreeing_chip_area(tmp_path):
 # ratios
 def test_ratios_by_hand(drawn):
     figures = kit_area.gather(RECORDED, kit_lef(), drawn)
-    assert figures.adder == pytest.approx(29.0304, abs=1e-9)
-    assert figures.pair == pytest.approx(87.0912, abs=1e-9)
-    assert kit_area.per_bit(figures.pair) == pytest.approx(43.5456, abs=1e-9)
+    adder, pair = figures.compared
+    assert (adder.cell, adder.function, adder.bits) == ("mirror_adder", "full adder", 1)
+    assert (pair.cell, pair.function, pair.bits) == ("ms_reg2", "register bit", 2)
+    assert adder.area == pytest.approx(29.0304, abs=1e-9)
+    assert pair.area == pytest.approx(87.0912, abs=1e-9)
+    assert kit_area.per_bit(pair.area, pair.bits) == pytest.approx(43.5456, abs=1e-9)
 
     # 7.68 / 13.44 = 4 / 7 and 11.52 / 13.92 = 24 / 29, the rows all being 3.78 um high
-    assert kit_area.ratio(figures.adder, figures.lef_area) == pytest.approx(4 / 7, abs=1e-9)
-    assert kit_area.ratio(kit_area.per_bit(figures.pair), figures.register) == pytest.approx(24 / 29, abs=1e-9)
+    assert kit_area.ratio(adder.area, figures.lef_area) == pytest.approx(4 / 7, abs=1e-9)
+    assert kit_area.ratio(kit_area.per_bit(pair.area, pair.bits), figures.register) == pytest.approx(24 / 29, abs=1e-9)
+
+
+# cells compared, from the descriptions
+def test_compared_cells_are_those_with_a_kit_area():
+    assert kit_area.comparisons(cells.library()) == [("mirror_adder", "full adder", 1), ("ms_reg2", "register bit", 2)]
+
+
+def test_register_bits_come_from_the_description(drawn, monkeypatch):
+    bits = ", ".join(f'{{ data = "D{bit}", output = "Q{bit}", inverted = "QN{bit}" }}' for bit in range(4))
+    ports = "".join(f'  {{ name = "{pin}{bit}", direction = "{direction}" }},\n' for bit in (2, 3)
+                    for pin, direction in (("D", "input"), ("Q", "output"), ("QN", "output")))
+    library = edited_library(ms_reg2=[('  { name = "VDD"', ports + '  { name = "VDD"'),
+                                 ('  { data = "D0", output = "Q0", inverted = "QN0" },\n'
+                                  '  { data = "D1", output = "Q1", inverted = "QN1" },', bits)])
+    monkeypatch.setattr(cells, "library", lambda root=cells.ROOT: library)
+    figures = kit_area.gather(RECORDED, kit_lef(), drawn)
+    assert figures.compared[1].bits == 4
+    text = kit_area.report(figures, "Yosys 0.0")
+    assert "| register bit | 1 x sg13g2_dfrbp_1 | 52.62 | `ms_reg2`, per bit | 21.77 | 0.41 |" in text
+    assert "a register bit of `ms_reg2` is a quarter of its area." in text
+
+
+@pytest.mark.parametrize("names, edits, message", [
+    (None, {"mirror_adder": [('area = "full adder"', 'area = "half adder"')]},
+     "mirror_adder: kit area 'half adder' is not one of full adder, register bit"),
+    (None, {"mirror_adder": [('area = "full adder"', 'area = "Full adder"')]}, "kit area 'Full adder' is not one of"),
+    (None, {"mirror_adder": [('area = "full adder"', 'area = "register bit"')]},
+     "mirror_adder: kit area 'register bit' belongs to a register"),
+    (["ftl_hs_carry", "ftl_hs_sum_even"], {}, "no cell of the library has a kit area"),
+])
+def test_bad_kit_area_fails(names, edits, message):
+    with pytest.raises(KitAreaError, match=message):
+        kit_area.comparisons(edited_library(names, **edits))
+
+
+def test_bad_kit_area_fails_the_command(recorded_run, drawn, monkeypatch, tmp_path, capsys):
+    library = edited_library(mirror_adder=[('area = "full adder"', 'area = "adder"')])
+    monkeypatch.setattr(cells, "library", lambda root=cells.ROOT: library)
+    out = tmp_path / "kit_area.md"
+    assert kit_area.main(["--out", str(out), "--lef-dir", str(drawn)]) == 1
+    assert "kit_area: mirror_adder: kit area 'adder' is not one of" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_garbled_description_fails_the_command(recorded_run, drawn, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cells, "library", unreadable)
+    assert kit_area.main(["--out", str(tmp_path / "kit_area.md"), "--lef-dir", str(drawn)]) == 1
+    assert "cells/ms_reg2/cell.toml: not TOML" in capsys.readouterr().err
 
 
 def test_report_rows(drawn, recorded_run, tmp_path):

@@ -5,8 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import kit_area, kit_delay
-from isofeed.kit_delay import Arc, KitDelayError
+from isofeed import cell as cells
+from isofeed.reports import kit_area, kit_delay
+from isofeed.reports.kit_delay import Arc, KitDelayError
+from isofeed.views import liberty
+from isofeed.views.liberty import LibertyReadError
+from edited_cells import describe, unreadable
 
 CASES = Path(__file__).resolve().parent / "cases" / "kit_delay"
 
@@ -14,6 +18,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "kit_delay"
 RECORDED = (CASES / "full_adder_sta_recorded.txt").read_text()
 SMALL = CASES / "small.lib"
 SMALL_TEXT = SMALL.read_text()
+PATHS = (("CI", "CO"), ("CI", "S"), ("A", "S"))
 
 CELLS = {"sg13g2_inv_1": 1, "sg13g2_nand2_1": 1, "sg13g2_o21ai_1": 1, "sg13g2_xnor2_1": 2}
 
@@ -62,7 +67,7 @@ def kit_liberty():
 
 
 def library(text):
-    return kit_delay.parse_liberty(text, "test.lib")
+    return liberty.parse_library(text, "test.lib")
 
 
 def arc(cell, related="A", pin="Y"):
@@ -106,7 +111,7 @@ def recorded_run(monkeypatch):
     """main() with the recorded sta report in place of the Yosys and sta runs."""
     kit_liberty()
     monkeypatch.setattr(kit_delay, "map_adder", lambda liberty, build, env: ("Yosys 0.69+post", CELLS))
-    monkeypatch.setattr(kit_delay, "run_sta", lambda build, env: ("3.1.0", RECORDED))
+    monkeypatch.setattr(kit_delay, "run_sta", lambda build, env, paths: ("3.1.0", RECORDED))
 
 
 def fake_tool(folder, name, version, body):
@@ -126,9 +131,47 @@ def fake_kit(tmp_path):
     return liberty
 
 
+# arcs from the descriptions
+def test_arcs_come_from_the_descriptions():
+    assert kit_delay.compared_arcs() == (
+        Arc("ftl_hs_carry", "CI", "CON", ("CI", "CO"), True),
+        Arc("ftl_hs_sum_even", "CI", "S", ("CI", "S")),
+        Arc("ftl_hs_sum_odd", "CIN", "S", ("CI", "S")),
+        Arc("mirror_adder", "CI", "CO", ("CI", "CO")),
+        Arc("mirror_adder", "CI", "S", ("CI", "S")),
+    )
+    assert kit_delay.kit_paths(kit_delay.compared_arcs()) == PATHS
+
+
+def test_kit_paths_take_each_path_once_in_arc_order():
+    arcs = (Arc("x", "B", "Y", ("CI", "S")), Arc("y", "A", "Y", ("A", "S")), Arc("z", "A", "Y", ("CI", "S")))
+    assert kit_delay.kit_paths(arcs) == (("CI", "S"), ("A", "S"))
+
+
+def test_arc_to_a_pin_the_kit_adder_lacks_fails(monkeypatch):
+    describe(monkeypatch, mirror_adder=[('kit = ["CI", "CO"]', 'kit = ["CI", "COUT"]')])
+    with pytest.raises(KitDelayError, match="mirror_adder: kit delay path CI to COUT ends at no output"):
+        kit_delay.compared_arcs()
+
+
+def test_library_without_kit_delay_arcs_fails(monkeypatch, tmp_path, capsys):
+    describe(monkeypatch, names=["ms_reg2"])
+    with pytest.raises(KitDelayError, match="no cell of the library has a kit delay arc"):
+        kit_delay.compared_arcs()
+    assert kit_delay.main(["--out", str(tmp_path / "kit_delay.md"), "--liberty", str(SMALL)]) == 1
+    assert "kit_delay: no cell of the library has a kit delay arc" in capsys.readouterr().err
+
+
+def test_garbled_description_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cells, "library", unreadable)
+    assert kit_delay.main(["--out", str(tmp_path / "kit_delay.md"), "--liberty", str(SMALL)]) == 1
+    assert "cells/ms_reg2/cell.toml: not TOML" in capsys.readouterr().err
+    assert not (tmp_path / "kit_delay.md").exists()
+
+
 # sta report parsing
 def test_recorded_report_parses():
-    paths = kit_delay.parse_report(RECORDED)
+    paths = kit_delay.parse_report(RECORDED, PATHS)
     assert len(paths) == 6
     rise, fall = paths[("CI", "CO", "rise")], paths[("CI", "CO", "fall")]
     assert (rise.delay, rise.slew, rise.cells) == (0.1708, 0.1207, ("sg13g2_inv_1", "sg13g2_o21ai_1"))
@@ -151,35 +194,35 @@ def test_recorded_report_parses():
 ])
 def test_garbled_report_fails(old, new, key, message):
     with pytest.raises(KitDelayError, match=message):
-        kit_delay.parse_report(edited(old, new, key))
+        kit_delay.parse_report(edited(old, new, key), PATHS)
 
 
 def test_report_with_no_path_fails():
     part = section("CI S fall")
     text = RECORDED.replace(part, "kit_delay path CI S fall\nNo paths found.\n\n")
     with pytest.raises(KitDelayError, match="no path from CI to S with a fall at S"):
-        kit_delay.parse_report(text)
+        kit_delay.parse_report(text, PATHS)
 
 
 def test_report_missing_a_path_fails():
     with pytest.raises(KitDelayError, match="no report for A to S, fall"):
-        kit_delay.parse_report(RECORDED.replace(section("A S fall"), ""))
+        kit_delay.parse_report(RECORDED.replace(section("A S fall"), ""), PATHS)
 
 
 def test_report_with_a_path_twice_fails():
     with pytest.raises(KitDelayError, match="twice"):
-        kit_delay.parse_report(RECORDED + section("CI S rise"))
+        kit_delay.parse_report(RECORDED + section("CI S rise"), PATHS)
 
 
 def test_warning_before_the_paths_fails():
     with pytest.raises(KitDelayError, match="cannot read sta line"):
-        kit_delay.parse_report("Warning: module sg13g2_inv_1 not found.\n" + RECORDED)
+        kit_delay.parse_report("Warning: module sg13g2_inv_1 not found.\n" + RECORDED, PATHS)
 
 
 @pytest.mark.parametrize("text", ["", "\n\n", "Error: cannot read file.\n"])
 def test_empty_or_foreign_report_fails(text):
     with pytest.raises(KitDelayError):
-        kit_delay.parse_report(text)
+        kit_delay.parse_report(text, PATHS)
 
 
 # kit figures against the kit's own tables
@@ -215,8 +258,8 @@ def pin_slew(key, point):
 
 def test_kit_ci_to_s_from_the_kit_tables():
     # CI drives input A of the XNOR gate on S directly, and its other input B is the XNOR of A and B.
-    library = kit_delay.read_liberty(kit_liberty())
-    paths = kit_delay.parse_report(RECORDED)
+    library = liberty.read_library(kit_liberty())
+    paths = kit_delay.parse_report(RECORDED, PATHS)
     at_a = {"rise": 0.1, "fall": 0.1}
     at_b = {"rise": pin_slew("A S rise", "_6_/B"), "fall": pin_slew("A S fall", "_6_/B")}
     assert at_b == {"rise": 0.1208, "fall": 0.0778}
@@ -235,17 +278,17 @@ def test_kit_ci_to_s_from_the_kit_tables():
 # liberty lookup
 def test_rise_above_fall_is_read_by_edge():
     # cell_rise middle entry 0.222, cell_fall middle entry 0.111 in small.lib
-    assert kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("rise_slow"), SMALL) == {"rise": 0.222, "fall": 0.111}
+    assert kit_delay.arc_delays(liberty.read_library(SMALL), arc("rise_slow"), SMALL) == {"rise": 0.222, "fall": 0.111}
 
 
 def test_fall_above_rise_is_read_by_edge():
     # cell_fall comes first in this cell: 0.244 falling, 0.133 rising
-    assert kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("fall_slow"), SMALL) == {"rise": 0.133, "fall": 0.244}
+    assert kit_delay.arc_delays(liberty.read_library(SMALL), arc("fall_slow"), SMALL) == {"rise": 0.133, "fall": 0.244}
 
 
 def test_table_with_its_own_index():
     # index_1 holds 0.1 third and index_2 holds 0.008 first, so the entries are row 3, column 1
-    assert kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("own_index"), SMALL) == {"rise": 0.305, "fall": 0.405}
+    assert kit_delay.arc_delays(liberty.read_library(SMALL), arc("own_index"), SMALL) == {"rise": 0.305, "fall": 0.405}
 
 
 @pytest.mark.parametrize("cell, message", [
@@ -259,17 +302,17 @@ def test_table_with_its_own_index():
 ])
 def test_bad_cell_fails(cell, message):
     with pytest.raises(KitDelayError, match=message):
-        kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc(cell), SMALL)
+        kit_delay.arc_delays(liberty.read_library(SMALL), arc(cell), SMALL)
 
 
 def test_missing_arc_fails():
     with pytest.raises(KitDelayError, match="0 timing arcs from B to Y"):
-        kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("rise_slow", related="B"), SMALL)
+        kit_delay.arc_delays(liberty.read_library(SMALL), arc("rise_slow", related="B"), SMALL)
 
 
 def test_missing_pin_fails():
     with pytest.raises(KitDelayError, match="0 pin groups named Z"):
-        kit_delay.arc_delays(kit_delay.read_liberty(SMALL), arc("rise_slow", pin="Z"), SMALL)
+        kit_delay.arc_delays(liberty.read_library(SMALL), arc("rise_slow", pin="Z"), SMALL)
 
 
 @pytest.mark.parametrize("entry, passes", [("0.10000005", True), ("0.1000002", False), ("0.09999995", True),
@@ -286,22 +329,34 @@ def test_index_point_tolerance(entry, passes):
 
 
 def test_missing_liberty_fails(tmp_path):
-    with pytest.raises(KitDelayError, match="no Liberty file"):
-        kit_delay.read_liberty(tmp_path / "none.lib")
+    with pytest.raises(LibertyReadError, match="no Liberty file"):
+        liberty.read_library(tmp_path / "none.lib")
+
+
+def test_liberty_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "binary.lib"
+    path.write_bytes(b'library (a) {\n  time_unit : "\xff\xfe";\n}\n')
+    with pytest.raises(LibertyReadError, match="binary.lib: cannot read it"):
+        liberty.read_library(path)
 
 
 @pytest.mark.parametrize("text, message", [
-    ("library (a) {\n  cell (b) {\n", "ends inside"),
-    ("library (a) {\n  time_unit : ;\n}\n", "has no value"),
-    ("library (a) {\n  time_unit : 1ns\n}\n", "expected ';'"),
-    ("library (a) {\n  @\n}\n", "cannot read"),
-    ("library (a) {\n  /* open\n}\n", "cannot read"),
-    ("library (a) {\n  time_unit : 1ns;\n  time_unit : 1ps;\n}\n", "second time_unit"),
+    ("library (a) {\n  cell (b) {\n", "test.lib:3: expected }, found 'end of file'"),
+    ("library (a) {\n  time_unit : ;\n}\n", "test.lib:2: expected a value, found ';'"),
+    ("library (a) {\n  time_unit : 1ns\n}\n", "test.lib:3: expected ;, found '}'"),
+    ("library (a) {\n  @\n}\n", r"test.lib:3: expected : or \(, found '}'"),
+    ("library (a) {\n  /* open\n}\n", "test.lib:2: comment without an end"),
+    ("library (a) {\n  \\ \n}\n", r"test.lib:2: cannot read"),
+    ('library (a) {\n  function : "A\n";\n}\n', "test.lib:2: a string runs past the end of its line"),
+    ('library (a) {\n  "time_unit" : 1ns;\n}\n', "test.lib:2: expected a name, found the string 'time_unit'"),
+    ("library (a) {\n  capacitive_load_unit (1 pf);\n}\n", r"test.lib:2: expected , or \), found 'pf'"),
+    ("library (a) {\n  time_unit : 1ns;\n  time_unit : 1ps;\n}\n", "test.lib:3: second time_unit in group library"),
     ("library (a) { }\nlibrary (b) { }\n", "2 library groups"),
     ("cell (a) { }\n", "0 library groups"),
+    ("", "0 library groups"),
 ])
 def test_garbled_liberty_fails(text, message):
-    with pytest.raises(KitDelayError, match=message):
+    with pytest.raises(LibertyReadError, match=message):
         library(text)
 
 
@@ -316,15 +371,15 @@ def test_other_units_fail(old, new, message):
 
 
 def test_units_of_both_libraries_pass():
-    kit_delay.check_units(kit_delay.read_liberty(SMALL), SMALL)
-    kit_delay.check_units(kit_delay.read_liberty(kit_liberty()), kit_liberty())
+    kit_delay.check_units(liberty.read_library(SMALL), SMALL)
+    kit_delay.check_units(liberty.read_library(kit_liberty()), kit_liberty())
 
 
 # thresholds
 def test_thresholds_read():
-    values = kit_delay.thresholds(kit_delay.read_liberty(SMALL), SMALL)
+    values = kit_delay.thresholds(liberty.read_library(SMALL), SMALL)
     assert (values["output_threshold_pct_rise"], values["output_threshold_pct_fall"]) == (90, 10)
-    kit = kit_delay.thresholds(kit_delay.read_liberty(kit_liberty()), kit_liberty())
+    kit = kit_delay.thresholds(liberty.read_library(kit_liberty()), kit_liberty())
     assert (kit["output_threshold_pct_rise"], kit["output_threshold_pct_fall"]) == (50, 50)
 
 
@@ -379,6 +434,39 @@ def test_report_rows(recorded_run, tmp_path):
     assert str(kit_delay.ROOT) not in text and os.environ["PDK_ROOT"] not in text
 
 
+def test_report_names_the_descriptions_for_the_swings(recorded_run, monkeypatch, tmp_path):
+    describe(monkeypatch, ftl_hs_carry=[('levels = [0.35, "vdd - 0.05"]', 'levels = [0.3, "vdd - 0.1"]')])
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
+    text = out.read_text()
+    assert "as the cells' descriptions (`cells/NAME/cell.toml`) state" in text
+    assert "`CON` of `ftl_hs_carry` swings from 0.3 V to VDD - 0.1 V; `CI` of `ftl_hs_sum_even`" in text
+
+
+def test_inverted_arc_is_explained(recorded_run, tmp_path):
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
+    assert ("\n`CON` of `ftl_hs_carry` is the complement of the carry, so its rising edge is the same logic event as a "
+            "falling edge on the kit's CO.\n") in out.read_text()
+
+
+def test_each_inverted_arc_is_explained(recorded_run, monkeypatch, tmp_path):
+    describe(monkeypatch, ftl_hs_sum_odd=[('kit = ["CI", "S"] }', 'kit = ["CI", "S"], inverted = true }')])
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
+    text = out.read_text()
+    assert "`CON` of `ftl_hs_carry` is the complement of the carry" in text
+    assert ("`S` of `ftl_hs_sum_odd` is the complement of the sum, so its rising edge is the same logic event as a "
+            "falling edge on the kit's S.") in text
+
+
+def test_no_inverted_arc_is_no_sentence(recorded_run, monkeypatch, tmp_path):
+    describe(monkeypatch, ftl_hs_carry=[(', inverted = true }', ' }')])
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
+    assert "complement" not in out.read_text()
+
+
 def test_missing_project_arc_fails(recorded_run, tmp_path, capsys):
     delays = {key: value for key, value in DELAYS.items() if key[0] != "ftl_hs_sum_odd"}
     out = tmp_path / "kit_delay.md"
@@ -407,7 +495,7 @@ def test_documented_commands_are_the_ones_run():
     assert argv[:-1] == kit_area.yosys_command("$LIB")[:-1]
     assert argv[-1] == kit_area.yosys_command("$LIB")[-1] + "; write_verilog -noattr build/kit_delay/full_adder.v"
     assert kit_delay.command_text(argv) == " ".join(argv[:-1]) + f' "{argv[-1]}"'
-    script = kit_delay.sta_script(kit_delay.BUILD / kit_delay.NETLIST)
+    script = kit_delay.sta_script(kit_delay.BUILD / kit_delay.NETLIST, PATHS)
     assert script.count("report_checks") == 6 and "read_verilog build/kit_delay/full_adder.v" in script
 
 
@@ -447,28 +535,28 @@ def test_yosys_without_netlist_fails(monkeypatch, fake_kit, tmp_path):
 def test_missing_sta_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(KitDelayError, match="sta is not on PATH"):
-        kit_delay.run_sta(tmp_path, dict(os.environ))
+        kit_delay.run_sta(tmp_path, dict(os.environ), PATHS)
 
 
 def test_failing_sta_fails(monkeypatch, tmp_path):
     folder = fake_tool(tmp_path / "bin", "sta", "3.1.0", "echo 'Error: cannot read file x.lib.'\nexit 1\n")
     monkeypatch.setenv("PATH", str(folder))
     with pytest.raises(KitDelayError, match="sta ended with exit 1:\nError: cannot read file"):
-        kit_delay.run_sta(tmp_path, dict(os.environ))
+        kit_delay.run_sta(tmp_path, dict(os.environ), PATHS)
 
 
 def test_sta_writing_to_stderr_fails(monkeypatch, tmp_path):
     folder = fake_tool(tmp_path / "bin", "sta", "3.1.0", "echo 'Error: link failed' >&2\nexit 0\n")
     monkeypatch.setenv("PATH", str(folder))
     with pytest.raises(KitDelayError, match="sta ended with exit 0"):
-        kit_delay.run_sta(tmp_path, dict(os.environ))
+        kit_delay.run_sta(tmp_path, dict(os.environ), PATHS)
 
 
 def test_garbled_sta_version_fails(monkeypatch, tmp_path):
     folder = fake_tool(tmp_path / "bin", "sta", "unknown", "exit 0\n")
     monkeypatch.setenv("PATH", str(folder))
     with pytest.raises(KitDelayError, match="sta -version"):
-        kit_delay.run_sta(tmp_path, dict(os.environ))
+        kit_delay.run_sta(tmp_path, dict(os.environ), PATHS)
 
 
 def test_stalled_sta_fails(monkeypatch, tmp_path):
@@ -476,7 +564,7 @@ def test_stalled_sta_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     monkeypatch.setattr(kit_area, "TIMEOUT", 0.5)
     with pytest.raises(kit_area.KitAreaError, match="did not end within"):
-        kit_delay.run_sta(tmp_path, dict(os.environ))
+        kit_delay.run_sta(tmp_path, dict(os.environ), PATHS)
 
 
 def test_real_run(monkeypatch, tmp_path):

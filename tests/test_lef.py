@@ -1,10 +1,13 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from isofeed import lef
-from isofeed.circuits import Circuit
+from isofeed import cell as cells
+from isofeed.views import lef
 
-TOY = Circuit("toy", ("A", "Y", "VREF", "VDD", "VSS"), (), {}, ("Y",))
+CASES = Path(__file__).parent / "cases" / "lef"
+TOY = cells.parse("toy", (CASES / "toy.toml").read_text(), CASES)
 
 METAL1, METAL1_LABEL = (8, 0), (8, 25)
 METAL2, METAL2_LABEL = (10, 0), (10, 25)
@@ -110,7 +113,8 @@ def covers_once(boxes, drawn):
 
 @pytest.fixture
 def toy_cell(monkeypatch):
-    monkeypatch.setitem(lef.CIRCUITS, "toy", lambda: TOY)
+    named = cells.named
+    monkeypatch.setattr(cells, "named", lambda name: TOY if name == "toy" else named(name))
 
 
 def run(capsys, *argv):

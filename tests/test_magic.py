@@ -6,8 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from isofeed import generate, magic, sizes, template
-from isofeed.circuits import CIRCUITS
+from isofeed import cell as cells
+from isofeed.layout import generate, magic, sizes, template
+from isofeed.views import circuits
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES_CASES = Path(__file__).parent / "cases" / "sizes"
@@ -230,7 +231,7 @@ def test_carry_build_fails_on_a_bad_sizes_file(sizes_file, error, message, tmp_p
 
 
 def carry_widths():
-    return sizes.load(CARRY_SIZES, CIRCUITS[CARRY]().sizes)
+    return sizes.load(CARRY_SIZES, circuits.build(cells.load(CARRY)).sizes)
 
 
 @pytest.mark.parametrize("key, finger", [

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from isofeed import measure
-from isofeed.measure import MeasureError
+from isofeed.timing import measure
+from isofeed.timing.measure import MeasureError
 
 PS = 1e-12
 VDD = 1.2

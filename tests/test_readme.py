@@ -5,7 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import readme, template
+from isofeed import cell as descriptions
+from isofeed.layout import template
+from isofeed.reports import readme
+from edited_cells import describe, unreadable
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,7 +30,7 @@ SKELETON = """# Library
 
 def fake_cells(folder, **sites):
     # cells the test does not name get a fixed width, so each test states only what it varies
-    sites = {**{name: 10 for name, _ in readme.CELLS}, **sites}
+    sites = {**{cell.name: 10 for cell in descriptions.library()}, **sites}
     for name, body in sites.items():
         path = folder / name / f"{name}.py"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -44,13 +47,13 @@ def library(tmp_path):
     return path, cells
 
 
-def check(path, cells):
-    return readme.main(["--check", "--readme", str(path), "--cells", str(cells)])
+def check(path, generators):
+    return readme.main(["--check", "--readme", str(path), "--cells", str(generators)])
 
 
 # committed file
 def test_committed_readme_agrees():
-    done = subprocess.run([sys.executable, "-m", "isofeed.readme", "--check"], cwd=ROOT, capture_output=True, text=True,
+    done = subprocess.run([sys.executable, "-m", "isofeed.reports.readme", "--check"], cwd=ROOT, capture_output=True, text=True,
                           env={**os.environ, "PYTHONPATH": str(ROOT)})
     assert done.returncode == 0, done.stderr
 
@@ -64,6 +67,19 @@ def test_written_readme_passes_check(library):
     assert "| `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um |" in text
     assert "| slice height | 3.78 um |" in text
     assert "The drawn HS bit pitch is 28 sites, 13.44 um." in text
+
+
+def test_cell_table_follows_the_descriptions(tmp_path, monkeypatch):
+    describe(monkeypatch, names=["ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd", "mirror_adder"],
+             mirror_adder=[('summary = "`S = A ^ B ^ CI`, `CO = MAJ(A, B, CI)`, static"', 'summary = "a static adder"')])
+    report = tmp_path / "kit_area.md"
+    report.write_text(KIT_REPORT)
+    table = readme.sections(fake_cells(tmp_path / "cells", mirror_adder=19), report)["cells"]
+    rows = table.splitlines()[2:]
+    assert [row.split("|")[1].strip() for row in rows] == ["`ftl_hs_carry`", "`ftl_hs_sum_even`", "`ftl_hs_sum_odd`",
+                                                           "`mirror_adder`"]
+    assert rows[3] == ("| `mirror_adder` | a static adder | 19 | 9.12 um | 34.47 um2 | "
+                       "0.68 of the kit's full adder, 50.80 um2 |")
 
 
 def test_text_outside_markers_is_kept(library):
@@ -135,6 +151,14 @@ def test_end_marker_before_start_fails(library):
         readme.stale(path, cells)
 
 
+def test_garbled_description_fails(library, monkeypatch, capsys):
+    path, cells = library
+
+    monkeypatch.setattr(descriptions, "library", unreadable)
+    assert check(path, cells) == 1
+    assert "cells/ms_reg2/cell.toml: not TOML" in capsys.readouterr().err
+
+
 def test_missing_readme_fails(tmp_path):
     cells = fake_cells(tmp_path / "cells", ftl_hs_carry=13, ftl_hs_sum_even=15, ftl_hs_sum_odd=15)
     assert check(tmp_path / "README.md", cells) == 1
@@ -192,6 +216,39 @@ def test_pitch_at_limit_passes(tmp_path):
     assert f"is {template.HS_PITCH_LIMIT_SITES} sites" in readme.sections(cells)["pitch"]
 
 
+def test_hs_slices_come_from_family_and_circuit():
+    assert readme.hs_slices() == (["ftl_hs_carry"], ["ftl_hs_sum_even", "ftl_hs_sum_odd"])
+
+
+def test_pitch_takes_only_the_described_sums(tmp_path, monkeypatch):
+    describe(monkeypatch, names=["ftl_hs_carry", "ftl_hs_sum_even", "mirror_adder", "ms_reg2"])
+    cells = fake_cells(tmp_path, ftl_hs_carry=13, ftl_hs_sum_even=12, ftl_hs_sum_odd=30)
+    assert readme.sections(cells)["pitch"].startswith("The drawn HS bit pitch is 25 sites")
+
+
+@pytest.mark.parametrize("names", [
+    ["ftl_hs_sum_even", "ftl_hs_sum_odd", "mirror_adder", "ms_reg2"],
+    ["ftl_hs_carry", "mirror_adder", "ms_reg2"],
+])
+def test_hs_bit_without_a_carry_or_a_sum_fails(names, monkeypatch):
+    describe(monkeypatch, names)
+    with pytest.raises(readme.ReadmeError, match="needs at least one of each"):
+        readme.hs_slices()
+
+
+@pytest.mark.parametrize("first, second", [(13, 14), (14, 13)])
+def test_pitch_takes_the_widest_carry(tmp_path, monkeypatch, first, second):
+    describe(monkeypatch, ftl_hs_sum_odd=[('circuit = "hs_sum_odd"', 'circuit = "hs_carry"')])
+    cells = fake_cells(tmp_path, ftl_hs_carry=first, ftl_hs_sum_even=15, ftl_hs_sum_odd=second)
+    assert readme.hs_slices() == (["ftl_hs_carry", "ftl_hs_sum_odd"], ["ftl_hs_sum_even"])
+    assert readme.sections(cells)["pitch"].startswith("The drawn HS bit pitch is 29 sites")
+
+
+def test_hs_slices_are_of_the_hs_family_only(monkeypatch):
+    describe(monkeypatch, mirror_adder=[('circuit = "mirror_adder"', 'circuit = "hs_sum_even"')])
+    assert readme.hs_slices() == (["ftl_hs_carry"], ["ftl_hs_sum_even", "ftl_hs_sum_odd"])
+
+
 @pytest.mark.parametrize("even, odd", [(16, 15), (15, 16)])
 def test_pitch_past_limit_is_stated(tmp_path, even, odd):
     carry = template.HS_PITCH_LIMIT_SITES - 15
@@ -208,7 +265,7 @@ def test_pitch_at_limit_states_no_excess(tmp_path):
 @pytest.mark.xfail(strict=True, reason="the drawn HS pair is wider than 32 sites; the odd sum form alone needs 16 NMOS "
                                        "gates in four diffusion strips, which is 21 sites at the least, and the carry 12")
 def test_drawn_pitch_within_limit():
-    counts = {name: readme.generator_sites(Path("cells"), name) for name, _ in readme.CELLS}
+    counts = {cell.name: readme.generator_sites(Path("cells"), cell.name) for cell in descriptions.library()}
     assert readme.hs_pitch(counts) <= template.HS_PITCH_LIMIT_SITES
 
 
@@ -226,6 +283,28 @@ def test_kit_ratios_quote_the_report(tmp_path):
     ratios = readme.kit_ratios(report)
     assert ratios["mirror_adder"] == "0.68 of the kit's full adder, 50.80 um2"
     assert ratios["ms_reg2"] == "0.55 per bit of `sg13g2_dfrbp_1`, 52.62 um2"
+
+
+def test_kit_row_naming_another_cell_fails(tmp_path):
+    report = tmp_path / "kit_area.md"
+    report.write_text(KIT_REPORT.replace("`mirror_adder`", "`other_adder`"))
+    with pytest.raises(readme.ReadmeError, match="no row for mirror_adder"):
+        readme.kit_ratios(report)
+
+
+def test_kit_rows_follow_the_kit_area_of_each_description(tmp_path, monkeypatch):
+    describe(monkeypatch, names=["ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd", "ms_reg2"])
+    report = tmp_path / "kit_area.md"
+    report.write_text(KIT_REPORT)
+    assert readme.kit_ratios(report) == {"ms_reg2": "0.55 per bit of `sg13g2_dfrbp_1`, 52.62 um2"}
+
+
+def test_unknown_kit_area_fails(tmp_path, monkeypatch):
+    describe(monkeypatch, mirror_adder=[('area = "full adder"', 'area = "adder"')])
+    report = tmp_path / "kit_area.md"
+    report.write_text(KIT_REPORT)
+    with pytest.raises(readme.ReadmeError, match="mirror_adder: kit area 'adder' is not one of"):
+        readme.kit_ratios(report)
 
 
 def test_missing_kit_report_fails(tmp_path):

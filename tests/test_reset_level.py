@@ -4,11 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import reset_level
-from isofeed.reset_level import PATTERNS, BenchError, Reading
+from isofeed import cell as cells
+from isofeed.benches import reset_level
+from isofeed.benches.reset_level import PATTERNS, BenchError, Reading
 
 CASES = Path(__file__).parent / "cases" / "reset_level"
 ROOT = Path(__file__).parent.parent
+FTL_CELLS = ("ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd")
 
 
 def case(name):
@@ -72,7 +74,7 @@ def test_no_readings_fail():
 # ngspice output
 
 def test_recorded_output_gives_worst_reset():
-    readings = reset_level.parse_output(case("carry_half_ss.out"), "ftl_hs_carry")
+    readings = reset_level.parse_output(case("carry_half_ss.out"), cells.named("ftl_hs_carry"))
     assert [reading.pattern for reading in readings] == [pattern.name for pattern in PATTERNS]
     pick = reset_level.worst(readings, 0.54)
     assert pick.pattern == "propagate_b_c1"
@@ -81,93 +83,209 @@ def test_recorded_output_gives_worst_reset():
 
 def test_truncated_output_names_first_pattern_without_reading():
     with pytest.raises(BenchError, match="pattern propagate_b_c1: no reading of CON"):
-        reset_level.parse_output(case("carry_truncated.out"), "ftl_hs_carry")
+        reset_level.parse_output(case("carry_truncated.out"), cells.named("ftl_hs_carry"))
 
 
 def test_garbled_value_fails():
     with pytest.raises(BenchError, match="pattern propagate_a_c0: .*not a number"):
-        reset_level.parse_output(case("carry_garbled.out"), "ftl_hs_carry")
+        reset_level.parse_output(case("carry_garbled.out"), cells.named("ftl_hs_carry"))
 
 
 def test_ngspice_error_fails_with_its_pattern():
     with pytest.raises(BenchError, match="pattern kill_c0: ngspice: Error: no such vector"):
-        reset_level.parse_output(case("sum_even_no_vector.out"), "ftl_hs_sum_even")
+        reset_level.parse_output(case("sum_even_no_vector.out"), cells.named("ftl_hs_sum_even"))
 
 
 def test_aborted_transient_fails():
     with pytest.raises(BenchError, match="pattern propagate_a_c0: ngspice: .*Timestep too small"):
-        reset_level.parse_output(case("carry_timestep.out"), "ftl_hs_carry")
+        reset_level.parse_output(case("carry_timestep.out"), cells.named("ftl_hs_carry"))
 
 
 def test_circuit_that_does_not_load_fails_every_pattern():
     text = "Error: unknown subckt: xdut.x1 con clk vdd vdd xdut.no_such_model\nngspice-45 done\n"
     with pytest.raises(BenchError, match="every pattern: ngspice: Error: unknown subckt"):
-        reset_level.parse_output(text, "ftl_hs_carry")
+        reset_level.parse_output(text, cells.named("ftl_hs_carry"))
 
 
 def test_output_of_another_slice_fails():
     with pytest.raises(BenchError, match="pattern kill_c0: no reading of sn"):
-        reset_level.parse_output(case("carry_half_ss.out"), "ftl_hs_sum_odd")
+        reset_level.parse_output(case("carry_half_ss.out"), cells.named("ftl_hs_sum_odd"))
 
 
 # netlist
 
-def test_netlist_gives_ports_in_its_order():
-    ports = reset_level.check_netlist("ftl_hs_sum_even", case("sum_even.spice"))
-    assert ports == ("A", "B", "CI", "CON", "S", "CLK", "NCLK", "VREF", "VDD", "VSS")
+def write_netlist(tmp_path, old="", new=""):
+    text = case("sum_even.spice")
+    assert old in text
+    path = tmp_path / "cells.spice"
+    path.write_text(text.replace(old, new))
+    return path
 
 
-def test_missing_ftl_node_fails():
+def run_bench(monkeypatch, tmp_path, capsys, netlist, name="ftl_hs_sum_even"):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    signoff_environment(monkeypatch, tmp_path, netlist, header)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    code = reset_level.main([name, "--vref", "zero"])
+    return code, capsys.readouterr().err
+
+
+def test_netlist_in_the_described_order_passes(tmp_path):
+    reset_level.check_netlist(cells.named("ftl_hs_sum_even"), write_netlist(tmp_path))
+
+
+def test_missing_ftl_node_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(case("sum_even_unlabelled.spice"))
     with pytest.raises(BenchError, match="no FTL node sn"):
-        reset_level.check_netlist("ftl_hs_sum_even", case("sum_even_unlabelled.spice"))
+        reset_level.check_netlist(cells.named("ftl_hs_sum_even"), path)
 
 
-def test_netlist_without_the_cell_fails():
-    with pytest.raises(BenchError, match="no subcircuit ftl_hs_sum_odd"):
-        reset_level.check_netlist("ftl_hs_sum_odd", case("sum_even.spice"))
+def test_subcircuit_without_its_end_fails(tmp_path):
+    with pytest.raises(BenchError, match="no .ends"):
+        reset_level.check_netlist(cells.named("ftl_hs_sum_even"), write_netlist(tmp_path, ".ends\n", ""))
+
+
+def test_swapped_ports_stop_the_bench(monkeypatch, tmp_path, capsys):
+    netlist = write_netlist(tmp_path, "ftl_hs_sum_even A B CI", "ftl_hs_sum_even CI B A")
+    code, error = run_bench(monkeypatch, tmp_path, capsys, netlist)
+    assert code == 1
+    assert "has the ports CI B A CON S CLK NCLK VREF VDD VSS" in error
+    assert "the description gives A B CI CON S CLK NCLK VREF VDD VSS" in error
+    assert not (tmp_path / "run" / "reset_level_ftl_hs_sum_even.sp").exists()
+
+
+def test_missing_port_stops_the_bench(monkeypatch, tmp_path, capsys):
+    netlist = write_netlist(tmp_path, "CLK NCLK\n", "CLK\n")
+    code, error = run_bench(monkeypatch, tmp_path, capsys, netlist)
+    assert code == 1
+    assert "has the ports A B CI CON S CLK VREF VDD VSS" in error
+
+
+def test_netlist_without_the_cell_stops_the_bench(monkeypatch, tmp_path, capsys):
+    code, error = run_bench(monkeypatch, tmp_path, capsys, write_netlist(tmp_path), "ftl_hs_sum_odd")
+    assert code == 1
+    assert "no subcircuit ftl_hs_sum_odd" in error
 
 
 def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
-    signoff_environment(monkeypatch, tmp_path, tmp_path / "cells.spice", header)
+    code, error = run_bench(monkeypatch, tmp_path, capsys, tmp_path / "cells.spice", "ftl_hs_carry")
+    assert code == 1
+    assert "ftl_hs_carry tt" in error and "no netlist at" in error and "cells.spice" in error
+
+
+def test_missing_header_fails(monkeypatch, tmp_path, capsys):
+    netlist = write_netlist(tmp_path)
+    signoff_environment(monkeypatch, tmp_path, netlist, tmp_path / "header.spice")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert reset_level.main(["ftl_hs_carry", "--vref", "zero"]) == 1
-    error = capsys.readouterr().err
-    assert "ftl_hs_carry tt" in error and "cells.spice" in error
+    assert reset_level.main(["ftl_hs_sum_even", "--vref", "zero"]) == 1
+    assert "no file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, message", [
+    ("mirror_adder", "mirror_adder is a static cell, not an FTL cell"),
+    ("ms_reg2", "ms_reg2 is a register cell, not an FTL cell"),
+    ("ftl_hs_none", "ftl_hs_none is not a cell of the library"),
+])
+def test_bench_takes_only_ftl_cells_of_the_library(monkeypatch, tmp_path, capsys, name, message):
+    code, error = run_bench(monkeypatch, tmp_path, capsys, write_netlist(tmp_path), name)
+    assert code == 1
+    assert message in error
 
 
 # deck
 
-@pytest.mark.parametrize("cell", sorted(reset_level.SLICES))
-def test_deck_holds_ftl_inputs_at_vref_in_reset_and_evaluates_them(cell):
-    bench = reset_level.SLICES[cell]
+@pytest.mark.parametrize("name", FTL_CELLS)
+def test_deck_holds_ftl_inputs_at_vref_in_reset_and_evaluates_them(name):
+    cell = cells.named(name)
     vdd, vref = 1.08, 0.54
-    text = reset_level.deck(cell, bench.ports, vdd, vref, "header.spice", "cells.spice", "/kit")
+    text = reset_level.deck(cell, vdd, vref, "header.spice", "cells.spice")
     lines = text.splitlines()
     assert lines[0].startswith("* ")
     assert "set num_threads=1" in lines
-    assert sum(line.startswith("meas tran reset_") for line in lines) == len(PATTERNS) * len(bench.nodes)
+    assert not any("osdi" in line for line in lines)
+    assert sum(line.startswith("meas tran reset_") for line in lines) == len(PATTERNS) * len(cell.ftl.nodes)
+    operands, ftl_inputs = reset_level.inputs(cell)
+    assert operands == ["A", "B"]
     for index, pattern in enumerate(PATTERNS):
         evaluation = index * reset_level.PERIOD + reset_level.PERIOD / 2
         end = reset_level.reset_end(index)
+        levels = reset_level.evaluation(cell, pattern)
         assert pwl_at(source(text, "clk"), end) == pytest.approx(vdd)
         assert pwl_at(source(text, "clk"), evaluation + 0.5e-9) == pytest.approx(0.0)
+        assert pwl_at(source(text, "nclk"), evaluation + 0.5e-9) == pytest.approx(vdd)
         assert pwl_at(source(text, "a"), evaluation + 0.5e-9) == pytest.approx(vdd * pattern.a)
         assert pwl_at(source(text, "b"), evaluation + 0.5e-9) == pytest.approx(vdd * pattern.b)
-        for pin, level in bench.input_levels(pattern).items():
+        for pin in ftl_inputs:
             assert pwl_at(source(text, pin.lower()), end) == pytest.approx(vref)
-            assert pwl_at(source(text, pin.lower()), evaluation + 0.5e-9) == pytest.approx(vdd * level)
+            assert pwl_at(source(text, pin.lower()), evaluation + 0.5e-9) == pytest.approx(vdd * levels[pin])
+
+
+@pytest.mark.parametrize("name", FTL_CELLS)
+def test_deck_instantiates_the_cell_in_the_described_order(name):
+    cell = cells.named(name)
+    text = reset_level.deck(cell, 1.2, 0.0, "header.spice", "cells.spice")
+    instance = next(line for line in text.splitlines() if line.startswith("xdut "))
+    nets = [port.lower() if port != "VSS" else "0" for port in cell.port_names]
+    assert instance.split() == ["xdut", *nets, name]
+
+
+def test_ftl_inputs_come_from_the_descriptions():
+    assert reset_level.inputs(cells.named("ftl_hs_carry")) == (["A", "B"], ["CI"])
+    assert reset_level.inputs(cells.named("ftl_hs_sum_even")) == (["A", "B"], ["CI", "CON"])
+    assert reset_level.inputs(cells.named("ftl_hs_sum_odd")) == (["A", "B"], ["CIN", "CO"])
 
 
 def test_legal_ftl_inputs_of_the_sum_forms():
-    even, odd = reset_level.SLICES["ftl_hs_sum_even"], reset_level.SLICES["ftl_hs_sum_odd"]
+    even, odd = cells.named("ftl_hs_sum_even"), cells.named("ftl_hs_sum_odd")
     generate = next(pattern for pattern in PATTERNS if pattern.name == "generate_c0")
     kill = next(pattern for pattern in PATTERNS if pattern.name == "kill_c1")
-    assert even.input_levels(generate) == {"CI": 0, "CON": 0}
-    assert even.input_levels(kill) == {"CI": 1, "CON": 1}
-    assert odd.input_levels(generate) == {"CIN": 1, "CO": 1}
-    assert odd.input_levels(kill) == {"CIN": 0, "CO": 0}
+    assert reset_level.evaluation(even, generate) == {"A": 1, "B": 1, "CI": 0, "CON": 0, "CLK": 0, "NCLK": 1}
+    assert reset_level.evaluation(even, kill) == {"A": 0, "B": 0, "CI": 1, "CON": 1, "CLK": 0, "NCLK": 1}
+    assert reset_level.evaluation(odd, generate) == {"A": 1, "B": 1, "CIN": 1, "CO": 1, "CLK": 0, "NCLK": 1}
+    assert reset_level.evaluation(odd, kill) == {"A": 0, "B": 0, "CIN": 0, "CO": 0, "CLK": 0, "NCLK": 1}
+
+
+def test_carry_in_of_every_pattern():
+    carry = cells.named("ftl_hs_carry")
+    assert [reset_level.evaluation(carry, pattern)["CI"] for pattern in PATTERNS] == [pattern.c for pattern in PATTERNS]
+
+
+# runs that fail
+
+def fake_ngspice(monkeypatch, tmp_path, output, code):
+    """An ngspice on PATH that prints a recorded output and exits with code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\n/bin/cat {CASES / output}\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+def test_non_zero_exit_fails_after_every_reading(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path, "carry_half_ss.out", 2)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells/ftl_hs_carry/ftl_hs_carry.spice").read_text())
+    code, error = run_bench(monkeypatch, tmp_path, capsys, netlist, "ftl_hs_carry")
+    assert code == 1
+    assert "every pattern was read, but ngspice exited with 2" in error
+    assert (tmp_path / "run" / "reset_level_ftl_hs_carry.log").read_text() == case("carry_half_ss.out")
+
+
+def test_non_zero_exit_names_the_failed_pattern(monkeypatch, tmp_path, capsys):
+    fake_ngspice(monkeypatch, tmp_path, "sum_even_no_vector.out", 1)
+    code, error = run_bench(monkeypatch, tmp_path, capsys, write_netlist(tmp_path))
+    assert code == 1
+    assert "pattern kill_c0: ngspice: Error: no such vector" in error and "exited with 1" in error
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    code, error = run_bench(monkeypatch, tmp_path, capsys, write_netlist(tmp_path))
+    assert code == 1
+    assert "ngspice is not on PATH" in error
 
 
 # ngspice on the carry schematic

@@ -4,17 +4,22 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import schematic, sizes, template
-from isofeed.circuits import CIRCUITS
+from isofeed import cell as cells
+from isofeed.layout import sizes, template
+from isofeed.views import circuits, schematic
 from switch_level import conducts, reached
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizes"
-CELLS = sorted(CIRCUITS)
+CELLS = sorted(cell.name for cell in cells.library())
 FTL_CELLS = [cell for cell in CELLS if cell.startswith("ftl_")]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODIES = {"nmos": "VSS", "pmos": "VDD"}
 SUPPLIES = {"VDD": 1, "VSS": 0, "VREF": "VREF"}
+
+
+def circuit_of(cell):
+    return circuits.build(cells.named(cell))
 
 
 @dataclass(frozen=True)
@@ -37,11 +42,11 @@ class Line:
 
 
 def committed_widths(cell):
-    return sizes.load(ROOT / "cells" / cell / "sizes.toml", CIRCUITS[cell]().sizes)
+    return sizes.load(ROOT / "cells" / cell / "sizes.toml", circuit_of(cell).sizes)
 
 
 def written(cell, widths=None):
-    return schematic.write(CIRCUITS[cell](), widths or committed_widths(cell))
+    return schematic.write(circuit_of(cell), widths or committed_widths(cell))
 
 
 def header(text):
@@ -58,7 +63,7 @@ def devices(text):
 
 
 def size_keys(cell):
-    return [f"{table}.{size}" for table, names in CIRCUITS[cell]().sizes.items() for size in names]
+    return [f"{table}.{size}" for table, names in circuit_of(cell).sizes.items() for size in names]
 
 
 # writer
@@ -66,14 +71,14 @@ def size_keys(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_subckt_has_the_ports_in_order(cell):
     text = written(cell)
-    assert header(text) == [".subckt", cell, *CIRCUITS[cell]().ports]
+    assert header(text) == [".subckt", cell, *circuit_of(cell).ports]
     assert text.splitlines()[0].startswith("*")
     assert text.rstrip().splitlines()[-1] == ".ends"
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_one_line_per_device(cell):
-    circuit = CIRCUITS[cell]()
+    circuit = circuit_of(cell)
     names = [line.name for line in devices(written(cell))]
     assert names == [f"X{device.name}" for device in circuit.devices]
     assert len(set(names)) == len(names)
@@ -82,7 +87,7 @@ def test_one_line_per_device(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_device_lines(cell):
     widths = committed_widths(cell)
-    for device, line in zip(CIRCUITS[cell]().devices, devices(written(cell)), strict=True):
+    for device, line in zip(circuit_of(cell).devices, devices(written(cell)), strict=True):
         assert (line.drain, line.gate, line.source) == (device.drain, device.gate, device.source)
         assert line.model == MODELS[device.kind]
         assert line.body == BODIES[device.kind]
@@ -96,8 +101,8 @@ def test_one_size_changes_only_its_devices(cell, key, write_sizes):
     widths = committed_widths(cell)
     changed = round(widths[key] + 0.05, 3)
     before = devices(written(cell))
-    after = devices(written(cell, sizes.load(write_sizes({**widths, key: changed}), CIRCUITS[cell]().sizes)))
-    users = {f"X{device.name}" for device in CIRCUITS[cell]().devices if device.size == key}
+    after = devices(written(cell, sizes.load(write_sizes({**widths, key: changed}), circuit_of(cell).sizes)))
+    users = {f"X{device.name}" for device in circuit_of(cell).devices if device.size == key}
     assert users
     assert {old.name for old, new in zip(before, after, strict=True) if old != new} == users
     for line in after:
@@ -112,7 +117,7 @@ def test_width_over_one_finger_is_two_fingers(cell):
     assert template.PMOS_FINGER < pmos <= 2 * template.PMOS_FINGER
     widths = {**committed_widths(cell), "nmos.block": nmos, "pmos.load": pmos}
     lines = {line.name: line for line in devices(written(cell, widths))}
-    for device in CIRCUITS[cell]().devices:
+    for device in circuit_of(cell).devices:
         if device.size in ("nmos.block", "pmos.load"):
             expected = {"nmos.block": "0.600u", "pmos.load": "0.750u"}[device.size]
             assert (lines[f"X{device.name}"].params["w"], lines[f"X{device.name}"].params["m"]) == (expected, "2")
@@ -130,7 +135,7 @@ def test_committed_schematic_is_regenerated(cell):
 def test_main_writes_the_schematic(tmp_path):
     out = tmp_path / "out.spice"
     assert schematic.main(["ftl_hs_carry", "--sizes", str(CASES / "good.toml"), "--out", str(out)]) == 0
-    assert out.read_text() == written("ftl_hs_carry", sizes.load(CASES / "good.toml", CIRCUITS["ftl_hs_carry"]().sizes))
+    assert out.read_text() == written("ftl_hs_carry", sizes.load(CASES / "good.toml", circuit_of("ftl_hs_carry").sizes))
 
 
 @pytest.mark.parametrize("case, message", [("absent.toml", "no sizes file"), ("not_toml.toml", "not TOML")])
@@ -141,11 +146,29 @@ def test_main_fails_on_a_bad_sizes_file(case, message, tmp_path, capsys):
     assert not out.exists()
 
 
-def test_main_rejects_an_unknown_cell(tmp_path):
-    with pytest.raises(SystemExit) as stop:
-        schematic.main(["no_such_cell", "--out", str(tmp_path / "out.spice")])
-    assert stop.value.code != 0
+def test_main_rejects_an_unknown_cell(tmp_path, capsys):
+    assert schematic.main(["no_such_cell", "--out", str(tmp_path / "out.spice")]) == 1
+    assert "no_such_cell is not a cell of the library" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_main_lists_the_library(capsys):
+    assert schematic.main(["--list"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "ftl_hs_carry 12 devices", "ftl_hs_sum_even 21 devices", "ftl_hs_sum_odd 23 devices",
+        "mirror_adder 28 devices", "ms_reg2 40 devices"]
+
+
+def test_ports_must_be_the_nets_the_topology_leaves_open():
+    text = (ROOT / "cells" / "ftl_hs_carry" / "cell.toml").read_text()
+    spare = '  { name = "SPARE", direction = "inout" },\n'
+    extra = cells.parse("ftl_hs_carry", text.replace('  { name = "VREF"', spare + '  { name = "VREF"'), ROOT / "cells" / "ftl_hs_carry")
+    with pytest.raises(circuits.CircuitError, match="SPARE VREF VDD VSS, and the hs_carry topology leaves open A B CI CLK CON"):
+        circuits.build(extra)
+    unknown = cells.parse("ftl_hs_carry", text.replace('circuit = "hs_carry"', 'circuit = "hs_carry2"'),
+                          ROOT / "cells" / "ftl_hs_carry")
+    with pytest.raises(circuits.CircuitError, match="no circuit topology 'hs_carry2'"):
+        circuits.build(unknown)
 
 
 # switch-level logic

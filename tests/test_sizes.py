@@ -2,15 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import sizes, template
-from isofeed.circuits import HS_CARRY_SIZES
+from isofeed.layout import sizes, template
 
 CASES = Path(__file__).parent / "cases" / "sizes"
+REQUIRED = {"nmos": ("block", "footer", "reset"), "pmos": ("load", "reset")}
 GOOD = {"nmos.block": 0.8, "nmos.footer": 1.6, "nmos.reset": 0.4, "pmos.load": 0.5, "pmos.reset": 0.5}
 
 
 def load(path):
-    return sizes.load(path, HS_CARRY_SIZES)
+    return sizes.load(path, REQUIRED)
 
 
 def test_good_file():

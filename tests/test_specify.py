@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from isofeed import specify
+from isofeed import cell as cells
+from isofeed.views import liberty, specify
+from edited_cells import unreadable
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = "tests/cases/specify"
@@ -116,10 +118,14 @@ def test_vref_half_libraries_hold_only_the_ftl_cells():
     assert specify.holds("lib/isofeed_ss_vref0.lib", "mirror_adder")
 
 
+def test_vref_cells_are_the_described_cells_with_a_vref_pin():
+    assert specify.vref_cells() == ("ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd")
+
+
 # reading liberty
 
 def test_arcs_and_ranges_are_read():
-    library = specify.read_library(case("toy_tt_vref0.lib"))
+    library = liberty.read_library(case("toy_tt_vref0.lib"))
     arcs = specify.cell_arcs(library, "tt", "toy_and")
     assert arcs[specify.Arc("Y", "A", "combinational")] == {
         "cell_rise": (Decimal("0.10"), Decimal("0.30")), "cell_fall": (Decimal("0.08"), Decimal("0.16"))}
@@ -129,14 +135,14 @@ def test_arcs_and_ranges_are_read():
 
 
 def test_spacing_comments_and_continuations_read_alike():
-    tt = specify.cell_arcs(specify.read_library(case("toy_tt_vref0.lib")), "tt", "toy_and")
-    ss = specify.cell_arcs(specify.read_library(case("toy_ss_vref0.lib")), "ss", "toy_and")
+    tt = specify.cell_arcs(liberty.read_library(case("toy_tt_vref0.lib")), "tt", "toy_and")
+    ss = specify.cell_arcs(liberty.read_library(case("toy_ss_vref0.lib")), "ss", "toy_and")
     assert set(tt) == set(ss)
     assert ss[specify.Arc("Y", "A", "combinational")]["cell_fall"] == (Decimal("0.11"), Decimal("0.25"))
 
 
 def test_time_unit_scales_to_ns():
-    library = specify.Group("library", ["x"], {"time_unit": "10ps"}, [], 1)
+    library = liberty.Group("library", ("x",), 1, {"time_unit": "10ps"})
     assert specify.time_scale(library, "x") == Decimal("0.01")
 
 
@@ -155,6 +161,37 @@ def test_bad_library_fails_naming_file_and_cell(name, message, models, capsys):
     folder = models(toy_and="toy_and.v")
     before = (folder / "toy_and" / "toy_and.v").read_text()
     assert generate(folder, ["toy_and"], [case(name)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("specify: toy_and: ")
+    assert re.search(message, error), error
+    assert (folder / "toy_and" / "toy_and.v").read_text() == before
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('        related_pin : "A";\n', '        related_pin : "A";\n        related_pin : "B";\n',
+     r"edited_vref0.lib:31: second related_pin in group timing"),
+    ("  capacitive_load_unit (1, pf);", "  capacitive_load_unit (1, pf)",
+     r"edited_vref0.lib:4: expected ;, found 'lu_table_template'"),
+    ("  capacitive_load_unit (1, pf);", "  capacitive_load_unit (1 pf);",
+     r"edited_vref0.lib:3: expected , or \), found 'pf'"),
+    ('      function : "(A&B)";', '      function : "(A&\nB)";',
+     r"edited_vref0.lib:28: a string runs past the end of its line"),
+    ("    pin (A) {\n      direction : input;", '    pin (A) {\n      "direction" : input;',
+     r"edited_vref0.lib:19: expected a name, found the string 'direction'"),
+    ('          values ( \\\n          "0.10, 0.20"',
+     '          values ("0.1, 0.2", "0.1, 0.2");\n          values ( \\\n          "0.10, 0.20"',
+     r"edited_vref0.lib:29: cell toy_and pin Y timing cell_rise: 2 values attributes"),
+    ("library (toy_tt_vref0) {", "cell_library (toy_tt_vref0) {", r"edited_vref0.lib: has 0 library groups"),
+    ('  time_unit : "1ns";\n', '  time_unit : "1ns";\n  /* open\n', r"edited_vref0.lib:3: comment without an end"),
+])
+def test_garbled_liberty_fails_naming_file_line_and_cell(old, new, message, models, tmp_path, capsys):
+    text = open(case("toy_tt_vref0.lib")).read()
+    assert text.count(old) == 1
+    edited = tmp_path / "edited_vref0.lib"
+    edited.write_text(text.replace(old, new))
+    folder = models(toy_and="toy_and.v")
+    before = (folder / "toy_and" / "toy_and.v").read_text()
+    assert generate(folder, ["toy_and"], [str(edited)]) == 1
     error = capsys.readouterr().err
     assert error.startswith("specify: toy_and: ")
     assert re.search(message, error), error
@@ -196,7 +233,7 @@ def test_block_is_inserted_before_endmodule(order, models):
     original = open(case("toy_and.v")).read()
     assert text.startswith(original.replace("endmodule\n", ""))
     assert text.endswith("  // end specify\nendmodule\n")
-    assert f"  // written by python3 -m isofeed.specify from {', '.join(libraries)}\n" in text
+    assert f"  // written by python3 -m isofeed.views.specify from {', '.join(libraries)}\n" in text
     assert body(folder / "toy_and" / "toy_and.v") == AND_PATHS
     assert body(folder / "toy_reg" / "toy_reg.v") == REG_LINES
     assert (folder / "toy_reg" / "toy_reg.v").read_text().endswith("endmodule\n`endcelldefine\n")
@@ -277,6 +314,16 @@ def test_bad_model_fails(source, message, models, capsys):
     assert generate(folder, ["toy_and"], [case("toy_tt_vref0.lib")]) == 1
     assert message in capsys.readouterr().err
     assert (folder / "toy_and" / "toy_and.v").read_text() == open(case(source)).read()
+
+
+def test_cells_default_to_the_library(tmp_path, monkeypatch, capsys):
+    folder = tmp_path / "cells"
+    assert specify.main(["--models", str(folder), "--liberty", case("toy_tt_vref0.lib"), "--half-liberty"]) == 1
+    assert "specify: ftl_hs_carry: no model at" in capsys.readouterr().err
+
+    monkeypatch.setattr(cells, "library", unreadable)
+    assert specify.main(["--models", str(folder), "--liberty", case("toy_tt_vref0.lib")]) == 1
+    assert "cells/ms_reg2/cell.toml: not TOML" in capsys.readouterr().err
 
 
 def test_missing_model_fails(tmp_path, capsys):

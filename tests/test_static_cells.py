@@ -2,7 +2,6 @@ import itertools
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -11,7 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from isofeed.circuits import CIRCUITS
+from isofeed import cell as cells
+from isofeed.timing import ngspice
+from isofeed.views import circuits
 from switch_level import conducts, reached
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +25,10 @@ BAND = 0.1
 TOOL_SECONDS = 60
 NGSPICE_WALL_SECONDS = 20
 NGSPICE_WORK_SECONDS = 10
+
+
+def circuit_of(cell):
+    return circuits.build(cells.named(cell))
 
 
 class CheckError(Exception):
@@ -39,10 +44,10 @@ class Transistor:
     source: str
 
 
-def run(command, cwd, timeout, env=None):
+def run(command, cwd, timeout):
     """A finished run of a tool; a missing tool, a time-out or a non-zero exit fails the test."""
     try:
-        done = subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True, timeout=timeout)
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         pytest.fail(f"{command[0]} is not on PATH")
     except subprocess.TimeoutExpired:
@@ -53,7 +58,7 @@ def run(command, cwd, timeout, env=None):
 
 
 def write_schematic(cell, sizes, out):
-    command = [sys.executable, "-m", "isofeed.schematic", cell, "--sizes", str(sizes), "--out", str(out)]
+    command = [sys.executable, "-m", "isofeed.views.schematic", cell, "--sizes", str(sizes), "--out", str(out)]
     env = {**os.environ, "PYTHONPATH": str(ROOT)}
     return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=TOOL_SECONDS)
 
@@ -313,13 +318,12 @@ def pwl(steps):
     return "PWL(" + " ".join(f"{at:g}n {VDD * value:g}" for at, value in points) + ")"
 
 
-def register_deck(netlist):
+def register_deck(netlist, pdk_root):
     probes = output_probes() + clock_probes()
     lines = [
         "* ms_reg2 transient at the typical corner",
-        ".lib cornerMOSlv.lib mos_tt",
+        *ngspice.models("tt", pdk_root),
         f".include {netlist}",
-        ".temp 25",
         ".option seed=1",
         "",
         "xdut ck d0 d1 q0 q1 qn0 qn1 vdd 0 ms_reg2",
@@ -345,7 +349,6 @@ def register_deck(netlist):
 
 
 MEASURE = re.compile(r"(\w+)\s*=\s*(\S+)")
-TROUBLE = re.compile(r"\berror\b|\bfailed\b|timestep too small|aborted|no such vector|singular", re.IGNORECASE)
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
 
@@ -353,7 +356,7 @@ def measures(text, names):
     """Each named measure in ngspice's output; an error line or a failed, garbled or missing measure fails."""
     values = {}
     for line in text.splitlines():
-        if TROUBLE.search(line):
+        if ngspice.ERROR_LINE.search(line):
             raise CheckError(f"ngspice: {line.strip()}")
         match = MEASURE.fullmatch(line.strip())
         if not match or match.group(1) not in names:
@@ -431,22 +434,23 @@ def register_run(schematics, tmp_path_factory):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"no file {spiceinit}")
     folder = tmp_path_factory.mktemp("ms_reg2_tran")
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "ms_reg2_tran.sp").write_text(register_deck(schematics / "ms_reg2.spice"))
+    # the instance line follows the described order, which the netlist must keep
+    ngspice.check_ports(schematics / "ms_reg2.spice", cells.named("ms_reg2"))
+    deck = register_deck(schematics / "ms_reg2.spice", pdk_root)
     start = time.monotonic()
-    done = run(["ngspice", "-b", "ms_reg2_tran.sp"], folder, NGSPICE_WALL_SECONDS, {**os.environ, "PDK": "ihp-sg13g2"})
-    wall = time.monotonic() - start
-    output = done.stdout + done.stderr
-    (folder / "ms_reg2_tran.log").write_text(output)
     try:
-        values = measures(output, [probe.name for probe in output_probes() + clock_probes()])
-        seconds = analysis_seconds(output)
+        result = ngspice.run(deck, folder, pdk_root, "ms_reg2_tran", NGSPICE_WALL_SECONDS)
+    except ngspice.NgspiceError as error:
+        pytest.fail(str(error))
+    wall = time.monotonic() - start
+    if result.returncode != 0:
+        pytest.fail(f"ngspice exited with {result.returncode} (see {result.log_path})")
+    try:
+        values = measures(result.log, [probe.name for probe in output_probes() + clock_probes()])
+        seconds = analysis_seconds(result.log)
     except CheckError as error:
-        pytest.fail(f"{error} (see {folder / 'ms_reg2_tran.log'})")
+        pytest.fail(f"{error} (see {result.log_path})")
     return values, seconds, wall
 
 
@@ -538,12 +542,12 @@ def clock_inverters(devices):
 
 
 def test_one_clock_driver_pair_for_both_bits(schematics):
-    assert clock_inverters(CIRCUITS["ms_reg2"]().devices) == CLOCK_DRIVER
+    assert clock_inverters(circuit_of("ms_reg2").devices) == CLOCK_DRIVER
     assert clock_inverters(transistors((schematics / "ms_reg2.spice").read_text(), "ms_reg2")) == CLOCK_DRIVER
 
 
 def test_a_clock_driver_for_each_bit_is_caught():
-    devices = CIRCUITS["ms_reg2"]().devices
+    devices = circuit_of("ms_reg2").devices
     extra = tuple(replace(device, name=f"{device.name}_bit1") for device in devices if device.name.startswith("clock_"))
     assert len(extra) == 4
     assert clock_inverters(devices + extra) != CLOCK_DRIVER
@@ -551,5 +555,5 @@ def test_a_clock_driver_for_each_bit_is_caught():
 
 @pytest.mark.parametrize("cell, count", [("mirror_adder", 28), ("ms_reg2", 40)])
 def test_transistor_count(cell, count, schematics):
-    assert len(CIRCUITS[cell]().devices) == count
+    assert len(circuit_of(cell).devices) == count
     assert len(transistors((schematics / f"{cell}.spice").read_text(), cell)) == count

@@ -1,7 +1,7 @@
 import sys
 
-from isofeed import generate, template
-from isofeed.slice import Slice, r3
+from isofeed.layout import generate, rules, template
+from isofeed.layout.slice import Slice, r3
 
 SITES = 13
 LEFT = 0.14
@@ -20,8 +20,8 @@ CI_ROW = 3.26
 VREF_VIA = template.VREF_CENTRE
 
 
-def draw(w):
-    cell = Slice("ftl_hs_carry", SITES)
+def draw(name, w):
+    cell = Slice(name, SITES)
     # The footer is drawn as two fingers on either side of the VSS contact.
     block, footer, reset = w["nmos.block"], r3(w["nmos.footer"] / 2), w["nmos.reset"]
     nmos = cell.strip("nmos", LEFT, [
@@ -32,17 +32,18 @@ def draw(w):
     con_left, con_mid, con_right = (n for n in nmos.nodes if n.net == "CON")
     vref_n = nmos.nodes[-1]
 
-    # load and reset pair, CLK shared with the NMOS reset gate
-    pmos_x0 = r3(con_right.x0c - 0.07)
+    # load and reset pair
+    # The load's CLK gate line is the reset NMOS gate line carried on up.
+    pmos_x0 = r3(con_right.x0c - rules.Cnt_c)
     pmos = cell.strip("pmos", pmos_x0, ["VDD", ("CLK", w["pmos.load"]), "CON", ("NCLK", w["pmos.reset"]), "VREF"],
                       window=PMOS_CONTACTS)
     if abs(pmos.gates[0].x - g[10].x) > 1e-6:
-        raise ValueError("ftl_hs_carry: the load's CLK gate does not line up with the reset's")
+        raise ValueError(f"{name}: the load's CLK gate does not line up with the reset's")
     vdd_p, con_p, vref_p = pmos.nodes
     cell.poly(g[10].x0, g[10].y1, g[10].x1, pmos.gates[0].y0)
     clk_p, nclk_p = pmos.gates
     pmos_top = max(gate.y1 for gate in pmos.gates)
-    pad_y = r3(pmos_top + 0.14 + 0.08 + 0.12)
+    pad_y = r3(pmos_top + rules.Cnt_e + rules.Cnt_a / 2 + 0.12)
 
     # diffusion nets
     for node in nmos.nodes:
@@ -110,8 +111,9 @@ def draw(w):
     cell.pin("CON", con_left.x0c, r3(NMOS_CONTACTS[1] + 0.05), con_left.x1c, r3(CON_UP_TRACK - 0.1), direction="output")
     cell.pin("CLK", clk_x - 0.08, pad_y - 0.13, clk_x + 0.08, pad_y + 0.47)
 
-    # CLK access on Metal2 under the NCLK track, since that track covers the pad and the
-    # router finds no place of its own for a via there
+    # CLK access for the router
+    # The NCLK track covers the CLK pad and the router finds no place of its own for a via there, so
+    # the cell gives it Metal2 under the track.
     clk_via = r3(clk_x + 0.065)
     cell.via(clk_via, CLK_ACCESS)
     cell.m2_path([(r3(clk_via - 0.27), CLK_ACCESS), (r3(clk_via + 0.27), CLK_ACCESS)])
@@ -121,4 +123,4 @@ def draw(w):
 
 
 if __name__ == "__main__":
-    sys.exit(generate.main("ftl_hs_carry", draw))
+    sys.exit(generate.main(__file__, draw))

@@ -1,4 +1,4 @@
-* ftl_hs_carry, written by isofeed.schematic from its sizes file
+* ftl_hs_carry, written by isofeed.views.schematic from its sizes file
 .subckt ftl_hs_carry A B CI CON CLK NCLK VREF VDD VSS
 Xload CON CLK VDD VDD sg13_lv_pmos w=0.500u l=0.13u ng=1 m=1
 Xreset_p CON NCLK VREF VDD sg13_lv_pmos w=0.500u l=0.13u ng=1 m=1

@@ -10,7 +10,7 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
   assign CON = reset ? 1'b0 : evaluate ? ~((A & B) | (A & CI) | (B & CI)) : 1'bx;
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
     (A => CON) = (0.137, 0.368);
     (B => CON) = (0.138, 0.369);

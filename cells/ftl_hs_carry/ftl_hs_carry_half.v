@@ -10,7 +10,7 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
   assign CON = evaluate ? ~((A & B) | (A & CI) | (B & CI)) : 1'bx;
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
     (A => CON) = (0.137, 0.356);
     (B => CON) = (0.138, 0.356);

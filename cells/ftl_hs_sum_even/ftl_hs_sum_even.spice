@@ -1,4 +1,4 @@
-* ftl_hs_sum_even, written by isofeed.schematic from its sizes file
+* ftl_hs_sum_even, written by isofeed.views.schematic from its sizes file
 .subckt ftl_hs_sum_even A B CI CON S CLK NCLK VREF VDD VSS
 Xbuffer_a1_n an A VSS VSS sg13_lv_nmos w=0.500u l=0.13u ng=1 m=1
 Xbuffer_a1_p an A VDD VDD sg13_lv_pmos w=0.800u l=0.13u ng=1 m=1

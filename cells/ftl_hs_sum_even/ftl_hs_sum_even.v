@@ -11,7 +11,7 @@ module ftl_hs_sum_even (A, B, CI, CON, S, CLK, NCLK);
   assign S = reset ? 1'b1 : evaluate ? (A & B & CI) | (CON & (A | B | CI)) : 1'bx;
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
     (A => S) = (0.568, 0.3);
     (B => S) = (0.555, 0.302);

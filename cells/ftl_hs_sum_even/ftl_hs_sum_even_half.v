@@ -10,7 +10,7 @@ module ftl_hs_sum_even (A, B, CI, CON, S, CLK, NCLK);
   assign S = evaluate ? (A & B & CI) | (CON & (A | B | CI)) : 1'bx;
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
     (A => S) = (0.563, 0.3);
     (B => S) = (0.553, 0.308);

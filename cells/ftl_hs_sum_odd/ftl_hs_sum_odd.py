@@ -1,13 +1,13 @@
 import sys
 
-from isofeed import generate, hs_sum
+from isofeed.layout import generate, hs_sum
 
 SITES = hs_sum.SITES
 
 
-def draw(widths):
-    return hs_sum.draw("ftl_hs_sum_odd", "odd", widths)
+def draw(name, widths):
+    return hs_sum.draw(name, "odd", widths)
 
 
 if __name__ == "__main__":
-    sys.exit(generate.main("ftl_hs_sum_odd", draw))
+    sys.exit(generate.main(__file__, draw))

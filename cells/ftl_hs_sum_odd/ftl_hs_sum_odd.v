@@ -12,7 +12,7 @@ module ftl_hs_sum_odd (A, B, CIN, CO, S, CLK, NCLK);
   assign S = reset ? 1'b0 : evaluate ? ~((~A & ~B & CIN) | (CO & (~A | ~B | CIN))) : 1'bx;
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
     (A => S) = (0.301, 0.611);
     (B => S) = (0.304, 0.603);

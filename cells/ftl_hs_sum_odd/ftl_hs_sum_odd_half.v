@@ -10,7 +10,7 @@ module ftl_hs_sum_odd (A, B, CIN, CO, S, CLK, NCLK);
   assign S = evaluate ? ~((~A & ~B & CIN) | (CO & (~A | ~B | CIN))) : 1'bx;
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
     (A => S) = (0.301, 0.606);
     (B => S) = (0.299, 0.601);

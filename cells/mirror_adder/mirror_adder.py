@@ -1,7 +1,7 @@
 import sys
 
-from isofeed import generate, template
-from isofeed.slice import Slice, r3
+from isofeed.layout import generate, template
+from isofeed.layout.slice import Slice, r3
 
 SITES = 19
 LEFT = 0.14
@@ -18,13 +18,14 @@ NMOS_STRAP = (0.95, 1.11)
 PMOS_STRAP = (2.20, 2.36)
 Y_NMOS_TRACK = 0.59
 Y_PMOS_TRUNK = 3.15
-# Metal3 trunks of the gate nets; sn and cn take the outer two so that their via stacks on
-# the riser columns stay clear of the neighbouring gates' Metal2 risers
+# Metal3 trunks of the gate nets
+# The sn and cn trunks are the outer two so that the via stacks on their riser columns stay clear of
+# the neighbouring gates' Metal2 risers.
 TRUNKS = {"sn": 1.00, "B": 1.47, "CI": 1.89, "A": 2.31, "cn": 2.73}
 
 
-def draw(w):
-    cell = Slice("mirror_adder", SITES, vref=False)
+def draw(name, w):
+    cell = Slice(name, SITES, vref=False)
     order = ["y", "CI", "cn", "B", "", "A", "VSS", "A", "y", "B", "VSS", "A", "", "B", "", "CI", "sn", "cn",
              "q", "CI", "VSS", "B", "q", "A", "VSS", "cn", "CO"]
     sizes = {"n": (w["nmos.carry"], w["nmos.sum"], w["nmos.output"]), "p": (w["pmos.carry"], w["pmos.sum"], w["pmos.output"])}
@@ -69,21 +70,26 @@ def draw(w):
             if low.net in LINKS:
                 cell.m1(low.x0c, low.y0c, low.x1c, high.y1c)
 
-    # y on Metal2 in each zone, q on Metal1 straps
+    # NMOS y on Metal2
     ys = [n for n in nmos.nodes if n.net == "y"]
     for node in ys:
         cell.metal1_on(node, y0=r3(Y_NMOS_TRACK - 0.145))
         cell.via(node.x, Y_NMOS_TRACK, landing=(0.21, 0.29))
     cell.m2_path([(ys[0].x, Y_NMOS_TRACK), (ys[-1].x, Y_NMOS_TRACK)])
-    # the PMOS y nodes take a Metal3 trunk, since a Metal2 one would cross the cn riser's stack
+
+    # PMOS y on a Metal3 trunk
+    # A Metal2 trunk would cross the cn riser's stack.
     yp = [n for n in pmos.nodes if n.net == "y"]
     for node in yp:
         cell.metal1_on(node, y1=r3(Y_PMOS_TRUNK + 0.145))
         cell.via(node.x, Y_PMOS_TRUNK, landing=(0.21, 0.29))
         cell.via2(node.x, Y_PMOS_TRUNK)
-        # widened rather than lengthened, to keep 0.105 um inside the top edge for abutment
+        # The Metal2 is widened rather than lengthened to reach Mn_d, so that it keeps half the Metal2
+        # space Mn_b inside the top edge for abutment.
         cell.paint("metal2", r3(node.x - 0.145), r3(Y_PMOS_TRUNK - 0.145), r3(node.x + 0.145), r3(Y_PMOS_TRUNK + 0.355))
     cell.m3_path([(yp[0].x, Y_PMOS_TRUNK), (yp[-1].x, Y_PMOS_TRUNK)])
+
+    # q on Metal1 straps
     qs = [n for n in nmos.nodes if n.net == "q"]
     for node in qs:
         cell.metal1_on(node, y1=NMOS_STRAP[1])
@@ -92,9 +98,11 @@ def draw(w):
     for node in qp:
         cell.metal1_on(node, y0=PMOS_STRAP[0])
     cell.m1(qp[0].x0c, PMOS_STRAP[0], qp[-1].x1c, PMOS_STRAP[1])
+
+    # link nodes
     for strip in (nmos, pmos, out_n, out_p):
         for node in strip.nodes:
-            if node.net in ("cn", "sn", "CO", "S"):
+            if node.net in LINKS:
                 cell.metal1_on(node)
 
     # gate pads, each with a stack to its net's trunk
@@ -128,4 +136,4 @@ def draw(w):
 
 
 if __name__ == "__main__":
-    sys.exit(generate.main("mirror_adder", draw))
+    sys.exit(generate.main(__file__, draw))

@@ -1,4 +1,4 @@
-* mirror_adder, written by isofeed.schematic from its sizes file
+* mirror_adder, written by isofeed.views.schematic from its sizes file
 .subckt mirror_adder A B CI S CO VDD VSS
 Xcarry_pair_a_n x_n A VSS VSS sg13_lv_nmos w=0.740u l=0.13u ng=1 m=1
 Xcarry_pair_a_p x_p A VDD VDD sg13_lv_pmos w=1.120u l=0.13u ng=1 m=1

@@ -16,7 +16,7 @@ module mirror_adder (A, B, CI, S, CO);
   or (CO, both_ab, both_ac, both_bc);
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
     (A => S) = (0.38, 0.34);
     (B => S) = (0.36, 0.33);

@@ -1,7 +1,7 @@
 import sys
 
-from isofeed import generate, template
-from isofeed.slice import Slice, r3
+from isofeed.layout import generate, rules, template
+from isofeed.layout.slice import Slice, r3
 
 SITES = 32
 LEFT = 0.14
@@ -11,8 +11,9 @@ PMOS_FLOOR = 2.18
 NMOS_CONTACTS = (0.55, 1.00)
 PMOS_CONTACTS = (2.35, 3.23)
 
-# gate pads sit on three rows across the channel: NMOS clock gates low, PMOS clock gates high
-# and the inverter inputs in the middle or high row, as the local wires need
+# gate pad rows
+# NMOS clock gates take the low row, PMOS clock gates the high row and the inverter inputs the
+# middle or high row, as the local wires need.
 N_ROW = 1.12
 MID_ROW = 1.53
 P_ROW = 1.96
@@ -20,17 +21,15 @@ LOW_TRUNKS = {"ckn": 0.63, "ckp": 1.05}
 HIGH_TRUNKS = {"ckn": 2.73, "ckp": 3.15}
 
 
-def draw(w):
-    cell = Slice("ms_reg2", SITES, vref=False)
-    links = []
+def draw(name, w):
+    cell = Slice(name, SITES, vref=False)
 
     def pair(x, nmos_items, pmos_items, wide):
         nmos = cell.strip("nmos", x, nmos_items, window=NMOS_CONTACTS, series=SERIES, wide=wide)
         pmos = cell.strip("pmos", x, pmos_items, y0=PMOS_FLOOR, window=PMOS_CONTACTS, series=SERIES, wide=wide)
         for low, high in zip(nmos.nodes, pmos.nodes):
             if low.net in wide:
-                cell.m1(low.x0c, r3(low.y0c - 0.05), low.x1c, r3(high.y1c + 0.05))
-                links.append(low)
+                cell.m1(low.x0c, r3(low.y0c - rules.M1_c1), low.x1c, r3(high.y1c + rules.M1_c1))
             elif low.net == "VSS":
                 cell.metal1_on(low, y0=0.0)
                 cell.metal1_on(high, y1=template.VDD_RAIL[0] + 0.1)
@@ -44,9 +43,13 @@ def draw(w):
                             ["ckn", ("CK", w["pmos.clock"]), "VDD", ("ckn", w["pmos.clock"]), "ckp"], ("ckn", "ckp"))
     for low, high in zip(clock_n.gates, clock_p.gates):
         shared(low, high)
-    # the CK pin runs along the high row over the supply column, clear of the risers beside it
+
+    # CK pin
+    # The pin runs along the high row over the supply column, clear of the risers beside it.
     ck = cell.gate_pad(clock_n.gates[0], P_ROW, top=clock_n.gates[0].y1)
     cell.pin("CK", r3(ck - 0.08), r3(P_ROW - 0.08), r3(ck + 0.52), r3(P_ROW + 0.08))
+
+    # ckn gate and trunk stacks
     ckn_gate = cell.gate_pad(clock_n.gates[1], MID_ROW, top=clock_n.gates[1].y1)
     ckn_link, ckp_link = clock_n.nodes[0], clock_n.nodes[-1]
     cell.m1_path([(ckn_link.x, MID_ROW), (ckn_gate, MID_ROW)])
@@ -68,8 +71,9 @@ def draw(w):
         nmos, pmos = pair(x, nmos_items, pmos_items, (d, m, mb, s, q))
         g, h = nmos.gates, pmos.gates
 
-        # clock gates, NMOS pads down to the low trunks and PMOS pads up to the high ones
-        # each pad's Metal1 runs on along its gate, away from the channel, to reach Metal1's least area
+        # clock gates
+        # NMOS pads go down to the low trunks and PMOS pads up to the high ones. Each pad's Metal1 runs
+        # on along its gate, away from the channel, to reach Metal1's least area.
         for index in (0, 1, 4, 5):
             low = cell.gate_pad(g[index], N_ROW)
             cell.stack(low, N_ROW, LOW_TRUNKS[g[index].net], stretch="down")
@@ -100,7 +104,8 @@ def draw(w):
 
         cell.port(d, "metal1", node[d].x0c, r3(N_ROW - 0.1), node[d].x1c, r3(P_ROW + 0.1))
 
-        # D strap on Metal2 for the router, set left of the column to clear the clock risers
+        # D strap on Metal2 for the router
+        # The strap is set left of the D column to clear the clock risers.
         strap = r3(node[d].x - 0.05)
         cell.via(strap, MID_ROW, landing=(0.21, 0.29), upright=True)
         cell.m2_path([(strap, N_ROW), (strap, P_ROW)])
@@ -120,4 +125,4 @@ def draw(w):
 
 
 if __name__ == "__main__":
-    sys.exit(generate.main("ms_reg2", draw))
+    sys.exit(generate.main(__file__, draw))

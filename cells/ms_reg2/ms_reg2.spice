@@ -1,4 +1,4 @@
-* ms_reg2, written by isofeed.schematic from its sizes file
+* ms_reg2, written by isofeed.views.schematic from its sizes file
 .subckt ms_reg2 CK D0 D1 Q0 Q1 QN0 QN1 VDD VSS
 Xclock_n_n ckn CK VSS VSS sg13_lv_nmos w=0.740u l=0.13u ng=1 m=1
 Xclock_n_p ckn CK VDD VDD sg13_lv_pmos w=1.120u l=0.13u ng=1 m=1

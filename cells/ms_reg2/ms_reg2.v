@@ -19,7 +19,7 @@ module ms_reg2 (CK, D0, D1, Q0, Q1, QN0, QN1);
   not (QN1, bit1);
 
   // specify from Liberty
-  // written by python3 -m isofeed.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
     (posedge CK => (Q0 +: D0)) = (0.47, 0.39);
     (posedge CK => (Q1 +: D1)) = (0.47, 0.39);

@@ -1,0 +1,376 @@
+"""Specify blocks of the Verilog models, with delays, setups and holds taken from the Liberty files."""
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass
+from decimal import ROUND_CEILING, Decimal, InvalidOperation
+from pathlib import Path
+
+from isofeed import cell as cells
+from isofeed.views import liberty
+
+LIBRARIES = tuple(f"lib/isofeed_{corner}_vref0.lib" for corner in ("tt", "ss"))
+# At Vref = VDD/2 the reset level is no logic value, so those libraries have no arcs from CLK and the
+# FTL cells there take a second model, NAME_half.v, with the same body and their own specify block.
+HALF_LIBRARIES = tuple(f"lib/isofeed_{corner}_vrefhalf.lib" for corner in ("tt", "ss"))
+HALF_SUFFIX = "_half"
+START = "// specify from Liberty"
+END = "// end specify"
+COMMAND = "python3 -m isofeed.views.specify"
+
+TIME_NS = {"s": Decimal("1e9"), "ms": Decimal("1e6"), "us": Decimal("1e3"), "ns": Decimal(1),
+           "ps": Decimal("1e-3"), "fs": Decimal("1e-6")}
+DEFAULT_TIMESCALE = (Decimal(1), Decimal("1e-3"))
+DELAYS = {"combinational": None, "rising_edge": "posedge", "falling_edge": "negedge"}
+CHECKS = {"setup_rising": ("setup", "posedge"), "setup_falling": ("setup", "negedge"),
+          "hold_rising": ("hold", "posedge"), "hold_falling": ("hold", "negedge")}
+DELAY_TABLES = ("cell_rise", "cell_fall")
+CHECK_TABLES = ("rise_constraint", "fall_constraint")
+
+
+class SpecifyError(RuntimeError):
+    pass
+
+
+# arcs of one cell
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    related: str
+    kind: str
+    data: str = ""
+
+
+def number(text, where):
+    try:
+        value = Decimal(text.strip())
+    except InvalidOperation:
+        raise SpecifyError(f"{where}: {text.strip()!r} is not a number") from None
+    if not value.is_finite():
+        raise SpecifyError(f"{where}: {text.strip()!r} is not a finite number")
+    return value
+
+
+def numbers(argument, where):
+    return [number(part, where) for part in argument.split(",")]
+
+
+def time_scale(library, path):
+    unit = library.attributes.get("time_unit")
+    found = re.fullmatch(r"\s*(1|10|100)\s*(ns|ps|us)\s*", unit) if isinstance(unit, str) else None
+    if not found:
+        raise SpecifyError(f"{path}: time_unit {unit!r} is not one of 1, 10 or 100 ps, ns or us")
+    return int(found.group(1)) * TIME_NS[found.group(2)]
+
+
+def single(group, name, where):
+    """The arguments of the one complex attribute of a name in a group, None when it has none."""
+    found = group.lists.get(name, [])
+    if len(found) > 1:
+        raise SpecifyError(f"{where}: {len(found)} {name} attributes")
+    return found[0] if found else None
+
+
+def table_range(library, table, where):
+    where = f"{where} {table.kind}"
+    rows = single(table, "values", where)
+    if not rows:
+        raise SpecifyError(f"{where}: no values")
+    rows = [numbers(row, where) for row in rows]
+
+    # shape against the index
+    template = table.names[0] if table.names else "scalar"
+    if template != "scalar":
+        found = [group for group in library.children("lu_table_template") if group.names == (template,)]
+        if not found:
+            raise SpecifyError(f"{where}: no lu_table_template {template}")
+        index = {}
+        for key in ("index_1", "index_2"):
+            own = single(table, key, where)
+            index[key] = own if own is not None else single(found[0], key, f"{where} {template}")
+        if not index["index_1"]:
+            raise SpecifyError(f"{where}: no index_1")
+        first = len(numbers(index["index_1"][0], where))
+        if not index["index_2"]:
+            fits = len(rows) == 1 and len(rows[0]) == first
+        else:
+            second = len(numbers(index["index_2"][0], where))
+            fits = len(rows) == first and all(len(row) == second for row in rows)
+        if not fits:
+            raise SpecifyError(f"{where}: the values do not fit the index of {template}")
+
+    values = [value for row in rows for value in row]
+    return min(values), max(values)
+
+
+def cell_arcs(library, path, cell):
+    """Each arc of a cell with the range of each of its tables, in ns."""
+    found = [group for group in library.children("cell") if group.names == (cell,)]
+    if len(found) != 1:
+        raise SpecifyError(f"{path}: no cell {cell}" if not found else f"{path}: cell {cell} appears {len(found)} times")
+    group = found[0]
+    for kind in ("bus", "bundle", "ff_bank", "latch", "latch_bank", "statetable"):
+        if group.children(kind):
+            raise SpecifyError(f"{path}: cell {cell} has a {kind} group, which is not read")
+    scale = time_scale(library, path)
+    pins = {name: pin for pin in group.children("pin") for name in pin.names}
+
+    arcs = {}
+    for name, pin in pins.items():
+        for timing in pin.children("timing"):
+            where = f"{path}:{timing.line}: cell {cell} pin {name} timing"
+            related = timing.attributes.get("related_pin")
+            if not isinstance(related, str) or not related.split():
+                raise SpecifyError(f"{where}: no related_pin")
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind not in DELAYS and kind not in CHECKS:
+                raise SpecifyError(f"{where}: timing_type {kind} has no specify form here")
+            wanted = DELAY_TABLES if kind in DELAYS else CHECK_TABLES
+            ranges = {}
+            for table in timing.groups:
+                if table.kind in wanted:
+                    if table.kind in ranges:
+                        raise SpecifyError(f"{where}: two {table.kind} tables")
+                    low, high = table_range(library, table, where)
+                    ranges[table.kind] = (low * scale, high * scale)
+            if not ranges:
+                raise SpecifyError(f"{where}: none of {', '.join(wanted)}")
+            data = edge_data(group, pins, name, path) if DELAYS.get(kind) else ""
+            for source in related.split():
+                if source not in pins:
+                    raise SpecifyError(f"{where}: related_pin {source} is no pin of the cell")
+                arc = Arc(name, source, kind, data)
+                if arc in arcs:
+                    raise SpecifyError(f"{where}: a second {kind} arc from {source}")
+                arcs[arc] = ranges
+    return arcs
+
+
+def edge_data(cell, pins, name, path):
+    """The data pin and polarity of an edge arc's output, from the flip-flop that its function reads."""
+    function = pins[name].attributes.get("function")
+    if not isinstance(function, str):
+        raise SpecifyError(f"{path}: cell {cell.names[0]} pin {name} has an edge arc and no function")
+    state = function.replace(" ", "").strip("()")
+    for ff in cell.children("ff"):
+        next_state = ff.attributes.get("next_state", "").replace(" ", "").strip("()")
+        if len(ff.names) != 2 or next_state not in pins:
+            raise SpecifyError(f"{path}: cell {cell.names[0]} ff {', '.join(ff.names)} has no single next_state pin")
+        true, inverted = ff.names
+        if state == true:
+            return f"+{next_state}"
+        if state in (inverted, f"!{true}"):
+            return f"-{next_state}"
+    raise SpecifyError(f"{path}: cell {cell.names[0]} pin {name}: function {function!r} reads no ff state")
+
+
+# value choice
+
+def choose(ranges, step, label):
+    """The least multiple of step that lies within every (path, low, high) range."""
+    low = max(entry[1] for entry in ranges)
+    high = min(entry[2] for entry in ranges)
+    listed = "; ".join(f"{path} {low_ns} to {high_ns}" for path, low_ns, high_ns in ranges)
+    if low > high:
+        raise SpecifyError(f"{label}: the ranges do not overlap ({listed} ns)")
+    value = (low / step).to_integral_value(rounding=ROUND_CEILING) * step
+    if value > high:
+        raise SpecifyError(f"{label}: the ranges overlap from {low} to {high} ns, with no multiple of {step} ns")
+    return value if value else Decimal(0)
+
+
+def merged(tables, kinds):
+    """Rise and fall constraint tables are taken together as one range."""
+    low = min(tables[kind][0] for kind in kinds if kind in tables)
+    high = max(tables[kind][1] for kind in kinds if kind in tables)
+    return low, high
+
+
+# verilog model
+
+def timescale(text, path):
+    found = re.search(r"`timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*/\s*(1|10|100)\s*(s|ms|us|ns|ps|fs)\b", text)
+    if "`timescale" in text and not found:
+        raise SpecifyError(f"{path}: unread `timescale")
+    if not found:
+        return None
+    unit = int(found.group(1)) * TIME_NS[found.group(2)]
+    precision = int(found.group(3)) * TIME_NS[found.group(4)]
+    return unit, precision
+
+
+def module_ports(text, path, cell):
+    found = re.search(rf"^\s*module\s+{cell}\s*\(([^)]*)\)\s*;", text, re.M)
+    if not found:
+        raise SpecifyError(f"{path}: no module {cell} with a port list")
+    return {port.strip() for port in found.group(1).split(",")}
+
+
+def block(cell, arcs_by_path, step, unit):
+    first = next(iter(arcs_by_path.values()))
+    first_path = next(iter(arcs_by_path))
+    for path, arcs in arcs_by_path.items():
+        if set(arcs) != set(first):
+            differ = sorted(f"{arc.related} -> {arc.pin} {arc.kind}" for arc in set(arcs) ^ set(first))
+            raise SpecifyError(f"{cell}: {path} and {first_path} differ in arcs: {', '.join(differ)}")
+        for arc in arcs:
+            if set(arcs[arc]) != set(first[arc]):
+                raise SpecifyError(f"{cell}: {path} and {first_path} differ in the tables of "
+                                   f"{arc.related} -> {arc.pin} {arc.kind}")
+
+    def value(arc, kinds, label):
+        ranges = [(path, *merged(arcs[arc], kinds)) for path, arcs in arcs_by_path.items()]
+        text = f"{choose(ranges, step, label) / unit:f}"
+        return text.rstrip("0").rstrip(".") if "." in text else text
+
+    paths, checks = [], []
+    for arc in first:
+        label = f"{cell}: {arc.related} -> {arc.pin} {arc.kind}"
+        if arc.kind in CHECKS:
+            check, edge = CHECKS[arc.kind]
+            limit = value(arc, CHECK_TABLES, label)
+            if check == "setup":
+                checks.append(f"    $setup({arc.pin}, {edge} {arc.related}, {limit});")
+            else:
+                checks.append(f"    $hold({edge} {arc.related}, {arc.pin}, {limit});")
+            continue
+
+        # A delay arc with one table gets one value for both edges.
+        tables = [kind for kind in DELAY_TABLES if kind in first[arc]]
+        if tables == list(DELAY_TABLES):
+            delay = f"({value(arc, ('cell_rise',), label + ' rise')}, {value(arc, ('cell_fall',), label + ' fall')})"
+        else:
+            delay = value(arc, tuple(tables), f"{label} {tables[0]}")
+        edge = DELAYS[arc.kind]
+        if edge is None:
+            paths.append(f"    ({arc.related} => {arc.pin}) = {delay};")
+        elif arc.data.startswith("+"):
+            paths.append(f"    ({edge} {arc.related} => ({arc.pin} +: {arc.data[1:]})) = {delay};")
+        else:
+            # Negative paths carry no polarity: Yosys 0.69 reads `-:` as an indexed part-select and stops.
+            paths.append(f"    ({edge} {arc.related} => ({arc.pin} : {arc.data[1:]})) = {delay};")
+
+    lines = [f"  {START}", f"  // written by {COMMAND} from {', '.join(str(path) for path in arcs_by_path)}", "  specify"]
+    lines += paths
+    if paths and checks:
+        lines.append("")
+    lines += checks
+    lines += ["  endspecify", f"  {END}"]
+    return lines
+
+
+def rewrite(text, path, cell, lines):
+    """The model with its marked block replaced, or the block put before endmodule when unmarked."""
+    old = text.splitlines()
+    starts = [index for index, line in enumerate(old) if line.strip() == START]
+    ends = [index for index, line in enumerate(old) if line.strip() == END]
+    header = [index for index, line in enumerate(old) if re.match(rf"\s*module\s+{cell}\b", line)]
+    if len(header) != 1:
+        raise SpecifyError(f"{path}: no single module {cell}")
+    closing = [index for index, line in enumerate(old) if index > header[0] and re.match(r"\s*endmodule\b", line)]
+    if not closing:
+        raise SpecifyError(f"{path}: module {cell} has no endmodule")
+    closing = closing[0]
+
+    if not starts and not ends:
+        spacer = [""] if old[closing - 1].strip() else []
+        new = old[:closing] + spacer + lines + old[closing:]
+    elif len(starts) == 1 and len(ends) == 1 and header[0] < starts[0] < ends[0] < closing:
+        new = old[:starts[0]] + lines + old[ends[0] + 1:]
+    else:
+        raise SpecifyError(f"{path}: the lines {START!r} and {END!r} are not one pair inside module {cell}")
+
+    outside = old[:starts[0]] + old[ends[0] + 1:] if starts else old
+    if any(re.search(r"\b(end)?specify\b", line.split("//")[0]) for line in outside):
+        raise SpecifyError(f"{path}: a specify block outside the lines {START!r} and {END!r}")
+    return "\n".join(new) + "\n"
+
+
+def vref_cells():
+    return tuple(cell.name for cell in cells.library() if cell.has_vref)
+
+
+def holds(library, cell):
+    """Libraries at Vref = VDD/2 hold only the cells with a Vref pin."""
+    return not Path(library).stem.endswith("_vrefhalf") or cell in vref_cells()
+
+
+def model(cell, libraries, models, read, suffix=""):
+    path = Path(models) / cell / f"{cell}{suffix}.v"
+    source = path if path.is_file() else Path(models) / cell / f"{cell}.v"
+    if not source.is_file():
+        raise SpecifyError(f"{cell}: no model at {source}")
+    text = source.read_text()
+    chosen = [library for library in libraries if holds(library, cell)]
+    if not chosen:
+        raise SpecifyError(f"{cell}: none of the Liberty files holds it")
+
+    arcs_by_path = {}
+    for library in chosen:
+        try:
+            arcs_by_path[library] = cell_arcs(read(library), library, cell)
+        except (SpecifyError, liberty.LibertyReadError) as error:
+            raise SpecifyError(f"{cell}: {error}") from None
+    ports = module_ports(text, path, cell)
+    for arc in next(iter(arcs_by_path.values())):
+        for pin in (arc.pin, arc.related, arc.data[1:]):
+            if pin and pin not in ports:
+                raise SpecifyError(f"{cell}: {pin} of the Liberty arcs is no port of {path}")
+
+    scale = timescale(text, path)
+    note = None
+    if scale is None:
+        note = f"{path} has no `timescale; its delays are written in ns to 1 ps"
+        scale = DEFAULT_TIMESCALE
+    unit, precision = scale
+    old = path.read_text() if path.is_file() else ""
+    return path, old, rewrite(text, source, cell, block(cell, arcs_by_path, precision, unit)), note
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the specify blocks of the Verilog models from Liberty.")
+    parser.add_argument("--cells", nargs="+", help="default the cells of the library")
+    parser.add_argument("--liberty", nargs="+", default=list(LIBRARIES), help="libraries at Vref = 0, for NAME.v")
+    parser.add_argument("--half-liberty", nargs="*", default=list(HALF_LIBRARIES),
+                        help="libraries at Vref = VDD/2, for the FTL cells' NAME_half.v; none given writes none")
+    parser.add_argument("--models", default="cells", help="folder of the cells' NAME/NAME.v models")
+    parser.add_argument("--check", action="store_true", help="write nothing; fail when a model differs")
+    args = parser.parse_args(argv)
+
+    libraries = {}
+
+    def read(library):
+        if library not in libraries:
+            libraries[library] = liberty.read_library(library)
+        return libraries[library]
+
+    try:
+        names = args.cells or [cell.name for cell in cells.library()]
+        written = [model(cell, args.liberty, args.models, read) for cell in names]
+        if args.half_liberty:
+            with_vref = vref_cells()
+            written += [model(cell, args.half_liberty, args.models, read, HALF_SUFFIX)
+                        for cell in names if cell in with_vref]
+    except (SpecifyError, cells.DescriptionError) as error:
+        print(f"specify: {error}", file=sys.stderr)
+        return 1
+
+    stale = []
+    for path, old, new, note in written:
+        if note:
+            print(f"specify: note: {note}", file=sys.stderr)
+        if old == new:
+            print(f"specify: {path} is up to date")
+        elif args.check:
+            stale.append(path)
+            print(f"specify: {path} differs from what would be written", file=sys.stderr)
+        else:
+            path.write_text(new)
+            print(f"specify: wrote {path}")
+    return 1 if stale else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -48,7 +48,7 @@ The Makefile's `setup` step installs GNU make, rsync, patch, git and ca-certific
 | `signoff/isofeed.toml` | 0 |
 | `signoff/isofeed_half.toml` | VDD/2 |
 
-Each configuration includes a locked limits file of the same name (`signoff/isofeed.limits.toml` and `signoff/isofeed_half.limits.toml`), which the project never edits.
+Each configuration includes a locked limits file of the same name (`signoff/isofeed.limits.toml` and `signoff/isofeed_half.limits.toml`), which the project never edits. Both include `signoff/library.toml`, which names the views and the routed block. The cell entries are written from the cell descriptions by `python3 -m isofeed.views.signoff` (`make signoff-config`) into `signoff/cells_vref0.toml` and `signoff/cells_vrefhalf.toml`, which hold the library's cells, each cell's ports, `legal` relation and stated levels, the walk of vectors at Vref = VDD/2 and a reset-level bench for each FTL cell. `make check` fails when a committed file differs from what the generator would write.
 
 ## Cells
 
@@ -62,7 +62,23 @@ Each configuration includes a locked limits file of the same name (`signoff/isof
 | `ms_reg2` | two positive-edge master-slave bits, `Q` and `QN` | 32 | 15.36 um | 58.06 um2 | 0.55 per bit of `sg13g2_dfrbp_1`, 52.62 um2 |
 <!-- /cells -->
 
-Each cell has one folder, `cells/NAME/`, holding its layout generator `NAME.py`, its sizes `sizes.toml`, its schematic `NAME.spice` and its Verilog model `NAME.v`. Its LEF abstract is `lef/NAME.lef`. The schematic and the LEF are committed. `make views` rebuilds them under `build/`, and `make update` copies the rebuilt ones over the committed ones.
+Each cell has one folder, `cells/NAME/`, holding its description `cell.toml`, its layout generator `NAME.py`, its sizes `sizes.toml`, its schematic `NAME.spice` and its Verilog model `NAME.v`. A cell with a Vref pin also has `NAME_half.v`, its model at Vref = VDD/2. Its LEF abstract is `lef/NAME.lef`. The schematic and the LEF are committed. `make views` rebuilds them under `build/`, and `make update` copies the rebuilt ones over the committed ones.
+
+A cell is added to the library by its folder and one `CELLS +=` line in the Makefile, whose order is the library's order. Every other part of the project reads the cell from its description.
+
+### Cell description
+
+| key | holds |
+|---|---|
+| `summary` | the function as the README's cell table gives it |
+| `family` | `ftl_hs`, `static` or `register` |
+| `circuit` | the transistor topology in `isofeed/views/circuits.py` that the schematic writer builds |
+| `ports` | every port in order, each with its `direction` and `use`, the stated `levels` of a reduced-swing pin, `follows` for an input that `legal` ties to the others and `ftl` for an input driven by an FTL node |
+| `legal` | the relation between the inputs that a chain can produce, in the sign-off's syntax |
+| `function.zero`, `function.half` | the Liberty function of each output at Vref = 0 and, for a cell with a Vref pin, at Vref = VDD/2 |
+| `ftl` | an FTL cell's clock and its complement, the FTL nodes that the reset-level bench reads, and how a chain drives the cell's free inputs from the operands `a` and `b` and the carry in `c` |
+| `register` | a register's clock, capturing edge, and the data, output and inverted output of each bit |
+| `kit` | the kit cell that the area report sets beside the cell, and the arcs that the delay report sets beside the kit's |
 
 ## Slice template
 
@@ -95,7 +111,7 @@ The drawn HS bit pitch is 35 sites, 16.80 um. It is the width of the carry slice
 
 ## Timing views
 
-Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.characterise` and `python3 -m isofeed.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold them at Vref = VDD/2. The static cells have no Vref pin, so both pairs give them the same tables, and both configurations list all five cells because the routed block holds them all. Delays run from the input's 50% point to the output's last entry into the band within 10% of its final level, so the libraries state their output thresholds as 90% rising and 10% falling. Slews run from 20% to 80%, and the delay and slew tables take three input slews by three loads.
+Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.timing.characterise` and `python3 -m isofeed.views.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold them at Vref = VDD/2. The static cells have no Vref pin, so both pairs give them the same tables, and both configurations list all five cells because the routed block holds them all. Delays run from the input's 50% point to the output's last entry into the band within 10% of its final level, so the libraries state their output thresholds as 90% rising and 10% falling. Slews run from 20% to 80%, and the delay and slew tables take three input slews by three loads.
 
 | item | definition |
 |---|---|
@@ -105,11 +121,11 @@ Each configuration has a Liberty library for each corner, written by `python3 -m
 | `ms_reg2` | clock-to-output arcs on the rising edge of `CK`, setup and hold of `D0` by bisection to 3 ps on two by two tables of clock and data slew, taken for `D1` as well since both bits are drawn alike |
 | energy | supply energy beyond the static power before and after the edge and beyond the charge that reaches the load of a rising output |
 
-`python3 -m isofeed.specify` writes each Verilog model's specify block from these libraries.
+`python3 -m isofeed.views.specify` writes each Verilog model's specify block from these libraries.
 
 ## Delay against the kit
 
-`python3 -m isofeed.kit_delay` reads these delays from `lib/isofeed_tt_vref0.lib` at 0.1 ns input slew and 8 fF load, and the kit's from OpenSTA on a full adder that Yosys maps onto `sg13g2_stdcell`; `doc/kit_delay.md` gives the commands. The kit's library measures to 50% of the output edge and this one to 90% or 10%, so the table favours the kit and is no like-for-like measure.
+`python3 -m isofeed.reports.kit_delay` reads these delays from `lib/isofeed_tt_vref0.lib` at 0.1 ns input slew and 8 fF load, and the kit's from OpenSTA on a full adder that Yosys maps onto `sg13g2_stdcell`; `doc/kit_delay.md` gives the commands. The kit's library measures to 50% of the output edge and this one to 90% or 10%, so the table favours the kit and is no like-for-like measure.
 
 <!-- delay -->
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
@@ -135,7 +151,7 @@ Each configuration has a Liberty library for each corner, written by `python3 -m
 | `carry` | output | carry out of bit 1, from the FTL carry slice through a kit buffer |
 | `check` | output | the XNOR of the static bit-0 sum and the registered FTL bit-0 sum, ANDed with the static carry |
 
-The flow reads `lef/*.lef` and `lib/isofeed_tt_vref0.lib` (with `lib/isofeed_ss_vref0.lib` as its slow corner) for the row cells, and their GDS from `build/cells/` for the final stream. `make block` runs it from an empty `build/block/` and prints the flow's time, the cells' area, the core area and the utilisation from the flow's final report. The core is 120 um square and holds two of the power grid's TopMetal stripes, which are 75.6 um apart, so the cells fill only a small part of it. `make block-check` reads the block's Verilog with Yosys and the project's and the kit's Liberty, and fails when a row cell of `signoff/isofeed.toml` is left out or the file can't be read. The block's final database and GDS are the `[routed]` entry of both sign-off configurations. The flow's own `make lvs` fails as installed, so sign-off's `routed` check, which runs the kit's DRC deck and an LVS of the whole block, is the LVS of record. The block's timing is not signed off.
+The flow reads `lef/*.lef` and `lib/isofeed_tt_vref0.lib` (with `lib/isofeed_ss_vref0.lib` as its slow corner) for the row cells, and their GDS from `build/cells/` for the final stream. `make block` runs it from an empty `build/block/` and prints the flow's time, the cells' area, the core area and the utilisation from the flow's final report. The core is 120 um square and holds two of the power grid's TopMetal stripes, which are 75.6 um apart, so the cells fill only a small part of it. `make block-check` reads the block's Verilog with Yosys and the project's and the kit's Liberty, and fails when a row cell of the library is left out or the file can't be read. The block's final database and GDS are the `[routed]` entry of both sign-off configurations. The flow's own `make lvs` fails as installed, so sign-off's `routed` check, which runs the kit's DRC deck and an LVS of the whole block, is the LVS of record. The block's timing is not signed off.
 
 ## Timing of the CI run
 
@@ -166,12 +182,25 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `compare-delay`, `compare-delay-check` | write, or check against the committed one, `doc/kit_delay.md` |
 | `block` | places and routes the block of `flow/block/` in `build/block/` |
 | `block-check` | checks that the block's Verilog uses every row cell |
+| `signoff-config`, `signoff-config-check` | write, or check against the committed ones, the sign-off configurations' cell entries |
 | `signoff` | `signoff run` on both configurations, with logs in `build/signoff/` |
 | `test` | the project's own tests with pytest |
-| `check` | `test`, `compare-check`, `compare-delay-check`, `block-check`, `cells`, `views`, `lib`, `block` and `signoff`, which is what `.ci/run` calls |
+| `check` | `test`, `compare-check`, `compare-delay-check`, `block-check`, `signoff-config-check`, `cells`, `views`, `lib`, `block` and `signoff`, which is what `.ci/run` calls |
 
-A new cell is added to the library by one `CELLS +=` line in the Makefile.
+The layouts depend on the descriptions and on `isofeed/layout/`, the schematics, abstracts and libraries on `isofeed/views/`, and the characterisation on `isofeed/timing/`, so an edit in one stage rebuilds only what that stage makes.
+
+## Package
+
+The Python package `isofeed` has one subpackage for each stage. The description reader `isofeed/cell.py` and the expression reader `isofeed/logic.py` serve every stage.
+
+| subpackage | holds |
+|---|---|
+| `isofeed/layout/` | the slice template, the slice drawing, the Magic runner, the sizes reader and the shared generator code, with the HS sum layout that both sum forms draw |
+| `isofeed/views/` | the transistor topologies, the schematic, LEF and Liberty writers, the Liberty and LEF readers, the specify writer and the sign-off configurations' cell entries |
+| `isofeed/timing/` | the one ngspice runner with its model setup and error scan, the arcs of a described cell, the characteriser's decks, the measures, the combinational characterisation with the walk at Vref = VDD/2, and the register's clock arcs and constraints |
+| `isofeed/reports/` | the area and delay comparisons with the kit's cells and the README writer |
+| `isofeed/benches/` | the reset-level bench and the block check |
 
 ## Generated parts of this file
 
-The cell table, the slice template table and the bit pitch lie between marker comments and are written by `python3 -m isofeed.readme` from the slice template and from the `SITES` constant of each cell's generator. `python3 -m isofeed.readme --check` fails when this file differs from what it would write, and the tests run that check.
+The cell table, the slice template table and the bit pitch lie between marker comments and are written by `python3 -m isofeed.reports.readme` from the slice template, the cell descriptions and the `SITES` constant of each cell's generator. `python3 -m isofeed.reports.readme --check` fails when this file differs from what it would write, and the tests run that check.

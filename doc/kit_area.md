@@ -1,6 +1,6 @@
 # Kit area comparison
 
-This file is written by `python3 -m isofeed.kit_area` (`make compare`). Rebuild it rather than edit it.
+This file is written by `python3 -m isofeed.reports.kit_area` (`make compare`). Rebuild it rather than edit it.
 
 ## Areas
 

@@ -1,6 +1,6 @@
 # Kit delay comparison
 
-This file is written by `python3 -m isofeed.kit_delay` (`make compare-delay`). Rebuild it rather than edit it.
+This file is written by `python3 -m isofeed.reports.kit_delay` (`make compare-delay`). Rebuild it rather than edit it.
 
 ## Delays
 
@@ -29,7 +29,7 @@ The two libraries measure delay to different points of the output edge. The proj
 
 This is not a like-for-like measure, and no figure here converts one threshold to the other. What it does show is a bound: where an Isofeed delay is below the kit's, the Isofeed cell is the faster on that path even though it is measured to the later point; where it is above, the table does not say which is faster. The kit's output slews show how much of the kit's edge remains after its 50% point.
 
-Some of the Isofeed pins have a reduced swing in the characterisation (`isofeed/characterise.py`): `CON` of `ftl_hs_carry` swings from 0.35 V to VDD - 0.05 V; `CI` of `ftl_hs_sum_even` swings from 0.35 V to VDD; `CIN` of `ftl_hs_sum_odd` swings from 0.35 V to VDD. A reduced-swing output is measured on the levels it settles to. The kit's pins swing from rail to rail.
+Some of the Isofeed pins have a reduced swing in the characterisation, as the cells' descriptions (`cells/NAME/cell.toml`) state: `CON` of `ftl_hs_carry` swings from 0.35 V to VDD - 0.05 V; `CI` of `ftl_hs_sum_even` swings from 0.35 V to VDD; `CIN` of `ftl_hs_sum_odd` swings from 0.35 V to VDD. A reduced-swing output is measured on the levels it settles to. The kit's pins swing from rail to rail.
 
 ## Kit paths
 
@@ -46,7 +46,7 @@ The mapped adder holds 1 x sg13g2_inv_1, 1 x sg13g2_nand2_1, 1 x sg13g2_o21ai_1,
 
 ## Run
 
-The figures come from Yosys 0.69+post and OpenSTA 3.1.0, run from the top of the repository by `python3 -m isofeed.kit_delay`. Yosys maps the adder and writes its netlist:
+The figures come from Yosys 0.69+post and OpenSTA 3.1.0, run from the top of the repository by `python3 -m isofeed.reports.kit_delay`. Yosys maps the adder and writes its netlist:
 
 ```sh
 LIB=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
