@@ -18,8 +18,8 @@ TOOLS := magic netgen ngspice klayout signoff yosys sta
 
 PYTHON := PYTHONPATH=.$(if $(PYTHONPATH),:$(PYTHONPATH)) python3
 
-# Each stage's outputs depend on the descriptions and on that stage's code only, so an edit in one
-# stage rebuilds no other stage's outputs.
+# Each output depends on the descriptions and on the modules that make it, so that an edit of one
+# stage's code does not rebuild every layout and characterise every cell again.
 DESCRIPTIONS := isofeed/cell.py isofeed/logic.py $(CELLS:%=cells/%/cell.toml)
 LAYOUT_CODE := $(DESCRIPTIONS) $(wildcard isofeed/layout/*.py) isofeed/views/circuits.py
 VIEW_CODE := $(DESCRIPTIONS) $(wildcard isofeed/views/*.py) isofeed/layout/sizes.py isofeed/layout/template.py

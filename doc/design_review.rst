@@ -220,12 +220,12 @@ This table holds every finding against the Isofeed architecture with its fix and
      - With ``A`` and ``CI`` swapped on the ``.subckt`` line of ``ftl_hs_carry``, the characteriser of commit aa5db75 ended with exit 0 at tt and Vref = 0 and wrote the ``CI`` to ``CON`` fall delay at the middle of the grid as 357.0 ps and the ``A`` to ``CON`` one as 350.9 ps, the other way round from the true netlist, with the input capacitances of ``A`` and ``CI`` swapped too.
      - high
      - The characteriser and the reset-level bench read the port order of the netlist's ``.subckt`` line and stop when it differs from the cell's description, before any simulation.
-     - ``test_swapped_ports_stop_the_characteriser`` and the port-order tests in ``tests/test_ngspice.py`` and ``tests/test_reset_level.py``.
+     - ``test_swapped_ports_stop_the_characteriser``, ``test_swapped_ports_stop_the_bench`` and ``test_swapped_ports_fail``.
    * - 35
      - The three places that ran ngspice each had their own error pattern, and each pattern missed lines that another caught.
      - The characteriser's pattern lacked ``no such vector`` and ``failed``, the reset-level bench's lacked ``singular`` and ``fatal``, and the register test had a third copy.
      - medium
      - One runner, ``isofeed/timing/ngspice.py``, holds the model setup and one pattern that is the union of the three, and every caller uses it.
-     - ``tests/test_ngspice.py``, which shows that the pattern matches no line of a full characterisation's logs and matches each failure case.
+     - ``test_error_line_matches_no_line_of_a_full_characterisation``, on the distinct lines of the 60 logs of a full characterisation, and ``test_error_line_matches_ngspice_failures``.
 
 Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, and rows 34 and 35 by the project's tests. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

@@ -335,7 +335,7 @@ def test_check_fails_on_a_stale_model(models, capsys):
     folder = models(toy_and="toy_and_marked.v")
     libraries = [case("toy_tt_vref0.lib"), case("toy_ss_vref0.lib")]
     assert generate(folder, ["toy_and"], libraries, "--check") == 1
-    assert "toy_and.v differs from what would be written" in capsys.readouterr().err
+    assert "toy_and.v is out of date; run python3 -m isofeed.views.specify" in capsys.readouterr().err
     assert (folder / "toy_and" / "toy_and.v").read_text() == open(case("toy_and_marked.v")).read()
     assert generate(folder, ["toy_and"], libraries) == 0
     assert generate(folder, ["toy_and"], libraries, "--check") == 0

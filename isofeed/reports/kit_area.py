@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from isofeed import cell as cells
+from isofeed import committed
 from isofeed.cell import ROOT
 from isofeed.views import lef
 
@@ -341,26 +342,7 @@ def main(argv=None):
               file=sys.stderr)
         return 1
 
-    return check_or_write("kit_area", out, text, args.check)
-
-
-def check_or_write(program, out, text, check):
-    """Compares a report with the committed one where check is set, and writes it otherwise."""
-    if check:
-        try:
-            current = out.read_text()
-        except OSError as error:
-            print(f"{program}: cannot read {out}: {error.strerror}", file=sys.stderr)
-            return 1
-        if current != text:
-            print(f"{program}: {out} is out of date; run python3 -m isofeed.reports.{program}", file=sys.stderr)
-            return 1
-        return 0
-
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"{program}: wrote {out}")
-    return 0
+    return committed.check_or_write("kit_area", "isofeed.reports.kit_area", out, text, args.check)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from isofeed import cell as cells
+from isofeed import committed
 from isofeed.cell import ROOT
 from isofeed.reports import kit_area
 from isofeed.reports.kit_area import KitAreaError
@@ -595,7 +596,7 @@ def main(argv=None):
         print(f"kit_delay: {error}", file=sys.stderr)
         return 1
 
-    return kit_area.check_or_write("kit_delay", out, text, args.check)
+    return committed.check_or_write("kit_delay", "isofeed.reports.kit_delay", out, text, args.check)
 
 
 if __name__ == "__main__":

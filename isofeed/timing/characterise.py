@@ -50,7 +50,8 @@ def characterise(cell, corner, vref, netlist, folder, pdk_root):
         for change in found:
             by_change.setdefault(change, []).append(key)
 
-    # side states at the middle of the grid; at Vref = VDD/2 the walk measures every state instead
+    # side states at the middle of the grid
+    # At Vref = VDD/2 the walk measures every state instead, so there are none to choose.
     first = Deck(cell, evaluating, netlist, corner, vref, pdk_root)
     order = [] if vref == "half" else sorted(by_change, key=lambda c: (c.output, c.moved, c.before, c.edge))
     for index, change in enumerate(order):
@@ -107,8 +108,8 @@ def characterise(cell, corner, vref, netlist, folder, pdk_root):
         for i, j in points:
             run = next(runs)
             start = SETTLE - SLEWS[i] / 1.2
-            # energy beyond the static power of the states before and after the edge, which an HS
-            # gate draws while its node is low, and beyond the charge that reaches the rising loads
+            # The energy is what the supplies give beyond the static power of the states before and after the
+            # edge, which an HS gate draws while its node is low, and beyond the charge that reaches rising loads.
             before = mean_power(grid, run, 0.0, start)
             after = static_power(grid, run)
             energy = supply_energy(grid, run, start) - before * (SETTLE - start) - after * (run["time"][-1] - SETTLE)

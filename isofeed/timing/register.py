@@ -215,14 +215,14 @@ def search_constraints(cell, corner, netlist, folder, pdk_root):
 
     def run_gaps(gaps, stage):
         deck = RegisterDeck(cell, evaluating, netlist, corner, "zero", pdk_root)
-        # each run only asks which value was stored, which a coarser step decides as well
+        # Each run only asks which value was stored, which a coarser step decides as well.
         deck.step = 2 * TIME_STEP
         order = []
         for ((kind, edge), (a, b)), gap in gaps:
             ck_slew, d_slew = CONSTRAINT_SLEWS[a], CONSTRAINT_SLEWS[b]
             old, new = ((0,) * count, (1,) * count) if edge == "rise" else ((1,) * count, (0,) * count)
             d_at = edge_at - gap if kind == "setup" else edge_at + gap
-            # a hold race starts from the other stored value, so that the edge moves Q while D moves
+            # A hold race starts from the other stored value, so that the edge moves Q while D moves.
             pre = new if kind == "hold" else old
             settle = ck_slew / 0.6 + (1.0e-9 if corner == "ss" else 0.5e-9)
             deck.add_register(f"{kind}{edge}{a}{b}", old, new, d_at, d_slew, ck_slew, LOADS[0], max(edge_at, d_at) + settle, pre)
@@ -232,7 +232,8 @@ def search_constraints(cell, corner, netlist, folder, pdk_root):
             outcome.append(stored(run, first, wanted, deck.vdd))
         return outcome
 
-    # bracket: far before fails and far after works
+    # bracket every search
+    # Each search must work at its largest gap and fail at its most negative one.
     bounds = {}
     for combo in combos:
         reach = CONSTRAINT_SLEWS[combo[1][0]] / 0.6 + 0.3e-9

@@ -215,7 +215,8 @@ def abstract(gds, cell):
         if port in ABUTMENT:
             lines.append("    SHAPE ABUTMENT ;")
 
-        # one PORT for each labelled net, since separate nets are not joined inside the cell
+        # one PORT for each labelled net
+        # Separate nets of one pin are not joined inside the cell, so each is a PORT of its own.
         for shapes in sorted(pins[port], key=lambda net: [(layer, [order(box) for box in boxes]) for layer, boxes in net]):
             lines.append("    PORT")
             for layer, boxes in shapes:

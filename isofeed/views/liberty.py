@@ -63,7 +63,7 @@ def register_text(result, area, description):
                   f'      next_state : "{bit.data}";', "    }"]
     lines += [f"    pin ({clock}) {{", "      direction : input;", "      clock : true;",
               f"      capacitance : {result['capacitance'][clock] * CAPACITANCE_SCALE:.6g};", "    }"]
-    # every bit is drawn alike, so each takes the limits found on the first
+    # Every bit is drawn alike, so each takes the limits found on the first.
     limits = result["constraints"]
     for bit in description.register.bits:
         lines += [f"    pin ({bit.data}) {{", "      direction : input;",
@@ -100,7 +100,7 @@ def cell_text(result, area):
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {result['capacitance'][pin] * CAPACITANCE_SCALE:.6g};", "    }"]
     if result.get("vref_pin"):
-        # Vref is a bias, held by the sign-off's configuration, and needs only a direction here
+        # Vref is a bias, held by the sign-off's configuration, and needs only a direction here.
         lines += ["    pin (VREF) {", "      direction : input;", "    }"]
     for output in result["outputs"]:
         lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{result["functions"][output]}";',

@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from isofeed import cell as cells
+from isofeed import committed
 from isofeed.timing import arcs
 
 COMMAND = "isofeed.views.signoff"
@@ -97,19 +98,8 @@ def main(argv=None):
         print(f"signoff config: {error}", file=sys.stderr)
         return 1
 
-    stale = []
-    for path, new in written.items():
-        old = path.read_text() if path.is_file() else None
-        if old == new:
-            print(f"signoff config: {path} is up to date")
-        elif args.check:
-            stale.append(path)
-            print(f"signoff config: {path} differs from what python3 -m {COMMAND} would write", file=sys.stderr)
-        else:
-            path.write_text(new)
-            print(f"signoff config: wrote {path}")
-    return 1 if stale else 0
-
+    codes = [committed.check_or_write("signoff config", COMMAND, path, new, args.check) for path, new in written.items()]
+    return max(codes)
 
 if __name__ == "__main__":
     sys.exit(main())

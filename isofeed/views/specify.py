@@ -8,6 +8,7 @@ from decimal import ROUND_CEILING, Decimal, InvalidOperation
 from pathlib import Path
 
 from isofeed import cell as cells
+from isofeed import committed
 from isofeed.views import liberty
 
 LIBRARIES = tuple(f"lib/isofeed_{corner}_vref0.lib" for corner in ("tt", "ss"))
@@ -17,7 +18,8 @@ HALF_LIBRARIES = tuple(f"lib/isofeed_{corner}_vrefhalf.lib" for corner in ("tt",
 HALF_SUFFIX = "_half"
 START = "// specify from Liberty"
 END = "// end specify"
-COMMAND = "python3 -m isofeed.views.specify"
+MODULE = "isofeed.views.specify"
+COMMAND = f"python3 -m {MODULE}"
 
 TIME_NS = {"s": Decimal("1e9"), "ms": Decimal("1e6"), "us": Decimal("1e3"), "ns": Decimal(1),
            "ps": Decimal("1e-3"), "fs": Decimal("1e-6")}
@@ -325,8 +327,7 @@ def model(cell, libraries, models, read, suffix=""):
         note = f"{path} has no `timescale; its delays are written in ns to 1 ps"
         scale = DEFAULT_TIMESCALE
     unit, precision = scale
-    old = path.read_text() if path.is_file() else ""
-    return path, old, rewrite(text, source, cell, block(cell, arcs_by_path, precision, unit)), note
+    return path, rewrite(text, source, cell, block(cell, arcs_by_path, precision, unit)), note
 
 
 def main(argv=None):
@@ -357,20 +358,12 @@ def main(argv=None):
         print(f"specify: {error}", file=sys.stderr)
         return 1
 
-    stale = []
-    for path, old, new, note in written:
+    codes = []
+    for path, new, note in written:
         if note:
             print(f"specify: note: {note}", file=sys.stderr)
-        if old == new:
-            print(f"specify: {path} is up to date")
-        elif args.check:
-            stale.append(path)
-            print(f"specify: {path} differs from what would be written", file=sys.stderr)
-        else:
-            path.write_text(new)
-            print(f"specify: wrote {path}")
-    return 1 if stale else 0
-
+        codes.append(committed.check_or_write("specify", MODULE, path, new, args.check))
+    return max(codes, default=0)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -187,7 +187,7 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `test` | the project's own tests with pytest |
 | `check` | `test`, `compare-check`, `compare-delay-check`, `block-check`, `signoff-config-check`, `cells`, `views`, `lib`, `block` and `signoff`, which is what `.ci/run` calls |
 
-The layouts depend on the descriptions and on `isofeed/layout/`, the schematics, abstracts and libraries on `isofeed/views/`, and the characterisation on `isofeed/timing/`, so an edit in one stage rebuilds only what that stage makes.
+Each output depends on the cell descriptions and on the modules that make it. The layouts depend on `isofeed/layout/` and the topologies, the schematics, abstracts and libraries on `isofeed/views/`, and the characterisation on `isofeed/timing/`, so an edit in the views or the characteriser rebuilds no layout.
 
 ## Package
 
