@@ -155,7 +155,7 @@ The flow reads `lef/*.lef` and `lib/isofeed_tt_vref0.lib` (with `lib/isofeed_ss_
 
 ## Timing of the CI run
 
-`.ci/run` on a fresh clone of commit 112b60b, with a copy of the shared lock beside it, an empty HOME and `CI=true`, took 7 min 2 s of wall time and 2,672 CPU-seconds on this machine's 8 cores, measured with `/usr/bin/time`. Both sign-off runs ended `SIGNOFF OPEN`. In that run the block's flow took 160 s of wall time and 198 CPU-seconds, against the budget of 10 CPU-minutes for the block, and gave 698.5 um2 of cells in a 14,005.4 um2 core, a utilisation of 5.0%. On commit 3fc338d, `make cells` took 4.5 CPU-seconds for the three HS slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
+`.ci/run` on a fresh clone of commit 4b49313, with a copy of the shared lock beside it, an empty HOME and `CI=true`, took 7 min 20 s of wall time and 2,940 CPU-seconds of user and system time on this machine's 8 cores, measured with `/usr/bin/time`. Its tests gave 841 passed and 2 expected failures, and both sign-off runs ended `SIGNOFF OPEN`. In that run the block's flow took 173 s of wall time and 218 CPU-seconds, against the budget of 10 CPU-minutes for the block, and gave 698.5 um2 of cells in a 14,005.4 um2 core, a utilisation of 5.0%. On commit 3fc338d, `make cells` took 4.5 CPU-seconds for the three HS slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
 
 The sign-off runs of that CI run give these reset levels at the slow corner, as the largest distance of the slice's FTL node from Vref at the end of a 1 ns reset.
 
