@@ -14,6 +14,7 @@ from isofeed import logic
 ROOT = Path(__file__).resolve().parent.parent
 FAMILIES = ("ftl_hs", "static", "register")
 VREFS = ("zero", "half")
+VREF_SHARES = {"zero": 0.0, "half": 0.5}
 VREF = "VREF"
 USES = ("signal", "power", "ground")
 DIRECTIONS = ("input", "output", "inout")

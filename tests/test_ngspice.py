@@ -1,6 +1,7 @@
 import os
 import re
 import time
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -238,3 +239,11 @@ def test_netlist_without_the_cell_fails():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="no netlist at"):
         ngspice.check_ports(tmp_path / "none.spice", cells.load("ftl_hs_carry"))
+
+
+def test_corners_are_the_specifications():
+    """The characteriser's corners must be the locked limits' corners, which sign-off re-simulates."""
+    for name in ("isofeed.limits.toml", "isofeed_half.limits.toml"):
+        limits = tomllib.loads((ROOT / "signoff" / name).read_text())
+        stated = {corner["name"]: {key: corner[key] for key in ("process", "vdd", "temp")} for corner in limits["corner"]}
+        assert stated == ngspice.CORNERS, name

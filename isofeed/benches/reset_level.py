@@ -18,8 +18,6 @@ EDGE = 50e-12
 TIME_STEP = 10e-12
 TIMEOUT_SECONDS = 300
 
-VREF_CHOICES = ("zero", "half")
-
 
 class BenchError(Exception):
     pass
@@ -333,7 +331,7 @@ def simulate(cell, vref_choice):
         vdd = float(vdd_text)
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is {vdd_text!r}, not a number") from None
-    vref = 0.0 if vref_choice == "zero" else vdd / 2
+    vref = vdd * cells.VREF_SHARES[vref_choice]
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -361,7 +359,7 @@ def simulate(cell, vref_choice):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reset level of one FTL slice, as a signoff command bench")
     parser.add_argument("cell", help="an FTL cell of the library")
-    parser.add_argument("--vref", choices=VREF_CHOICES, required=True)
+    parser.add_argument("--vref", choices=cells.VREFS, required=True)
     args = parser.parse_args(argv)
     corner = os.environ.get("SIGNOFF_CORNER") or "unknown corner"
     try:

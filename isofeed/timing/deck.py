@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+from isofeed.cell import VREF_SHARES
 from isofeed.timing import ngspice
 from isofeed.timing.arcs import level
 
-VREF_SHARES = {"zero": 0.0, "half": 0.5}
 SLEWS = (0.02e-9, 0.1e-9, 0.4e-9)
 LOADS = (1e-15, 8e-15, 30e-15)
 TIME_STEP = 10e-12

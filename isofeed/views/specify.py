@@ -365,5 +365,6 @@ def main(argv=None):
         codes.append(committed.check_or_write("specify", MODULE, path, new, args.check))
     return max(codes, default=0)
 
+
 if __name__ == "__main__":
     sys.exit(main())
