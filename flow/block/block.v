@@ -18,9 +18,9 @@ module isofeed_block (clk, vref, a, b, ci, sum, carry, check);
 
   // bit 0 works on true operands, bit 1 on inverted ones
   ftl_hs_carry carry0 (.A(qa[0]), .B(qb[0]), .CI(ci), .CON(con0), .CLK(clk_ftl), .NCLK(nclk_ftl), .VREF(vref));
-  ftl_hs_sum_even sum0 (.A(qa[0]), .B(qb[0]), .CI(ci), .CON(con0), .S(s[0]), .CLK(clk_ftl), .NCLK(nclk_ftl), .VREF(vref));
+  ftl_hs_sum_even sum0 (.A(qa[0]), .B(qb[0]), .CI(ci), .MAJN(con0), .S(s[0]), .CLK(clk_ftl), .NCLK(nclk_ftl), .VREF(vref));
   ftl_hs_carry carry1 (.A(qna[1]), .B(qnb[1]), .CI(con0), .CON(co1), .CLK(clk_ftl), .NCLK(nclk_ftl), .VREF(vref));
-  ftl_hs_sum_odd sum1 (.A(qa[1]), .B(qb[1]), .CIN(con0), .CO(co1), .S(s[1]), .CLK(clk_ftl), .NCLK(nclk_ftl), .VREF(vref));
+  ftl_hs_sum_odd sum1 (.AN(qna[1]), .BN(qnb[1]), .CIN(con0), .MAJN(co1), .S(s[1]), .CLK(clk_ftl), .NCLK(nclk_ftl), .VREF(vref));
 
   // result register
   ms_reg2 result (.CK(clk), .D0(s[0]), .D1(s[1]), .Q0(qs[0]), .Q1(qs[1]), .QN0(qns[0]), .QN1(qns[1]));

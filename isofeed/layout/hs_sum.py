@@ -3,7 +3,7 @@
 from isofeed.layout import rules, template
 from isofeed.layout.slice import Slice, r3
 
-SITES = 22
+SITES = 15
 LEFT = 0.14
 BREAK = 0.21
 NMOS_CONTACTS = (0.55, 1.00)
@@ -34,8 +34,7 @@ def draw(name, form, w):
     cell = Slice(name, SITES)
     block, reset = w["nmos.block"], w["nmos.reset"]
     footer = r3(w["nmos.footer"] / 2)
-    x_net, y_net = ("ab", "bb") if form == "even" else ("an", "bn")
-    carry_in, own_carry = ("CI", "CON") if form == "even" else ("CIN", "CO")
+    x_net, y_net, carry_in = ("A", "B", "CI") if form == "even" else ("AN", "BN", "CIN")
 
     # output inverters, left of the block
     # The even form's one inverter lines up with the right end of the odd form's two.
@@ -54,7 +53,7 @@ def draw(name, form, w):
     nmos = cell.strip("nmos", x, [
         "sn", (carry_in, block), "", (y_net, block), "", (x_net, block), "f", ("NCLK", footer), "VSS",
         ("NCLK", footer), "f", (x_net, block), "p", (y_net, block), "f", (carry_in, block), "p",
-        (own_carry, block), "sn", ("CLK", reset), "VREF"], window=NMOS_CONTACTS, series=BLOCK_SERIES,
+        ("MAJN", block), "sn", ("CLK", reset), "VREF"], window=NMOS_CONTACTS, series=BLOCK_SERIES,
         windows={"f": (NMOS_CONTACTS[0], 0.75)})
     g = nmos.gates
     sn_left, sn_right = (n for n in nmos.nodes if n.net == "sn")
@@ -131,7 +130,7 @@ def draw(name, form, w):
 
     # own carry pad, left of the sn riser
     k = cell.gate_pad(g[8], CHANNEL, side="left")
-    cell.pin(own_carry, r3(k - 0.25), 1.32, r3(k + 0.08), 1.60)
+    cell.pin("MAJN", r3(k - 0.25), 1.32, r3(k + 0.08), 1.60)
 
     # CLK pad over the load, clear of the VDD riser
     clk_x = cell.gate_pad(clk_p, pad_y, side="left", top=clk_p.y1)
@@ -170,30 +169,11 @@ def draw(name, form, w):
     cell.m1_path([(sn_pad, ABOVE), (sn_left.x, ABOVE)])
     cell.pin("S", s_node.x0c, 1.10, s_node.x1c, 2.00, direction="output")
 
-    # operand buffers, right of the block
-    x = r3(nmos.x1 + BREAK)
-    a_n, a_p = cell.inverters(x, ["an", "A", "VSS", "an", "ab"], w["nmos.buffer"], w["pmos.buffer"], NMOS_CONTACTS, PMOS_CONTACTS)
-    x = r3(a_n.x1 + BREAK)
-    b_n, b_p = cell.inverters(x, ["bn", "B", "VSS", "bn", "bb"], w["nmos.buffer"], w["pmos.buffer"], NMOS_CONTACTS, PMOS_CONTACTS)
-    for strip_n, strip_p, pin in ((a_n, a_p, "A"), (b_n, b_p, "B")):
-        first, supply_n, last = strip_n.nodes
-        _, supply_p, _ = strip_p.nodes
-        cell.metal1_on(first, y1=2.35)
-        cell.metal1_on(strip_p.nodes[0], y0=1.0)
-        cell.metal1_on(last, y1=2.35)
-        cell.metal1_on(strip_p.nodes[-1], y0=1.0)
-        cell.metal1_on(supply_n, y0=0.0)
-        cell.metal1_on(supply_p, y1=template.VDD_RAIL[0] + 0.1)
-        second = cell.gate_pad(strip_n.gates[1], CHANNEL, side="left", top=strip_n.gates[1].y1)
-        cell.m1_path([(first.x, CHANNEL), (second, CHANNEL)])
-        pad = cell.gate_pad(strip_p.gates[0], ABOVE, side="left", top=strip_p.gates[0].y1)
-        cell.pin(pin, r3(pad - 0.40), r3(ABOVE - 0.10), r3(pad + 0.08), r3(ABOVE + 0.10))
-        wanted = {"ab": last, "an": first, "bb": last, "bn": first}
-        for net, track in ((x_net, X_TRACK), (y_net, Y_TRACK)):
-            if net[0] == pin.lower():
-                node = wanted[net]
-                cell.via(node.x, track)
-                cell.m2_path([(g[2 if track == X_TRACK else 1].x, track), (node.x, track)])
+    # operands on their tracks, each pin on its right-hand pad
+    for net, track, gates in ((x_net, X_TRACK, (2, 5)), (y_net, Y_TRACK, (1, 6))):
+        cell.m2_path([(g[gates[0]].x, track), (g[gates[1]].x, track)])
+        pad = g[gates[1]].x
+        cell.pin(net, r3(pad - 0.13), r3(track - 0.08), r3(pad + 0.13), r3(track + 0.08))
 
     cell.supply_ports()
     return cell

@@ -74,19 +74,15 @@ def hs_carry():
 
 
 def hs_sum(form):
-    """The even form works on true operands, the odd form on inverted ones."""
-    if form == "even":
-        carry_in, own_carry, x, y = "CI", "CON", "ab", "bb"
-    else:
-        carry_in, own_carry, x, y = "CIN", "CO", "an", "bn"
-    devices = inverter("buffer_a1", "A", "an", "buffer") + inverter("buffer_a2", "an", "ab", "buffer")
-    devices += inverter("buffer_b1", "B", "bn", "buffer") + inverter("buffer_b2", "bn", "bb", "buffer")
-    devices += ftl_gate("sn", "f")
+    """The even form works on true operands and ends in one inverter, the odd form on inverted
+    operands and ends in two. MAJN is the carry slice's node of the same bit in either form."""
+    x, y, carry_in = ("A", "B", "CI") if form == "even" else ("AN", "BN", "CIN")
+    devices = ftl_gate("sn", "f")
     devices += [
         Device("all_c", "nmos", "sn", carry_in, "m1", "nmos.block"),
         Device("all_y", "nmos", "m1", y, "m2", "nmos.block"),
         Device("all_x", "nmos", "m2", x, "f", "nmos.block"),
-        Device("carry", "nmos", "sn", own_carry, "p", "nmos.block"),
+        Device("carry", "nmos", "sn", "MAJN", "p", "nmos.block"),
         Device("any_x", "nmos", "p", x, "f", "nmos.block"),
         Device("any_y", "nmos", "p", y, "f", "nmos.block"),
         Device("any_c", "nmos", "p", carry_in, "f", "nmos.block"),
