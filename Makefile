@@ -14,7 +14,7 @@ CELLS += ms_reg2
 CONFIGS := isofeed isofeed_half
 
 APT_PACKAGES := make rsync patch git ca-certificates
-TOOLS := magic netgen ngspice klayout signoff yosys sta
+TOOLS := magic netgen ngspice klayout signoff yosys sta iverilog vvp
 
 PYTHON := PYTHONPATH=.$(if $(PYTHONPATH),:$(PYTHONPATH)) python3
 

@@ -80,25 +80,36 @@ def test_every_description_functions_agree_with_its_legal_relation():
 
 
 def test_sum_functions_add():
-    for name, carry_pin, inverted in (("ftl_hs_sum_even", "CI", False), ("ftl_hs_sum_odd", "CIN", True)):
+    for name, pins, inverted in (("ftl_hs_sum_even", ("A", "B", "CI"), False), ("ftl_hs_sum_odd", ("AN", "BN", "CIN"), True)):
         cell = cells.named(name)
         for a, b, c in itertools.product((0, 1), repeat=3):
-            state = cell.settle({"A": a, "B": b, carry_pin: 1 - c if inverted else c, "CLK": 0})
+            values = dict(zip(pins, (1 - bit if inverted else bit for bit in (a, b, c))))
+            state = cell.settle({**values, "CLK": 0})
             assert cell.functions["zero"]["S"](state) == a ^ b ^ c, (name, a, b, c)
+
+
+def test_odd_own_carry_is_the_true_carry_of_inverted_operands():
+    cell = cells.named("ftl_hs_sum_odd")
+    for a, b, c in itertools.product((0, 1), repeat=3):
+        state = cell.settle({"AN": 1 - a, "BN": 1 - b, "CIN": 1 - c, "CLK": 0})
+        assert state["MAJN"] == majority(a, b, c), (a, b, c)
+
+    # operands a = b = 1 with carry in 0 give a carry out of 1
+    assert cell.settle({"AN": 0, "BN": 0, "CIN": 1, "CLK": 0})["MAJN"] == 1
 
 
 def test_followers_come_from_the_legal_relation():
     cell = cells.named("ftl_hs_sum_even")
     for a, b, c in itertools.product((0, 1), repeat=3):
         state = cell.settle({"A": a, "B": b, "CI": c, "CLK": 1})
-        assert state["CON"] == 1 - majority(a, b, c) and state["NCLK"] == 0
-    assert list(cell.settle({"A": 0, "B": 0, "CI": 0, "CLK": 0})) == ["A", "B", "CI", "CLK", "CON", "NCLK"]
+        assert state["MAJN"] == 1 - majority(a, b, c) and state["NCLK"] == 0
+    assert list(cell.settle({"A": 0, "B": 0, "CI": 0, "CLK": 0})) == ["A", "B", "CI", "CLK", "MAJN", "NCLK"]
 
 
 def test_loose_legal_relation_fails():
-    cell = parse(EVEN.replace('legal = "(CLK ^ NCLK) & (CON ^ ((A & B) | (A & CI) | (B & CI)))"', 'legal = "CLK ^ NCLK"'),
+    cell = parse(EVEN.replace('legal = "(CLK ^ NCLK) & (MAJN ^ ((A & B) | (A & CI) | (B & CI)))"', 'legal = "CLK ^ NCLK"'),
                  "ftl_hs_sum_even")
-    with pytest.raises(cells.DescriptionError, match="gives 2 values of CON, NCLK"):
+    with pytest.raises(cells.DescriptionError, match="gives 2 values of MAJN, NCLK"):
         cell.settle({"A": 0, "B": 0, "CI": 0, "CLK": 0})
 
 

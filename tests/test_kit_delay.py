@@ -27,8 +27,8 @@ HEADER = """library (test) {
   capacitive_load_unit (1, pf);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 90;
-  output_threshold_pct_fall : 10;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_rise : 80;
   slew_lower_threshold_pct_fall : 20;
@@ -82,7 +82,7 @@ def table(name, middle):
     return f"        {name} (delay_3x3) {{\n          values ({text});\n        }}\n"
 
 
-def project_liberty(folder, delays):
+def project_liberty(folder, delays, header=HEADER):
     """A Liberty file holding the compared arcs, with the given rise and fall at the middle entry."""
     cells = {}
     for (cell, related, pin), (rise, fall) in delays.items():
@@ -93,7 +93,7 @@ def project_liberty(folder, delays):
                                                        "    }\n" for pin, arcs in pins.items()) + "  }\n"
                    for cell, pins in cells.items())
     path = folder / "project.lib"
-    path.write_text(HEADER + body + "}\n")
+    path.write_text(header + body + "}\n")
     return path
 
 
@@ -376,45 +376,80 @@ def test_units_of_both_libraries_pass():
 
 
 # thresholds
+KIT_THRESHOLDS = {
+    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+    "slew_lower_threshold_pct_rise": 20, "slew_upper_threshold_pct_rise": 80,
+    "slew_lower_threshold_pct_fall": 20, "slew_upper_threshold_pct_fall": 80,
+}
+PROJECT_LIB, KIT_LIB = Path("project.lib"), Path("kit.lib")
+
+
 def test_thresholds_read():
-    values = kit_delay.thresholds(liberty.read_library(SMALL), SMALL)
-    assert (values["output_threshold_pct_rise"], values["output_threshold_pct_fall"]) == (90, 10)
-    kit = kit_delay.thresholds(liberty.read_library(kit_liberty()), kit_liberty())
-    assert (kit["output_threshold_pct_rise"], kit["output_threshold_pct_fall"]) == (50, 50)
+    assert kit_delay.thresholds(liberty.read_library(SMALL), SMALL) == KIT_THRESHOLDS
+    assert kit_delay.thresholds(liberty.read_library(kit_liberty()), kit_liberty()) == KIT_THRESHOLDS
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("  output_threshold_pct_fall : 10;\n", "", "no output_threshold_pct_fall"),
-    ("output_threshold_pct_fall : 10;", "output_threshold_pct_fall : ten;", "not a number"),
-    ("output_threshold_pct_fall : 10;", "output_threshold_pct_fall : 100;", "not between 0 and 100"),
+def threshold_line(name):
+    line = f"  {name} : {KIT_THRESHOLDS[name]};\n"
+    assert SMALL_TEXT.count(line) == 1
+    return line
+
+
+@pytest.mark.parametrize("name", kit_delay.THRESHOLDS)
+@pytest.mark.parametrize("new, message", [
+    ("", "no {name}"),
+    ("  {name} : fifty;\n", "{name}: 'fifty' is not a number"),
+    ("  {name} : nan;\n", "{name}: 'nan' is not a finite number"),
+    ("  {name} : 0;\n", "{name} is 0, not between 0 and 100"),
+    ("  {name} : 100;\n", "{name} is 100, not between 0 and 100"),
 ])
-def test_bad_thresholds_fail(old, new, message):
-    with pytest.raises(KitDelayError, match=message):
-        kit_delay.thresholds(library(SMALL_TEXT.replace(old, new)), SMALL)
+def test_missing_or_garbled_threshold_fails(name, new, message):
+    text = SMALL_TEXT.replace(threshold_line(name), new.format(name=name))
+    with pytest.raises(KitDelayError, match=re.escape(message.format(name=name))):
+        kit_delay.thresholds(library(text), SMALL)
 
 
-def thresholds(input_rise=50, input_fall=50, rise=50, fall=50):
-    values = dict.fromkeys(kit_delay.THRESHOLDS, 50.0)
-    values.update(input_threshold_pct_rise=input_rise, input_threshold_pct_fall=input_fall,
-                  output_threshold_pct_rise=rise, output_threshold_pct_fall=fall)
-    return values
+def test_equal_thresholds_pass():
+    kit_delay.check_thresholds(dict(KIT_THRESHOLDS), dict(KIT_THRESHOLDS), PROJECT_LIB, KIT_LIB)
+    kit_delay.check_thresholds(kit_delay.thresholds(liberty.read_library(SMALL), SMALL),
+                               kit_delay.thresholds(liberty.read_library(kit_liberty()), kit_liberty()),
+                               SMALL, kit_liberty())
 
 
-@pytest.mark.parametrize("rise, fall", [(51, 49), (90, 10)])
-def test_later_project_thresholds_pass(rise, fall):
-    kit_delay.check_thresholds(thresholds(rise=rise, fall=fall), thresholds())
+def test_equal_thresholds_written_otherwise_pass():
+    text = SMALL_TEXT.replace(threshold_line("output_threshold_pct_rise"), "  output_threshold_pct_rise : 50.0;\n")
+    kit_delay.check_thresholds(kit_delay.thresholds(library(text), SMALL), dict(KIT_THRESHOLDS), SMALL, KIT_LIB)
 
 
-@pytest.mark.parametrize("rise, fall", [(50, 49), (51, 50), (49, 10), (90, 51)])
-def test_project_thresholds_not_later_fail(rise, fall):
-    with pytest.raises(KitDelayError, match="only for later project thresholds"):
-        kit_delay.check_thresholds(thresholds(rise=rise, fall=fall), thresholds())
+@pytest.mark.parametrize("name", kit_delay.THRESHOLDS)
+@pytest.mark.parametrize("step", [0.01, -0.01])
+@pytest.mark.parametrize("side", ["project", "kit"])
+def test_each_differing_threshold_fails(name, step, side):
+    project, kit = dict(KIT_THRESHOLDS), dict(KIT_THRESHOLDS)
+    (project if side == "project" else kit)[name] += step
+    with pytest.raises(KitDelayError) as error:
+        kit_delay.check_thresholds(project, kit, PROJECT_LIB, KIT_LIB)
+    assert str(error.value) == (f"the project's project.lib and the kit's kit.lib measure at different points: "
+                                f"{name} is {project[name]:g} in the project's and {kit[name]:g} in the kit's")
 
 
-@pytest.mark.parametrize("project, kit", [((51, 50), (50, 50)), ((50, 50), (50, 51)), ((49, 50), (50, 50))])
-def test_other_input_thresholds_fail(project, kit):
-    with pytest.raises(KitDelayError, match="same input point"):
-        kit_delay.check_thresholds(thresholds(*project, rise=90, fall=10), thresholds(*kit))
+def test_every_differing_threshold_is_named():
+    project = {**KIT_THRESHOLDS, "output_threshold_pct_rise": 90, "output_threshold_pct_fall": 10}
+    with pytest.raises(KitDelayError) as error:
+        kit_delay.check_thresholds(project, dict(KIT_THRESHOLDS), PROJECT_LIB, KIT_LIB)
+    assert str(error.value) == ("the project's project.lib and the kit's kit.lib measure at different points: "
+                                "output_threshold_pct_rise is 90 in the project's and 50 in the kit's, "
+                                "output_threshold_pct_fall is 10 in the project's and 50 in the kit's")
+
+
+@pytest.mark.parametrize("rise, fall, text", [
+    ("50%", "50%", "50% of the input"),
+    ("60%", "40%", "60% of a rising input and 40% of a falling one"),
+    ("40%", "60%", "40% of a rising input and 60% of a falling one"),
+])
+def test_thresholds_of_both_edges(rise, fall, text):
+    assert kit_delay.of_edges(rise, fall, "input") == text
 
 
 # report
@@ -428,9 +463,14 @@ def test_report_rows(recorded_run, tmp_path):
     assert "| `mirror_adder` CI to CO | 0.207 | 0.108 | CI to CO |" in text
     assert "| `mirror_adder` CI to S | 0.109 | 0.210 | CI to S |" in text
     assert "| A to S | fall | sg13g2_xnor2_1, sg13g2_xnor2_1 | 0.268 | 0.072 |" in text
+    assert f"| `{tmp_path / 'project.lib'}` | 50%, 50% | 50% | 50% | 20% to 80% | 20% to 80% |" in text
     assert "| kit, `sg13g2_stdcell_typ_1p20V_25C.lib` | 50%, 50% | 50% | 50% | 20% to 80% | 20% to 80% |" in text
-    assert "end at 90% of a rising output and 10% of a falling one" in text
-    assert "`CON` of `ftl_hs_carry` swings from 0.35 V to VDD - 0.05 V" in text
+    assert ("The project's library and the kit's state the same thresholds, so both sides of the delay table are "
+            "measured alike. Each delay runs from 50% of the input to 50% of the output, and each slew from "
+            "20% to 80% of the edge.") in text
+    assert "| `ftl_hs_carry` | `CON` | 0.35 V to VDD - 0.05 V |" in text
+    assert "| `ftl_hs_sum_even` | `CI` | 0.35 V to VDD |" in text
+    assert "| `ftl_hs_sum_odd` | `CIN` | 0.35 V to VDD |" in text
     assert str(kit_delay.ROOT) not in text and os.environ["PDK_ROOT"] not in text
 
 
@@ -439,8 +479,20 @@ def test_report_names_the_descriptions_for_the_swings(recorded_run, monkeypatch,
     out = tmp_path / "kit_delay.md"
     assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
     text = out.read_text()
-    assert "as the cells' descriptions (`cells/NAME/cell.toml`) state" in text
-    assert "`CON` of `ftl_hs_carry` swings from 0.3 V to VDD - 0.1 V; `CI` of `ftl_hs_sum_even`" in text
+    assert "reduced swing, which the cells' descriptions (`cells/NAME/cell.toml`) state" in text
+    assert "| `ftl_hs_carry` | `CON` | 0.3 V to VDD - 0.1 V |\n| `ftl_hs_sum_even` | `CI` |" in text
+
+
+def test_no_reduced_swing_is_no_swing_table(recorded_run, monkeypatch, tmp_path):
+    describe(monkeypatch, ftl_hs_carry=[(', levels = [0.35, "vdd - 0.05"]', "")],
+             ftl_hs_sum_even=[('"CI", direction = "input", ftl = true, levels = [0.35, "vdd"]',
+                               '"CI", direction = "input", ftl = true')],
+             ftl_hs_sum_odd=[('"CIN", direction = "input", ftl = true, levels = [0.35, "vdd"]',
+                              '"CIN", direction = "input", ftl = true')])
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS))]) == 0
+    text = out.read_text()
+    assert "reduced swing" not in text and "stated swing |" not in text
 
 
 def test_inverted_arc_is_explained(recorded_run, tmp_path):
@@ -473,6 +525,35 @@ def test_missing_project_arc_fails(recorded_run, tmp_path, capsys):
     assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, delays))]) == 1
     assert not out.exists()
     assert "0 cell groups named ftl_hs_sum_odd" in capsys.readouterr().err
+
+
+def test_project_library_at_other_thresholds_fails(recorded_run, tmp_path, capsys):
+    header = HEADER.replace("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 90;")
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(project_liberty(tmp_path, DELAYS, header))]) == 1
+    assert not out.exists()
+    error = capsys.readouterr().err
+    assert f"the project's {tmp_path / 'project.lib'} and the kit's {kit_liberty()} measure at " in error
+    assert "output_threshold_pct_rise is 90 in the project's and 50 in the kit's" in error
+    assert "output_threshold_pct_fall" not in error
+
+
+def test_committed_library_at_the_kit_thresholds(recorded_run, tmp_path):
+    # The copy takes the kit's output thresholds whatever the committed file states, so this checks the committed
+    # arcs and axes against the report and leaves the thresholds to compare-delay-check.
+    kit = kit_delay.thresholds(liberty.read_library(kit_liberty()), kit_liberty())
+    text = kit_delay.PROJECT_LIBERTY.read_text()
+    for name in ("output_threshold_pct_rise", "output_threshold_pct_fall"):
+        text, count = re.subn(rf"^(\s*{name}) : [^;]*;$", rf"\1 : {kit[name]:g};", text, flags=re.M)
+        assert count == 1
+    edited = tmp_path / "isofeed_tt_vref0.lib"
+    edited.write_text(text)
+    out = tmp_path / "kit_delay.md"
+    assert kit_delay.main(["--out", str(out), "--liberty", str(edited)]) == 0
+    report = out.read_text()
+    for arc in kit_delay.compared_arcs():
+        assert f"| `{arc.cell}` {arc.related} to {arc.pin} | " in report
+    assert "measured alike. Each delay runs from 50% of the input to 50% of the output" in report
 
 
 def test_missing_project_liberty_fails(recorded_run, tmp_path, capsys):

@@ -262,8 +262,6 @@ def test_pitch_at_limit_states_no_excess(tmp_path):
     assert "over the limit" not in readme.sections(cells)["pitch"]
 
 
-@pytest.mark.xfail(strict=True, reason="the drawn HS pair is wider than 32 sites; the odd sum form alone needs 16 NMOS "
-                                       "gates in four diffusion strips, which is 21 sites at the least, and the carry 12")
 def test_drawn_pitch_within_limit():
     counts = {cell.name: readme.generator_sites(Path("cells"), cell.name) for cell in descriptions.library()}
     assert readme.hs_pitch(counts) <= template.HS_PITCH_LIMIT_SITES

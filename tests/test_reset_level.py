@@ -151,8 +151,8 @@ def test_swapped_ports_stop_the_bench(monkeypatch, tmp_path, capsys):
     netlist = write_netlist(tmp_path, "ftl_hs_sum_even A B CI", "ftl_hs_sum_even CI B A")
     code, error = run_bench(monkeypatch, tmp_path, capsys, netlist)
     assert code == 1
-    assert "has the ports CI B A CON S CLK NCLK VREF VDD VSS" in error
-    assert "the description gives A B CI CON S CLK NCLK VREF VDD VSS" in error
+    assert "has the ports CI B A MAJN S CLK NCLK VREF VDD VSS" in error
+    assert "the description gives A B CI MAJN S CLK NCLK VREF VDD VSS" in error
     assert not (tmp_path / "run" / "reset_level_ftl_hs_sum_even.sp").exists()
 
 
@@ -160,7 +160,7 @@ def test_missing_port_stops_the_bench(monkeypatch, tmp_path, capsys):
     netlist = write_netlist(tmp_path, "CLK NCLK\n", "CLK\n")
     code, error = run_bench(monkeypatch, tmp_path, capsys, netlist)
     assert code == 1
-    assert "has the ports A B CI CON S CLK VREF VDD VSS" in error
+    assert "has the ports A B CI MAJN S CLK VREF VDD VSS" in error
 
 
 def test_netlist_without_the_cell_stops_the_bench(monkeypatch, tmp_path, capsys):
@@ -207,7 +207,7 @@ def test_deck_holds_ftl_inputs_at_vref_in_reset_and_evaluates_them(name):
     assert not any("osdi" in line for line in lines)
     assert sum(line.startswith("meas tran reset_") for line in lines) == len(PATTERNS) * len(cell.ftl.nodes)
     operands, ftl_inputs = reset_level.inputs(cell)
-    assert operands == ["A", "B"]
+    assert len(operands) == 2
     for index, pattern in enumerate(PATTERNS):
         evaluation = index * reset_level.PERIOD + reset_level.PERIOD / 2
         end = reset_level.reset_end(index)
@@ -215,8 +215,10 @@ def test_deck_holds_ftl_inputs_at_vref_in_reset_and_evaluates_them(name):
         assert pwl_at(source(text, "clk"), end) == pytest.approx(vdd)
         assert pwl_at(source(text, "clk"), evaluation + 0.5e-9) == pytest.approx(0.0)
         assert pwl_at(source(text, "nclk"), evaluation + 0.5e-9) == pytest.approx(vdd)
-        assert pwl_at(source(text, "a"), evaluation + 0.5e-9) == pytest.approx(vdd * pattern.a)
-        assert pwl_at(source(text, "b"), evaluation + 0.5e-9) == pytest.approx(vdd * pattern.b)
+        # an odd bit takes its operands inverted
+        inverted = operands == ["AN", "BN"]
+        for pin, bit in zip(operands, (pattern.a, pattern.b)):
+            assert pwl_at(source(text, pin.lower()), evaluation + 0.5e-9) == pytest.approx(vdd * (1 - bit if inverted else bit))
         for pin in ftl_inputs:
             assert pwl_at(source(text, pin.lower()), end) == pytest.approx(vref)
             assert pwl_at(source(text, pin.lower()), evaluation + 0.5e-9) == pytest.approx(vdd * levels[pin])
@@ -233,18 +235,18 @@ def test_deck_instantiates_the_cell_in_the_described_order(name):
 
 def test_ftl_inputs_come_from_the_descriptions():
     assert reset_level.inputs(cells.named("ftl_hs_carry")) == (["A", "B"], ["CI"])
-    assert reset_level.inputs(cells.named("ftl_hs_sum_even")) == (["A", "B"], ["CI", "CON"])
-    assert reset_level.inputs(cells.named("ftl_hs_sum_odd")) == (["A", "B"], ["CIN", "CO"])
+    assert reset_level.inputs(cells.named("ftl_hs_sum_even")) == (["A", "B"], ["CI", "MAJN"])
+    assert reset_level.inputs(cells.named("ftl_hs_sum_odd")) == (["AN", "BN"], ["CIN", "MAJN"])
 
 
 def test_legal_ftl_inputs_of_the_sum_forms():
     even, odd = cells.named("ftl_hs_sum_even"), cells.named("ftl_hs_sum_odd")
     generate = next(pattern for pattern in PATTERNS if pattern.name == "generate_c0")
     kill = next(pattern for pattern in PATTERNS if pattern.name == "kill_c1")
-    assert reset_level.evaluation(even, generate) == {"A": 1, "B": 1, "CI": 0, "CON": 0, "CLK": 0, "NCLK": 1}
-    assert reset_level.evaluation(even, kill) == {"A": 0, "B": 0, "CI": 1, "CON": 1, "CLK": 0, "NCLK": 1}
-    assert reset_level.evaluation(odd, generate) == {"A": 1, "B": 1, "CIN": 1, "CO": 1, "CLK": 0, "NCLK": 1}
-    assert reset_level.evaluation(odd, kill) == {"A": 0, "B": 0, "CIN": 0, "CO": 0, "CLK": 0, "NCLK": 1}
+    assert reset_level.evaluation(even, generate) == {"A": 1, "B": 1, "CI": 0, "MAJN": 0, "CLK": 0, "NCLK": 1}
+    assert reset_level.evaluation(even, kill) == {"A": 0, "B": 0, "CI": 1, "MAJN": 1, "CLK": 0, "NCLK": 1}
+    assert reset_level.evaluation(odd, generate) == {"AN": 0, "BN": 0, "CIN": 1, "MAJN": 1, "CLK": 0, "NCLK": 1}
+    assert reset_level.evaluation(odd, kill) == {"AN": 1, "BN": 1, "CIN": 0, "MAJN": 0, "CLK": 0, "NCLK": 1}
 
 
 def test_carry_in_of_every_pattern():

@@ -155,7 +155,7 @@ def test_main_rejects_an_unknown_cell(tmp_path, capsys):
 def test_main_lists_the_library(capsys):
     assert schematic.main(["--list"]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "ftl_hs_carry 12 devices", "ftl_hs_sum_even 21 devices", "ftl_hs_sum_odd 23 devices",
+        "ftl_hs_carry 12 devices", "ftl_hs_sum_even 13 devices", "ftl_hs_sum_odd 15 devices",
         "mirror_adder 28 devices", "ms_reg2 40 devices"]
 
 
@@ -203,9 +203,9 @@ def vectors(cell):
         if cell == "ftl_hs_carry":
             yield {"A": a, "B": b, "CI": c}, {"CON": 1 - majority(a, b, c)}
         elif cell == "ftl_hs_sum_even":
-            yield {"A": a, "B": b, "CI": c, "CON": 1 - majority(a, b, c)}, {"S": a ^ b ^ c}
+            yield {"A": a, "B": b, "CI": c, "MAJN": 1 - majority(a, b, c)}, {"S": a ^ b ^ c}
         elif cell == "ftl_hs_sum_odd":
-            yield {"A": a, "B": b, "CIN": c, "CO": majority(a, b, 1 - c)}, {"S": a ^ b ^ (1 - c)}
+            yield {"AN": a, "BN": b, "CIN": c, "MAJN": 1 - majority(a, b, c)}, {"S": a ^ b ^ (1 - c)}
         else:
             raise AssertionError(f"no logic stated for {cell}")
 

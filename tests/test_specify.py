@@ -35,13 +35,14 @@ def at_root(monkeypatch):
 
 @pytest.fixture
 def models(tmp_path):
-    """A models folder with the given case files as cells/NAME/NAME.v."""
+    """A models folder with the given case files as cells/NAME/NAME.v, each beside its description."""
 
     def place(**cells):
         for cell, source in cells.items():
             folder = tmp_path / "cells" / cell
             folder.mkdir(parents=True, exist_ok=True)
             shutil.copy(case(source), folder / f"{cell}.v")
+            shutil.copy(case(f"{cell}.toml"), folder / "cell.toml")
         return tmp_path / "cells"
 
     return place
@@ -113,13 +114,9 @@ def test_constraint_tables_are_taken_together(rise, fall):
 
 
 def test_vref_half_libraries_hold_only_the_ftl_cells():
-    assert specify.holds("lib/isofeed_ss_vrefhalf.lib", "ftl_hs_sum_odd")
-    assert not specify.holds("lib/isofeed_ss_vrefhalf.lib", "mirror_adder")
-    assert specify.holds("lib/isofeed_ss_vref0.lib", "mirror_adder")
-
-
-def test_vref_cells_are_the_described_cells_with_a_vref_pin():
-    assert specify.vref_cells() == ("ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd")
+    assert specify.holds("lib/isofeed_ss_vrefhalf.lib", cells.named("ftl_hs_sum_odd"))
+    assert not specify.holds("lib/isofeed_ss_vrefhalf.lib", cells.named("mirror_adder"))
+    assert specify.holds("lib/isofeed_ss_vref0.lib", cells.named("mirror_adder"))
 
 
 # reading liberty
@@ -250,6 +247,7 @@ def test_marked_block_is_replaced(models, tmp_path):
     fresh = tmp_path / "fresh" / "toy_and"
     fresh.mkdir(parents=True)
     shutil.copy(case("toy_and.v"), fresh / "toy_and.v")
+    shutil.copy(case("toy_and.toml"), fresh / "cell.toml")
     assert generate(fresh.parent, ["toy_and"], libraries) == 0
     assert (fresh / "toy_and.v").read_text() == text
 
@@ -319,7 +317,7 @@ def test_bad_model_fails(source, message, models, capsys):
 def test_cells_default_to_the_library(tmp_path, monkeypatch, capsys):
     folder = tmp_path / "cells"
     assert specify.main(["--models", str(folder), "--liberty", case("toy_tt_vref0.lib"), "--half-liberty"]) == 1
-    assert "specify: ftl_hs_carry: no model at" in capsys.readouterr().err
+    assert "specify: ftl_hs_carry: no description at" in capsys.readouterr().err
 
     monkeypatch.setattr(cells, "library", unreadable)
     assert specify.main(["--models", str(folder), "--liberty", case("toy_tt_vref0.lib")]) == 1
@@ -327,8 +325,18 @@ def test_cells_default_to_the_library(tmp_path, monkeypatch, capsys):
 
 
 def test_missing_model_fails(tmp_path, capsys):
+    (tmp_path / "toy_and").mkdir()
+    shutil.copy(case("toy_and.toml"), tmp_path / "toy_and" / "cell.toml")
     assert generate(tmp_path, ["toy_and"], [case("toy_tt_vref0.lib")]) == 1
     assert "toy_and: no model at" in capsys.readouterr().err
+
+
+def test_missing_description_fails(models, capsys):
+    folder = models(toy_and="toy_and.v")
+    (folder / "toy_and" / "cell.toml").unlink()
+    assert generate(folder, ["toy_and"], [case("toy_tt_vref0.lib")]) == 1
+    assert "toy_and: no description at" in capsys.readouterr().err
+    assert (folder / "toy_and" / "toy_and.v").read_text() == open(case("toy_and.v")).read()
 
 
 def test_check_fails_on_a_stale_model(models, capsys):
@@ -344,6 +352,104 @@ def test_check_fails_on_a_stale_model(models, capsys):
 def test_check_fails_on_an_unmarked_model(models):
     folder = models(toy_and="toy_and.v")
     assert generate(folder, ["toy_and"], [case("toy_tt_vref0.lib")], "--check") == 1
+
+
+# port declarations
+
+FTL_HEADER = ["module toy_ftl (A, Y, CLK, NCLK, VREF);", "  input A, CLK, NCLK;", "  output Y;",
+              *specify.VREF_NOTE, "  inout VREF;"]
+
+
+def header(path):
+    lines = path.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("module "))
+    return lines[start:lines.index("", start)]
+
+
+@pytest.fixture
+def ftl(models):
+    folder = models(toy_ftl="toy_ftl.v")
+    argv = [folder, ["toy_ftl"], [case("toy_ftl_vref0.lib")], "--half-liberty", case("toy_ftl_vrefhalf.lib")]
+    assert generate(*argv) == 0
+    return folder, argv
+
+
+def test_ftl_models_take_vref_and_leave_the_supplies_out(ftl, capsys):
+    folder, argv = ftl
+    for name in ("toy_ftl.v", "toy_ftl_half.v"):
+        text = (folder / "toy_ftl" / name).read_text()
+        assert header(folder / "toy_ftl" / name) == FTL_HEADER
+        assert "VDD" not in text and "VSS" not in text
+    assert body(folder / "toy_ftl" / "toy_ftl.v") == ["    (A => Y) = (0.12, 0.09);", "    (CLK => Y) = 0.05;"]
+    assert body(folder / "toy_ftl" / "toy_ftl_half.v") == ["    (A => Y) = (0.12, 0.09);"]
+
+    capsys.readouterr()
+    assert generate(*argv) == 0
+    assert capsys.readouterr().out.count("is up to date") == 2
+
+
+def test_cells_without_vref_get_no_vref_and_no_half_model(models):
+    folder = models(toy_and="toy_and.v", toy_reg="toy_reg.v")
+    libraries = [case("toy_tt_vref0.lib")]
+    assert generate(folder, ["toy_and", "toy_reg"], libraries, "--half-liberty", case("toy_ftl_vrefhalf.lib")) == 0
+    for cell in ("toy_and", "toy_reg"):
+        assert "VREF" not in (folder / cell / f"{cell}.v").read_text()
+        assert not (folder / cell / f"{cell}_half.v").exists()
+
+
+def test_ports_follow_the_description(models):
+    folder = models(toy_and="toy_and.v")
+    path = folder / "toy_and" / "toy_and.v"
+    text, old = path.read_text(), "module toy_and (A, B, Y);\n  input A, B;"
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, "module toy_and (A,\n    B, Y, Z);\n  // old inputs\n  input A,\n    B, Z;"))
+    assert generate(folder, ["toy_and"], [case("toy_tt_vref0.lib")]) == 0
+    assert header(path) == ["module toy_and (A, B, Y);", "  input A, B;", "  output Y;"]
+
+
+def test_committed_models_declare_the_described_ports():
+    with_vref = []
+    for described in cells.library():
+        for suffix in ("", specify.HALF_SUFFIX) if described.has_vref else ("",):
+            path = described.folder / f"{described.name}{suffix}.v"
+            lines = path.read_text().splitlines()
+            assert specify.with_declarations(lines, path, described.name, specify.declarations(described)) == lines
+            if "  inout VREF;" in lines:
+                with_vref.append(path.name)
+    assert with_vref == [f"{cell}{suffix}.v" for cell in ("ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd")
+                         for suffix in ("", "_half")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  output Y;\n", "  output Y;\n  wire inner;\n", "line 5 is no port declaration"),
+    ("  and (Y, A, B);\n", "  and (Y, A, B);\n  input C;\n", "line 7 declares a port away from the module statement"),
+    ("module toy_and (A, B, Y);", "module toy_and (A, B, Y)", "the module statement of toy_and is not a list of port"),
+    ("module toy_and (A, B, Y);", "module toy_and (A, B, Y = 1);", "the module statement of toy_and is not a list of port"),
+    ("  output Y;", "  output Y", "the statement at line 4 of module toy_and has no end before a blank line"),
+    ("module toy_and (A, B, Y);", "module toy_and (A, B, Y);\nmodule toy_and (A);", "no single module toy_and"),
+])
+def test_bad_declarations_fail(old, new, message, models, capsys):
+    folder = models(toy_and="toy_and.v")
+    path = folder / "toy_and" / "toy_and.v"
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    assert generate(folder, ["toy_and"], [case("toy_tt_vref0.lib")]) == 1
+    assert message in capsys.readouterr().err
+    assert path.read_text() == text.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"Y"', '"Z"', r"toy_and: Y of the Liberty arcs is no port of \S+/toy_and/cell.toml"),
+    ("ports = [", "ports = [[", r"toy_and/cell.toml: not TOML"),
+])
+def test_liberty_and_description_must_agree(old, new, message, models, capsys):
+    folder = models(toy_and="toy_and.v")
+    description = folder / "toy_and" / "cell.toml"
+    description.write_text(description.read_text().replace(old, new).replace("Y = ", "Z = "))
+    assert generate(folder, ["toy_and"], [case("toy_tt_vref0.lib")]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert (folder / "toy_and" / "toy_and.v").read_text() == open(case("toy_and.v")).read()
 
 
 # tools on the written models
@@ -388,3 +494,29 @@ def test_yosys_reads_the_written_model(cell, written):
     done = run(["yosys", "-q", "-p", f"read_verilog {written / cell / cell}.v"], written)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "ERROR" not in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("model", ["toy_ftl.v", "toy_ftl_half.v"])
+def test_tools_read_an_ftl_model_wired_to_vref(model, ftl, tmp_path):
+    folder, _ = ftl
+    path = folder / "toy_ftl" / model
+    done = run(["yosys", "-q", "-p", f"read_verilog {path}"], tmp_path)
+    assert done.returncode == 0 and "ERROR" not in done.stdout + done.stderr, done.stdout + done.stderr
+
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join([
+        "`timescale 1ns/1ps",
+        "module bench;",
+        "  reg A = 1, CLK = 0, NCLK = 1;",
+        "  wire Y, vref;",
+        "",
+        "  toy_ftl dut (.A(A), .Y(Y), .CLK(CLK), .NCLK(NCLK), .VREF(vref));",
+        "",
+        "  initial #1 $display(\"evaluated %b\", Y);",
+        "endmodule",
+        "",
+    ]))
+    done = run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", str(path)], tmp_path)
+    assert done.returncode == 0, done.stderr
+    simulated = run(["vvp", "-n", "bench.vvp"], tmp_path)
+    assert simulated.stdout.split("\n")[0] == "evaluated 0"

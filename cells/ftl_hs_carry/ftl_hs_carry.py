@@ -6,7 +6,7 @@ from isofeed.layout.slice import Slice, r3
 SITES = 13
 LEFT = 0.14
 NMOS_CONTACTS = (0.55, 1.00)
-PMOS_CONTACTS = (2.30, 3.26)
+PMOS_CONTACTS = (2.30, 2.85)
 
 CHANNEL = 1.50
 GATE_TRACK = 1.425
@@ -42,8 +42,9 @@ def draw(name, w):
     vdd_p, con_p, vref_p = pmos.nodes
     cell.poly(g[10].x0, g[10].y1, g[10].x1, pmos.gates[0].y0)
     clk_p, nclk_p = pmos.gates
-    pmos_top = max(gate.y1 for gate in pmos.gates)
-    pad_y = r3(pmos_top + rules.Cnt_e + rules.Cnt_a / 2 + 0.12)
+    # The CLK pad clears the reset PMOS, which is the taller of the two, and the pin stops short of VDD.
+    pad_y = r3(max(gate.y1 for gate in pmos.gates) + rules.Cnt_e + rules.Cnt_a / 2)
+    pin_top = r3(template.VDD_RAIL[0] - rules.M1_b)
 
     # diffusion nets
     for node in nmos.nodes:
@@ -82,14 +83,14 @@ def draw(name, w):
     cell.m2_path([(a_pads[0], GATE_TRACK), (a_pads[-1], GATE_TRACK)])
 
     # NCLK footers, joined in the channel and taken up to the reset PMOS
+    # The reset PMOS is contacted on the NCLK track itself, which leaves it the PMOS row up to there.
     n1 = cell.gate_pad(g[6], CHANNEL)
     n2 = cell.gate_pad(g[7], CHANNEL)
     cell.m1_path([(n1, CHANNEL), (n2, CHANNEL)])
     cell.m1_path([(n1, CHANNEL), (n1, NCLK_TRACK)])
     cell.via(n1, NCLK_TRACK)
-    nclk_x = cell.gate_pad(nclk_p, pad_y, side="right", top=nclk_p.y1)
-    cell.via(nclk_x, NCLK_TRACK)
-    cell.m1_path([(nclk_x, NCLK_TRACK), (nclk_x, pad_y)])
+    nclk_x = cell.gate_pad(nclk_p, NCLK_TRACK, side="right", metal="wide", top=nclk_p.y1)
+    cell.via(nclk_x, NCLK_TRACK, landing=(0.36, 0.25))
     cell.m2_path([(n1, NCLK_TRACK), (nclk_x, NCLK_TRACK)])
 
     # CLK pad over the load, clear of the VDD drop
@@ -109,7 +110,7 @@ def draw(name, w):
     cell.pin("A", a_pads[0] - 0.08, CHANNEL - 0.13, a_pads[0] + 0.08, CHANNEL + 0.13)
     cell.pin("B", b_pads[0] - 0.13, B_TRACK - 0.08, b_pads[0] + 0.13, B_TRACK + 0.08)
     cell.pin("CON", con_left.x0c, r3(NMOS_CONTACTS[1] + 0.05), con_left.x1c, r3(CON_UP_TRACK - 0.1), direction="output")
-    cell.pin("CLK", clk_x - 0.08, pad_y - 0.13, clk_x + 0.08, pad_y + 0.47)
+    cell.pin("CLK", clk_x - 0.08, r3(CLK_ACCESS - 0.1), clk_x + 0.08, pin_top)
 
     # CLK access for the router
     # The NCLK track covers the CLK pad and the router finds no place of its own for a via there, so

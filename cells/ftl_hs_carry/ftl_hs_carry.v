@@ -1,8 +1,11 @@
 `timescale 1ns/1ps
 // CLK and NCLK are complementary; reset holds CON at Vref, which reads as 0 at Vref = 0.
-module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
+module ftl_hs_carry (A, B, CI, CON, CLK, NCLK, VREF);
   input A, B, CI, CLK, NCLK;
   output CON;
+  // The model does not read VREF, which carries the reset level of the FTL nodes. It is a port because
+  // the layout has one, and a block wired to the layout's pins must elaborate with this model.
+  inout VREF;
 
   wire reset = CLK & ~NCLK;
   wire evaluate = ~CLK & NCLK;

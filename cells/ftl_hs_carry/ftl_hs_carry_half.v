@@ -1,9 +1,12 @@
 `timescale 1ns/1ps
 // The carry slice at Vref = VDD/2: CLK and NCLK are complementary, and reset holds CON at
 // Vref, which is no logic value there and reads as x.
-module ftl_hs_carry (A, B, CI, CON, CLK, NCLK);
+module ftl_hs_carry (A, B, CI, CON, CLK, NCLK, VREF);
   input A, B, CI, CLK, NCLK;
   output CON;
+  // The model does not read VREF, which carries the reset level of the FTL nodes. It is a port because
+  // the layout has one, and a block wired to the layout's pins must elaborate with this model.
+  inout VREF;
 
   wire evaluate = ~CLK & NCLK;
 

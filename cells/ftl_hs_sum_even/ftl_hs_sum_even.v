@@ -1,23 +1,15 @@
 `timescale 1ns/1ps
-// CON is the carry slice's output of the same bit, !MAJ(A, B, CI). Reset holds the sum
+// MAJN is the carry slice's output of the same bit, !MAJ(A, B, CI). Reset holds the sum
 // gate at Vref, so S reads 1 through its one output inverter at Vref = 0.
-module ftl_hs_sum_even (A, B, CI, CON, S, CLK, NCLK);
-  input A, B, CI, CON, CLK, NCLK;
+module ftl_hs_sum_even (A, B, CI, MAJN, S, CLK, NCLK, VREF);
+  input A, B, CI, MAJN, CLK, NCLK;
   output S;
+  // The model does not read VREF, which carries the reset level of the FTL nodes. It is a port because
+  // the layout has one, and a block wired to the layout's pins must elaborate with this model.
+  inout VREF;
 
   wire reset = CLK & ~NCLK;
   wire evaluate = ~CLK & NCLK;
 
-  assign S = reset ? 1'b1 : evaluate ? (A & B & CI) | (CON & (A | B | CI)) : 1'bx;
-
-  // specify from Liberty
-  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
-  specify
-    (A => S) = (0.568, 0.3);
-    (B => S) = (0.555, 0.302);
-    (CI => S) = (0.428, 0.219);
-    (CLK => S) = (0.094, 0.262);
-    (CON => S) = (0.204, 0.173);
-  endspecify
-  // end specify
+  assign S = reset ? 1'b1 : evaluate ? (A & B & CI) | (MAJN & (A | B | CI)) : 1'bx;
 endmodule

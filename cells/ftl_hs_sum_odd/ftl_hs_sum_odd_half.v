@@ -1,21 +1,15 @@
 `timescale 1ns/1ps
-// The odd sum slice at Vref = VDD/2: CIN is the inverted carry from the even bit and
-// CO = MAJ(A, B, !CIN); reset holds the sum gate at Vref, which is no logic value there, so S reads x.
-module ftl_hs_sum_odd (A, B, CIN, CO, S, CLK, NCLK);
-  input A, B, CIN, CO, CLK, NCLK;
+// The odd sum slice at Vref = VDD/2: AN and BN are the inverted operands, CIN is the inverted
+// carry from the even bit and MAJN = !MAJ(AN, BN, CIN); reset holds the sum gate at Vref, which
+// is no logic value there, so S reads x.
+module ftl_hs_sum_odd (AN, BN, CIN, MAJN, S, CLK, NCLK, VREF);
+  input AN, BN, CIN, MAJN, CLK, NCLK;
   output S;
+  // The model does not read VREF, which carries the reset level of the FTL nodes. It is a port because
+  // the layout has one, and a block wired to the layout's pins must elaborate with this model.
+  inout VREF;
 
   wire evaluate = ~CLK & NCLK;
 
-  assign S = evaluate ? ~((~A & ~B & CIN) | (CO & (~A | ~B | CIN))) : 1'bx;
-
-  // specify from Liberty
-  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
-  specify
-    (A => S) = (0.301, 0.606);
-    (B => S) = (0.299, 0.601);
-    (CIN => S) = (0.26, 0.492);
-    (CO => S) = (0.211, 0.267);
-  endspecify
-  // end specify
+  assign S = evaluate ? ~((AN & BN & CIN) | (MAJN & (AN | BN | CIN))) : 1'bx;
 endmodule

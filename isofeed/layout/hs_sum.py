@@ -1,15 +1,17 @@
 """Layout of the HS sum slice, shared by the even and odd forms so that both have one width."""
 
 from isofeed.layout import rules, template
-from isofeed.layout.slice import Slice, r3
+from isofeed.layout.slice import Slice, gate_offset, r3
 
 SITES = 15
-LEFT = 0.14
+LEFT = 0.12
 BREAK = 0.21
 NMOS_CONTACTS = (0.55, 1.00)
-PMOS_CONTACTS = (2.30, 2.85)
+PMOS_CONTACTS = (2.30, 2.80)
 # The load and reset PMOS are narrow, so their contacts start lower, still clear of the Vref drops below.
 LOAD_CONTACT_FLOOR = 2.23
+# The load's drain contacts stop low, under the CLK pin.
+SN_CONTACT_TOP = 2.60
 # Series nodes drawn as wide as contacted ones keep every block gate on a 0.51 um pitch, which the pad
 # plan needs.
 BLOCK_SERIES = 0.38
@@ -64,14 +66,17 @@ def draw(name, form, w):
 
     # load and reset pair over the right end
     # The load's CLK gate line is the reset NMOS gate line carried on up.
-    pmos = cell.strip("pmos", r3(ps[1].x0c - rules.Cnt_c), ["VREF", ("NCLK", w["pmos.reset"]), "sn", ("CLK", w["pmos.load"]), "VDD"],
-                      window=(LOAD_CONTACT_FLOOR, PMOS_CONTACTS[1]))
+    load_items = ["VREF", ("NCLK", w["pmos.reset"]), "sn", ("CLK", w["pmos.load"]), "VDD"]
+    pmos = cell.strip("pmos", r3(g[9].x0 - gate_offset(load_items, 1)), load_items,
+                      window=(LOAD_CONTACT_FLOOR, PMOS_CONTACTS[1]), windows={"sn": (LOAD_CONTACT_FLOOR, SN_CONTACT_TOP)})
     if abs(pmos.gates[1].x - g[9].x) > 1e-6:
         raise ValueError(f"{name}: the load's CLK gate does not line up with the reset's")
     vref_p, sn_p, vdd_p = pmos.nodes
     nclk_p, clk_p = pmos.gates
     cell.poly(g[9].x0, g[9].y1, g[9].x1, clk_p.y0)
-    pad_y = r3(max(gate.y1 for gate in pmos.gates) + rules.Cnt_e + rules.Cnt_a / 2 + 0.12)
+    # The CLK pad clears the reset PMOS, which is the taller of the two, and the pin stops short of VDD.
+    pad_y = r3(max(gate.y1 for gate in pmos.gates) + rules.Cnt_e + rules.Cnt_a / 2)
+    pin_top = r3(template.VDD_RAIL[0] - rules.M1_b)
 
     # block diffusion nets
     cell.metal1_on(vss, y0=0.0)
@@ -89,7 +94,7 @@ def draw(name, form, w):
 
     # sn up to the load and to the output inverter
     cell.metal1_on(sn_right, y1=2.40)
-    cell.metal1_on(sn_p, y0=1.2)
+    cell.metal1_on(sn_p)
     cell.metal1_on(sn_left, y1=ABOVE)
 
     # Vref drops
@@ -115,16 +120,17 @@ def draw(name, form, w):
         cell.via(xp, track, landing=(0.29, 0.32))
 
     # footers bridged in poly
-    cell.poly(g[3].x0, r3(block + template.NMOS_ACTIVE[0] + 0.10), g[4].x1, r3(block + template.NMOS_ACTIVE[0] + 0.23))
-    cell.poly(g[3].x0, g[3].y1, g[3].x1, r3(block + template.NMOS_ACTIVE[0] + 0.23))
-    cell.poly(g[4].x0, g[4].y1, g[4].x1, r3(block + template.NMOS_ACTIVE[0] + 0.23))
+    bridge = r3(g[3].y1 + 0.10)
+    cell.poly(g[3].x0, bridge, g[4].x1, r3(bridge + 0.13))
+    cell.poly(g[3].x0, g[3].y1, g[3].x1, r3(bridge + 0.13))
+    cell.poly(g[4].x0, g[4].y1, g[4].x1, r3(bridge + 0.13))
 
     # NCLK up to the reset PMOS
     n_pad = cell.gate_pad(g[4], NCLK_TRACK, metal="wide")
     cell.via(n_pad, NCLK_TRACK, landing=(0.36, 0.25))
-    nclk_x = cell.gate_pad(nclk_p, pad_y, side="left", top=nclk_p.y1)
-    cell.m1_path([(nclk_x, pad_y), (nclk_x, NCLK_TRACK)])
-    cell.via(nclk_x, NCLK_TRACK)
+    # The reset PMOS is contacted on the NCLK track itself, which leaves it the PMOS row up to there.
+    nclk_x = cell.gate_pad(nclk_p, NCLK_TRACK, side="left", metal="wide", top=nclk_p.y1)
+    cell.via(nclk_x, NCLK_TRACK, landing=(0.36, 0.25))
     cell.m2_path([(n_pad, NCLK_TRACK), (nclk_x, NCLK_TRACK)])
     cell.pin("NCLK", r3(n_pad - 0.13), r3(NCLK_TRACK - 0.125), r3(n_pad + 0.13), r3(NCLK_TRACK + 0.125))
 
@@ -134,7 +140,10 @@ def draw(name, form, w):
 
     # CLK pad over the load, clear of the VDD riser
     clk_x = cell.gate_pad(clk_p, pad_y, side="left", top=clk_p.y1)
-    cell.pin("CLK", r3(clk_x - 0.08), r3(pad_y - 0.13), r3(clk_x + 0.08), r3(pad_y + 0.47))
+    # The pin reaches down past the pad to the Metal1 space above the load's drain and as far left as
+    # the access via's landing, for Metal1's least area.
+    pin_bottom = r3(SN_CONTACT_TOP + rules.M1_c1 + rules.M1_b)
+    cell.pin("CLK", r3(clk_x - 0.135), pin_bottom, r3(clk_x + 0.08), pin_top)
 
     # CLK access for the router
     # Metal2 wires cover the CLK pad and the router finds no place of its own for a via there, so

@@ -27,6 +27,7 @@ Cnt_f = 0.11  # Cont on Activ space to GatPoly
 
 # Metal1
 M1_a = 0.16  # Metal1 width
+M1_b = 0.18  # Metal1 space
 M1_c1 = 0.05  # Metal1 end cap enclosure of Cont
 
 # Via1

@@ -10,6 +10,8 @@ POLY_PAD = round(rules.Cnt_a + 2 * rules.Cnt_d, 3)
 # An uncontacted series node is drawn wider than the poly space so that a poly
 # pad beside a neighbouring gate line keeps Gat_b from it.
 SERIES_SPACE = round((POLY_PAD - template.GATE_LENGTH) / 2 + rules.Gat_b, 3)
+# from a narrow gate to the contact in the taller part of a stepped node
+STEP_ENCLOSURE = round(rules.Gat_d + rules.Cnt_c, 3)
 
 
 @dataclass
@@ -51,6 +53,33 @@ class Strip:
 
 def r3(value):
     return round(value, 3)
+
+
+def node_span(items, index, series=SERIES_SPACE, wide=()):
+    """Width of the node at items[index] of a strip."""
+    item = items[index]
+    end = index in (0, len(items) - 1)
+    gap = WIDE_CONTACT_TO_GATE if item in wide else rules.Cnt_f
+    if end and stepped(items[1 if index == 0 else index - 1][1]):
+        return r3(rules.Cnt_c + rules.Cnt_a + STEP_ENCLOSURE)
+    if end:
+        return r3(rules.Cnt_c + rules.Cnt_a + gap)
+    if not item:
+        return series
+    if stepped(items[index - 1][1], items[index + 1][1]):
+        return r3(gap + rules.Cnt_a + STEP_ENCLOSURE)
+    return r3(2 * gap + rules.Cnt_a)
+
+
+def gate_offset(items, gate, series=SERIES_SPACE, wide=()):
+    """Distance from the start of a strip to the left edge of its gate-th gate."""
+    nodes = sum(node_span(items, index, series, wide) for index in range(0, 2 * gate + 1, 2))
+    return r3(nodes + gate * template.GATE_LENGTH)
+
+
+def stepped(*widths):
+    """Whether a contacted node beside gates of these widths takes its contact in a taller part."""
+    return len(set(widths)) == len(widths) and min(widths) < rules.Cnt_a + 2 * rules.Cnt_c
 
 
 class Slice(Tcl):
@@ -102,10 +131,7 @@ class Slice(Tcl):
                 strip.gates.append(Gate(net, width, x, r3(x + template.GATE_LENGTH), y0, r3(y0 + width)))
                 x = r3(x + template.GATE_LENGTH)
             else:
-                end = index in (0, len(items) - 1)
-                gap = WIDE_CONTACT_TO_GATE if item in wide else rules.Cnt_f
-                span = (rules.Cnt_c + rules.Cnt_a + gap) if end else \
-                    (2 * gap + rules.Cnt_a if item else series)
+                span = node_span(items, index, series, wide)
                 strip.nodes.append(Node(item, x, r3(x + span), y0, y0, bool(item)))
                 x = r3(x + span)
         strip.x1 = x
@@ -125,11 +151,19 @@ class Slice(Tcl):
                 continue
             low, high = min(heights), max(heights)
             node.y1 = r3(y0 + low)
-            if high == low or len(heights) == 1:
+            limit = (windows or {}).get(node.net, window)
+            tall_left = len(heights) == 2 and heights[0] > heights[1]
+            if len(heights) == 1 and stepped(low):
+                # An end node beside a narrow gate is drawn tall enough for a contact within its window,
+                # stepping down Gat_d short of the gate.
+                floor = max(y0 + rules.Cnt_c, limit[0]) if limit else y0 + rules.Cnt_c
+                high = r3(floor - y0 + rules.Cnt_a + rules.Cnt_c)
+                tall_left = index == 0
+                heights = [low, high]
+            if high == low:
                 self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + high))
             else:
                 # The taller part stops Gat_d short of the narrower gate, whose poly runs on past its Activ.
-                tall_left = left.width > right.width
                 if tall_left:
                     self.paint(diffusion, node.x0, y0, r3(node.x1 - rules.Gat_d), r3(y0 + high))
                     self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + low))
@@ -139,7 +173,12 @@ class Slice(Tcl):
             gap = WIDE_CONTACT_TO_GATE if node.net in wide else rules.Cnt_f
             cx0 = r3(node.x0 + (rules.Cnt_c if index == 0 else gap))
             cy0, cy1 = r3(y0 + rules.Cnt_c), r3(y0 + low - rules.Cnt_c)
-            limit = (windows or {}).get(node.net, window)
+            if len(heights) == 2 and stepped(*heights):
+                # The narrower gate leaves no room for a contact, so it goes in the taller part, on the
+                # taller gate's side.
+                cy1 = r3(y0 + high - rules.Cnt_c)
+                if not tall_left:
+                    cx0 = r3(node.x1 - (rules.Cnt_c if index == len(strip.nodes) - 1 else gap) - rules.Cnt_a)
             if limit:
                 cy0, cy1 = max(cy0, limit[0]), min(cy1, limit[1])
             if cy1 - cy0 < rules.Cnt_a:

@@ -15,7 +15,6 @@ from isofeed import committed
 from isofeed.cell import ROOT
 from isofeed.reports import kit_area
 from isofeed.reports.kit_area import KitAreaError
-from isofeed.timing import measure
 from isofeed.views.liberty import LibertyReadError, read_library
 
 PROJECT_LIBERTY = ROOT / "lib" / "isofeed_tt_vref0.lib"
@@ -185,19 +184,13 @@ def arc_delays(library, arc, path):
     return {edge: table_point(library, timing, f"cell_{edge}", where) for edge in EDGES}
 
 
-def check_thresholds(project, kit):
-    """The report's reading holds when both measure from the same input point and the project's
-    outputs are measured later on the edge than the kit's."""
-    for edge in EDGES:
-        name = f"input_threshold_pct_{edge}"
-        if project[name] != kit[name]:
-            raise KitDelayError(f"the project's {name} is {project[name]:g} and the kit's {kit[name]:g}; "
-                                "the report's wording holds only for delays from the same input point")
-    rise, fall = "output_threshold_pct_rise", "output_threshold_pct_fall"
-    if not (project[rise] > kit[rise] and project[fall] < kit[fall]):
-        raise KitDelayError(f"the project's output thresholds are {project[rise]:g}% rising and {project[fall]:g}% "
-                            f"falling against the kit's {kit[rise]:g}% and {kit[fall]:g}%; "
-                            "the report's wording holds only for later project thresholds")
+def check_thresholds(project, kit, project_path, kit_path):
+    """The report compares delays only when both libraries measure them at the same points."""
+    differing = [f"{name} is {project[name]:g} in the project's and {kit[name]:g} in the kit's"
+                 for name in THRESHOLDS if project[name] != kit[name]]
+    if differing:
+        raise KitDelayError(f"the project's {shown(project_path)} and the kit's {shown(kit_path)} measure at "
+                            f"different points: {', '.join(differing)}")
 
 
 # yosys mapping
@@ -410,11 +403,22 @@ def percent(value):
     return f"{value:g}%"
 
 
+def slew_span(values, edge):
+    return (f"{percent(values[f'slew_lower_threshold_pct_{edge}'])} to "
+            f"{percent(values[f'slew_upper_threshold_pct_{edge}'])}")
+
+
 def threshold_row(name, values):
     return (f"| {name} | {percent(values['input_threshold_pct_rise'])}, {percent(values['input_threshold_pct_fall'])} | "
             f"{percent(values['output_threshold_pct_rise'])} | {percent(values['output_threshold_pct_fall'])} | "
-            f"{percent(values['slew_lower_threshold_pct_rise'])} to {percent(values['slew_upper_threshold_pct_rise'])} | "
-            f"{percent(values['slew_lower_threshold_pct_fall'])} to {percent(values['slew_upper_threshold_pct_fall'])} |")
+            f"{slew_span(values, 'rise')} | {slew_span(values, 'fall')} |")
+
+
+def of_edges(rise, fall, noun):
+    """Where on the edge a threshold lies, once when the rising and falling edges share it."""
+    if rise == fall:
+        return f"{rise} of the {noun}"
+    return f"{rise} of a rising {noun} and {fall} of a falling one"
 
 
 def swing_text(volts):
@@ -453,6 +457,11 @@ class Figures:
 
 def report(figures):
     project, kit = figures.project_thresholds, figures.kit_thresholds
+    inputs = of_edges(percent(project["input_threshold_pct_rise"]), percent(project["input_threshold_pct_fall"]),
+                      "input")
+    outputs = of_edges(percent(project["output_threshold_pct_rise"]), percent(project["output_threshold_pct_fall"]),
+                       "output")
+    slews = of_edges(slew_span(project, "rise"), slew_span(project, "fall"), "edge")
     lines = [
         "# Kit delay comparison",
         "",
@@ -493,27 +502,20 @@ def report(figures):
         threshold_row(f"`{figures.project_path}`", project),
         threshold_row(f"kit, `{Path(kit_area.LIBERTY).name}`", kit),
         "",
-        f"The two libraries measure delay to different points of the output edge. The project's delays end at "
-        f"{percent(project['output_threshold_pct_rise'])} of a rising output and "
-        f"{percent(project['output_threshold_pct_fall'])} of a falling one, at the output's last entry into the band "
-        f"within {measure.BAND:.0%} of its final level, because FTL nodes wait near their switching threshold. "
-        "The kit's end at "
-        f"{percent(kit['output_threshold_pct_rise'])} rising and {percent(kit['output_threshold_pct_fall'])} falling. "
-        "The kit's figures therefore stop at an earlier point of the edge, and the comparison favours the kit.",
-        "",
-        "This is not a like-for-like measure, and no figure here converts one threshold to the other. What it does "
-        "show is a bound: where an Isofeed delay is below the kit's, the Isofeed cell is the faster on that path even "
-        "though it is measured to the later point; where it is above, the table does not say which is faster. The "
-        "kit's output slews show how much of the kit's edge remains after its 50% point.",
+        "The project's library and the kit's state the same thresholds, so both sides of the delay table are "
+        f"measured alike. Each delay runs from {inputs} to {outputs}, and each slew from {slews}.",
         "",
     ]
     reduced = swings(figures.arcs)
     if reduced:
-        pins = "; ".join(f"`{pin}` of `{cell}` swings from {swing_text(volts)}" for cell, pin, volts in reduced)
         lines += [
-            "Some of the Isofeed pins have a reduced swing in the characterisation, as the cells' descriptions "
-            f"(`cells/NAME/cell.toml`) state: {pins}. A reduced-swing output is measured on the levels it settles to. "
-            "The kit's pins swing from rail to rail.",
+            "Some of the Isofeed pins have a reduced swing, which the cells' descriptions (`cells/NAME/cell.toml`) "
+            "state. On these pins the project's thresholds are taken within the stated swing, as sign-off's `levels` "
+            "take them, rather than between the rails. The kit's pins swing from rail to rail.",
+            "",
+            "| cell | pin | stated swing |",
+            "|---|---|---|",
+            *(f"| `{cell}` | `{pin}` | {swing_text(volts)} |" for cell, pin, volts in reduced),
             "",
         ]
 
@@ -569,7 +571,7 @@ def gather(project_path, root, build):
     check_units(kit_library, kit_liberty)
     project_thresholds = thresholds(project_library, project_path)
     kit_thresholds = thresholds(kit_library, kit_liberty)
-    check_thresholds(project_thresholds, kit_thresholds)
+    check_thresholds(project_thresholds, kit_thresholds, project_path, kit_liberty)
 
     env = tool_environment()
     netlist = build / NETLIST

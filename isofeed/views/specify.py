@@ -1,4 +1,5 @@
-"""Specify blocks of the Verilog models, with delays, setups and holds taken from the Liberty files."""
+"""Port declarations of the Verilog models from the cell descriptions, and their specify blocks, with delays,
+setups and holds taken from the Liberty files."""
 
 import argparse
 import re
@@ -18,6 +19,11 @@ HALF_LIBRARIES = tuple(f"lib/isofeed_{corner}_vrefhalf.lib" for corner in ("tt",
 HALF_SUFFIX = "_half"
 START = "// specify from Liberty"
 END = "// end specify"
+VREF_NOTE = (
+    "  // The model does not read VREF, which carries the reset level of the FTL nodes. It is a port because",
+    "  // the layout has one, and a block wired to the layout's pins must elaborate with this model.",
+)
+DECLARATION = re.compile(r"\s*(input|output|inout)\b")
 MODULE = "isofeed.views.specify"
 COMMAND = f"python3 -m {MODULE}"
 
@@ -203,11 +209,26 @@ def timescale(text, path):
     return unit, precision
 
 
-def module_ports(text, path, cell):
-    found = re.search(rf"^\s*module\s+{cell}\s*\(([^)]*)\)\s*;", text, re.M)
-    if not found:
-        raise SpecifyError(f"{path}: no module {cell} with a port list")
-    return {port.strip() for port in found.group(1).split(",")}
+def description(cell, models):
+    folder = Path(models) / cell
+    path = folder / "cell.toml"
+    if not path.is_file():
+        raise SpecifyError(f"{cell}: no description at {path}")
+    return cells.parse(cell, path.read_text(), folder)
+
+
+def declarations(described):
+    """The module statement and port declarations of a model, with every signal port of the cell.
+    Supply ports are left out, as the kit's models leave them out."""
+    signals = [port for port in described.ports if port.use == "signal"]
+    lines = [f"module {described.name} ({', '.join(port.name for port in signals)});"]
+    for direction in cells.DIRECTIONS:
+        names = [port.name for port in signals if port.direction == direction]
+        if cells.VREF in names:
+            lines += VREF_NOTE
+        if names:
+            lines.append(f"  {direction} {', '.join(names)};")
+    return lines
 
 
 def block(cell, arcs_by_path, step, unit):
@@ -263,9 +284,50 @@ def block(cell, arcs_by_path, step, unit):
     return lines
 
 
-def rewrite(text, path, cell, lines):
-    """The model with its marked block replaced, or the block put before endmodule when unmarked."""
-    old = text.splitlines()
+def code(line):
+    return line.split("//")[0]
+
+
+def statement_end(lines, index, path, cell):
+    """The index after the line that ends the statement starting at lines[index]."""
+    end = index
+    while ";" not in code(lines[end]):
+        end += 1
+        if end == len(lines) or not lines[end].strip() or re.match(r"\s*endmodule\b", lines[end]):
+            raise SpecifyError(f"{path}: the statement at line {index + 1} of module {cell} has no end before "
+                               "a blank line")
+    return end + 1
+
+
+def with_declarations(old, path, cell, declared):
+    """The model's lines with the module statement and the port declarations after it replaced by declared.
+    The declarations run to the first blank line and may carry comments, which are replaced as well."""
+    found = [index for index, line in enumerate(old) if re.match(rf"\s*module\s+{cell}\b", line)]
+    if len(found) != 1:
+        raise SpecifyError(f"{path}: no single module {cell}")
+    start = found[0]
+    end = statement_end(old, start, path, cell)
+    if not re.fullmatch(rf"\s*module\s+{cell}\s*\([\w\s,]*\)\s*;\s*", " ".join(code(line) for line in old[start:end])):
+        raise SpecifyError(f"{path}: the module statement of {cell} is not a list of port names")
+    while end < len(old) and old[end].strip():
+        if DECLARATION.match(old[end]):
+            end = statement_end(old, end, path, cell)
+        elif old[end].strip().startswith("//"):
+            end += 1
+        else:
+            raise SpecifyError(f"{path}: line {end + 1} is no port declaration, and the declarations after the "
+                               f"module statement of {cell} end at a blank line")
+
+    stray = [index for index, line in enumerate(old) if index >= end and DECLARATION.match(line)]
+    if stray:
+        raise SpecifyError(f"{path}: line {stray[0] + 1} declares a port away from the module statement of {cell}")
+    return old[:start] + declared + old[end:]
+
+
+def rewrite(text, path, cell, declared, lines):
+    """The model with its declarations replaced by declared and its marked block by lines, or lines put before
+    endmodule when unmarked."""
+    old = with_declarations(text.splitlines(), path, cell, declared)
     starts = [index for index, line in enumerate(old) if line.strip() == START]
     ends = [index for index, line in enumerate(old) if line.strip() == END]
     header = [index for index, line in enumerate(old) if re.match(rf"\s*module\s+{cell}\b", line)]
@@ -290,22 +352,19 @@ def rewrite(text, path, cell, lines):
     return "\n".join(new) + "\n"
 
 
-def vref_cells():
-    return tuple(cell.name for cell in cells.library() if cell.has_vref)
-
-
-def holds(library, cell):
+def holds(library, described):
     """Libraries at Vref = VDD/2 hold only the cells with a Vref pin."""
-    return not Path(library).stem.endswith("_vrefhalf") or cell in vref_cells()
+    return not Path(library).stem.endswith("_vrefhalf") or described.has_vref
 
 
-def model(cell, libraries, models, read, suffix=""):
+def model(described, libraries, models, read, suffix=""):
+    cell = described.name
     path = Path(models) / cell / f"{cell}{suffix}.v"
     source = path if path.is_file() else Path(models) / cell / f"{cell}.v"
     if not source.is_file():
         raise SpecifyError(f"{cell}: no model at {source}")
     text = source.read_text()
-    chosen = [library for library in libraries if holds(library, cell)]
+    chosen = [library for library in libraries if holds(library, described)]
     if not chosen:
         raise SpecifyError(f"{cell}: none of the Liberty files holds it")
 
@@ -315,11 +374,11 @@ def model(cell, libraries, models, read, suffix=""):
             arcs_by_path[library] = cell_arcs(read(library), library, cell)
         except (SpecifyError, liberty.LibertyReadError) as error:
             raise SpecifyError(f"{cell}: {error}") from None
-    ports = module_ports(text, path, cell)
+    ports = [port.name for port in described.ports if port.use == "signal"]
     for arc in next(iter(arcs_by_path.values())):
         for pin in (arc.pin, arc.related, arc.data[1:]):
             if pin and pin not in ports:
-                raise SpecifyError(f"{cell}: {pin} of the Liberty arcs is no port of {path}")
+                raise SpecifyError(f"{cell}: {pin} of the Liberty arcs is no port of {described.folder / 'cell.toml'}")
 
     scale = timescale(text, path)
     note = None
@@ -327,16 +386,17 @@ def model(cell, libraries, models, read, suffix=""):
         note = f"{path} has no `timescale; its delays are written in ns to 1 ps"
         scale = DEFAULT_TIMESCALE
     unit, precision = scale
-    return path, rewrite(text, source, cell, block(cell, arcs_by_path, precision, unit)), note
+    return path, rewrite(text, source, cell, declarations(described), block(cell, arcs_by_path, precision, unit)), note
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the specify blocks of the Verilog models from Liberty.")
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the port declarations of the Verilog models "
+                                     "from the cell descriptions and their specify blocks from Liberty.")
     parser.add_argument("--cells", nargs="+", help="default the cells of the library")
     parser.add_argument("--liberty", nargs="+", default=list(LIBRARIES), help="libraries at Vref = 0, for NAME.v")
     parser.add_argument("--half-liberty", nargs="*", default=list(HALF_LIBRARIES),
                         help="libraries at Vref = VDD/2, for the FTL cells' NAME_half.v; none given writes none")
-    parser.add_argument("--models", default="cells", help="folder of the cells' NAME/NAME.v models")
+    parser.add_argument("--models", default="cells", help="folder of the cells' NAME/cell.toml and NAME/NAME.v")
     parser.add_argument("--check", action="store_true", help="write nothing; fail when a model differs")
     args = parser.parse_args(argv)
 
@@ -349,11 +409,11 @@ def main(argv=None):
 
     try:
         names = args.cells or [cell.name for cell in cells.library()]
-        written = [model(cell, args.liberty, args.models, read) for cell in names]
+        described = [description(cell, args.models) for cell in names]
+        written = [model(cell, args.liberty, args.models, read) for cell in described]
         if args.half_liberty:
-            with_vref = vref_cells()
             written += [model(cell, args.half_liberty, args.models, read, HALF_SUFFIX)
-                        for cell in names if cell in with_vref]
+                        for cell in described if cell.has_vref]
     except (SpecifyError, cells.DescriptionError) as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1

@@ -3,8 +3,8 @@ library (small) {
   capacitive_load_unit (1, pf);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 90;
-  output_threshold_pct_fall : 10;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_rise : 80;
   slew_lower_threshold_pct_fall : 20;
