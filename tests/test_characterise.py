@@ -2,12 +2,13 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from isofeed import cell as cells
-from isofeed.timing import arcs, characterise, deck, ngspice, register
+from isofeed.timing import arcs, characterise, deck, measure, ngspice, register
 from isofeed.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,12 +37,12 @@ def test_carry_arcs_at_vref_zero_include_the_clock():
 def test_arcs_at_vref_half_leave_the_clock_out():
     table = arcs_of("ftl_hs_sum_odd", half=True)
     assert not any(pin in ("CLK", "NCLK") for pin, _ in table)
-    assert ("CO", "S") in table
+    assert ("MAJN", "S") in table
 
 
 def test_own_carry_moves_with_the_operands():
     table = arcs_of("ftl_hs_sum_even")
-    moved = {change.moved for change in table[("CON", "S")]}
+    moved = {change.moved for change in table[("MAJN", "S")]}
     assert all(len(pins) > 1 for pins in moved)
 
 
@@ -68,6 +69,80 @@ def test_cut_waveform_fails(tmp_path):
     path.write_text("time v(A)\n" + "".join(f"{k * 1e-11} 0\n" for k in range(20)))
     with pytest.raises(deck.CharacteriseError, match="ends at"):
         deck.read_run(path, run_of(stop=1e-9), "cell", "tt")
+
+
+# a recorded reduced-swing edge
+
+RECORDED_FALL = ROOT / "tests" / "cases" / "characterise" / "carry_con_fall.txt"
+
+
+def recorded_fall():
+    """The CON falling edge of ftl_hs_carry at tt that tests/cases/characterise/record_con_fall.py
+    recorded: CI rises with A = 1 and B = 0, slew 100 ps, load 8 fF."""
+    time, ci, con = np.loadtxt(RECORDED_FALL, skiprows=2, unpack=True)
+    evaluating = arcs.spec(cells.named("ftl_hs_carry"), "zero")
+    low = evaluating.full({"A": 1, "B": 0, "CI": 0, "CLK": 0})
+    change = arcs.Change("CON", "fall", ("CI",), tuple(sorted(low.items())), tuple(sorted({**low, "CI": 1}.items())))
+    assert change in arcs.arcs(evaluating)[("CI", "CON")]
+    return SimpleNamespace(vdd=1.2, spec=evaluating), {"time": time, "v(CI)": ci, "v(CON)": con}, change
+
+
+def falling_crossing(time, volts, level):
+    """When a waveform that falls once, and only once, passes level, read on the reversed samples."""
+    falling = time >= time[np.argmax(volts < volts[0])]
+    assert np.all(np.diff(volts[falling]) <= 0)
+    return float(np.interp(level, volts[falling][::-1], time[falling][::-1]))
+
+
+def test_recorded_edge_settles_between_the_two_lower_thresholds():
+    # CON ends near 0.31 V, above 20% of 0 to VDD (0.24 V) and below its stated low level (0.35 V)
+    _, run, _ = recorded_fall()
+    assert 0.24 < run["v(CON)"][-1] < 0.35
+    assert run["v(CON)"].min() > 0.24
+
+
+def test_recorded_edge_is_measured_within_the_stated_swing():
+    # The stated swing 0.35 V to 1.15 V puts 50% at 0.75 V, 80% at 0.99 V and 20% at 0.51 V;
+    # CI crosses 0.6 V at 500 ps.
+    carry, run, change = recorded_fall()
+    time, con = run["time"], run["v(CON)"]
+    assert arcs.swing(carry.spec, "CON", carry.vdd) == pytest.approx((0.35, 1.15))
+    delay, slew = characterise.measure_arc(carry, run, change, "CI")
+    start = measure.input_time(time, run["v(CI)"], 0.0, 1.2, "rise")
+    assert start == pytest.approx(500e-12, abs=0.01e-12)
+    assert delay == pytest.approx(falling_crossing(time, con, 0.75) - start, abs=0.01e-12)
+    assert slew == pytest.approx(falling_crossing(time, con, 0.51) - falling_crossing(time, con, 0.99), abs=0.01e-12)
+
+
+def test_recorded_edge_has_no_slew_on_the_full_swing():
+    # on 0 to VDD the 20% point is 0.24 V, which the edge never reaches
+    _, run, _ = recorded_fall()
+    with pytest.raises(measure.MeasureError, match="never crosses 0.24 V falling"):
+        measure.slew(run["time"], run["v(CON)"], 0.0, 1.2, "fall")
+
+
+@pytest.mark.parametrize("final, passes", [(0.349, True), (0.351, False)])
+def test_recorded_edge_must_pass_the_stated_low_level(final, passes):
+    # the recorded edge moved up so that it ends just below or just above the stated 0.35 V
+    carry, run, change = recorded_fall()
+    run["v(CON)"] = run["v(CON)"] + (final - run["v(CON)"][-1])
+    if passes:
+        characterise.measure_arc(carry, run, change, "CI")
+    else:
+        with pytest.raises(measure.MeasureError, match="short of its stated low level 0.35 V"):
+            characterise.measure_arc(carry, run, change, "CI")
+
+
+@pytest.mark.parametrize("cut", ["columns", "text"])
+def test_garbled_recorded_edge_fails(cut):
+    carry, run, change = recorded_fall()
+    if cut == "columns":
+        run["v(CON)"] = run["v(CON)"][:-1]
+    else:
+        run["v(CON)"] = run["v(CON)"].astype(str)
+        run["v(CON)"][40] = "high"
+    with pytest.raises(measure.MeasureError):
+        characterise.measure_arc(carry, run, change, "CI")
 
 
 FIRST_BIT = cells.Bit("D0", "Q0", "QN0")
@@ -130,9 +205,12 @@ def committed_table(path, cell, output, related, group):
 
 def test_a_table_corner_agrees_with_a_second_simulation(tmp_path):
     """The sign-off re-simulates one grid point of each table; this deck, written apart from the
-    characteriser with ngspice's own measures, checks the far corner of one delay table."""
-    table = committed_table(ROOT / "lib" / "isofeed_tt_vref0.lib", "mirror_adder", "CO", "CI", "cell_rise")
+    characteriser with ngspice's own measures, checks the far corner of one delay table at the
+    output threshold that the library's header states."""
+    path = ROOT / "lib" / "isofeed_tt_vref0.lib"
+    table = committed_table(path, "mirror_adder", "CO", "CI", "cell_rise")
     stated = table[2][2] * 1e-9
+    threshold = float(liberty.read_library(path).attributes["output_threshold_pct_rise"]) / 100 * 1.2
     pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     (tmp_path / ".spiceinit").write_text("".join(f"osdi {pdk / 'osdi' / name}\n" for name in ngspice.OSDI_MODELS))
     ramp = 0.4e-9 / 0.6
@@ -151,7 +229,7 @@ CCO CO 0 30f
 .control
 set num_threads=1
 tran 2p 3n
-meas tran delay trig v(CI) val=0.6 rise=1 targ v(CO) val=1.08 rise=1
+meas tran delay trig v(CI) val=0.6 rise=1 targ v(CO) val={threshold:.6g} rise=1
 .endc
 .end
 """

@@ -193,44 +193,126 @@ def test_band_outside_its_range_fails(band):
         measure.settle_time(time, ramp(time, "rise", 50, 150), 0.0, VDD, "rise", band=band)
 
 
+# output time
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_output_time_is_the_middle_of_a_ramp(edge):
+    # a ramp from 50 ps to 150 ps is at 50% at 100 ps
+    time = grid(200)
+    assert ps(measure.output_time(time, ramp(time, edge, 50, 150), 0.0, VDD, edge)) == pytest.approx(100.0)
+
+
+def test_output_time_within_a_stated_swing():
+    # a fall from 1.2 V to 0.31 V over 100-200 ps, on the stated swing 0.35 V to 1.15 V, crosses
+    # 0.75 V at 100 + 100 x 0.45 / 0.89 = 150.562 ps, and 0.6 V, 50% of 0 to VDD, at 167.416 ps
+    time = grid(300)
+    volts = pwl(time, [(100, VDD), (200, 0.31)])
+    assert ps(measure.output_time(time, volts, 0.35, VDD - 0.05, "fall")) == pytest.approx(150.562, abs=1e-3)
+    assert ps(measure.output_time(time, volts, 0.0, VDD, "fall")) == pytest.approx(167.416, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_glitch_before_the_edge_is_not_read(edge):
+    # a glitch to 0.8 V over 20-40 ps crosses 0.6 V at 35 ps and comes back at 45 ps;
+    # the real edge over 100-200 ps crosses 0.6 V at 150 ps
+    time = grid(300)
+    corners = [(20, 0.0), (40, 0.8), (60, 0.0), (100, 0.0), (200, VDD)]
+    if edge == "fall":
+        corners = [(t, VDD - v) for t, v in corners]
+    volts = pwl(time, corners)
+    assert ps(measure.crossings(time, volts, 0.6, edge)) == pytest.approx([35.0, 150.0])
+    assert ps(measure.output_time(time, volts, 0.0, VDD, edge)) == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_return_after_a_dip_past_the_edge_is_read(edge):
+    # the edge crosses 0.6 V at 50 ps, a dip back to 0.4 V at 200 ps crosses it again at 187.5 ps,
+    # and the return crosses it for the last time at 212.5 ps, when the output is past 50% for good
+    time = grid(300)
+    corners = [(0, 0.0), (100, VDD), (150, VDD), (200, 0.4), (250, VDD)]
+    if edge == "fall":
+        corners = [(t, VDD - v) for t, v in corners]
+    volts = pwl(time, corners)
+    assert ps(measure.output_time(time, volts, 0.0, VDD, edge)) == pytest.approx(212.5)
+
+
+@pytest.mark.parametrize("edge, volts", [
+    ("rise", [0.0, 0.3, 0.59, 0.59]),
+    ("rise", [VDD, VDD, 0.0, 0.0]),
+    ("fall", [VDD, 0.9, 0.61, 0.61]),
+    ("fall", [0.0, 0.3, VDD, VDD]),
+])
+def test_output_that_never_crosses_fails(edge, volts):
+    with pytest.raises(MeasureError, match=f"never crosses 0.6 V {measure.EDGES[edge]}"):
+        measure.output_time(np.arange(4) * PS, volts, 0.0, VDD, edge)
+
+
+# stated level
+
+@pytest.mark.parametrize("edge, final, passes", [
+    ("fall", 0.349, True),
+    ("fall", 0.35, True),
+    ("fall", 0.351, False),
+    ("rise", 1.151, True),
+    ("rise", 1.15, True),
+    ("rise", 1.149, False),
+])
+def test_stated_level_just_passed_or_missed(edge, final, passes):
+    # the carry's stated swing at tt is 0.35 V to 1.15 V
+    start = VDD if edge == "fall" else 0.3
+    volts = [start, start, final]
+    if passes:
+        assert measure.passes_level(np.arange(3) * PS, volts, 0.35, VDD - 0.05, edge) == final
+    else:
+        with pytest.raises(MeasureError, match="short of its stated"):
+            measure.passes_level(np.arange(3) * PS, volts, 0.35, VDD - 0.05, edge)
+
+
 # delay
 
 @pytest.mark.parametrize("in_edge", ["rise", "fall"])
 @pytest.mark.parametrize("out_edge", ["rise", "fall"])
-def test_delay_is_input_middle_to_output_band(in_edge, out_edge):
+def test_delay_is_input_middle_to_output_middle(in_edge, out_edge):
     # the input ramps over 0-40 ps, so it is at 50% at 20 ps; the output starts at 30 ps with
-    # tau = 20 ps and settles at 30 + 20 ln 10 = 76.0517 ps; the delay is 56.0517 ps
+    # tau = 20 ps and is at 50% at 30 + 20 ln 2 = 43.8629 ps; the delay is 23.8629 ps
     time = grid(500, 0.05)
     volts_in = ramp(time, in_edge, 0, 40)
     begin, final = (0.0, VDD) if out_edge == "rise" else (VDD, 0.0)
     volts_out = exponential(time, 30, 20, begin, final)
     value = measure.delay(time, volts_in, volts_out, (0.0, VDD), (0.0, VDD), in_edge, out_edge)
-    assert ps(value) == pytest.approx(56.0517, abs=0.01)
+    assert ps(value) == pytest.approx(23.8629, abs=0.01)
 
 
 def test_delay_to_a_reduced_swing_output():
-    # an HS output falling from 1.2 V to its stated low of 0.3 V enters 0.3 + 0.09 = 0.39 V at
-    # 100 ps + 50 ps x 0.81 / 0.9 = 145 ps; the input is at 50% at 40 ps, so the delay is 105 ps
+    # an HS output falling from 1.2 V over 100-150 ps to 0.3 V, with the stated swing 0.35 V to 1.15 V,
+    # crosses 0.75 V at 100 + 50 x 0.45 / 0.9 = 125 ps; the input is at 50% at 40 ps, so the delay is 85 ps
     time = grid(300)
     volts_in = ramp(time, "rise", 20, 60)
     volts_out = pwl(time, [(100, VDD), (150, 0.3)])
-    value = measure.delay(time, volts_in, volts_out, (0.0, VDD), (0.3, VDD), "rise", "fall")
-    assert ps(value) == pytest.approx(105.0)
+    value = measure.delay(time, volts_in, volts_out, (0.0, VDD), (0.35, VDD - 0.05), "rise", "fall")
+    assert ps(value) == pytest.approx(85.0)
 
 
-@pytest.mark.parametrize("early_ps, passes", [(0.99, True), (1.01, False)])
-def test_negative_delay_is_allowed_down_to_one_picosecond(early_ps, passes):
-    # the input is at 50% at 150 ps; an output ramp of 100 ps starting at 60 ps - early_ps
-    # enters its band 90 ps later, at 150 ps - early_ps
+@pytest.mark.parametrize("in_edge", ["rise", "fall"])
+@pytest.mark.parametrize("cross_ps, passes", [(110.01, True), (109.99, False)])
+def test_negative_delay_is_allowed_once_the_input_has_moved_a_tenth(in_edge, cross_ps, passes):
+    # the input ramps over 100 to 200 ps, so it is 10% of the way at 110 ps and at 50% at 150 ps;
+    # an output ramp of 40 ps crosses its 50% point 20 ps after it starts
     time = grid(300, 0.01)
-    volts_in = ramp(time, "rise", 100, 200)
-    volts_out = ramp(time, "rise", 60 - early_ps, 160 - early_ps)
-    arguments = (time, volts_in, volts_out, (0.0, VDD), (0.0, VDD), "rise", "rise")
+    volts_in = ramp(time, in_edge, 100, 200)
+    volts_out = ramp(time, "rise", cross_ps - 20, cross_ps + 20)
+    arguments = (time, volts_in, volts_out, (0.0, VDD), (0.0, VDD), in_edge, "rise")
     if passes:
-        assert ps(measure.delay(*arguments)) == pytest.approx(-early_ps)
+        assert ps(measure.delay(*arguments)) == pytest.approx(cross_ps - 150)
     else:
-        with pytest.raises(MeasureError, match="before the input"):
+        with pytest.raises(MeasureError, match="before the input has moved 10% of its swing"):
             measure.delay(*arguments)
+
+
+def test_input_that_never_starts_its_edge_fails():
+    time = grid(300, 0.01)
+    with pytest.raises(MeasureError, match="never crosses 0.12 V rising"):
+        measure.input_start(time, np.zeros_like(time), 0.0, VDD, "rise")
 
 
 def test_delay_names_the_failing_side():
@@ -241,7 +323,7 @@ def test_delay_names_the_failing_side():
         measure.delay(time, cut, good, (0.0, VDD), (0.0, VDD), "rise", "rise")
     with pytest.raises(MeasureError, match="^output: time has 201 samples and volts has 100"):
         measure.delay(time, good, cut, (0.0, VDD), (0.0, VDD), "rise", "rise")
-    with pytest.raises(MeasureError, match="^output: the waveform ends"):
+    with pytest.raises(MeasureError, match="^output: the waveform never crosses"):
         measure.delay(time, good, np.full_like(good, 0.5), (0.0, VDD), (0.0, VDD), "rise", "rise")
 
 
@@ -272,6 +354,16 @@ def test_exponential_slew_is_tau_ln4(edge):
     begin, final = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
     volts = exponential(time, 100, 20, begin, final)
     assert ps(measure.slew(time, volts, 0.0, VDD, edge)) == pytest.approx(27.7259, abs=0.01)
+
+
+def test_slew_within_a_stated_swing():
+    # a fall from 1.2 V to 0.31 V over 100-200 ps passes 80% and 20% of the stated swing 0.35 V to 1.15 V,
+    # 0.99 V and 0.51 V, 100 ps x 0.48 / 0.89 = 53.933 ps apart; it never reaches 20% of 0 to VDD, 0.24 V
+    time = grid(300)
+    volts = pwl(time, [(100, VDD), (200, 0.31)])
+    assert ps(measure.slew(time, volts, 0.35, VDD - 0.05, "fall")) == pytest.approx(53.933, abs=1e-3)
+    with pytest.raises(MeasureError, match="never crosses 0.24 V falling"):
+        measure.slew(time, volts, 0.0, VDD, "fall")
 
 
 def test_slew_is_read_on_the_last_transition():
@@ -352,6 +444,8 @@ MEASURES = {
     "crossings": lambda time, volts: measure.crossings(time, volts, 0.6, "rise"),
     "input_time": lambda time, volts: measure.input_time(time, volts, 0.0, VDD, "rise"),
     "settle_time": lambda time, volts: measure.settle_time(time, volts, 0.0, VDD, "rise"),
+    "output_time": lambda time, volts: measure.output_time(time, volts, 0.0, VDD, "rise"),
+    "passes_level": lambda time, volts: measure.passes_level(time, volts, 0.0, VDD, "rise"),
     "delay": lambda time, volts: measure.delay(time, volts, volts, (0.0, VDD), (0.0, VDD), "rise", "rise"),
     "slew": lambda time, volts: measure.slew(time, volts, 0.0, VDD, "rise"),
 }
@@ -368,6 +462,9 @@ GARBLED = {
     "time repeated": ([0.0, 1.0, 1.0, 3.0], [0.0, 0.6, 1.2, 1.2]),
     "two dimensions": ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 0.6], [1.2, 1.2]]),
     "text": (["0", "1", "2", "x"], [0.0, 0.6, 1.2, 1.2]),
+    "text in volts": ([0.0, 1.0, 2.0, 3.0], ["0", "0.6", "high", "1.2"]),
+    "missing volts": ([0.0, 1.0, 2.0, 3.0], None),
+    "missing time": (None, [0.0, 0.6, 1.2, 1.2]),
     "ragged": ([0.0, [1.0, 2.0]], [0.0, 1.2]),
 }
 
@@ -384,12 +481,14 @@ def test_garbled_waveform_fails(name, case):
     ("crossings", [1.0]),
     ("input_time", 1.0),
     ("settle_time", 1.8),
-    ("delay", 0.8),
+    ("output_time", 1.0),
+    ("passes_level", 1.2),
+    ("delay", 0.0),
     ("slew", 1.2),
 ])
 def test_clean_samples_pass_every_measure(name, expected):
     # the garbled cases' samples, clean: 0.6 V lies on sample 1, 1.08 V is 0.48 / 0.6 of the way
-    # from sample 1 to 2, and 0.24 V and 0.96 V are at 0.4 and 1.6
+    # from sample 1 to 2, 0.24 V and 0.96 V are at 0.4 and 1.6, and the last sample is at 1.2 V
     assert MEASURES[name]([0.0, 1.0, 2.0, 3.0], [0.0, 0.6, 1.2, 1.2]) == pytest.approx(expected)
 
 
@@ -401,6 +500,8 @@ def test_unknown_edge_fails(edge):
         lambda: measure.crossings(time, volts, 0.6, edge),
         lambda: measure.input_time(time, volts, 0.0, VDD, edge),
         lambda: measure.settle_time(time, volts, 0.0, VDD, edge),
+        lambda: measure.output_time(time, volts, 0.0, VDD, edge),
+        lambda: measure.passes_level(time, volts, 0.0, VDD, edge),
         lambda: measure.slew(time, volts, 0.0, VDD, edge),
     ):
         with pytest.raises(MeasureError, match="edge"):
@@ -414,6 +515,8 @@ def test_garbled_levels_fail(low, high):
     for call in (
         lambda: measure.input_time(time, volts, low, high, "rise"),
         lambda: measure.settle_time(time, volts, low, high, "rise"),
+        lambda: measure.output_time(time, volts, low, high, "rise"),
+        lambda: measure.passes_level(time, volts, low, high, "rise"),
         lambda: measure.slew(time, volts, low, high, "rise"),
     ):
         with pytest.raises(MeasureError, match="level"):

@@ -85,7 +85,18 @@ def test_signoff_generator_lists_the_new_cell(project):
 
 
 def test_readme_writer_lists_the_new_cell(project):
+    # the new cell takes the carry's groups in the libraries, as make lib would write them
+    for name in ("isofeed_tt_vref0.lib", "isofeed_ss_vref0.lib"):
+        path = project / "lib" / name
+        text = path.read_text()
+        start = text.index(f"  cell ({SOURCE}) {{\n")
+        end = text.index("\n  cell (", start) + 1
+        path.write_text(text[:end] + text[start:end].replace(f"cell ({SOURCE})", f"cell ({NEW})", 1) + text[end:])
+
     run(project, "isofeed.reports.readme")
-    rows = [line for line in (project / "README.md").read_text().splitlines() if line.startswith(f"| `{NEW}` |")]
-    assert len(rows) == 1
+    lines = (project / "README.md").read_text().splitlines()
+    rows = [line for line in lines if line.startswith(f"| `{NEW}` |")]
+    carry = [line for line in lines if line.startswith(f"| `{SOURCE}` |")]
+    assert len(rows) == 2
     assert rows[0].split(" | ")[1:5] == ["`CON = !MAJ(A, B, CI)` in evaluation", "13", "6.24 um", "23.59 um2"]
+    assert rows[1].split(" | ")[1:] == carry[1].split(" | ")[1:]

@@ -11,6 +11,8 @@ from isofeed.reports import readme
 from edited_cells import describe, unreadable
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "readme"
+LIBRARIES = (CASES / "typical.lib", CASES / "slow.lib")
 
 SKELETON = """# Library
 
@@ -22,6 +24,9 @@ SKELETON = """# Library
 
 <!-- pitch -->
 <!-- /pitch -->
+
+<!-- static -->
+<!-- /static -->
 
 <!-- delay -->
 <!-- /delay -->
@@ -43,12 +48,17 @@ def library(tmp_path):
     cells = fake_cells(tmp_path / "cells", ftl_hs_carry=13, ftl_hs_sum_even=15, ftl_hs_sum_odd=15)
     path = tmp_path / "README.md"
     path.write_text(SKELETON)
-    assert readme.main(["--readme", str(path), "--cells", str(cells)]) == 0
+    assert write(path, cells) == 0
     return path, cells
 
 
-def check(path, generators):
-    return readme.main(["--check", "--readme", str(path), "--cells", str(generators)])
+def write(path, generators, libraries=LIBRARIES):
+    return readme.main(["--readme", str(path), "--cells", str(generators), "--libraries", *map(str, libraries)])
+
+
+def check(path, generators, libraries=LIBRARIES):
+    return readme.main(["--check", "--readme", str(path), "--cells", str(generators),
+                        "--libraries", *map(str, libraries)])
 
 
 # committed file
@@ -61,12 +71,13 @@ def test_committed_readme_agrees():
 # written file
 def test_written_readme_passes_check(library):
     path, cells = library
-    assert readme.stale(path, cells) == []
+    assert readme.stale(path, cells, libraries=LIBRARIES) == []
     assert check(path, cells) == 0
     text = path.read_text()
     assert "| `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um |" in text
     assert "| slice height | 3.78 um |" in text
     assert "The drawn HS bit pitch is 28 sites, 13.44 um." in text
+    assert "| `ftl_hs_carry` | 100.0 | 90.0 |" in text
 
 
 def test_cell_table_follows_the_descriptions(tmp_path, monkeypatch):
@@ -85,7 +96,7 @@ def test_cell_table_follows_the_descriptions(tmp_path, monkeypatch):
 def test_text_outside_markers_is_kept(library):
     path, cells = library
     path.write_text("intro\n" + path.read_text() + "outro\n")
-    assert readme.main(["--readme", str(path), "--cells", str(cells)]) == 0
+    assert write(path, cells) == 0
     text = path.read_text()
     assert text.startswith("intro\n# Library") and text.endswith("<!-- /delay -->\noutro\n")
     assert check(path, cells) == 0
@@ -94,7 +105,7 @@ def test_text_outside_markers_is_kept(library):
 def test_hand_edit_fails_check(library):
     path, cells = library
     path.write_text(path.read_text().replace("| 13 | 6.24 um |", "| 12 | 5.76 um |"))
-    assert readme.stale(path, cells) == ["cells"]
+    assert readme.stale(path, cells, libraries=LIBRARIES) == ["cells"]
     assert check(path, cells) == 1
 
 
@@ -102,37 +113,38 @@ def test_hand_edit_fails_check(library):
 def test_changed_template_number_fails_check(library, monkeypatch):
     path, cells = library
     monkeypatch.setattr(template, "ROW_HEIGHT", 3.92)
-    assert readme.stale(path, cells) == ["cells", "template"]
+    assert readme.stale(path, cells, libraries=LIBRARIES) == ["cells", "template"]
     assert check(path, cells) == 1
 
 
 def test_changed_site_width_fails_cells_and_pitch(library, monkeypatch):
     path, cells = library
     monkeypatch.setattr(template, "SITE_WIDTH", 0.46)
-    assert readme.stale(path, cells) == ["cells", "template", "pitch"]
+    assert readme.stale(path, cells, libraries=LIBRARIES) == ["cells", "template", "pitch"]
 
 
 def test_garbled_template_row_fails(library, monkeypatch):
     path, cells = library
     monkeypatch.setattr(template, "rows", lambda: [("site", "CoreSite | 0.48 um")])
     with pytest.raises(readme.ReadmeError, match="not an item and a value"):
-        readme.stale(path, cells)
+        readme.stale(path, cells, libraries=LIBRARIES)
     monkeypatch.setattr(template, "rows", lambda: [])
     with pytest.raises(readme.ReadmeError, match="no rows"):
-        readme.stale(path, cells)
+        readme.stale(path, cells, libraries=LIBRARIES)
 
 
 # markers
 @pytest.mark.parametrize("marker", ["<!-- cells -->", "<!-- /cells -->", "<!-- template -->", "<!-- /template -->",
-                                    "<!-- pitch -->", "<!-- /pitch -->", "<!-- delay -->", "<!-- /delay -->"])
+                                    "<!-- pitch -->", "<!-- /pitch -->", "<!-- static -->", "<!-- /static -->",
+                                    "<!-- delay -->", "<!-- /delay -->"])
 def test_missing_marker_fails(library, marker):
     path, cells = library
     path.write_text(path.read_text().replace(marker, ""))
     with pytest.raises(readme.ReadmeError, match="0 .* markers"):
-        readme.stale(path, cells)
+        readme.stale(path, cells, libraries=LIBRARIES)
     assert check(path, cells) == 1
     before = path.read_text()
-    assert readme.main(["--readme", str(path), "--cells", str(cells)]) == 1
+    assert write(path, cells) == 1
     assert path.read_text() == before
 
 
@@ -140,7 +152,7 @@ def test_doubled_marker_fails(library):
     path, cells = library
     path.write_text(path.read_text() + "<!-- pitch -->\n")
     with pytest.raises(readme.ReadmeError, match="2 <!-- pitch --> markers"):
-        readme.stale(path, cells)
+        readme.stale(path, cells, libraries=LIBRARIES)
 
 
 def test_end_marker_before_start_fails(library):
@@ -148,7 +160,7 @@ def test_end_marker_before_start_fails(library):
     text = path.read_text().replace("<!-- pitch -->\n", "").replace("<!-- /pitch -->\n", "")
     path.write_text("<!-- /pitch -->\n" + text + "<!-- pitch -->\n")
     with pytest.raises(readme.ReadmeError, match="before"):
-        readme.stale(path, cells)
+        readme.stale(path, cells, libraries=LIBRARIES)
 
 
 def test_garbled_description_fails(library, monkeypatch, capsys):
@@ -170,7 +182,7 @@ def test_missing_generator_fails(library, name):
     path, cells = library
     (cells / name / f"{name}.py").unlink()
     with pytest.raises(readme.ReadmeError, match=f"{name}.py: no layout generator"):
-        readme.stale(path, cells)
+        readme.stale(path, cells, libraries=LIBRARIES)
     assert check(path, cells) == 1
 
 
@@ -187,7 +199,7 @@ def test_generator_without_sites_fails(library, body, message):
     path, cells = library
     fake_cells(cells, ftl_hs_sum_odd=body)
     with pytest.raises(readme.ReadmeError, match=message):
-        readme.stale(path, cells)
+        readme.stale(path, cells, libraries=LIBRARIES)
     assert check(path, cells) == 1
 
 
@@ -359,3 +371,133 @@ def test_delay_table_without_rows_fails(tmp_path):
     report.write_text("| Isofeed arc | rise (ns) |\n|---|---|\n")
     with pytest.raises(readme.ReadmeError, match="no rows"):
         readme.delay_table(report)
+
+
+# static current
+STATIC_TABLE = """| cell | `typical.lib` (uA) | `slow.lib` (uA) |
+|---|---|---|
+| `ftl_hs_carry` | 100.0 | 90.0 |
+| `ftl_hs_sum_even` | 75.0 | 50.0 |
+| `ftl_hs_sum_odd` | 80.0 | 50.0 |
+
+Each figure is the largest supply current of the slice over its input states while it evaluates at Vref = 0, \
+from `tests/cases/readme/typical.lib` and `tests/cases/readme/slow.lib`, which the CI run rebuilds and sign-off's \
+`rebuilt` check compares with the committed ones.
+"""
+
+
+def edited(tmp_path, old, new, case="typical.lib", *more):
+    """A copy of a case with each (old, new) pair replaced once."""
+    text = (CASES / case).read_text()
+    for before, after in ((old, new), *more):
+        assert text.count(before) == 1
+        text = text.replace(before, after)
+    path = tmp_path / case
+    path.write_text(text)
+    return path
+
+
+def test_static_table_hand_checked():
+    # 120 uW at 1.2 V is 100.0 uA, and 97.2 uW at 1.08 V is 90.0 uA
+    assert readme.static_table(LIBRARIES) == STATIC_TABLE
+
+
+def test_static_section_is_written(library):
+    path, cells = library
+    assert STATIC_TABLE in path.read_text()
+
+
+def test_edited_library_fails_static_only(library, tmp_path):
+    path, cells = library
+    slow = edited(tmp_path, "value : 97200;", "value : 97300;", "slow.lib")
+    assert readme.stale(path, cells, libraries=(LIBRARIES[0], slow)) == ["static"]
+    assert check(path, cells, (LIBRARIES[0], slow)) == 1
+
+
+@pytest.mark.parametrize("first, second", [("9e+07", "6e+07"), ("6e+07", "9e+07")])
+def test_static_current_takes_the_largest_state(tmp_path, first, second):
+    larger = 'value : 9e+07;\n      when : "!A&!B&!CI&!MAJN&!CLK";'
+    smaller = 'value : 6e+07;\n      when : "!A&!B&CI&MAJN&!CLK";'
+    path = edited(tmp_path, larger, larger.replace("9e+07", first), "typical.lib", (smaller, smaller.replace("6e+07", second)))
+    assert readme.static_currents(path, ["ftl_hs_sum_even"])["ftl_hs_sum_even"] == pytest.approx(75.0)
+
+
+def test_static_current_reads_the_power_unit(tmp_path):
+    path = edited(tmp_path, 'leakage_power_unit : "1nW";', 'leakage_power_unit : "10nW";', "slow.lib")
+    assert readme.static_currents(path, ["ftl_hs_carry"])["ftl_hs_carry"] == pytest.approx(900.0)
+
+
+def test_static_current_reads_the_voltage_unit(tmp_path):
+    path = edited(tmp_path, 'voltage_unit : "1V";\n  leakage_power_unit : "1pW";\n  nom_voltage : 1.2;',
+                  'voltage_unit : "1mV";\n  leakage_power_unit : "1pW";\n  nom_voltage : 1200;')
+    assert readme.static_currents(path, ["ftl_hs_carry"])["ftl_hs_carry"] == pytest.approx(100.0)
+
+
+def test_static_table_lists_only_ftl_cells():
+    # mirror_adder has the largest leakage of the typical case and no [ftl] table
+    table = readme.static_table(LIBRARIES)
+    assert "mirror_adder" not in table
+    rows = table.splitlines()[2:5]
+    assert [row.split("|")[1].strip() for row in rows] == ["`ftl_hs_carry`", "`ftl_hs_sum_even`", "`ftl_hs_sum_odd`"]
+
+
+def test_static_table_follows_the_ftl_tables(monkeypatch):
+    describe(monkeypatch, names=["ftl_hs_carry", "mirror_adder", "ms_reg2"])
+    assert readme.static_table(LIBRARIES).splitlines()[2:4] == ["| `ftl_hs_carry` | 100.0 | 90.0 |", ""]
+
+
+def test_library_without_ftl_cells_fails(monkeypatch):
+    describe(monkeypatch, names=["mirror_adder", "ms_reg2"])
+    with pytest.raises(readme.ReadmeError, match="no FTL cell"):
+        readme.static_table(LIBRARIES)
+
+
+def test_cell_without_leakage_fails():
+    with pytest.raises(readme.ReadmeError, match="cell ftl_hs_sum_odd has no leakage_power group"):
+        readme.static_table((CASES / "no_leakage.lib", LIBRARIES[1]))
+
+
+def test_missing_library_fails(library, tmp_path):
+    path, cells = library
+    absent = tmp_path / "absent.lib"
+    with pytest.raises(readme.ReadmeError, match="absent.lib: no Liberty file"):
+        readme.static_table((LIBRARIES[0], absent))
+    assert check(path, cells, (LIBRARIES[0], absent)) == 1
+
+
+def test_garbled_library_fails(library):
+    path, cells = library
+    with pytest.raises(readme.ReadmeError, match="garbled.lib:8: expected ;"):
+        readme.static_table((CASES / "garbled.lib", LIBRARIES[1]))
+    assert check(path, cells, (CASES / "garbled.lib", LIBRARIES[1])) == 1
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  nom_voltage : 1.2;\n", "", "no nom_voltage"),
+    ("nom_voltage : 1.2;", "nom_voltage : high;", "nom_voltage 'high' is not a number"),
+    ("nom_voltage : 1.2;", "nom_voltage : 0;", "nom_voltage is 0, not above 0"),
+    ("nom_voltage : 1.2;", "nom_voltage : -1.2;", "nom_voltage is -1.2, not above 0"),
+    ("nom_voltage : 1.2;", "nom_voltage : inf;", "nom_voltage is 'inf'"),
+    ('  leakage_power_unit : "1pW";\n', "", "no leakage_power_unit"),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1pJ";', "leakage_power_unit '1pJ' is not one of"),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "2pW";', "leakage_power_unit '2pW' is not one of"),
+    ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1fW";', "leakage_power_unit '1fW' is not one of"),
+    ('  voltage_unit : "1V";\n', "", "no voltage_unit"),
+    ('voltage_unit : "1V";', 'voltage_unit : "1kV";', "voltage_unit '1kV' is not one of"),
+    ("cell (ftl_hs_sum_odd)", "cell (ftl_hs_sum_three)", "0 cell groups for ftl_hs_sum_odd"),
+    ("cell (mirror_adder)", "cell (ftl_hs_carry)", "2 cell groups for ftl_hs_carry"),
+    ("value : 1.2e+08;", "value : high;", "leakage_power of ftl_hs_carry 'high' is not a number"),
+    ("value : 1.2e+08;", "value : nan;", "leakage_power of ftl_hs_carry is 'nan'"),
+    ("      value : 1.2e+08;\n", "", "typical.lib:12: leakage_power of ftl_hs_carry has no value"),
+])
+def test_unusable_library_fails(library, tmp_path, old, new, message):
+    path, cells = library
+    typical = edited(tmp_path, old, new)
+    with pytest.raises(readme.ReadmeError, match=message):
+        readme.static_table((typical, LIBRARIES[1]))
+    assert check(path, cells, (typical, LIBRARIES[1])) == 1
+
+
+def test_committed_libraries_are_the_default():
+    assert [path.relative_to(ROOT).as_posix() for path in readme.LIBRARIES] == ["lib/isofeed_tt_vref0.lib",
+                                                                                "lib/isofeed_ss_vref0.lib"]

@@ -14,10 +14,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = "tests/cases/specify"
 TOOL_SECONDS = 60
 
-AND_PATHS = ["    (A => Y) = (0.2, 0.11);", "    (B => Y) = (0.25, 0.05);"]
+# typical:typical:slow, each the least value of its own library's tables
+AND_PATHS = ["    (A => Y) = (0.1:0.1:0.2, 0.08:0.08:0.11);", "    (B => Y) = (0.25:0.25:0.12, 0.05:0.05:0.04);"]
+AND_PATHS_SLOW_FIRST = ["    (A => Y) = (0.2:0.2:0.1, 0.11:0.11:0.08);", "    (B => Y) = (0.12:0.12:0.25, 0.04:0.04:0.05);"]
 REG_LINES = [
-    "    (posedge CK => (Q +: D)) = (0.3, 0.26);",
-    "    (posedge CK => (QN : D)) = (0.33, 0.28);",
+    "    (posedge CK => (Q +: D)) = (0.2:0.2:0.3, 0.18:0.18:0.26);",
+    "    (posedge CK => (QN : D)) = (0.22:0.22:0.33, 0.19:0.19:0.28);",
     "",
     "    $setup(D, posedge CK, 0.07);",
     "    $hold(posedge CK, D, -0.04);",
@@ -231,8 +233,9 @@ def test_block_is_inserted_before_endmodule(order, models):
     assert text.startswith(original.replace("endmodule\n", ""))
     assert text.endswith("  // end specify\nendmodule\n")
     assert f"  // written by python3 -m isofeed.views.specify from {', '.join(libraries)}\n" in text
-    assert body(folder / "toy_and" / "toy_and.v") == AND_PATHS
-    assert body(folder / "toy_reg" / "toy_reg.v") == REG_LINES
+    assert body(folder / "toy_and" / "toy_and.v") == (AND_PATHS if order == ("tt", "ss") else AND_PATHS_SLOW_FIRST)
+    if order == ("tt", "ss"):
+        assert body(folder / "toy_reg" / "toy_reg.v") == REG_LINES
     assert (folder / "toy_reg" / "toy_reg.v").read_text().endswith("endmodule\n`endcelldefine\n")
 
 
@@ -262,20 +265,53 @@ def test_rewriting_changes_nothing(models, capsys):
     assert "is up to date" in capsys.readouterr().out
 
 
-def test_ranges_meeting_in_the_files_take_the_common_value(models):
+def test_each_library_takes_the_least_value_of_its_own_tables(models):
+    # the typical A to Y rise runs 0.10 to 0.30 ns and the slow one 0.30 to 0.50 ns
     folder = models(toy_and="toy_and.v")
     assert generate(folder, ["toy_and"], [case("toy_tt_a_only_vref0.lib"), case("toy_ss_touch_vref0.lib")]) == 0
-    assert body(folder / "toy_and" / "toy_and.v") == ["    (A => Y) = (0.3, 0.11);"]
+    assert body(folder / "toy_and" / "toy_and.v") == ["    (A => Y) = (0.1:0.1:0.3, 0.08:0.08:0.11);"]
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_ranges_apart_in_the_files_fail(order, models, capsys):
+@pytest.mark.parametrize("order, expected", [
+    ((0, 1), "    (A => Y) = (0.1:0.1:0.31, 0.08:0.08:0.11);"),
+    ((1, 0), "    (A => Y) = (0.31:0.31:0.1, 0.11:0.11:0.08);"),
+])
+def test_typical_and_slow_tables_need_not_overlap(order, expected, models):
+    # the typical A to Y rise ends at 0.30 ns and the slow one starts at 0.301 ns, which the model's
+    # 10 ps precision takes up to 0.31 ns; the first library given is the typical one
     folder = models(toy_and="toy_and.v")
     libraries = [case("toy_tt_a_only_vref0.lib"), case("toy_ss_apart_vref0.lib")]
-    assert generate(folder, ["toy_and"], [libraries[index] for index in order]) == 1
-    error = capsys.readouterr().err
-    assert "toy_and: A -> Y combinational rise: the ranges do not overlap" in error
-    assert "toy_tt_a_only_vref0.lib 0.10 to 0.30" in error and "toy_ss_apart_vref0.lib 0.301 to 0.50" in error
+    assert generate(folder, ["toy_and"], [libraries[index] for index in order]) == 0
+    assert body(folder / "toy_and" / "toy_and.v") == [expected]
+
+
+def negative_library(tmp_path, rise):
+    """The typical A-only library with its A to Y rise table replaced by rise."""
+    text = open(case("toy_tt_a_only_vref0.lib")).read()
+    assert text.count('"0.10, 0.20", "0.15, 0.30"') == 1
+    path = tmp_path / "negative_vref0.lib"
+    path.write_text(text.replace('"0.10, 0.20", "0.15, 0.30"', rise))
+    return str(path)
+
+
+def test_negative_delays_give_the_least_that_is_not_negative(models, tmp_path):
+    # a 50% to 50% delay from -0.05 to 0.20 ns gives 0, and one from -0.05 to -0.001 ns has no value
+    folder = models(toy_and="toy_and.v")
+    assert generate(folder, ["toy_and"], [negative_library(tmp_path, '"-0.05, 0.20", "0.15, 0.30"')]) == 0
+    assert body(folder / "toy_and" / "toy_and.v") == ["    (A => Y) = (0, 0.08);"]
+
+
+def test_wholly_negative_delay_fails(models, tmp_path, capsys):
+    folder = models(toy_and="toy_and.v")
+    assert generate(folder, ["toy_and"], [negative_library(tmp_path, '"-0.05, -0.02", "-0.03, -0.001"')]) == 1
+    assert "toy_and: A -> Y combinational rise: no value at or above 0 ns lies within" in capsys.readouterr().err
+
+
+def test_three_libraries_fail(models, capsys):
+    folder = models(toy_and="toy_and.v")
+    libraries = [case("toy_tt_a_only_vref0.lib"), case("toy_ss_touch_vref0.lib"), case("toy_ss_apart_vref0.lib")]
+    assert generate(folder, ["toy_and"], libraries) == 1
+    assert "toy_and: 3 libraries; a delay takes a typical and a slow one" in capsys.readouterr().err
 
 
 def test_arc_with_one_table_gets_one_value(models):
@@ -293,7 +329,7 @@ def test_tables_differing_between_libraries_fail(models, capsys):
 def test_delays_follow_the_timescale_unit(models):
     folder = models(toy_and="toy_and_ps.v")
     assert generate(folder, ["toy_and"], [case("toy_tt_vref0.lib"), case("toy_ss_vref0.lib")]) == 0
-    assert body(folder / "toy_and" / "toy_and.v") == ["    (A => Y) = (200, 110);", "    (B => Y) = (250, 50);"]
+    assert body(folder / "toy_and" / "toy_and.v") == ["    (A => Y) = (100:100:200, 80:80:110);", "    (B => Y) = (250:250:120, 50:50:40);"]
 
 
 def test_model_without_timescale_is_written_to_1ps_with_a_note(models, capsys):
@@ -461,7 +497,9 @@ def written(models):
     return folder
 
 
-def test_iverilog_applies_the_written_delays(written, tmp_path):
+@pytest.mark.parametrize("corner, late", [("typ", "late 1"), ("max", "late 0")])
+def test_iverilog_applies_the_written_delays(corner, late, written, tmp_path):
+    # A to Y rises in 0.1 ns typical and 0.2 ns slow, and Q and QN switch by 0.22 ns typical and 0.3 ns slow
     bench = tmp_path / "bench.v"
     bench.write_text("\n".join([
         "`timescale 1ns/10ps",
@@ -474,7 +512,7 @@ def test_iverilog_applies_the_written_delays(written, tmp_path):
         "",
         "  initial begin",
         "    #1 A = 1; CK = 1;",
-        "    #0.19 $display(\"early %b %b %b\", Y, Q, QN);",
+        "    #0.09 $display(\"early %b %b %b\", Y, Q, QN);",
         "    #0.02 $display(\"late %b\", Y);",
         "    #0.2 $display(\"after %b %b\", Q, QN);",
         "  end",
@@ -482,11 +520,11 @@ def test_iverilog_applies_the_written_delays(written, tmp_path):
         "",
     ]))
     models = [str(written / cell / f"{cell}.v") for cell in ("toy_and", "toy_reg")]
-    done = run(["iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", "bench.v", *models], tmp_path)
+    done = run(["iverilog", "-g2012", "-gspecify", f"-T{corner}", "-o", "bench.vvp", "bench.v", *models], tmp_path)
     assert done.returncode == 0, done.stderr
     simulated = run(["vvp", "-n", "bench.vvp"], tmp_path)
     assert simulated.returncode == 0, simulated.stderr
-    assert simulated.stdout.split("\n")[:3] == ["early 0 x x", "late 1", "after 1 0"]
+    assert simulated.stdout.split("\n")[:3] == ["early 0 x x", late, "after 1 0"]
 
 
 @pytest.mark.parametrize("cell", ["toy_and", "toy_reg"])

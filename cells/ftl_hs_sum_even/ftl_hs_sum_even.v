@@ -12,4 +12,15 @@ module ftl_hs_sum_even (A, B, CI, MAJN, S, CLK, NCLK, VREF);
   wire evaluate = ~CLK & NCLK;
 
   assign S = reset ? 1'b1 : evaluate ? (A & B & CI) | (MAJN & (A | B | CI)) : 1'bx;
+
+  // specify from Liberty
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  specify
+    (A => S) = (0.176:0.176:0.291, 0.15:0.15:0.272);
+    (B => S) = (0.172:0.172:0.285, 0.152:0.152:0.277);
+    (CI => S) = (0.167:0.167:0.278, 0.19:0.19:0.331);
+    (CLK => S) = (0.045:0.045:0.068, 0.204:0.204:0.349);
+    (MAJN => S) = (0.108:0.108:0.178, 0.15:0.15:0.266);
+  endspecify
+  // end specify
 endmodule

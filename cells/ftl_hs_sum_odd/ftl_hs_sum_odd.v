@@ -13,4 +13,15 @@ module ftl_hs_sum_odd (AN, BN, CIN, MAJN, S, CLK, NCLK, VREF);
   wire evaluate = ~CLK & NCLK;
 
   assign S = reset ? 1'b0 : evaluate ? ~((AN & BN & CIN) | (MAJN & (AN | BN | CIN))) : 1'bx;
+
+  // specify from Liberty
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
+  specify
+    (AN => S) = (0.19:0.19:0.34, 0.23:0.23:0.382);
+    (BN => S) = (0.192:0.192:0.346, 0.226:0.226:0.376);
+    (CIN => S) = (0.23:0.23:0.399, 0.222:0.222:0.369);
+    (CLK => S) = (0.244:0.244:0.417, 0.077:0.077:0.119);
+    (MAJN => S) = (0.19:0.19:0.333, 0.153:0.153:0.253);
+  endspecify
+  // end specify
 endmodule

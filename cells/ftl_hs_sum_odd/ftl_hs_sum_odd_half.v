@@ -12,4 +12,14 @@ module ftl_hs_sum_odd (AN, BN, CIN, MAJN, S, CLK, NCLK, VREF);
   wire evaluate = ~CLK & NCLK;
 
   assign S = evaluate ? ~((AN & BN & CIN) | (MAJN & (AN | BN | CIN))) : 1'bx;
+
+  // specify from Liberty
+  // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
+  specify
+    (AN => S) = (0.19:0.19:0.34, 0.228:0.228:0.378);
+    (BN => S) = (0.197:0.197:0.352, 0.225:0.225:0.374);
+    (CIN => S) = (0.23:0.23:0.399, 0.222:0.222:0.369);
+    (MAJN => S) = (0.19:0.19:0.333, 0.151:0.151:0.25);
+  endspecify
+  // end specify
 endmodule

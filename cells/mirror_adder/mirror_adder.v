@@ -18,12 +18,12 @@ module mirror_adder (A, B, CI, S, CO);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
-    (A => S) = (0.38, 0.34);
-    (B => S) = (0.36, 0.33);
-    (CI => S) = (0.36, 0.33);
-    (A => CO) = (0.22, 0.27);
-    (B => CO) = (0.2, 0.25);
-    (CI => CO) = (0.2, 0.23);
+    (A => S) = (0.22:0.22:0.35, 0.2:0.2:0.32);
+    (B => S) = (0.21:0.21:0.33, 0.19:0.19:0.31);
+    (CI => S) = (0.21:0.21:0.33, 0.19:0.19:0.3);
+    (A => CO) = (0.12:0.12:0.19, 0.15:0.15:0.24);
+    (B => CO) = (0.11:0.11:0.17, 0.14:0.14:0.22);
+    (CI => CO) = (0.1:0.1:0.17, 0.13:0.13:0.2);
   endspecify
   // end specify
 endmodule

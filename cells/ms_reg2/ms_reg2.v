@@ -21,10 +21,10 @@ module ms_reg2 (CK, D0, D1, Q0, Q1, QN0, QN1);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
-    (posedge CK => (Q0 +: D0)) = (0.47, 0.39);
-    (posedge CK => (Q1 +: D1)) = (0.47, 0.39);
-    (posedge CK => (QN0 : D0)) = (0.41, 0.48);
-    (posedge CK => (QN1 : D1)) = (0.4, 0.47);
+    (posedge CK => (Q0 +: D0)) = (0.25:0.25:0.41, 0.21:0.21:0.33);
+    (posedge CK => (Q1 +: D1)) = (0.25:0.25:0.41, 0.21:0.21:0.33);
+    (posedge CK => (QN0 : D0)) = (0.24:0.24:0.38, 0.28:0.28:0.46);
+    (posedge CK => (QN1 : D1)) = (0.24:0.24:0.38, 0.28:0.28:0.45);
 
     $setup(D0, posedge CK, -0.2);
     $hold(posedge CK, D0, -0.06);

@@ -1,8 +1,11 @@
-"""Writes the generated parts of README.md from the cell descriptions, the slice template and the cell generators."""
+"""Writes the generated parts of README.md from the cell descriptions, the slice template, the cell generators,
+the kit reports and the libraries.
+"""
 
 import argparse
 import importlib.machinery
 import importlib.util
+import math
 import sys
 from pathlib import Path
 
@@ -10,6 +13,7 @@ from isofeed import cell as cells
 from isofeed.cell import ROOT
 from isofeed.layout import template
 from isofeed.reports import kit_area
+from isofeed.views.liberty import LibertyReadError, read_library
 
 # words of the cell table for each function of the kit area report
 KIT_WORDS = {kit_area.FULL_ADDER: "of the kit's full adder", kit_area.REGISTER_BIT: f"per bit of `{kit_area.REGISTER}`"}
@@ -17,7 +21,12 @@ HS_FAMILY = "ftl_hs"
 HS_CARRY = "hs_carry"
 HS_SUMS = ("hs_sum_even", "hs_sum_odd")
 
-SECTIONS = ("cells", "template", "pitch", "delay")
+SECTIONS = ("cells", "template", "pitch", "static", "delay")
+
+LIBRARIES = (ROOT / "lib" / "isofeed_tt_vref0.lib", ROOT / "lib" / "isofeed_ss_vref0.lib")
+POWER_UNITS = {f"{scale}{prefix}W": scale * factor for prefix, factor in (("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12))
+               for scale in (1, 10, 100)}
+VOLTAGE_UNITS = {"1V": 1.0, "1mV": 1e-3}
 
 
 class ReadmeError(RuntimeError):
@@ -154,10 +163,86 @@ def delay_table(report):
     return "\n".join(lines[start:end]) + "\n"
 
 
-def sections(generators, report=ROOT / "doc" / "kit_area.md", delays=ROOT / "doc" / "kit_delay.md"):
+def number(text, what, path):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ReadmeError(f"{path}: {what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ReadmeError(f"{path}: {what} is {text!r}")
+    return value
+
+
+def library_unit(library, name, known, path):
+    """The size of the library's unit in watts or volts."""
+    text = library.attributes.get(name)
+    if text is None:
+        raise ReadmeError(f"{path}: no {name}")
+    key = text.replace(" ", "")
+    if key not in known:
+        raise ReadmeError(f"{path}: {name} {text!r} is not one of {', '.join(known)}")
+    return known[key]
+
+
+def static_currents(path, names):
+    """The largest static current of each named cell in uA, from the leakage of its states in the library at path."""
+    try:
+        library = read_library(path)
+    except LibertyReadError as error:
+        raise ReadmeError(str(error)) from None
+    power = library_unit(library, "leakage_power_unit", POWER_UNITS, path)
+    volts = library_unit(library, "voltage_unit", VOLTAGE_UNITS, path)
+    if "nom_voltage" not in library.attributes:
+        raise ReadmeError(f"{path}: no nom_voltage")
+    supply = number(library.attributes["nom_voltage"], "nom_voltage", path) * volts
+    if supply <= 0:
+        raise ReadmeError(f"{path}: nom_voltage is {library.attributes['nom_voltage']}, not above 0")
+
+    currents = {}
+    for name in names:
+        found = [group for group in library.children("cell") if group.names == (name,)]
+        if len(found) != 1:
+            raise ReadmeError(f"{path}: {len(found)} cell groups for {name}, needs one")
+        states = found[0].children("leakage_power")
+        if not states:
+            raise ReadmeError(f"{path}: cell {name} has no leakage_power group")
+        values = []
+        for state in states:
+            if "value" not in state.attributes:
+                raise ReadmeError(f"{path}:{state.line}: leakage_power of {name} has no value")
+            values.append(number(state.attributes["value"], f"leakage_power of {name}", path))
+        currents[name] = max(values) * power / supply * 1e6
+    return currents
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def static_table(libraries):
+    """The largest static current of each FTL cell in each library."""
+    names = [cell.name for cell in cells.library() if cell.ftl is not None]
+    if not names:
+        raise ReadmeError("the library has no FTL cell")
+    columns = [static_currents(path, names) for path in libraries]
+    lines = ["| cell | " + " | ".join(f"`{Path(path).name}` (uA)" for path in libraries) + " |",
+             "|---|" + "---|" * len(libraries)]
+    lines += [f"| `{name}` | " + " | ".join(f"{column[name]:.1f}" for column in columns) + " |" for name in names]
+    named = " and ".join(f"`{shown(path)}`" for path in libraries)
+    lines += ["", f"Each figure is the largest supply current of the slice over its input states while it evaluates at "
+                  f"Vref = 0, from {named}, which the CI run rebuilds and sign-off's `rebuilt` check compares with the "
+                  "committed ones."]
+    return "\n".join(lines) + "\n"
+
+
+def sections(generators, report=ROOT / "doc" / "kit_area.md", delays=ROOT / "doc" / "kit_delay.md", libraries=LIBRARIES):
     counts = {cell.name: generator_sites(generators, cell.name) for cell in cells.library()}
     return {"cells": cell_table(counts, kit_ratios(report)), "template": template_table(), "pitch": pitch_text(counts),
-            "delay": delay_table(delays)}
+            "static": static_table(libraries), "delay": delay_table(delays)}
 
 
 def rewrite(text, parts):
@@ -175,10 +260,11 @@ def rewrite(text, parts):
     return text
 
 
-def stale(readme, generators, report=ROOT / "doc" / "kit_area.md", delays=ROOT / "doc" / "kit_delay.md"):
+def stale(readme, generators, report=ROOT / "doc" / "kit_area.md", delays=ROOT / "doc" / "kit_delay.md",
+          libraries=LIBRARIES):
     """Names of the marked parts of readme that differ from what would be written."""
     text = Path(readme).read_text()
-    parts = sections(generators, report, delays)
+    parts = sections(generators, report, delays, libraries)
     return [key for key in SECTIONS if rewrite(text, {key: parts[key]}) != text]
 
 
@@ -189,17 +275,19 @@ def main(argv=None):
     parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of cell generators")
     parser.add_argument("--kit-report", default=str(ROOT / "doc" / "kit_area.md"), help="the kit comparison report")
     parser.add_argument("--delay-report", default=str(ROOT / "doc" / "kit_delay.md"), help="the kit delay report")
+    parser.add_argument("--libraries", nargs="+", default=[str(path) for path in LIBRARIES],
+                        help="the Liberty files whose static currents the README states, one column each")
     args = parser.parse_args(argv)
     readme = Path(args.readme)
     try:
         if args.check:
-            differing = stale(readme, args.cells, args.kit_report, args.delay_report)
+            differing = stale(readme, args.cells, args.kit_report, args.delay_report, args.libraries)
             if differing:
                 print(f"{readme}: out of date in {', '.join(differing)}; run python3 -m isofeed.reports.readme", file=sys.stderr)
                 return 1
             return 0
         text = readme.read_text()
-        written = rewrite(text, sections(args.cells, args.kit_report, args.delay_report))
+        written = rewrite(text, sections(args.cells, args.kit_report, args.delay_report, args.libraries))
     except (ReadmeError, OSError, cells.DescriptionError) as error:
         print(f"readme: {error}", file=sys.stderr)
         return 1

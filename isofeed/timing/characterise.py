@@ -7,13 +7,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from isofeed import cell as cells
 from isofeed.timing import measure, ngspice, register
 from isofeed.timing.arcs import Change, arcs, euler_walk, level, sense, spec, swing
 from isofeed.timing.deck import (LOADS, SETTLE, SLEWS, TIME_STEP, CharacteriseError, Deck, Run, charge, mean_power,
-                                 static_power, supply_energy, window)
+                                 static_power, transition_energy, window)
 
 CONTENDERS = 0.15
 
@@ -23,22 +21,34 @@ def edge_of(state_before, state_after, pin):
 
 
 def measure_arc(deck, run, change, pin):
-    """Delay and slew of change's output against pin's edge, in seconds."""
+    """Delay and slew of change's output against pin's edge, in seconds, with the thresholds of a
+    reduced-swing pin taken within its stated swing."""
     before, after = change.state("before"), change.state("after")
-    vdd = deck.vdd
     time = run["time"]
     out_volts = run[f"v({change.output})"]
-    out_levels = swing(deck.spec, change.output, vdd)
+    out_levels = swing(deck.spec, change.output, deck.vdd)
     if change.output in deck.spec.levels:
-        # A reduced-swing output is measured on its own final level, which lies beyond the stated one.
-        settled = out_volts[-1] >= out_levels[1] if change.edge == "rise" else out_volts[-1] <= out_levels[0]
-        if not settled:
-            raise measure.MeasureError(f"{change.output} ends at {out_volts[-1]:.3f} V, short of its stated level")
-        out_levels = (min(out_volts[0], out_volts[-1]), max(out_volts[0], out_volts[-1]))
-    in_levels = swing(deck.spec, pin, vdd)
+        measure.passes_level(time, out_volts, *out_levels, change.edge)
+    in_levels = swing(deck.spec, pin, deck.vdd)
     delay = measure.delay(time, run[f"v({pin})"], out_volts, in_levels, out_levels, edge_of(before, after, pin), change.edge)
     slew = measure.slew(time, out_volts, *out_levels, change.edge)
     return delay, slew
+
+
+def output_time(deck, run, change):
+    return measure.output_time(run["time"], run[f"v({change.output})"], *swing(deck.spec, change.output, deck.vdd), change.edge)
+
+
+def grid_energy(deck, run, change, slew, load):
+    """The energy of a grid run, from the start of the input ramp to the end of the run, with the
+    state after read from its end.
+
+    An input edge that switches several outputs gives each of them an equal part of the run's energy,
+    since a power tool adds the energies of every output that switches."""
+    start = SETTLE - slew / 1.2
+    energy = transition_energy(deck, run, start, run["time"][-1], output_time(deck, run, change), static_power(deck, run), load)
+    before, after = deck.spec.evaluate(change.state("before")), deck.spec.evaluate(change.state("after"))
+    return energy / sum(before[output] != after[output] for output in deck.spec.outputs)
 
 
 def characterise(cell, corner, vref, netlist, folder, pdk_root):
@@ -103,36 +113,28 @@ def characterise(cell, corner, vref, netlist, folder, pdk_root):
         walked = characterise_walk(cell, corner, netlist, folder, pdk_root)
 
     runs = iter(results)
-    timing, internal = {}, {}
+    timing = {}
     for change in plan:
         for i, j in points:
             run = next(runs)
-            start = SETTLE - SLEWS[i] / 1.2
-            # The energy is what the supplies give beyond the static power of the states before and after the
-            # edge, which an HS gate draws while its node is low, and beyond the charge that reaches rising loads.
-            before = mean_power(grid, run, 0.0, start)
-            after = static_power(grid, run)
-            energy = supply_energy(grid, run, start) - before * (SETTLE - start) - after * (run["time"][-1] - SETTLE)
-            for output in evaluating.outputs:
-                volts = run[f"v({output})"]
-                if volts[-1] > volts[0]:
-                    energy -= LOADS[j] * grid.vdd * (volts[-1] - volts[0])
-            internal[(change, i, j)] = energy
-            start = SETTLE - SLEWS[i] / 1.2
+            where = f"{cell.name} at {corner}, slew {SLEWS[i] * 1e12:.0f} ps, load {LOADS[j] * 1e15:.0f} fF"
+            try:
+                energy = grid_energy(grid, run, change, SLEWS[i], LOADS[j])
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{where}, energy of {change.output} {change.edge}: {error}") from None
             for (pin, output, edge), chosen in slowest.items():
                 if change not in chosen:
                     continue
                 try:
                     delay, slew = measure_arc(grid, run, change, pin)
                 except measure.MeasureError as error:
-                    raise CharacteriseError(f"{cell.name} at {corner}, arc {pin} to {output}, {edge}, "
-                                            f"slew {SLEWS[i] * 1e12:.0f} ps, load {LOADS[j] * 1e15:.0f} fF: {error}") from None
+                    raise CharacteriseError(f"{where}, arc {pin} to {output}, {edge}: {error}") from None
                 entry = timing.setdefault(f"{pin}>{output}", {"sense": sense(table[(pin, output)], pin)})
                 delays = entry.setdefault(f"{edge}_delay", [[None] * len(LOADS) for _ in SLEWS])
                 if delays[i][j] is None or delay > delays[i][j]:
                     delays[i][j] = delay
                     entry.setdefault(f"{edge}_slew", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = slew
-                    entry.setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = internal[(change, i, j)]
+                    entry.setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energy
     if vref == "half":
         timing = walked
     leakage = {}
@@ -219,6 +221,7 @@ def characterise_walk(cell, corner, netlist, folder, pdk_root):
                         continue
                     try:
                         delay, slew = measure_arc(deck, piece, moved, pin)
+                        crossing = output_time(deck, piece, moved)
                     except measure.MeasureError as error:
                         raise CharacteriseError(f"{cell.name} at {corner}, walk step {index}, arc {pin} to {output}, {edge}: {error}") from None
                     entry = timing.setdefault(f"{pin}>{output}", {"sense": sense(table[(pin, output)], pin)})
@@ -226,16 +229,11 @@ def characterise_walk(cell, corner, netlist, folder, pdk_root):
                     if delays[i][j] is None or delay > delays[i][j]:
                         delays[i][j] = delay
                         entry.setdefault(f"{edge}_slew", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = slew
-                        start = at - SLEWS[i] / 1.2
-                        keep = (time >= start) & (time <= at + step / 2)
-                        power = -deck.vdd * run["i(vvdd)"] - deck.vref * run["i(vvref)"]
-                        energy = float(np.trapezoid(power[keep], time[keep]))
-                        quiet_before = mean_power(deck, run, at - step / 2, start)
-                        quiet_after = mean_power(deck, run, at + 0.4 * step, at + step / 2)
-                        energy -= quiet_before * (at - start) + quiet_after * (at + step / 2 - at)
-                        volts = run[f"v({output})"]
-                        if edge == "rise":
-                            energy -= LOADS[j] * deck.vdd * (float(np.interp(at + step / 2, time, volts)) - float(np.interp(start, time, volts)))
+
+                        # energy from the input ramp to halfway to the next change
+                        start, end = at - SLEWS[i] / 1.2, at + step / 2
+                        quiet_after = mean_power(deck, run, at + 0.4 * step, end)
+                        energy = transition_energy(deck, run, start, end, crossing, quiet_after, LOADS[j])
                         entry.setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energy
     return timing
 

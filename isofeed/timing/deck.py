@@ -131,28 +131,57 @@ def window(slew, load, corner="tt"):
     return (0.6e-9 + 2 * slew + load * 25e3) * (2 if corner == "ss" else 1)
 
 
-def supply_energy(deck, run, start):
-    """Energy drawn from VDD and Vref after start, in joules."""
-    time = run["time"]
-    keep = time >= start
-    power = -deck.vdd * run["i(vvdd)"] - deck.vref * run["i(vvref)"]
-    return float(np.trapezoid(power[keep], time[keep]))
+def supply_power(deck, run):
+    return -deck.vdd * run["i(vvdd)"] - deck.vref * run["i(vvref)"]
 
 
-def static_power(deck, run):
-    """Mean power over the last fifth of a run that holds still. A single sample at this time step
-    carries the integrator's ringing, which is larger than a small cell's leakage."""
-    time = run["time"]
-    keep = time >= time[-1] - (time[-1] - time[0]) / 5
-    power = -deck.vdd * run["i(vvdd)"][keep] - deck.vref * run["i(vvref)"][keep]
-    return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]))
+def integral(time, values, start, end):
+    """The integral of sampled values from start to end, with both ends interpolated between samples."""
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise CharacteriseError("a sample of the run is not a finite number")
+    if not time[0] <= start < end <= time[-1]:
+        raise CharacteriseError(f"the interval {start:.6g} to {end:.6g} s is not within the run, "
+                                f"{time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    heights = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.trapezoid(heights, points))
 
 
 def mean_power(deck, run, start, end):
+    return integral(run["time"], supply_power(deck, run), start, end) / (end - start)
+
+
+def static_power(deck, run, since=None):
+    """Mean power over the last fifth of a run that holds still, or of the part of it after since.
+    A single sample at this time step carries the integrator's ringing, which is larger than a small
+    cell's leakage."""
     time = run["time"]
-    keep = (time >= start) & (time <= end)
-    power = -deck.vdd * run["i(vvdd)"][keep] - deck.vref * run["i(vvref)"][keep]
-    return float(np.trapezoid(power, time[keep]) / (time[keep][-1] - time[keep][0]))
+    since = time[0] if since is None else since
+    return mean_power(deck, run, time[-1] - (time[-1] - since) / 5, time[-1])
+
+
+def transition_energy(deck, run, start, end, crossing, after, load):
+    """The supply energy from start, where the input's edge begins, to end, less the static power of the
+    state after from the output's 50% point at crossing on, less the charge into every rising output's load.
+
+    Static power comes off only where it flows apart from the edge. An HS gate's load current while
+    its node is low turns, once the input moves, into the current that charges a rising output, so
+    taking off the state before as well would count that current twice. A falling HS output draws
+    the static power of its low state only once it has fallen."""
+    time = run["time"]
+    if not start <= crossing <= end:
+        raise CharacteriseError(f"the output's 50% point at {crossing:.6g} s is outside the window "
+                                f"{start:.6g} to {end:.6g} s")
+    energy = integral(time, supply_power(deck, run), start, end) - after * (end - crossing)
+    for output in deck.spec.outputs:
+        volts = run[f"v({output})"]
+        if not np.isfinite(volts).all():
+            raise CharacteriseError(f"a sample of {output} is not a finite number")
+        rise = float(np.interp(end, time, volts) - np.interp(start, time, volts))
+        if rise > 0:
+            energy -= load * deck.vdd * rise
+    return energy
 
 
 def charge(run, pin, start):

@@ -1,4 +1,4 @@
-"""Times read from sampled ngspice waveforms for the Liberty tables."""
+"""Times read from sampled ngspice waveforms: the Liberty delays and slews, and the settling time of an FTL node."""
 
 import math
 from collections.abc import Mapping
@@ -8,11 +8,13 @@ import numpy as np
 
 EDGES = {"rise": "rising", "fall": "falling"}
 INPUT_SHARE = 0.5
+OUTPUT_SHARE = 0.5
 SLEW_SHARES = (0.2, 0.8)
 BAND = 0.10
-# A fast output can enter its band just before a slow input ramp reaches 50%, and Liberty takes
-# such a small negative delay. Anything earlier means a wrong edge or wrong levels were measured.
-NEGATIVE_DELAY_LIMIT = -1e-12
+# A slow input ramp lets an output cross its 50% point before the input does, and Liberty takes such
+# a negative delay. An output that crosses before its input has moved a tenth of its swing was not
+# switched by that input, which means a wrong edge or wrong levels were measured.
+INPUT_START_SHARE = 0.1
 
 
 class MeasureError(ValueError):
@@ -107,6 +109,16 @@ def input_time(time, volts, low, high, edge):
     return float(found[0])
 
 
+def input_start(time, volts, low, high, edge):
+    """When the input first crosses the point a tenth of its swing from where its edge starts."""
+    low, high = check_levels(low, high)
+    share = INPUT_START_SHARE if edge == "rise" else 1 - INPUT_START_SHARE
+    found = crossings(time, volts, low + share * (high - low), edge)
+    if not len(found):
+        raise MeasureError(f"the input never crosses {low + share * (high - low):.4g} V {EDGES[check_edge(edge)]}")
+    return float(found[0])
+
+
 def settle_time(time, volts, low, high, edge, band=BAND):
     """When the waveform enters, for the last time, the band around its final level.
 
@@ -142,7 +154,33 @@ def settle_time(time, volts, low, high, edge, band=BAND):
     return float(t0 + (boundary - v0) * (t1 - t0) / (v1 - v0))
 
 
+def output_time(time, volts, low, high, edge):
+    """The last time the output crosses its 50% point in the edge's direction, so that a glitch
+    through the point before the real edge is not read."""
+    low, high = check_levels(low, high)
+    level = low + OUTPUT_SHARE * (high - low)
+    found = crossings(time, volts, level, edge)
+    if not len(found):
+        raise MeasureError(f"the waveform never crosses {level:.4g} V {EDGES[edge]}")
+    return float(found[-1])
+
+
+def passes_level(time, volts, low, high, edge):
+    """Fails unless the waveform ends at or past the stated level of its edge: at or above high
+    after a rise, at or below low after a fall."""
+    _, volts = samples(time, volts)
+    low, high = check_levels(low, high)
+    check_edge(edge)
+    final = float(volts[-1])
+    if edge == "rise" and final < high:
+        raise MeasureError(f"the waveform ends at {final:.4g} V, short of its stated high level {high:.4g} V")
+    if edge == "fall" and final > low:
+        raise MeasureError(f"the waveform ends at {final:.4g} V, short of its stated low level {low:.4g} V")
+    return final
+
+
 def delay(time, volts_in, volts_out, in_levels, out_levels, in_edge, out_edge):
+    """From the input's 50% point to the output's last 50% crossing, each within its own levels."""
     in_levels = level_pair(in_levels, "in_levels")
     out_levels = level_pair(out_levels, "out_levels")
     try:
@@ -150,15 +188,15 @@ def delay(time, volts_in, volts_out, in_levels, out_levels, in_edge, out_edge):
     except MeasureError as error:
         raise MeasureError(f"input: {error}") from None
     try:
-        end = settle_time(time, volts_out, *out_levels, out_edge)
+        end = output_time(time, volts_out, *out_levels, out_edge)
     except MeasureError as error:
         raise MeasureError(f"output: {error}") from None
 
-    value = end - start
-    if value < NEGATIVE_DELAY_LIMIT:
-        raise MeasureError(f"the output settles {-value * 1e12:.3f} ps before the input crosses "
-                           f"{INPUT_SHARE:.0%}, more than {-NEGATIVE_DELAY_LIMIT * 1e12:g} ps early")
-    return value
+    moved = input_start(time, volts_in, *in_levels, in_edge)
+    if end < moved:
+        raise MeasureError(f"the output crosses {OUTPUT_SHARE:.0%} {(moved - end) * 1e12:.3f} ps before the input "
+                           f"has moved {INPUT_START_SHARE:.0%} of its swing")
+    return end - start
 
 
 def slew(time, volts, low, high, edge):

@@ -7,7 +7,8 @@ import numpy as np
 
 from isofeed.timing import measure, ngspice
 from isofeed.timing.arcs import spec
-from isofeed.timing.deck import LOADS, SLEWS, TIME_STEP, CharacteriseError, Deck, Run, static_power, window
+from isofeed.timing.deck import (LOADS, SLEWS, TIME_STEP, CharacteriseError, Deck, Run, static_power,
+                                 transition_energy, window)
 from isofeed.views import circuits
 
 CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[-1])
@@ -128,6 +129,22 @@ def register_leakage(cell, corner, netlist, folder, pdk_root, vdd):
     return leakage
 
 
+def shared_energies(deck, run, crossings, start, load):
+    """The energy of a clock edge for each output that it switches, crossings giving each one's 50% point.
+    The state after is read from the last fifth of the time after start, since the preamble makes the
+    run's own last fifth reach back over the edge.
+
+    Both outputs of a bit switch in one run, and a power tool adds the energies of the two. So every
+    rising output's load charge comes off the run's energy, and what is left is divided equally
+    between the outputs that switch in the run."""
+    if not crossings:
+        raise CharacteriseError(f"{deck.cell.name}: a clock edge that switches no output has no energy to share")
+    after = static_power(deck, run, since=start)
+    end = run["time"][-1]
+    return {pin: transition_energy(deck, run, start, end, crossing, after, load) / len(crossings)
+            for pin, crossing in crossings.items()}
+
+
 def characterise_register(cell, corner, netlist, folder, pdk_root):
     register = cell.register
     if register.edge != "rise":
@@ -143,11 +160,11 @@ def characterise_register(cell, corner, netlist, folder, pdk_root):
     ones = [tuple(int(index == one) for index in range(count)) for one in range(count)]
 
     # clock to output, one bit moving at a time while the others hold
+    data_at = RegisterDeck.RELEASE + 0.7e-9
     cases = [pair for one in ones for pair in ((zeros, one), (one, zeros))]
     for old, new in cases:
         for i, j in points:
-            grid.add_register(f"clock{new}_{i}_{j}", old, new, RegisterDeck.RELEASE + 0.7e-9, SLEWS[0], SLEWS[i], LOADS[j],
-                              stop_after(SLEWS[i], LOADS[j]))
+            grid.add_register(f"clock{new}_{i}_{j}", old, new, data_at, SLEWS[0], SLEWS[i], LOADS[j], stop_after(SLEWS[i], LOADS[j]))
 
     # input charge on slow edges, with the clock low after a capture of zeros
     for index, bit in enumerate(bits):
@@ -163,29 +180,29 @@ def characterise_register(cell, corner, netlist, folder, pdk_root):
             if (i, j) == (len(SLEWS) - 1, 0):
                 keep = run["time"] >= edge_at - SLEWS[i] / 0.6
                 clock_charges.append(abs(float(np.trapezoid(-run[f"i(v{register.clock})"][keep], run["time"][keep]))) / grid.vdd)
+            # only the measured clock edge, after the preamble's capture and release
+            part = run["time"] > RegisterDeck.RELEASE + 0.2e-9
+            time = run["time"][part]
+            switching = {}
             for index, bit in enumerate(bits):
                 if old[index] == new[index]:
                     continue
                 for pin, value in ((bit.output, new[index]), (bit.inverted, 1 - new[index])):
                     edge = "rise" if value else "fall"
-                    # only the measured clock edge, after the preamble's capture and release
-                    part = run["time"] > RegisterDeck.RELEASE + 0.2e-9
+                    volts = run[f"v({pin})"][part]
                     try:
-                        delay = measure.delay(run["time"][part], run[f"v({register.clock})"][part], run[f"v({pin})"][part],
-                                              (0, grid.vdd), (0, grid.vdd), "rise", edge)
-                        slew = measure.slew(run["time"][part], run[f"v({pin})"][part], 0, grid.vdd, edge)
+                        delay = measure.delay(time, run[f"v({register.clock})"][part], volts, (0, grid.vdd), (0, grid.vdd), "rise", edge)
+                        slew = measure.slew(time, volts, 0, grid.vdd, edge)
+                        switching[pin] = (edge, measure.output_time(time, volts, 0, grid.vdd, edge))
                     except measure.MeasureError as error:
                         raise CharacteriseError(f"{cell.name} at {corner}, {register.clock} to {pin}, {edge}: {error}") from None
-                    power = -grid.vdd * run["i(vvdd)"]
-                    start = edge_at - SLEWS[i] / 1.2
-                    keep = run["time"] >= start
-                    energy = float(np.trapezoid(power[keep], run["time"][keep])) - static_power(grid, run) * (run["time"][-1] - start)
-                    volts = run[f"v({pin})"]
-                    if value:
-                        energy -= LOADS[j] * grid.vdd * (volts[-1] - float(np.interp(start, run["time"], volts)))
                     entry = timing.setdefault(f"{register.clock}>{pin}", {"sense": "non_unate", "type": "rising_edge"})
-                    for kind, number in (("delay", delay), ("slew", slew), ("energy", energy)):
+                    for kind, number in (("delay", delay), ("slew", slew)):
                         entry.setdefault(f"{edge}_{kind}", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = number
+            crossings = {pin: crossing for pin, (_, crossing) in switching.items()}
+            energies = shared_energies(grid, run, crossings, edge_at - SLEWS[i] / 1.2, LOADS[j])
+            for pin, (edge, _) in switching.items():
+                timing[f"{register.clock}>{pin}"].setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energies[pin]
     leakage = register_leakage(cell, corner, netlist, folder, pdk_root, grid.vdd)
     capacitance = {register.clock: max(clock_charges)}
     for bit in bits:

@@ -147,8 +147,8 @@ def library_text(corner, vref, results, areas, descriptions):
   capacitive_load_unit (1, pf);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 90;
-  output_threshold_pct_fall : 10;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
   slew_lower_threshold_pct_rise : 20;
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_rise : 80;

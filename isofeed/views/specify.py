@@ -176,13 +176,17 @@ def edge_data(cell, pins, name, path):
 
 # value choice
 
-def choose(ranges, step, label):
-    """The least multiple of step that lies within every (path, low, high) range."""
+def choose(ranges, step, label, floor=None):
+    """The least multiple of step that lies within every (path, low, high) range, and at or above floor
+    where one is given."""
     low = max(entry[1] for entry in ranges)
     high = min(entry[2] for entry in ranges)
     listed = "; ".join(f"{path} {low_ns} to {high_ns}" for path, low_ns, high_ns in ranges)
     if low > high:
         raise SpecifyError(f"{label}: the ranges do not overlap ({listed} ns)")
+    if floor is not None and floor > high:
+        raise SpecifyError(f"{label}: no value at or above {floor} ns lies within {listed} ns")
+    low = low if floor is None else max(low, floor)
     value = (low / step).to_integral_value(rounding=ROUND_CEILING) * step
     if value > high:
         raise SpecifyError(f"{label}: the ranges overlap from {low} to {high} ns, with no multiple of {step} ns")
@@ -243,10 +247,25 @@ def block(cell, arcs_by_path, step, unit):
                 raise SpecifyError(f"{cell}: {path} and {first_path} differ in the tables of "
                                    f"{arc.related} -> {arc.pin} {arc.kind}")
 
+    def shown(number):
+        text = f"{number / unit:f}"
+        return text.rstrip("0").rstrip(".") if "." in text else text
+
     def value(arc, kinds, label):
         ranges = [(path, *merged(arcs[arc], kinds)) for path, arcs in arcs_by_path.items()]
-        text = f"{choose(ranges, step, label) / unit:f}"
-        return text.rstrip("0").rstrip(".") if "." in text else text
+        return shown(choose(ranges, step, label))
+
+    def corners(arc, kinds, label):
+        """A delay of one library, or typical:typical:slow from the first and the last library, each
+        within its own library's tables, since a delay at the typical corner and one at the slow corner
+        need not share any value. A Liberty delay from 50% to 50% can be negative on a slow input, and
+        a path delay cannot, so each is the least that is not negative."""
+        paths = list(arcs_by_path)
+        if len(paths) > 2:
+            raise SpecifyError(f"{cell}: {len(paths)} libraries; a delay takes a typical and a slow one")
+        found = [shown(choose([(path, *merged(arcs_by_path[path][arc], kinds))], step, label, floor=Decimal(0)))
+                 for path in paths]
+        return found[0] if len(found) == 1 else f"{found[0]}:{found[0]}:{found[1]}"
 
     paths, checks = [], []
     for arc in first:
@@ -263,9 +282,10 @@ def block(cell, arcs_by_path, step, unit):
         # A delay arc with one table gets one value for both edges.
         tables = [kind for kind in DELAY_TABLES if kind in first[arc]]
         if tables == list(DELAY_TABLES):
-            delay = f"({value(arc, ('cell_rise',), label + ' rise')}, {value(arc, ('cell_fall',), label + ' fall')})"
+            delay = f"({corners(arc, ('cell_rise',), label + ' rise')}, {corners(arc, ('cell_fall',), label + ' fall')})"
         else:
-            delay = value(arc, tuple(tables), f"{label} {tables[0]}")
+            delay = corners(arc, tuple(tables), f"{label} {tables[0]}")
+            delay = f"({delay})" if ":" in delay else delay
         edge = DELAYS[arc.kind]
         if edge is None:
             paths.append(f"    ({arc.related} => {arc.pin}) = {delay};")
@@ -393,9 +413,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write the port declarations of the Verilog models "
                                      "from the cell descriptions and their specify blocks from Liberty.")
     parser.add_argument("--cells", nargs="+", help="default the cells of the library")
-    parser.add_argument("--liberty", nargs="+", default=list(LIBRARIES), help="libraries at Vref = 0, for NAME.v")
+    parser.add_argument("--liberty", nargs="+", default=list(LIBRARIES),
+                        help="libraries at Vref = 0, for NAME.v, the typical corner first and the slow one last")
     parser.add_argument("--half-liberty", nargs="*", default=list(HALF_LIBRARIES),
-                        help="libraries at Vref = VDD/2, for the FTL cells' NAME_half.v; none given writes none")
+                        help="libraries at Vref = VDD/2, for the FTL cells' NAME_half.v, in the same order; none given writes none")
     parser.add_argument("--models", default="cells", help="folder of the cells' NAME/cell.toml and NAME/NAME.v")
     parser.add_argument("--check", action="store_true", help="write nothing; fail when a model differs")
     args = parser.parse_args(argv)

@@ -56,8 +56,8 @@ Each configuration includes a locked limits file of the same name (`signoff/isof
 | cell | function | sites | width | area | against the kit |
 |---|---|---|---|---|---|
 | `ftl_hs_carry` | `CON = !MAJ(A, B, CI)` in evaluation | 13 | 6.24 um | 23.59 um2 |  |
-| `ftl_hs_sum_even` | `S = A ^ B ^ CI`, with `CON = !MAJ(A, B, CI)` | 22 | 10.56 um | 39.92 um2 |  |
-| `ftl_hs_sum_odd` | `S = A ^ B ^ !CIN`, with `CO = MAJ(A, B, !CIN)` | 22 | 10.56 um | 39.92 um2 |  |
+| `ftl_hs_sum_even` | `S = A ^ B ^ CI`, with `MAJN = !MAJ(A, B, CI)` | 15 | 7.20 um | 27.22 um2 |  |
+| `ftl_hs_sum_odd` | `S = AN ^ BN ^ !CIN`, with `MAJN = !MAJ(AN, BN, CIN)` | 15 | 7.20 um | 27.22 um2 |  |
 | `mirror_adder` | `S = A ^ B ^ CI`, `CO = MAJ(A, B, CI)`, static | 19 | 9.12 um | 34.47 um2 | 0.68 of the kit's full adder, 50.80 um2 |
 | `ms_reg2` | two positive-edge master-slave bits, `Q` and `QN` | 32 | 15.36 um | 58.06 um2 | 0.55 per bit of `sg13g2_dfrbp_1`, 52.62 um2 |
 <!-- /cells -->
@@ -106,35 +106,47 @@ Every slice width is a whole number of sites. The Vref track is a pin of its own
 ## Bit pitch
 
 <!-- pitch -->
-The drawn HS bit pitch is 35 sites, 16.80 um. It is the width of the carry slice plus that of the wider sum slice. It is 3 sites over the limit of 32 sites, and the limit stands open in signoff/pending.
+The drawn HS bit pitch is 28 sites, 13.44 um. It is the width of the carry slice plus that of the wider sum slice.
 <!-- /pitch -->
+
+## Static current
+
+<!-- static -->
+| cell | `isofeed_tt_vref0.lib` (uA) | `isofeed_ss_vref0.lib` (uA) |
+|---|---|---|
+| `ftl_hs_carry` | 104.1 | 59.3 |
+| `ftl_hs_sum_even` | 46.3 | 24.3 |
+| `ftl_hs_sum_odd` | 46.3 | 24.3 |
+
+Each figure is the largest supply current of the slice over its input states while it evaluates at Vref = 0, from `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib`, which the CI run rebuilds and sign-off's `rebuilt` check compares with the committed ones.
+<!-- /static -->
 
 ## Timing views
 
-Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.timing.characterise` and `python3 -m isofeed.views.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold them at Vref = VDD/2. The static cells have no Vref pin, so both pairs give them the same tables, and both configurations list all five cells because the routed block holds them all. Delays run from the input's 50% point to the output's last entry into the band within 10% of its final level, so the libraries state their output thresholds as 90% rising and 10% falling. Slews run from 20% to 80%, and the delay and slew tables take three input slews by three loads.
+Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.timing.characterise` and `python3 -m isofeed.views.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold them at Vref = VDD/2. The static cells have no Vref pin, so both pairs give them the same tables, and both configurations list all five cells because the routed block holds them all. The libraries use the kit's thresholds, so that STA reads them beside the kit's cells. Delays run from the input's 50% point to the output's 50% point, and slews from 20% to 80%. A pin with a stated swing has these points taken within that swing, as sign-off's `levels` take them. The delay and slew tables take three input slews by three loads. The band within 10% of a node's final level stays the measure of chain delays, yield samples and loop scores, whose nodes wait near their switching threshold.
 
 | item | definition |
 |---|---|
 | side state | each delay is that of the slowest side state, found at the middle of the grid among every state that moves the output, with every state within 15% of it carried through the grid |
-| reduced swing | `CON` of the carry is measured on the levels it settles to, and the sum slices' `CI`, `CON`, `CIN` and `CO` are driven from 0.35 V to VDD |
+| reduced swing | `CON` of the carry is measured within its stated swing, 0.35 V to VDD - 0.05 V, and the sum slices' `CI`, `CIN` and `MAJN` are driven from 0.35 V to VDD |
 | Vref = VDD/2 | the reset level is no logic value, so the library leaves `CLK` out of the function, its arcs hold while `CLK` is low, and the slices are measured along the walk of inputs that the sign-off's vectors take; these cells' Verilog at this Vref is `cells/NAME/NAME_half.v`, which reads x in reset |
 | `ms_reg2` | clock-to-output arcs on the rising edge of `CK`, setup and hold of `D0` by bisection to 3 ps on two by two tables of clock and data slew, taken for `D1` as well since both bits are drawn alike |
-| energy | supply energy beyond the static power before and after the edge and beyond the charge that reaches the load of a rising output |
+| energy | the supply energy from the start of the input's edge, less the static power of the state after from the output's 50% point and the charge into a rising output's load. The static power of the state before is not taken off within the edge, because an HS gate's load current turns into the current that charges its rising node, and taking it off would count that current twice and leave negative entries. A power tool that changes the leakage state at the input's 50% point therefore also counts that state's static power over the first half of the input's edge. An edge that switches several outputs gives each of them an equal part |
 
-`python3 -m isofeed.views.specify` writes each Verilog model's specify block from these libraries.
+`python3 -m isofeed.views.specify` writes each Verilog model's ports from the cell's description and its specify block from these libraries. Every FTL model has a `VREF` port, which its logic does not read, so that a block simulated with the models has every port of the layout.
 
 ## Delay against the kit
 
-`python3 -m isofeed.reports.kit_delay` reads these delays from `lib/isofeed_tt_vref0.lib` at 0.1 ns input slew and 8 fF load, and the kit's from OpenSTA on a full adder that Yosys maps onto `sg13g2_stdcell`; `doc/kit_delay.md` gives the commands. The kit's library measures to 50% of the output edge and this one to 90% or 10%, so the table favours the kit and is no like-for-like measure.
+`python3 -m isofeed.reports.kit_delay` reads these delays from `lib/isofeed_tt_vref0.lib` at 0.1 ns input slew and 8 fF load, and the kit's from OpenSTA on a full adder that Yosys maps onto `sg13g2_stdcell`; `doc/kit_delay.md` gives the commands. Both libraries measure a delay from 50% of the input to 50% of the output, with a reduced-swing pin's points taken within its stated swing, so the table compares like with like. The report stops when the two libraries' thresholds differ.
 
 <!-- delay -->
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
 |---|---|---|---|---|---|---|---|
-| `ftl_hs_carry` CI to CON | 0.179 | 0.351 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
-| `ftl_hs_sum_even` CI to S | 0.419 | 0.222 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
-| `ftl_hs_sum_odd` CIN to S | 0.220 | 0.369 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
-| `mirror_adder` CI to CO | 0.203 | 0.223 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
-| `mirror_adder` CI to S | 0.295 | 0.270 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_carry` CI to CON | 0.062 | 0.137 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_sum_even` CI to S | 0.256 | 0.246 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_sum_odd` CIN to S | 0.258 | 0.283 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `mirror_adder` CI to CO | 0.160 | 0.184 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `mirror_adder` CI to S | 0.254 | 0.238 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 <!-- /delay -->
 
 ## Routed block

@@ -10,11 +10,11 @@ The kit's output slew is the slew that OpenSTA carries at the output port. It is
 
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
 |---|---|---|---|---|---|---|---|
-| `ftl_hs_carry` CI to CON | 0.179 | 0.351 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
-| `ftl_hs_sum_even` CI to S | 0.419 | 0.222 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
-| `ftl_hs_sum_odd` CIN to S | 0.220 | 0.369 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
-| `mirror_adder` CI to CO | 0.203 | 0.223 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
-| `mirror_adder` CI to S | 0.295 | 0.270 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_carry` CI to CON | 0.062 | 0.137 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_sum_even` CI to S | 0.256 | 0.246 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_sum_odd` CIN to S | 0.258 | 0.283 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `mirror_adder` CI to CO | 0.160 | 0.184 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `mirror_adder` CI to S | 0.254 | 0.238 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 
 `CON` of `ftl_hs_carry` is the complement of the carry, so its rising edge is the same logic event as a falling edge on the kit's CO.
 
@@ -22,14 +22,18 @@ The kit's output slew is the slew that OpenSTA carries at the output port. It is
 
 | library | input, rise and fall | output, rise | output, fall | slew, rise | slew, fall |
 |---|---|---|---|---|---|
-| `lib/isofeed_tt_vref0.lib` | 50%, 50% | 90% | 10% | 20% to 80% | 20% to 80% |
+| `lib/isofeed_tt_vref0.lib` | 50%, 50% | 50% | 50% | 20% to 80% | 20% to 80% |
 | kit, `sg13g2_stdcell_typ_1p20V_25C.lib` | 50%, 50% | 50% | 50% | 20% to 80% | 20% to 80% |
 
-The two libraries measure delay to different points of the output edge. The project's delays end at 90% of a rising output and 10% of a falling one, at the output's last entry into the band within 10% of its final level, because FTL nodes wait near their switching threshold. The kit's end at 50% rising and 50% falling. The kit's figures therefore stop at an earlier point of the edge, and the comparison favours the kit.
+The project's library and the kit's state the same thresholds, so both sides of the delay table are measured alike. Each delay runs from 50% of the input to 50% of the output, and each slew from 20% to 80% of the edge.
 
-This is not a like-for-like measure, and no figure here converts one threshold to the other. What it does show is a bound: where an Isofeed delay is below the kit's, the Isofeed cell is the faster on that path even though it is measured to the later point; where it is above, the table does not say which is faster. The kit's output slews show how much of the kit's edge remains after its 50% point.
+Some of the Isofeed pins have a reduced swing, which the cells' descriptions (`cells/NAME/cell.toml`) state. On these pins the project's thresholds are taken within the stated swing, as sign-off's `levels` take them, rather than between the rails. The kit's pins swing from rail to rail.
 
-Some of the Isofeed pins have a reduced swing in the characterisation, as the cells' descriptions (`cells/NAME/cell.toml`) state: `CON` of `ftl_hs_carry` swings from 0.35 V to VDD - 0.05 V; `CI` of `ftl_hs_sum_even` swings from 0.35 V to VDD; `CIN` of `ftl_hs_sum_odd` swings from 0.35 V to VDD. A reduced-swing output is measured on the levels it settles to. The kit's pins swing from rail to rail.
+| cell | pin | stated swing |
+|---|---|---|
+| `ftl_hs_carry` | `CON` | 0.35 V to VDD - 0.05 V |
+| `ftl_hs_sum_even` | `CI` | 0.35 V to VDD |
+| `ftl_hs_sum_odd` | `CIN` | 0.35 V to VDD |
 
 ## Kit paths
 
