@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, and rows 34 and 35 from moving every cell into one description. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, and rows 45 and 46 from the review of the slice and view changes in the design review of the architecture. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - At the slow corner a node waits above VDD/2, so it crosses VDD/2 long before it reaches its level.
      - high
      - A node counts as evaluated at its last entry into the band around its final level, for every delay, yield sample and loop score (see Clocking).
-     - ``tests/test_measure.py`` on waveforms of both edges, among them one that waits above VDD/2 and one that ends just outside the band, and sign-off ``arcs`` on every table of the libraries, whose output thresholds are 90% and 10%.
+     - ``tests/test_measure.py`` on waveforms of both edges, among them one that waits above VDD/2 and one that ends just outside the band. The Liberty libraries no longer use the band, since they are read beside the kit's cells (row 39).
    * - 5
      - At Vref = VDD/2 the HS nodes were not held at Vref during reset.
      - Without a footer, a generate bit holds its node near VSS against the reset gate and draws static current from Vref.
@@ -138,8 +138,8 @@ This table holds every finding against the Isofeed architecture with its fix and
      - The HS carry and sum pair cannot be drawn in 32 sites.
      - Under the slice template every NMOS device lies in one row between y = 0.48 and 1.44 um. The odd sum form has 16 NMOS gates that need at least four diffusion strips, which is 9.80 um or 21 sites at the closest contacted spacing, and the carry has 11 gates, at least 5.32 um or 12 sites (both computed from the kit's rules for contacts, gates and diffusion spacing). The drawn pair is 13 + 22 = 35 sites.
      - high
-     - None yet. The limit can be met only by fewer devices in the sum slice, a second NMOS row, or a wider limit, and each is a change to the plan. The drawn pitch is stated in the README.
-     - Pending as ``plan:pitch:hs_pair``, and listed as the expected failure ``test_drawn_pitch_within_limit``.
+     - The sum slices lost their operand buffers (row 36), which leaves 11 NMOS gates in the odd form. Both sum forms are 15 sites and the carry 13, so the pair is 28 sites. The drawn pitch is stated in the README.
+     - ``test_drawn_pitch_within_limit``, and sign-off ``drc``, ``lvs`` and ``abutment`` on the redrawn slices.
    * - 22
      - The plan's NMOS finger of 0.99 um does not fit the row.
      - The kit's rule pSD.j, with the pSD band over the substrate tap, keeps an NMOS gate 0.33 um above the tap's Activ, so the finger runs from 0.48 to at most 1.44 um.
@@ -156,7 +156,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - The sum gate's series branch could not pull its node low at the slow corner.
      - Three block devices and the footer in series against a 0.50 um load left the sum node at 0.56 V for A = B = CI = 1 on the schematic at the slow corner, and the even form's output read 0.43 V where 1 was due.
      - high
-     - The sum slices' load is 0.40 um, which brings that node to 0.34 V on the schematic. The carry keeps its 0.50 um load, with two devices in each branch.
+     - The sum slices' load was made 0.40 um, which brought that node to 0.34 V on the schematic. The carry keeps its 0.50 um load, with two devices in each branch. Row 37 later sized the sum gate apart, with a 0.60 um block under a 0.20 um load.
      - Sign-off ``logic`` of both sum forms at tt and ss, with the carry inputs driven at the carry's stated low level of 0.35 V.
 
    * - 25
@@ -228,4 +228,72 @@ This table holds every finding against the Isofeed architecture with its fix and
      - One runner, ``isofeed/timing/ngspice.py``, holds the model setup and one pattern that is the union of the three, and every caller uses it.
      - ``test_error_line_matches_no_line_of_a_full_characterisation``, on the distinct lines of the 60 logs of a full characterisation, and ``test_error_line_matches_ngspice_failures``.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, and rows 34 and 35 by the project's tests. Row 21 is an open miss. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+   * - 36
+     - The sum slices buffered their operands, and the odd form's second buffer inverters drove no gate.
+     - In ``ftl_hs_sum_odd`` of commit aa5db75 the inverters that drive ``ab`` and ``bb`` load nothing, while the odd carry slice of the routed block already takes ``QN`` from the register. The bound of 21 sites in row 21 counted these devices.
+     - medium
+     - No slice buffers its operands. An even bit takes ``Q`` of the operand registers and an odd bit ``QN``, at its carry slice and its sum slice alike, and the odd form's operand pins are ``AN`` and ``BN``. The block's Verilog takes ``QN`` for bit 1.
+     - Sign-off ``lvs`` and ``logic`` of both sum forms at tt and ss, ``test_block_adds_its_operands`` on the block in Icarus Verilog, and ``test_drawn_pitch_within_limit``.
+   * - 37
+     - The sum gate was sized like the carry although it is off the carry path.
+     - At tt and Vref = 0 on commit aa5db75 each sum slice drew about 80 uA while its node was low, against about 100 uA for a carry slice, so the sums carried about 44% of a chain's static current. The sum's ``CI`` and own-carry pins loaded the carry node with about 7.9 fF, against 3.1 fF for the next carry's ``CI``.
+     - medium
+     - The sum gate has a 0.60 um block under a 0.20 um load, chosen from a sweep of both forms at ss as the narrowest load and then the block of shortest delay. The load's drain and source are drawn taller than its gate to hold their contacts.
+     - The sweep in the HS slices document, section Sum gate, and the README's static current table, which comes from the libraries that CI rebuilds. Sign-off ``logic`` and ``arcs`` of both sum forms at tt and ss.
+   * - 38
+     - The reset PMOS was 0.50 um under an empty part of the PMOS row.
+     - At Vref = VDD/2 the reset levels of the CI run on commit 75d54af were 14.09 mV for the carry, 20.60 mV for the even sum and 17.48 mV for the odd sum, against the limit of 30 mV.
+     - medium
+     - The reset PMOS is 0.90 um in all three slices, the widest single finger whose gate contact fits on the ``NCLK`` track. ``signoff run signoff/isofeed_half.toml --only spec`` on commit 4a5b8af gave 10.82, 11.52 and 9.73 mV.
+     - The rows ``ftl_hs_carry_reset_level``, ``ftl_hs_sum_even_reset_level`` and ``ftl_hs_sum_odd_reset_level`` in both configurations, with the figures before and after in the HS slices document.
+   * - 39
+     - The libraries measured outputs at 90% rising and 10% falling, while the kit's cells use 50%.
+     - A path through an Isofeed cell and a kit cell counts the tail of an edge twice, and a hold path looks slower than it is. The README's table against the kit could only bound the comparison.
+     - high
+     - Delays run from the input's 50% point to the output's 50% point and slews from 20% to 80%, and the headers say so. The kit delay report stops when the two libraries' thresholds differ.
+     - Sign-off ``arcs`` at tt and ss in both configurations, ``compare-delay-check`` in ``make check``, and the threshold tests of ``tests/test_kit_delay.py``.
+   * - 40
+     - Most energy entries that an HS output drew were negative.
+     - 81 of the 432 energy entries of ``lib/isofeed_tt_vref0.lib`` on commit aa5db75 were negative, because the static power of the state after was taken off from the input's 50% point. Switching from the state before to the state after at the output's 50% point, as the plan first read, still left 17 of the 72 entries of the carry of commit aa5db75 at tt negative, down to -20.8 fJ, all on a rising ``CON`` at 8 and 30 fF.
+     - medium
+     - The static power switches from the state before to the state after at the output's 50% point, and the energy up to that point is never taken below nothing. The static current of the state before stops once the FTL node has moved, which on a sum slice comes well before its output inverter crosses, and while it flows it may be charging a rising output.
+     - ``test_committed_library_has_no_negative_energy`` on every committed library, the hand-worked cases of ``tests/test_energy.py``, and ``test_carry_energy_agrees_with_a_hand_integration``, which compares both edges of the carry with a transient that ngspice integrates itself. Sign-off's ``arcs`` gives the carry's ``CI`` arcs a smaller energy by its own accounting of leakage, and those two items stand in ``signoff/pending`` with the reason.
+   * - 41
+     - ``ms_reg2`` gave each clock edge's whole energy to both outputs that it switched.
+     - A power tool adds the ``Q0`` rise and the ``QN0`` fall of one edge, so it counted that edge twice, and ``Q0``'s energy also held the charge into ``QN0``'s load. The mirror adder did the same where one input edge switches ``S`` and ``CO``.
+     - medium
+     - Every rising output's load charge comes off the run, and the rest is divided equally between the outputs that switch in it, in the register and in every combinational cell.
+     - ``test_register_outputs_share_their_run``, ``test_register_share_follows_each_output_crossing`` and ``test_outputs_of_one_edge_share_its_energy``.
+   * - 42
+     - The Verilog models had no ``VREF`` port.
+     - ``flow/block/block.v`` connects ``VREF`` on every FTL slice, so it did not elaborate in Icarus Verilog or under ``yosys hierarchy -check`` with the models.
+     - high
+     - The specify writer writes each model's ports from the cell's description, with ``VREF`` in every FTL model at both Vref values.
+     - ``test_block_elaborates_in_icarus``, ``test_block_passes_the_hierarchy_check_in_yosys``, ``test_block_adds_its_operands``, and the garbled-model cases of ``tests/test_block_verilog.py``.
+   * - 43
+     - The sum slices' own-carry inputs were named ``CON`` and ``CO``, which read as outputs.
+     - A user wiring a sum slice met two output names among its inputs, one of them the same name as the carry slice's output.
+     - low
+     - Both forms call the input ``MAJN``, the inverted majority of the slice's other three inputs.
+     - The descriptions, and sign-off ``lvs`` port order of both sum forms.
+   * - 44
+     - With the kit's thresholds some delays became negative and the typical and slow tables no longer shared a value.
+     - The carry's ``CI`` to ``CON`` rise at a 400 ps input slew crosses 50% about 95 ps before its input at tt, beyond the characteriser's floor of -1 ps, and the odd sum's ``AN`` to ``S`` rise spans 0.19 to 0.31 ns at tt and 0.34 to 0.52 ns at ss, so no single specify delay lay within both.
+     - medium
+     - A delay fails only when the output crosses before its input has moved a tenth of its swing. Each specify delay is written as typical:typical:slow, each the least value that is not negative within its own library's tables.
+     - ``test_negative_delay_is_allowed_once_the_input_has_moved_a_tenth``, ``test_typical_and_slow_tables_need_not_overlap``, ``test_negative_delays_give_the_least_that_is_not_negative``, ``test_iverilog_applies_the_written_delays`` at typical and slow delays, and sign-off ``liberty``.
+
+   * - 45
+     - The kit's 20% to 80% slew points cannot be measured on a raw HS node.
+     - Carry ``CI`` to ``CON`` falling with ``A = 1`` and ``B = 0``: ``CON`` settles at 0.31 V at tt, above the 20% point of 0.24 V, so neither its falling nor its rising slew exists. The characteriser of commit aa5db75 timed it to its settled band instead, 0.398 V for 10%, which a tool reads as 0.12 V.
+     - high
+     - A pin with a stated swing has its 50%, 20% and 80% points taken within that swing, as sign-off's ``levels`` take them, and an output that does not pass its stated level fails.
+     - ``test_recorded_edge_is_measured_within_the_stated_swing``, ``test_recorded_edge_has_no_slew_on_the_full_swing`` and ``test_recorded_edge_must_pass_the_stated_low_level`` on a recorded ``CON`` edge, and sign-off ``arcs`` on the carry at tt and ss.
+   * - 46
+     - The odd sum's own-carry relation was left in true-operand terms after its pins took inverted operands.
+     - Operands a = b = 1 with carry in 0 arrive as ``AN = BN = 0`` and ``CIN = 1``. The chain gives a carry out of 1, the old relation gave 0, so ``legal`` would drive a vector that no chain makes.
+     - medium
+     - ``S = AN ^ BN ^ !CIN`` and ``MAJN = !MAJ(AN, BN, CIN)``, the bit's true carry out.
+     - ``test_odd_own_carry_is_the_true_carry_of_inverted_operands``, ``test_sum_functions_add``, and sign-off ``logic`` of ``ftl_hs_sum_odd`` at tt and ss. The chain's logic is pending as ``plan:chain:ftl_hs_rca8``.
+
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, and rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

@@ -143,30 +143,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.131099, 0.205061, 0.434802", \
-          "0.108371, 0.18148, 0.410754", \
-          "0.0314042, 0.104896, 0.334374" \
+          "0.114691, 0.176663, 0.368825", \
+          "0.0918472, 0.153118, 0.344833", \
+          "0.010509, 0.0739958, 0.265343" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0939668, 0.16247, 0.377735", \
-          "0.0976503, 0.162337, 0.377525", \
-          "0.117992, 0.17784, 0.385683" \
+          "0.123357, 0.211911, 0.48986", \
+          "0.133291, 0.216505, 0.489627", \
+          "0.169165, 0.244675, 0.505765" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.11344, 0.1808, 0.388307", \
-          "0.146317, 0.212169, 0.419352", \
-          "0.301897, 0.357916, 0.547189" \
+          "0.115357, 0.184115, 0.395125", \
+          "0.148137, 0.215493, 0.426779", \
+          "0.304443, 0.361267, 0.555091" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.1677, 0.29092, 0.660928", \
-          "0.166615, 0.290131, 0.660632", \
-          "0.22104, 0.317458, 0.661009" \
+          "0.221034, 0.362789, 0.796028", \
+          "0.21995, 0.362081, 0.797652", \
+          "0.285076, 0.399006, 0.803878" \
           );
         }
       }
@@ -176,30 +176,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.13263, 0.206646, 0.436429", \
-          "0.10985, 0.182976, 0.412328", \
-          "0.0320309, 0.105728, 0.335917" \
+          "0.116218, 0.178245, 0.37045", \
+          "0.0933213, 0.15461, 0.346403", \
+          "0.0111024, 0.0747441, 0.266728" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0939982, 0.162444, 0.3777", \
-          "0.0975851, 0.162318, 0.377504", \
-          "0.118266, 0.178451, 0.386151" \
+          "0.123396, 0.211891, 0.489833", \
+          "0.133709, 0.216527, 0.489612", \
+          "0.169455, 0.245333, 0.506489" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.11407, 0.18161, 0.389347", \
-          "0.14679, 0.212822, 0.420266", \
-          "0.302532, 0.358523, 0.547892" \
+          "0.115977, 0.184948, 0.396167", \
+          "0.148625, 0.216136, 0.427679", \
+          "0.305084, 0.361884, 0.555797" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.167775, 0.290987, 0.661066", \
-          "0.166663, 0.290214, 0.660762", \
-          "0.221205, 0.317586, 0.6611" \
+          "0.221157, 0.362949, 0.796161", \
+          "0.220085, 0.362273, 0.797819", \
+          "0.28534, 0.399224, 0.80401" \
           );
         }
       }
@@ -209,30 +209,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0895305, 0.14493, 0.317832", \
-          "0.0586495, 0.11545, 0.287501", \
-          "-0.063667, 0.000259251, 0.174869" \
+          "0.0883682, 0.142885, 0.313117", \
+          "0.0573423, 0.113436, 0.282812", \
+          "-0.0654666, -0.00215746, 0.170036" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0937561, 0.162281, 0.377388", \
-          "0.101919, 0.166373, 0.377412", \
-          "0.147539, 0.198187, 0.391523" \
+          "0.111135, 0.192179, 0.446687", \
+          "0.120776, 0.197786, 0.446716", \
+          "0.177579, 0.238148, 0.466108" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0989414, 0.164825, 0.370809", \
-          "0.134492, 0.198028, 0.402753", \
-          "0.307151, 0.357827, 0.541302" \
+          "0.100771, 0.168125, 0.377691", \
+          "0.136332, 0.201393, 0.410188", \
+          "0.309618, 0.361175, 0.549181" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.166796, 0.290332, 0.660725", \
-          "0.166068, 0.28949, 0.660393", \
-          "0.228408, 0.321877, 0.660999" \
+          "0.220022, 0.362209, 0.795944", \
+          "0.220393, 0.361422, 0.797506", \
+          "0.296175, 0.406778, 0.804886" \
           );
         }
       }
@@ -242,30 +242,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.16148, 0.252001, 0.534462", \
-          "0.198545, 0.289198, 0.571952", \
-          "0.339728, 0.430032, 0.712373" \
+          "0.129217, 0.197522, 0.410308", \
+          "0.166289, 0.234722, 0.447809", \
+          "0.305698, 0.375565, 0.588253" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0981, 0.166643, 0.382071", \
-          "0.0981021, 0.166648, 0.38206", \
-          "0.101741, 0.166649, 0.382055" \
+          "0.145495, 0.241714, 0.543343", \
+          "0.145514, 0.241728, 0.543365", \
+          "0.181112, 0.257647, 0.543425" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.027177, 0.0397748, 0.0799296", \
-          "0.0628357, 0.0791264, 0.11887", \
-          "0.129428, 0.172056, 0.252353" \
+          "0.0359868, 0.0551465, 0.116163", \
+          "0.0749148, 0.0949125, 0.155136", \
+          "0.160209, 0.208551, 0.301141" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.022275, 0.0387988, 0.0913927", \
-          "0.0373646, 0.0473639, 0.0920508", \
-          "0.0979996, 0.11617, 0.152084" \
+          "0.0513168, 0.0760734, 0.176589", \
+          "0.0647299, 0.0825658, 0.176745", \
+          "0.149966, 0.170367, 0.227802" \
           );
         }
       }
@@ -273,16 +273,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0113004, 0.0113484, 0.011378", \
-          "0.0139909, 0.0140226, 0.0140693", \
-          "0.0257384, 0.025386, 0.0249035" \
+          "0.00407473, 0.00405345, 0.00401139", \
+          "0.00409151, 0.00405381, 0.00402644", \
+          "0.00544497, 0.00485574, 0.00424473" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00113801, 0.00257337, 0.00685691", \
-          "0.00117565, 0.0024878, 0.00668635", \
-          "0.00452748, 0.00496016, 0.00766472" \
+          "0.00125438, 0.00277463, 0.00727044", \
+          "0.00128607, 0.00268953, 0.00713699", \
+          "0.00468165, 0.00516323, 0.00814416" \
           );
         }
       }
@@ -290,16 +290,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0118349, 0.0118857, 0.0119171", \
-          "0.0145162, 0.0145523, 0.0146043", \
-          "0.0262558, 0.0259062, 0.0254299" \
+          "0.00407329, 0.00405236, 0.00401035", \
+          "0.00408853, 0.00405319, 0.00402584", \
+          "0.00569926, 0.00506228, 0.00429504" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000651207, 0.00210123, 0.0064028", \
-          "0.000676338, 0.0020025, 0.00622201", \
-          "0.00403878, 0.00447013, 0.00718287" \
+          "0.000767027, 0.00230388, 0.00681643", \
+          "0.000787653, 0.00220366, 0.0066718", \
+          "0.00419334, 0.00467379, 0.00766247" \
           );
         }
       }
@@ -307,16 +307,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0093956, 0.00940909, 0.00941517", \
-          "0.01163, 0.0116234, 0.0116213", \
-          "0.0205365, 0.020301, 0.0200257" \
+          "0.00341881, 0.00339815, 0.00336261", \
+          "0.00365953, 0.003406, 0.00338067", \
+          "0.0054332, 0.00451811, 0.00377322" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000906686, 0.00222728, 0.00638812", \
-          "0.00118769, 0.00232613, 0.00633188", \
-          "0.00544048, 0.00554645, 0.00786076" \
+          "0.00101776, 0.00242762, 0.0068055", \
+          "0.00129927, 0.00253036, 0.00678301", \
+          "0.00558977, 0.00574925, 0.00833875" \
           );
         }
       }
@@ -324,16 +324,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.01153, 0.0115542, 0.0115549", \
-          "0.0114864, 0.0115179, 0.0115587", \
-          "0.0115515, 0.0115504, 0.0115723" \
+          "0.0115271, 0.01155, 0.0115462", \
+          "0.0114841, 0.0115145, 0.0115524", \
+          "0.0115499, 0.0115483, 0.0115684" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000470092, 0.000474413, 0.000477813", \
-          "0.000442964, 0.000456235, 0.000469015", \
-          "0.000528093, 0.000507824, 0.000493968" \
+          "0.000471822, 0.000474348, 0.00047862", \
+          "0.000444554, 0.000456068, 0.000469882", \
+          "0.000528638, 0.000508431, 0.000494411" \
           );
         }
       }
@@ -606,16 +606,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00766163, 0.0104587, 0.0163531", \
-          "0.00771328, 0.0105094, 0.0164047", \
-          "0.0087667, 0.0115251, 0.0174131" \
+          "0.00757498, 0.0103424, 0.0161739", \
+          "0.00759857, 0.0103651, 0.0161974", \
+          "0.00854724, 0.0112761, 0.0171012" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00899571, 0.00909011, 0.00925633", \
-          "0.0101043, 0.0101822, 0.0103362", \
-          "0.016432, 0.0164776, 0.0166229" \
+          "0.00239054, 0.00146968, 0.000897469", \
+          "0.00241547, 0.00148251, 0.000900281", \
+          "0.00241396, 0.00145723, 0.000886693" \
           );
         }
       }
@@ -623,16 +623,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00750639, 0.0103039, 0.0161976", \
-          "0.00758713, 0.0103816, 0.016276", \
-          "0.00900329, 0.011754, 0.0176342" \
+          "0.00742156, 0.0101894, 0.0160202", \
+          "0.00747445, 0.0102392, 0.0160707", \
+          "0.0087808, 0.0115019, 0.0173193" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00946113, 0.00956754, 0.00975698", \
-          "0.0105944, 0.0106778, 0.01085", \
-          "0.0162628, 0.0163141, 0.0164733" \
+          "0.0024261, 0.00150499, 0.000933627", \
+          "0.00246921, 0.00152924, 0.000941119", \
+          "0.00248565, 0.00153872, 0.000951406" \
           );
         }
       }
@@ -640,16 +640,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00767934, 0.0104798, 0.0163758", \
-          "0.00801274, 0.0108001, 0.0166925", \
-          "0.0112988, 0.0140121, 0.0198635" \
+          "0.00751616, 0.0102583, 0.0160306", \
+          "0.00780217, 0.0105313, 0.0163", \
+          "0.0108832, 0.0135385, 0.0192663" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0100521, 0.0101631, 0.0103596", \
-          "0.0115481, 0.0116365, 0.0118083", \
-          "0.0185428, 0.0185753, 0.0186974" \
+          "0.00241108, 0.00149506, 0.00092625", \
+          "0.00242932, 0.0014996, 0.000922106", \
+          "0.00255751, 0.0015438, 0.000915721" \
           );
         }
       }
@@ -657,16 +657,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00350652, 0.00363832, 0.00368123", \
-          "0.00344792, 0.00358649, 0.00366329", \
-          "0.00349162, 0.00359094, 0.00369577" \
+          "0.0034829, 0.00360309, 0.00361488", \
+          "0.00339475, 0.00352156, 0.00356711", \
+          "0.0033426, 0.00342722, 0.00350042" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00914902, 0.00925948, 0.00948097", \
-          "0.00913785, 0.00923307, 0.00944279", \
-          "0.00917755, 0.0092507, 0.00942627" \
+          "0.00914892, 0.00925935, 0.00948077", \
+          "0.00913771, 0.0092329, 0.00944256", \
+          "0.00917729, 0.00925041, 0.00942592" \
           );
         }
       }
@@ -674,16 +674,16 @@ library (isofeed_ss_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00668427, 0.00893844, 0.0135356", \
-          "0.00711868, 0.00934846, 0.0139532", \
-          "0.0105734, 0.0128118, 0.0174099" \
+          "0.00662959, 0.00886102, 0.01341", \
+          "0.00703844, 0.00924553, 0.013802", \
+          "0.0103908, 0.0126055, 0.0171553" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00784763, 0.00795098, 0.00813383", \
-          "0.0094593, 0.00955222, 0.00972787", \
-          "0.016432, 0.0164776, 0.0166229" \
+          "0.00229426, 0.0014027, 0.000870274", \
+          "0.00230762, 0.00141075, 0.000874092", \
+          "0.00241396, 0.00145723, 0.000886693" \
           );
         }
       }
@@ -956,16 +956,16 @@ library (isofeed_ss_vref0) {
         related_pin : "AN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0113657, 0.0114986, 0.0116266", \
-          "0.0124728, 0.0125942, 0.0127125", \
-          "0.018799, 0.0189122, 0.0190372" \
+          "0.00231579, 0.00155243, 0.000900001", \
+          "0.00233772, 0.00156389, 0.000901949", \
+          "0.00233298, 0.00154166, 0.000882509" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0122587, 0.0140016, 0.0186625", \
-          "0.0123092, 0.0140529, 0.0187142", \
-          "0.0133563, 0.0150989, 0.019759" \
+          "0.0121464, 0.0138716, 0.018483", \
+          "0.0121689, 0.0138948, 0.0185067", \
+          "0.0131112, 0.014836, 0.0194467" \
           );
         }
       }
@@ -973,16 +973,16 @@ library (isofeed_ss_vref0) {
         related_pin : "BN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0118332, 0.0119783, 0.0121295", \
-          "0.0129639, 0.0130943, 0.0132322", \
-          "0.0186307, 0.0187491, 0.0188874" \
+          "0.00234831, 0.00159008, 0.000945888", \
+          "0.00238644, 0.00161303, 0.000953702", \
+          "0.00241734, 0.00162371, 0.000958943" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0121026, 0.0138469, 0.0185078", \
-          "0.0121836, 0.0139265, 0.0185875", \
-          "0.0135913, 0.0153337, 0.0199935" \
+          "0.0119922, 0.0137187, 0.0183301", \
+          "0.0120453, 0.0137705, 0.018382", \
+          "0.0133432, 0.0150679, 0.0196782" \
           );
         }
       }
@@ -990,16 +990,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CIN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0124255, 0.0125714, 0.01272", \
-          "0.0139199, 0.0140483, 0.0141806", \
-          "0.0209035, 0.0210105, 0.0211207" \
+          "0.00233713, 0.00157928, 0.000934504", \
+          "0.00235034, 0.00158146, 0.00092738", \
+          "0.00244221, 0.00162845, 0.000927701" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0122755, 0.0140194, 0.0186809", \
-          "0.0126078, 0.0143506, 0.0190114", \
-          "0.0158846, 0.0176241, 0.0222817" \
+          "0.0120619, 0.013771, 0.0183353", \
+          "0.0123469, 0.0140548, 0.0186185", \
+          "0.0154185, 0.0171232, 0.0216835" \
           );
         }
       }
@@ -1007,16 +1007,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115158, 0.0116605, 0.0118066", \
-          "0.0115033, 0.0116344, 0.01177", \
-          "0.0115412, 0.011657, 0.0117751" \
+          "0.0115155, 0.0116602, 0.0118062", \
+          "0.0115029, 0.011634, 0.0117695", \
+          "0.0115405, 0.0116563, 0.0117743" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00591193, 0.00608081, 0.00613236", \
-          "0.00583803, 0.00600052, 0.00605846", \
-          "0.00581477, 0.00596496, 0.00605539" \
+          "0.00587375, 0.00602608, 0.00602847", \
+          "0.00577024, 0.00591619, 0.00592493", \
+          "0.00564888, 0.00578246, 0.00582359" \
           );
         }
       }
@@ -1024,16 +1024,16 @@ library (isofeed_ss_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0102257, 0.0103539, 0.0104889", \
-          "0.0118365, 0.01196, 0.0120912", \
-          "0.018799, 0.0189122, 0.0190372" \
+          "0.00224458, 0.00148742, 0.000859186", \
+          "0.00225551, 0.00149382, 0.000864601", \
+          "0.00233298, 0.00154166, 0.000882509" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0109461, 0.0126719, 0.0173858", \
-          "0.0113758, 0.013102, 0.0178156", \
-          "0.014895, 0.0166068, 0.021322" \
+          "0.0108702, 0.0125789, 0.0172433", \
+          "0.0112743, 0.0129834, 0.0176476", \
+          "0.0146902, 0.0163849, 0.0210507" \
           );
         }
       }
@@ -1193,16 +1193,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0123468, 0.0124766, 0.0126641", \
-          "0.0122787, 0.0122903, 0.01247", \
-          "0.0121211, 0.0121066, 0.0122618" \
+          "0.0123464, 0.0124762, 0.0126636", \
+          "0.0122782, 0.0122898, 0.0124694", \
+          "0.0121202, 0.0121058, 0.0122609" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00505537, 0.00519882, 0.00532514", \
-          "0.00485334, 0.00499316, 0.00510185", \
-          "0.00463579, 0.00474566, 0.00489962" \
+          "0.00505506, 0.00519848, 0.00532469", \
+          "0.00485295, 0.00499273, 0.00510131", \
+          "0.00463506, 0.0047449, 0.00489878" \
           );
         }
       }
@@ -1210,16 +1210,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115425, 0.0116686, 0.011833", \
-          "0.0114276, 0.0115488, 0.0117109", \
-          "0.0114204, 0.0115077, 0.011655" \
+          "0.0115422, 0.0116682, 0.0118325", \
+          "0.0114271, 0.0115483, 0.0117102", \
+          "0.0114196, 0.011507, 0.0116541" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00539781, 0.00554657, 0.00572913", \
-          "0.00526702, 0.00541073, 0.00559096", \
-          "0.00501158, 0.00511879, 0.00527752" \
+          "0.00539751, 0.00554624, 0.00572871", \
+          "0.00526663, 0.00541031, 0.00559046", \
+          "0.00501086, 0.00511804, 0.00527669" \
           );
         }
       }
@@ -1227,16 +1227,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0109213, 0.0110443, 0.0112067", \
-          "0.0107855, 0.0109008, 0.0110592", \
-          "0.0106464, 0.010717, 0.0108523" \
+          "0.0109209, 0.0110439, 0.0112063", \
+          "0.0107851, 0.0109003, 0.0110586", \
+          "0.0106456, 0.0107162, 0.0108513" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00628039, 0.00643007, 0.00661576", \
-          "0.00615626, 0.00629499, 0.00647152", \
-          "0.00597269, 0.0060633, 0.00621088" \
+          "0.00628008, 0.00642972, 0.00661533", \
+          "0.00615585, 0.00629455, 0.00647099", \
+          "0.00597192, 0.0060625, 0.00620999" \
           );
         }
       }
@@ -1348,16 +1348,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00505103, 0.00519595, 0.00538063", \
-          "0.00485, 0.00499075, 0.00516981", \
-          "0.00463399, 0.00474422, 0.00489877" \
+          "0.00505084, 0.00519572, 0.0053803", \
+          "0.00484972, 0.00499043, 0.0051694", \
+          "0.00463338, 0.00474357, 0.00489802" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.01234, 0.0124722, 0.0126618", \
-          "0.0121614, 0.0122869, 0.0124681", \
-          "0.0120094, 0.0121047, 0.0122605" \
+          "0.0123398, 0.0124719, 0.0126614", \
+          "0.0121611, 0.0122865, 0.0124676", \
+          "0.0120087, 0.0121039, 0.0122596" \
           );
         }
       }
@@ -1365,16 +1365,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00563215, 0.00577241, 0.00594113", \
-          "0.00549722, 0.0054071, 0.00558927", \
-          "0.00535255, 0.00545174, 0.00559064" \
+          "0.00563195, 0.00577217, 0.00594076", \
+          "0.00549691, 0.0054068, 0.00558887", \
+          "0.00535185, 0.00545098, 0.00558977" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0116346, 0.0117673, 0.0119547", \
-          "0.0115041, 0.0116286, 0.011806", \
-          "0.011418, 0.0115059, 0.0116538" \
+          "0.0116344, 0.011767, 0.0119543", \
+          "0.0115038, 0.0116282, 0.0118056", \
+          "0.0114174, 0.0115052, 0.011653" \
           );
         }
       }
@@ -1382,16 +1382,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00605208, 0.00619688, 0.00637244", \
-          "0.00594273, 0.00608041, 0.00624848", \
-          "0.00573452, 0.00583052, 0.00597238" \
+          "0.00605189, 0.00619664, 0.00637209", \
+          "0.00594243, 0.00608006, 0.00624801", \
+          "0.00573382, 0.00582977, 0.00597152" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0108072, 0.0109372, 0.0112057", \
-          "0.0106801, 0.0108036, 0.0110582", \
-          "0.0105186, 0.0106011, 0.0108516" \
+          "0.010807, 0.0109369, 0.0112054", \
+          "0.0106798, 0.0108032, 0.0110578", \
+          "0.010518, 0.0106004, 0.0108508" \
           );
         }
       }
@@ -1542,16 +1542,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0165706, 0.0166492, 0.0167341", \
-          "0.0164402, 0.0165174, 0.0166014", \
-          "0.0161385, 0.0162147, 0.0162974" \
+          "0.01657, 0.0166484, 0.0167332", \
+          "0.0164394, 0.0165165, 0.0166002", \
+          "0.0161369, 0.0162129, 0.0162953" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0160583, 0.0161707, 0.0162946", \
-          "0.0159335, 0.0160444, 0.0161672", \
-          "0.0156058, 0.0157103, 0.0158299" \
+          "0.0160547, 0.0161666, 0.016289", \
+          "0.0159287, 0.0160391, 0.0161602", \
+          "0.015597, 0.0157008, 0.0158175" \
           );
         }
       }
@@ -1597,16 +1597,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0165369, 0.016619, 0.0167073", \
-          "0.0164067, 0.0164872, 0.0165746", \
-          "0.016105, 0.0161844, 0.0162704" \
+          "0.0165363, 0.0166184, 0.0167091", \
+          "0.016406, 0.0164865, 0.016577", \
+          "0.0161038, 0.0161831, 0.0162776" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0159377, 0.0160497, 0.016175", \
-          "0.015813, 0.0159235, 0.0160476", \
-          "0.0154857, 0.01559, 0.0157106" \
+          "0.015934, 0.0160455, 0.016167", \
+          "0.0158081, 0.015918, 0.0160374", \
+          "0.0154764, 0.0155799, 0.0156895" \
           );
         }
       }
@@ -1652,16 +1652,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0160593, 0.0161721, 0.0162967", \
-          "0.0159342, 0.0160456, 0.0161691", \
-          "0.0156063, 0.0157112, 0.0158314" \
+          "0.0160551, 0.0161668, 0.0162879", \
+          "0.0159289, 0.0160392, 0.016159", \
+          "0.0155969, 0.0157005, 0.0158157" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165716, 0.0166506, 0.0167363", \
-          "0.016441, 0.0165187, 0.0166034", \
-          "0.016139, 0.0162155, 0.016299" \
+          "0.0165708, 0.0166497, 0.0167349", \
+          "0.0164401, 0.0165176, 0.0166018", \
+          "0.0161373, 0.0162136, 0.0162964" \
           );
         }
       }
@@ -1707,16 +1707,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0159386, 0.016051, 0.016177", \
-          "0.0158137, 0.0159247, 0.0160495", \
-          "0.0154862, 0.0155908, 0.0157122" \
+          "0.0159343, 0.0160457, 0.0161647", \
+          "0.0158083, 0.015918, 0.0160348", \
+          "0.0154763, 0.0155796, 0.0156853" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165378, 0.0166204, 0.0167095", \
-          "0.0164074, 0.0164885, 0.0165766", \
-          "0.0161055, 0.0161852, 0.016272" \
+          "0.0165372, 0.0166197, 0.0167121", \
+          "0.0164067, 0.0164876, 0.0165799", \
+          "0.0161042, 0.0161838, 0.016281" \
           );
         }
       }

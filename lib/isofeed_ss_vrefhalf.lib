@@ -112,30 +112,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.131098, 0.205061, 0.434801", \
-          "0.108371, 0.181479, 0.410753", \
-          "0.0314039, 0.104896, 0.334373" \
+          "0.114704, 0.176678, 0.368806", \
+          "0.0918533, 0.153124, 0.344809", \
+          "0.0105071, 0.0739909, 0.265309" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0939665, 0.16247, 0.377734", \
-          "0.0976501, 0.162336, 0.377524", \
-          "0.117991, 0.177839, 0.385682" \
+          "0.12339, 0.211945, 0.489816", \
+          "0.133304, 0.216517, 0.489571", \
+          "0.169162, 0.244664, 0.505693" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.111278, 0.178445, 0.385616", \
-          "0.144428, 0.209816, 0.416547", \
-          "0.301072, 0.356924, 0.545313" \
+          "0.113223, 0.181796, 0.391296", \
+          "0.146302, 0.213233, 0.422092", \
+          "0.303671, 0.3603, 0.549804" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.164186, 0.286203, 0.65326", \
-          "0.163506, 0.285421, 0.652958", \
-          "0.219233, 0.31386, 0.653602" \
+          "0.212867, 0.354185, 0.784028", \
+          "0.21184, 0.353271, 0.783141", \
+          "0.278631, 0.391419, 0.785014" \
           );
         }
       }
@@ -146,30 +146,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.13263, 0.206645, 0.436428", \
-          "0.10985, 0.182976, 0.412327", \
-          "0.0320306, 0.105728, 0.335917" \
+          "0.116232, 0.178259, 0.370431", \
+          "0.0933272, 0.154616, 0.346379", \
+          "0.0111005, 0.0747392, 0.266695" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0939979, 0.162443, 0.377699", \
-          "0.0975849, 0.162318, 0.377503", \
-          "0.118266, 0.17845, 0.38615" \
+          "0.123427, 0.211924, 0.489789", \
+          "0.133722, 0.21654, 0.489556", \
+          "0.169451, 0.245322, 0.506417" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.110738, 0.17801, 0.385272", \
-          "0.144387, 0.209807, 0.41663", \
-          "0.301682, 0.357455, 0.545798" \
+          "0.112658, 0.18138, 0.391038", \
+          "0.146265, 0.213233, 0.42223", \
+          "0.304286, 0.360847, 0.550309" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.164169, 0.286167, 0.653176", \
-          "0.163503, 0.285436, 0.652911", \
-          "0.219465, 0.314072, 0.653647" \
+          "0.212836, 0.354187, 0.783956", \
+          "0.211908, 0.353334, 0.783103", \
+          "0.278999, 0.391741, 0.785099" \
           );
         }
       }
@@ -180,30 +180,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.0895302, 0.14493, 0.317831", \
-          "0.0586492, 0.11545, 0.2875", \
-          "-0.0636675, 0.0002587, 0.174868" \
+          "0.0883772, 0.142894, 0.314385", \
+          "0.0573479, 0.11344, 0.28416", \
+          "-0.0654684, -0.00216188, 0.172052" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0937559, 0.16228, 0.377387", \
-          "0.101919, 0.166373, 0.377411", \
-          "0.147539, 0.198187, 0.391523" \
+          "0.111159, 0.192204, 0.445818", \
+          "0.120788, 0.197797, 0.445771", \
+          "0.177576, 0.23814, 0.464091" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0971423, 0.163008, 0.369029", \
-          "0.13364, 0.197116, 0.401736", \
-          "0.307313, 0.357857, 0.541106" \
+          "0.099009, 0.166402, 0.374783", \
+          "0.135502, 0.200485, 0.407305", \
+          "0.309793, 0.361226, 0.545568" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.163515, 0.285564, 0.652943", \
-          "0.163039, 0.284917, 0.652711", \
-          "0.225403, 0.31754, 0.65346" \
+          "0.211625, 0.353467, 0.784011", \
+          "0.212547, 0.352725, 0.783213", \
+          "0.288469, 0.398263, 0.785902" \
           );
         }
       }
@@ -212,16 +212,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0110424, 0.0110759, 0.0110404", \
-          "0.0137092, 0.0137313, 0.0137114", \
-          "0.0254258, 0.0250668, 0.0245321" \
+          "0.00373461, 0.00369894, 0.00359042", \
+          "0.00372744, 0.00368031, 0.00358469", \
+          "0.00527974, 0.00463877, 0.00383803" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00140649, 0.00281458, 0.00714696", \
-          "0.00149908, 0.00277524, 0.0070949", \
-          "0.0049594, 0.00537902, 0.00834064" \
+          "0.00152142, 0.00301317, 0.00748074", \
+          "0.0016071, 0.00297528, 0.00741776", \
+          "0.00510009, 0.00556515, 0.00858756" \
           );
         }
       }
@@ -230,16 +230,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0111127, 0.0111491, 0.0111156", \
-          "0.0137704, 0.0137972, 0.0137825", \
-          "0.0254794, 0.0251233, 0.0245946" \
+          "0.00373272, 0.00369752, 0.00358928", \
+          "0.00372427, 0.00367956, 0.00358395", \
+          "0.00530914, 0.0046646, 0.00384067" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00140868, 0.00282519, 0.00716659", \
-          "0.00149897, 0.00277842, 0.0071081", \
-          "0.00497329, 0.00538787, 0.00834891" \
+          "0.00152118, 0.00302349, 0.00750138", \
+          "0.00160647, 0.00297785, 0.00743081", \
+          "0.00511379, 0.00557426, 0.00859446" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00877533, 0.00877926, 0.00874328", \
-          "0.010998, 0.0109834, 0.0109356", \
-          "0.0198795, 0.0196387, 0.0193293" \
+          "0.00312292, 0.00309271, 0.00300324", \
+          "0.00335298, 0.0030905, 0.00300685", \
+          "0.00510389, 0.00418297, 0.00337999" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00158987, 0.00289693, 0.00712888", \
-          "0.0018818, 0.00301725, 0.00716923", \
-          "0.00613191, 0.00624296, 0.00887913" \
+          "0.0017019, 0.00310087, 0.0074723", \
+          "0.00199239, 0.00321858, 0.00750024", \
+          "0.00627531, 0.00643951, 0.00913766" \
           );
         }
       }
@@ -470,16 +470,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00757158, 0.0103689, 0.0162599", \
-          "0.00764086, 0.0104355, 0.0163246", \
-          "0.00881703, 0.0115727, 0.0174431" \
+          "0.00748007, 0.0102456, 0.0160693", \
+          "0.0075194, 0.0102823, 0.0161041", \
+          "0.00858215, 0.0113061, 0.0171089" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00911456, 0.00918232, 0.00932383", \
-          "0.0101986, 0.0102624, 0.0104017", \
-          "0.0160199, 0.0160614, 0.0161975" \
+          "0.00238971, 0.00147347, 0.000896916", \
+          "0.00239004, 0.00147424, 0.000897306", \
+          "0.00234116, 0.00143147, 0.000871189" \
           );
         }
       }
@@ -488,16 +488,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00761343, 0.0104099, 0.0163004", \
-          "0.00770676, 0.010501, 0.0163895", \
-          "0.00917737, 0.0119273, 0.0177898" \
+          "0.00752643, 0.0102924, 0.0161179", \
+          "0.007591, 0.0103546, 0.0161782", \
+          "0.00894748, 0.0116669, 0.0174643" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00953052, 0.0095978, 0.00974332", \
-          "0.0106461, 0.0107063, 0.0108473", \
-          "0.016181, 0.0162221, 0.0163609" \
+          "0.00246502, 0.00153462, 0.000934905", \
+          "0.00246685, 0.00153499, 0.000933977", \
+          "0.00243311, 0.0015088, 0.000917386" \
           );
         }
       }
@@ -506,16 +506,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0075213, 0.0103213, 0.0162143", \
-          "0.00785427, 0.0106416, 0.016529", \
-          "0.0111402, 0.0138535, 0.0196925" \
+          "0.00735823, 0.0101, 0.0158693", \
+          "0.00764384, 0.010373, 0.0161368", \
+          "0.0107249, 0.0133802, 0.0190957" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.010272, 0.0103429, 0.0104969", \
-          "0.0117282, 0.0117958, 0.0119414", \
-          "0.0186811, 0.018711, 0.0188293" \
+          "0.00244125, 0.0015158, 0.000923378", \
+          "0.00241977, 0.00149992, 0.000915022", \
+          "0.00250358, 0.00151957, 0.000907442" \
           );
         }
       }
@@ -524,16 +524,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0070647, 0.00928321, 0.0138748", \
-          "0.00750046, 0.00969356, 0.0142925", \
-          "0.0109498, 0.0131519, 0.017746" \
+          "0.00700876, 0.0092042, 0.0137461", \
+          "0.0074181, 0.00958818, 0.0141373", \
+          "0.0107617, 0.0129397, 0.0174838" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00746176, 0.00755034, 0.00783008", \
-          "0.00906761, 0.00929553, 0.00945785", \
-          "0.016181, 0.0162221, 0.0163609" \
+          "0.0022801, 0.00140412, 0.000915038", \
+          "0.00228067, 0.00149114, 0.000915044", \
+          "0.00243311, 0.0015088, 0.000917386" \
           );
         }
       }
@@ -746,16 +746,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0114777, 0.0115865, 0.0116905", \
-          "0.0125616, 0.0126702, 0.0127741", \
-          "0.0183828, 0.0184918, 0.0186071" \
+          "0.00232173, 0.00154112, 0.000883603", \
+          "0.00232041, 0.00154066, 0.000883011", \
+          "0.00229006, 0.00150141, 0.000850907" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0121718, 0.0139155, 0.0185767", \
-          "0.0122413, 0.0139842, 0.0186448", \
-          "0.0134102, 0.0151531, 0.0198129" \
+          "0.0120529, 0.0137776, 0.0183858", \
+          "0.0120924, 0.0138163, 0.0184239", \
+          "0.0131478, 0.0148717, 0.0194783" \
           );
         }
       }
@@ -764,16 +764,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.011895, 0.0120043, 0.0121114", \
-          "0.0130098, 0.0131189, 0.0132257", \
-          "0.0185447, 0.0186542, 0.0187717" \
+          "0.00239404, 0.00160321, 0.000930083", \
+          "0.00239489, 0.00160335, 0.000929231", \
+          "0.00237532, 0.00158009, 0.000911174" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0122142, 0.0139571, 0.0186178", \
-          "0.0123068, 0.0140501, 0.0187115", \
-          "0.0137692, 0.0155118, 0.0201716" \
+          "0.0121008, 0.0138254, 0.018435", \
+          "0.0121645, 0.0138896, 0.0184999", \
+          "0.0135128, 0.015237, 0.0198457" \
           );
         }
       }
@@ -782,16 +782,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0126376, 0.0127468, 0.012853", \
-          "0.0140942, 0.0142034, 0.0143092", \
-          "0.0210377, 0.021142, 0.0212482" \
+          "0.00237291, 0.0015849, 0.000915719", \
+          "0.0023484, 0.00156687, 0.000904303", \
+          "0.00239914, 0.00158943, 0.0009032" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0121217, 0.0138651, 0.0185265", \
-          "0.0124535, 0.0141962, 0.0188571", \
-          "0.0157302, 0.0174697, 0.0221272" \
+          "0.0119084, 0.0136169, 0.0181811", \
+          "0.0121928, 0.0139007, 0.0184644", \
+          "0.0152644, 0.0169691, 0.0215295" \
           );
         }
       }
@@ -800,16 +800,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00983447, 0.00994898, 0.0100636", \
-          "0.0114399, 0.0117004, 0.0118176", \
-          "0.0185447, 0.0186542, 0.0187717" \
+          "0.00223823, 0.00147398, 0.000842941", \
+          "0.00223715, 0.00156271, 0.000905592", \
+          "0.00237532, 0.00158009, 0.000911174" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0113038, 0.0130308, 0.017743", \
-          "0.0117347, 0.0134619, 0.018173", \
-          "0.0152489, 0.01696, 0.0216742" \
+          "0.0112263, 0.0129356, 0.0175968", \
+          "0.0116307, 0.0133403, 0.0180004", \
+          "0.015038, 0.0167315, 0.0213946" \
           );
         }
       }
@@ -969,16 +969,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0123468, 0.0124766, 0.0126641", \
-          "0.0122787, 0.0122903, 0.01247", \
-          "0.0121211, 0.0121066, 0.0122618" \
+          "0.0123464, 0.0124762, 0.0126636", \
+          "0.0122782, 0.0122898, 0.0124694", \
+          "0.0121202, 0.0121058, 0.0122609" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00505537, 0.00519882, 0.00532514", \
-          "0.00485334, 0.00499316, 0.00510185", \
-          "0.00463579, 0.00474566, 0.00489962" \
+          "0.00505506, 0.00519848, 0.00532469", \
+          "0.00485295, 0.00499273, 0.00510131", \
+          "0.00463506, 0.0047449, 0.00489878" \
           );
         }
       }
@@ -986,16 +986,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115425, 0.0116686, 0.011833", \
-          "0.0114276, 0.0115488, 0.0117109", \
-          "0.0114204, 0.0115077, 0.011655" \
+          "0.0115422, 0.0116682, 0.0118325", \
+          "0.0114271, 0.0115483, 0.0117102", \
+          "0.0114196, 0.011507, 0.0116541" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00539781, 0.00554657, 0.00572913", \
-          "0.00526702, 0.00541073, 0.00559096", \
-          "0.00501158, 0.00511879, 0.00527752" \
+          "0.00539751, 0.00554624, 0.00572871", \
+          "0.00526663, 0.00541031, 0.00559046", \
+          "0.00501086, 0.00511804, 0.00527669" \
           );
         }
       }
@@ -1003,16 +1003,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0109213, 0.0110443, 0.0112067", \
-          "0.0107855, 0.0109008, 0.0110592", \
-          "0.0106464, 0.010717, 0.0108523" \
+          "0.0109209, 0.0110439, 0.0112063", \
+          "0.0107851, 0.0109003, 0.0110586", \
+          "0.0106456, 0.0107162, 0.0108513" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00628039, 0.00643007, 0.00661576", \
-          "0.00615626, 0.00629499, 0.00647152", \
-          "0.00597269, 0.0060633, 0.00621088" \
+          "0.00628008, 0.00642972, 0.00661533", \
+          "0.00615585, 0.00629455, 0.00647099", \
+          "0.00597192, 0.0060625, 0.00620999" \
           );
         }
       }
@@ -1124,16 +1124,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00505103, 0.00519595, 0.00538063", \
-          "0.00485, 0.00499075, 0.00516981", \
-          "0.00463399, 0.00474422, 0.00489877" \
+          "0.00505084, 0.00519572, 0.0053803", \
+          "0.00484972, 0.00499043, 0.0051694", \
+          "0.00463338, 0.00474357, 0.00489802" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.01234, 0.0124722, 0.0126618", \
-          "0.0121614, 0.0122869, 0.0124681", \
-          "0.0120094, 0.0121047, 0.0122605" \
+          "0.0123398, 0.0124719, 0.0126614", \
+          "0.0121611, 0.0122865, 0.0124676", \
+          "0.0120087, 0.0121039, 0.0122596" \
           );
         }
       }
@@ -1141,16 +1141,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00563215, 0.00577241, 0.00594113", \
-          "0.00549722, 0.0054071, 0.00558927", \
-          "0.00535255, 0.00545174, 0.00559064" \
+          "0.00563195, 0.00577217, 0.00594076", \
+          "0.00549691, 0.0054068, 0.00558887", \
+          "0.00535185, 0.00545098, 0.00558977" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0116346, 0.0117673, 0.0119547", \
-          "0.0115041, 0.0116286, 0.011806", \
-          "0.011418, 0.0115059, 0.0116538" \
+          "0.0116344, 0.011767, 0.0119543", \
+          "0.0115038, 0.0116282, 0.0118056", \
+          "0.0114174, 0.0115052, 0.011653" \
           );
         }
       }
@@ -1158,16 +1158,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00605208, 0.00619688, 0.00637244", \
-          "0.00594273, 0.00608041, 0.00624848", \
-          "0.00573452, 0.00583052, 0.00597238" \
+          "0.00605189, 0.00619664, 0.00637209", \
+          "0.00594243, 0.00608006, 0.00624801", \
+          "0.00573382, 0.00582977, 0.00597152" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0108072, 0.0109372, 0.0112057", \
-          "0.0106801, 0.0108036, 0.0110582", \
-          "0.0105186, 0.0106011, 0.0108516" \
+          "0.010807, 0.0109369, 0.0112054", \
+          "0.0106798, 0.0108032, 0.0110578", \
+          "0.010518, 0.0106004, 0.0108508" \
           );
         }
       }
@@ -1318,16 +1318,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0165706, 0.0166492, 0.0167341", \
-          "0.0164402, 0.0165174, 0.0166014", \
-          "0.0161385, 0.0162147, 0.0162974" \
+          "0.01657, 0.0166484, 0.0167332", \
+          "0.0164394, 0.0165165, 0.0166002", \
+          "0.0161369, 0.0162129, 0.0162953" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0160583, 0.0161707, 0.0162946", \
-          "0.0159335, 0.0160444, 0.0161672", \
-          "0.0156058, 0.0157103, 0.0158299" \
+          "0.0160547, 0.0161666, 0.016289", \
+          "0.0159287, 0.0160391, 0.0161602", \
+          "0.015597, 0.0157008, 0.0158175" \
           );
         }
       }
@@ -1373,16 +1373,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0165369, 0.016619, 0.0167073", \
-          "0.0164067, 0.0164872, 0.0165746", \
-          "0.016105, 0.0161844, 0.0162704" \
+          "0.0165363, 0.0166184, 0.0167091", \
+          "0.016406, 0.0164865, 0.016577", \
+          "0.0161038, 0.0161831, 0.0162776" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0159377, 0.0160497, 0.016175", \
-          "0.015813, 0.0159235, 0.0160476", \
-          "0.0154857, 0.01559, 0.0157106" \
+          "0.015934, 0.0160455, 0.016167", \
+          "0.0158081, 0.015918, 0.0160374", \
+          "0.0154764, 0.0155799, 0.0156895" \
           );
         }
       }
@@ -1428,16 +1428,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0160593, 0.0161721, 0.0162967", \
-          "0.0159342, 0.0160456, 0.0161691", \
-          "0.0156063, 0.0157112, 0.0158314" \
+          "0.0160551, 0.0161668, 0.0162879", \
+          "0.0159289, 0.0160392, 0.016159", \
+          "0.0155969, 0.0157005, 0.0158157" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165716, 0.0166506, 0.0167363", \
-          "0.016441, 0.0165187, 0.0166034", \
-          "0.016139, 0.0162155, 0.016299" \
+          "0.0165708, 0.0166497, 0.0167349", \
+          "0.0164401, 0.0165176, 0.0166018", \
+          "0.0161373, 0.0162136, 0.0162964" \
           );
         }
       }
@@ -1483,16 +1483,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0159386, 0.016051, 0.016177", \
-          "0.0158137, 0.0159247, 0.0160495", \
-          "0.0154862, 0.0155908, 0.0157122" \
+          "0.0159343, 0.0160457, 0.0161647", \
+          "0.0158083, 0.015918, 0.0160348", \
+          "0.0154763, 0.0155796, 0.0156853" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165378, 0.0166204, 0.0167095", \
-          "0.0164074, 0.0164885, 0.0165766", \
-          "0.0161055, 0.0161852, 0.016272" \
+          "0.0165372, 0.0166197, 0.0167121", \
+          "0.0164067, 0.0164876, 0.0165799", \
+          "0.0161042, 0.0161838, 0.016281" \
           );
         }
       }

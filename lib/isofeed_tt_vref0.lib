@@ -143,30 +143,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0802455, 0.125951, 0.267441", \
-          "0.0591388, 0.106222, 0.246465", \
-          "-0.00214321, 0.0459822, 0.182561" \
+          "0.0717861, 0.11133, 0.233482", \
+          "0.0495396, 0.0915689, 0.212582", \
+          "-0.015279, 0.028237, 0.147579" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0631746, 0.109174, 0.253999", \
-          "0.0703561, 0.112322, 0.253961", \
-          "0.0975442, 0.131839, 0.264856" \
+          "0.0790617, 0.135931, 0.314652", \
+          "0.0895689, 0.142478, 0.315402", \
+          "0.134373, 0.177617, 0.336324" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0711552, 0.111662, 0.23656", \
-          "0.105167, 0.142939, 0.266195", \
-          "0.24757, 0.287411, 0.396892" \
+          "0.0703896, 0.110206, 0.231909", \
+          "0.104385, 0.14148, 0.262171", \
+          "0.245987, 0.285467, 0.393457" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.107735, 0.179184, 0.395353", \
-          "0.111003, 0.178546, 0.395109", \
-          "0.193792, 0.235461, 0.41241" \
+          "0.123078, 0.200524, 0.438554", \
+          "0.12823, 0.201042, 0.440026", \
+          "0.220747, 0.268495, 0.467466" \
           );
         }
       }
@@ -176,30 +176,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0811448, 0.126925, 0.268455", \
-          "0.0599451, 0.107128, 0.247422", \
-          "-0.00181884, 0.0463701, 0.183225" \
+          "0.0727297, 0.11231, 0.234504", \
+          "0.0502636, 0.0925016, 0.213547", \
+          "-0.0149627, 0.0286066, 0.148164" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0631686, 0.109155, 0.254009", \
-          "0.0707481, 0.112424, 0.253966", \
-          "0.097606, 0.132027, 0.265433" \
+          "0.0790572, 0.135895, 0.314655", \
+          "0.0900796, 0.142836, 0.315319", \
+          "0.134437, 0.17779, 0.336942" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.071499, 0.112173, 0.237191", \
-          "0.105482, 0.143329, 0.266719", \
-          "0.247927, 0.287808, 0.397321" \
+          "0.0707371, 0.110686, 0.232543", \
+          "0.104703, 0.141875, 0.262699", \
+          "0.246341, 0.285862, 0.393891" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.107826, 0.179249, 0.395446", \
-          "0.111021, 0.178614, 0.395204", \
-          "0.193977, 0.235636, 0.412521" \
+          "0.123168, 0.200622, 0.438625", \
+          "0.128293, 0.20108, 0.440108", \
+          "0.220956, 0.26869, 0.467574" \
           );
         }
       }
@@ -209,30 +209,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0552737, 0.0899103, 0.198115", \
-          "0.0254435, 0.0615393, 0.169968", \
-          "-0.0948904, -0.0483265, 0.0680056" \
+          "0.0558313, 0.0908578, 0.20033", \
+          "0.0260583, 0.0625973, 0.172236", \
+          "-0.0937389, -0.0468805, 0.0704116" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0629844, 0.109011, 0.25391", \
-          "0.0718335, 0.114791, 0.255401", \
-          "0.134287, 0.166064, 0.278895" \
+          "0.0721993, 0.124777, 0.29051", \
+          "0.0826622, 0.131194, 0.2927", \
+          "0.154161, 0.189775, 0.320879" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0621281, 0.10168, 0.225638", \
-          "0.100558, 0.1367, 0.257977", \
-          "0.265503, 0.302073, 0.403872" \
+          "0.0613175, 0.100233, 0.221057", \
+          "0.0997272, 0.135284, 0.254", \
+          "0.263847, 0.300159, 0.400402" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.107308, 0.17888, 0.395238", \
-          "0.111992, 0.178749, 0.395018", \
-          "0.202464, 0.242935, 0.414175" \
+          "0.122634, 0.200222, 0.438649", \
+          "0.130249, 0.201597, 0.439984", \
+          "0.233584, 0.279566, 0.471936" \
           );
         }
       }
@@ -242,30 +242,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.10352, 0.159575, 0.3344", \
-          "0.139083, 0.195141, 0.370077", \
-          "0.264938, 0.329826, 0.504476" \
+          "0.0847786, 0.128115, 0.262938", \
+          "0.120372, 0.16368, 0.298675", \
+          "0.238432, 0.295627, 0.433129" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0664275, 0.112536, 0.257592", \
-          "0.0664855, 0.112512, 0.25761", \
-          "0.0877457, 0.119597, 0.257596" \
+          "0.0934276, 0.154988, 0.348264", \
+          "0.0942192, 0.154985, 0.34839", \
+          "0.152273, 0.195216, 0.356494" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0202742, 0.0282008, 0.0531619", \
-          "0.0487408, 0.0631258, 0.0913815", \
-          "0.0923205, 0.128307, 0.197667" \
+          "0.0251619, 0.0366434, 0.0727476", \
+          "0.0581717, 0.0744545, 0.111041", \
+          "0.115978, 0.156256, 0.234713" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0157826, 0.0249016, 0.0586056", \
-          "0.0336524, 0.0404289, 0.0634428", \
-          "0.0896865, 0.105218, 0.135154" \
+          "0.0321023, 0.0496273, 0.106495", \
+          "0.0514788, 0.0630082, 0.109819", \
+          "0.125738, 0.143257, 0.18454" \
           );
         }
       }
@@ -273,16 +273,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0145243, 0.014589, 0.0142711", \
-          "0.0203137, 0.0202834, 0.0201311", \
-          "0.0452003, 0.0445088, 0.0433742" \
+          "0.00495271, 0.00490456, 0.00446543", \
+          "0.00541662, 0.00494582, 0.00474119", \
+          "0.00807137, 0.00669206, 0.00553807" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00130053, 0.00306933, 0.00839872", \
-          "0.00197387, 0.00328904, 0.00826407", \
-          "0.00866124, 0.00959323, 0.011865" \
+          "0.00120953, 0.00289636, 0.00784722", \
+          "0.00188082, 0.00311567, 0.00778634", \
+          "0.00847294, 0.00936209, 0.0114567" \
           );
         }
       }
@@ -290,16 +290,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0151796, 0.0152493, 0.0149332", \
-          "0.020956, 0.0209314, 0.0207866", \
-          "0.0458347, 0.0451459, 0.0440177" \
+          "0.00494982, 0.00490294, 0.00446156", \
+          "0.00554177, 0.00494318, 0.00473971", \
+          "0.00840873, 0.0069908, 0.00572249" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000694709, 0.00248889, 0.00783884", \
-          "0.00136199, 0.00268929, 0.00768692", \
-          "0.00805686, 0.00899352, 0.0112707" \
+          "0.000604153, 0.00231226, 0.0072878", \
+          "0.00126935, 0.00251641, 0.00720968", \
+          "0.00786825, 0.00876206, 0.010863" \
           );
         }
       }
@@ -307,16 +307,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0122922, 0.0123012, 0.0120664", \
-          "0.0169457, 0.0169043, 0.0167758", \
-          "0.0356729, 0.0352028, 0.0345281" \
+          "0.00421276, 0.00417885, 0.00389115", \
+          "0.00488004, 0.00443217, 0.00407348", \
+          "0.00911059, 0.0070932, 0.00503162" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0010377, 0.00265295, 0.00782238", \
-          "0.00217628, 0.00324825, 0.00791404", \
-          "0.0107235, 0.0112927, 0.0126283" \
+          "0.000941338, 0.00248099, 0.00727923", \
+          "0.00207751, 0.00307995, 0.00744191", \
+          "0.0105266, 0.0110652, 0.0122158" \
           );
         }
       }
@@ -324,16 +324,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0142153, 0.014216, 0.0136493", \
-          "0.0141639, 0.0141838, 0.013901", \
-          "0.014449, 0.0143935, 0.0143029" \
+          "0.0142113, 0.0142088, 0.0135968", \
+          "0.0141609, 0.014179, 0.0138723", \
+          "0.0144468, 0.0143908, 0.0142967" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000493262, 0.000501334, 0.000507975", \
-          "0.000479346, 0.000489367, 0.000501474", \
-          "0.000856232, 0.000762324, 0.00065812" \
+          "0.000495898, 0.000503473, 0.000509477", \
+          "0.00048129, 0.000491332, 0.000503129", \
+          "0.000856176, 0.000762261, 0.000659503" \
           );
         }
       }
@@ -606,16 +606,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00934852, 0.0129955, 0.020836", \
-          "0.00954432, 0.013177, 0.0210997", \
-          "0.0126832, 0.0162903, 0.0242164" \
+          "0.00930753, 0.0129405, 0.0207504", \
+          "0.00948276, 0.0131014, 0.0209935", \
+          "0.0125424, 0.0161351, 0.0240306" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0112514, 0.0113883, 0.0115872", \
-          "0.0135012, 0.013573, 0.0137338", \
-          "0.0286606, 0.0286209, 0.0287123" \
+          "0.00301422, 0.00187008, 0.00112256", \
+          "0.00296418, 0.00180661, 0.00107447", \
+          "0.00377952, 0.0021988, 0.00113466" \
           );
         }
       }
@@ -623,16 +623,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00916742, 0.0128117, 0.0206567", \
-          "0.00947644, 0.0131044, 0.0210254", \
-          "0.0134375, 0.0169873, 0.0248862" \
+          "0.0091273, 0.0127575, 0.020572", \
+          "0.00941534, 0.0130293, 0.0209197", \
+          "0.0132922, 0.016828, 0.0246963" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0117821, 0.011937, 0.0121621", \
-          "0.0144456, 0.0145204, 0.0147128", \
-          "0.0284317, 0.0284006, 0.0285097" \
+          "0.00303247, 0.00189721, 0.00115194", \
+          "0.00316622, 0.00195309, 0.00117039", \
+          "0.00380416, 0.0022367, 0.00120672" \
           );
         }
       }
@@ -640,16 +640,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0093765, 0.013025, 0.0208798", \
-          "0.0103251, 0.0139345, 0.0218525", \
-          "0.0178501, 0.0214584, 0.0293035" \
+          "0.00929892, 0.0129196, 0.0207138", \
+          "0.0102093, 0.0137909, 0.0216483", \
+          "0.0175731, 0.0211523, 0.0289367" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0126187, 0.0128001, 0.0130378", \
-          "0.0161399, 0.0162242, 0.0164097", \
-          "0.031581, 0.0315526, 0.0316537" \
+          "0.00299059, 0.00187858, 0.00114178", \
+          "0.00308088, 0.00189631, 0.00113439", \
+          "0.00402269, 0.00245656, 0.00126067" \
           );
         }
       }
@@ -657,15 +657,15 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00428995, 0.00447163, 0.00453883", \
-          "0.00422393, 0.00438792, 0.00450852", \
-          "0.0044639, 0.00453298, 0.00465947" \
+          "0.00427685, 0.00445294, 0.00450506", \
+          "0.00418952, 0.00434765, 0.00445309", \
+          "0.0043638, 0.00442448, 0.00453528" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
           "0.0111606, 0.0113508, 0.0116285", \
-          "0.0112127, 0.0113287, 0.0115814", \
+          "0.0112127, 0.0113287, 0.0115813", \
           "0.0114105, 0.0114499, 0.0116291" \
           );
         }
@@ -674,16 +674,16 @@ library (isofeed_tt_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00821904, 0.0111954, 0.0174062", \
-          "0.00941107, 0.0123249, 0.0185498", \
-          "0.0165337, 0.0198282, 0.0261164" \
+          "0.00819261, 0.0111582, 0.0173455", \
+          "0.00936466, 0.0122677, 0.0184692", \
+          "0.0164116, 0.0196931, 0.0259574" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00991249, 0.0100322, 0.0102083", \
-          "0.0135012, 0.013573, 0.0137338", \
-          "0.0286606, 0.0286209, 0.0287123" \
+          "0.00291996, 0.00179263, 0.0010699", \
+          "0.00296418, 0.00180661, 0.00107447", \
+          "0.00377952, 0.0021988, 0.00113466" \
           );
         }
       }
@@ -956,16 +956,16 @@ library (isofeed_tt_vref0) {
         related_pin : "AN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0142257, 0.0144335, 0.0146081", \
-          "0.0164786, 0.0166225, 0.0167632", \
-          "0.0316166, 0.03173, 0.0318655" \
+          "0.00295314, 0.00196084, 0.00112136", \
+          "0.00291432, 0.00190524, 0.00106333", \
+          "0.00353083, 0.00231442, 0.00121293" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0150881, 0.0173249, 0.0231324", \
-          "0.0152902, 0.0175082, 0.0233168", \
-          "0.0184885, 0.0207063, 0.0265125" \
+          "0.0150355, 0.0172642, 0.0230496", \
+          "0.015217, 0.0174269, 0.0232134", \
+          "0.0183356, 0.0205453, 0.0263294" \
           );
         }
       }
@@ -973,16 +973,16 @@ library (isofeed_tt_vref0) {
         related_pin : "BN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0147587, 0.014986, 0.0151868", \
-          "0.0174195, 0.0175828, 0.0177624", \
-          "0.0313896, 0.0315104, 0.0316633" \
+          "0.00295502, 0.00200015, 0.00116552", \
+          "0.00308791, 0.00204562, 0.0011823", \
+          "0.0035561, 0.00236684, 0.00128435" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0149053, 0.0171407, 0.0229494", \
-          "0.0152185, 0.0174406, 0.0232473", \
-          "0.0192018, 0.0214166, 0.0272219" \
+          "0.0148536, 0.0170809, 0.0228674", \
+          "0.0151458, 0.0173598, 0.0231444", \
+          "0.0190447, 0.0212514, 0.0270346" \
           );
         }
       }
@@ -990,16 +990,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CIN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0155956, 0.0158449, 0.016044", \
-          "0.0191172, 0.0192793, 0.0194454", \
-          "0.0345384, 0.0346631, 0.0348052" \
+          "0.00291541, 0.00198337, 0.00114845", \
+          "0.00300833, 0.00199734, 0.00113964", \
+          "0.00379168, 0.00256467, 0.00139184" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0151202, 0.0173511, 0.023159", \
-          "0.0160588, 0.0182844, 0.0240908", \
-          "0.0237421, 0.0259484, 0.0317505" \
+          "0.0150195, 0.0172344, 0.0229985", \
+          "0.0159199, 0.0181294, 0.0238921", \
+          "0.0234406, 0.0256307, 0.0313889" \
           );
         }
       }
@@ -1009,14 +1009,14 @@ library (isofeed_tt_vref0) {
           values ( \
           "0.0141275, 0.0143855, 0.0145799", \
           "0.0141818, 0.0143614, 0.0145401", \
-          "0.0143719, 0.0145151, 0.0146655" \
+          "0.0143719, 0.014515, 0.0146654" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00726312, 0.00747979, 0.00754644", \
-          "0.00715854, 0.00735819, 0.00744287", \
-          "0.00729694, 0.00747612, 0.0076075" \
+          "0.00724331, 0.00745258, 0.0074973", \
+          "0.0071172, 0.00730945, 0.00737218", \
+          "0.00718815, 0.00735975, 0.00746911" \
           );
         }
       }
@@ -1024,16 +1024,16 @@ library (isofeed_tt_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.0128896, 0.0130678, 0.0132149", \
-          "0.0164786, 0.0166225, 0.0167632", \
-          "0.0316166, 0.03173, 0.0318655" \
+          "0.00287186, 0.00189005, 0.00105789", \
+          "0.00291432, 0.00190524, 0.00106333", \
+          "0.00353083, 0.00231442, 0.00121293" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0135702, 0.0157566, 0.0216381", \
-          "0.0147491, 0.0169341, 0.0228149", \
-          "0.0222691, 0.0244485, 0.0303393" \
+          "0.0135341, 0.0157127, 0.0215721", \
+          "0.014693, 0.0168702, 0.0227289", \
+          "0.0221356, 0.0243071, 0.0301758" \
           );
         }
       }
@@ -1194,15 +1194,15 @@ library (isofeed_tt_vref0) {
         rise_power (energy_3x3) {
           values ( \
           "0.0154178, 0.0155678, 0.0157989", \
-          "0.015266, 0.0152834, 0.0155018", \
-          "0.0152115, 0.0151803, 0.0153516" \
+          "0.015266, 0.0152833, 0.0155017", \
+          "0.0152114, 0.0151802, 0.0153515" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0060215, 0.00619248, 0.00637316", \
-          "0.00570416, 0.00586485, 0.0060829", \
-          "0.00555549, 0.00564739, 0.00582072" \
+          "0.00602145, 0.00619243, 0.00637311", \
+          "0.0057041, 0.00586478, 0.00608282", \
+          "0.00555535, 0.00564725, 0.00582056" \
           );
         }
       }
@@ -1210,16 +1210,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.014387, 0.0145378, 0.0147444", \
-          "0.0141925, 0.0143226, 0.0145224", \
-          "0.0144647, 0.0145064, 0.0146614" \
+          "0.0143869, 0.0145377, 0.0147443", \
+          "0.0141925, 0.0143226, 0.0145223", \
+          "0.0144646, 0.0145062, 0.0146613" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00652141, 0.00670449, 0.00694213", \
-          "0.00625713, 0.00642406, 0.00665188", \
-          "0.00663891, 0.00670737, 0.00685568" \
+          "0.00652137, 0.00670444, 0.00694207", \
+          "0.00625706, 0.00642399, 0.0066518", \
+          "0.00663879, 0.00670725, 0.00685554" \
           );
         }
       }
@@ -1227,16 +1227,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0135791, 0.0137237, 0.0139263", \
-          "0.0133761, 0.013494, 0.0136873", \
-          "0.0134667, 0.0134804, 0.0136149" \
+          "0.0135791, 0.0137237, 0.0139262", \
+          "0.013376, 0.013494, 0.0136872", \
+          "0.0134666, 0.0134803, 0.0136148" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00766606, 0.00784754, 0.00808385", \
-          "0.00743847, 0.00759068, 0.00780878", \
-          "0.00744688, 0.00750311, 0.00765949" \
+          "0.00766602, 0.00784749, 0.0080838", \
+          "0.00743841, 0.00759062, 0.0078087", \
+          "0.00744676, 0.00750298, 0.00765935" \
           );
         }
       }
@@ -1348,16 +1348,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00601487, 0.00618854, 0.00642229", \
-          "0.00569937, 0.00586167, 0.00608153", \
-          "0.00555307, 0.00564559, 0.0058198" \
+          "0.00601484, 0.00618851, 0.00642224", \
+          "0.00575863, 0.00586161, 0.00608146", \
+          "0.00555295, 0.00564547, 0.00581966" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.015407, 0.015562, 0.0157962", \
-          "0.0151437, 0.0152791, 0.0154995", \
-          "0.0151167, 0.0151779, 0.0153501" \
+          "0.015407, 0.0155619, 0.0157961", \
+          "0.0151437, 0.015279, 0.0154994", \
+          "0.0151166, 0.0151778, 0.01535" \
           );
         }
       }
@@ -1365,16 +1365,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00684889, 0.00701351, 0.00722488", \
-          "0.00660828, 0.00676069, 0.00695933", \
-          "0.00663735, 0.00670618, 0.00685502" \
+          "0.00684887, 0.00701349, 0.00722484", \
+          "0.00660824, 0.00676065, 0.00695927", \
+          "0.00663724, 0.00670607, 0.0068549" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0145204, 0.0146739, 0.014906", \
-          "0.0143223, 0.0144548, 0.0146698", \
-          "0.0144615, 0.0145041, 0.0146601" \
+          "0.0145203, 0.0146738, 0.0149059", \
+          "0.0143222, 0.0144548, 0.0146698", \
+          "0.0144614, 0.014504, 0.0146599" \
           );
         }
       }
@@ -1382,16 +1382,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0073684, 0.00753985, 0.00776129", \
-          "0.00714879, 0.00730256, 0.00750811", \
-          "0.00707547, 0.00714377, 0.00729577" \
+          "0.00736838, 0.00753983, 0.00776125", \
+          "0.00714875, 0.00730251, 0.00750805", \
+          "0.00707536, 0.00714366, 0.00729564" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0134181, 0.0135682, 0.0139251", \
-          "0.0132158, 0.0133469, 0.0136862", \
-          "0.0132244, 0.0132629, 0.0136143" \
+          "0.0134181, 0.0135681, 0.0139251", \
+          "0.0132158, 0.0133468, 0.0136862", \
+          "0.0132243, 0.0132628, 0.0136142" \
           );
         }
       }
@@ -1542,16 +1542,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0204381, 0.0205321, 0.0206402", \
-          "0.0201693, 0.0202606, 0.0203684", \
-          "0.0199815, 0.020078, 0.0201866" \
+          "0.0204379, 0.0205319, 0.0206399", \
+          "0.020169, 0.0202603, 0.0203681", \
+          "0.0199807, 0.0200772, 0.0201857" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0197733, 0.0199122, 0.0200685", \
-          "0.0195109, 0.0196455, 0.0198003", \
-          "0.0192446, 0.0193668, 0.0195189" \
+          "0.0197712, 0.0199099, 0.0200656", \
+          "0.0195078, 0.0196422, 0.0197963", \
+          "0.0192373, 0.0193592, 0.0195104" \
           );
         }
       }
@@ -1597,16 +1597,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0203972, 0.0204948, 0.020607", \
-          "0.0201281, 0.0202232, 0.0203351", \
-          "0.0199405, 0.0200402, 0.0201527" \
+          "0.020397, 0.0204947, 0.0206071", \
+          "0.0201279, 0.020223, 0.0203353", \
+          "0.0199398, 0.0200395, 0.0201534" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.019625, 0.0197633, 0.0199215", \
-          "0.0193626, 0.0194967, 0.0196535", \
-          "0.0190983, 0.0192199, 0.0193729" \
+          "0.0196229, 0.019761, 0.0199183", \
+          "0.0193595, 0.0194934, 0.019649", \
+          "0.0190909, 0.0192123, 0.0193628" \
           );
         }
       }
@@ -1652,16 +1652,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0197742, 0.0199134, 0.0200701", \
-          "0.0195116, 0.0196466, 0.0198019", \
-          "0.019245, 0.0193674, 0.0195201" \
+          "0.0197719, 0.0199106, 0.0200656", \
+          "0.0195082, 0.0196427, 0.0197963", \
+          "0.0192374, 0.0193592, 0.0195098" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.020439, 0.0205335, 0.020642", \
-          "0.02017, 0.0202618, 0.0203702", \
-          "0.019982, 0.0200787, 0.0201879" \
+          "0.0204388, 0.0205332, 0.0206417", \
+          "0.0201697, 0.0202615, 0.0203697", \
+          "0.0199812, 0.0200779, 0.0201868" \
           );
         }
       }
@@ -1707,16 +1707,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.019626, 0.0197645, 0.0199231", \
-          "0.0193633, 0.0194978, 0.019655", \
-          "0.0190987, 0.0192206, 0.0193741" \
+          "0.0196236, 0.0197616, 0.0199182", \
+          "0.0193599, 0.0194939, 0.0196487", \
+          "0.019091, 0.0192123, 0.0193619" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.020398, 0.0204962, 0.0206088", \
-          "0.0201288, 0.0202245, 0.0203369", \
-          "0.0199409, 0.020041, 0.020154" \
+          "0.0203979, 0.020496, 0.020609", \
+          "0.0201285, 0.0202242, 0.0203371", \
+          "0.0199403, 0.0200403, 0.0201549" \
           );
         }
       }

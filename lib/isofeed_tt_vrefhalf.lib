@@ -112,30 +112,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.0802455, 0.125951, 0.267441", \
-          "0.0591388, 0.106222, 0.246465", \
-          "-0.00214322, 0.0459822, 0.182561" \
+          "0.0717986, 0.111347, 0.23355", \
+          "0.0495469, 0.0915778, 0.212604", \
+          "-0.0152757, 0.0282398, 0.147577" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0631746, 0.109174, 0.253999", \
-          "0.0703561, 0.112322, 0.253961", \
-          "0.0975441, 0.131839, 0.264856" \
+          "0.0790903, 0.13597, 0.314817", \
+          "0.0895851, 0.1425, 0.315454", \
+          "0.134378, 0.177622, 0.33632" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0697168, 0.110015, 0.234658", \
-          "0.104141, 0.141515, 0.264346", \
-          "0.247184, 0.286923, 0.396019" \
+          "0.0689529, 0.108631, 0.231225", \
+          "0.103361, 0.140082, 0.260924", \
+          "0.245623, 0.285007, 0.392569" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.103545, 0.174239, 0.390705", \
-          "0.107481, 0.173602, 0.390421", \
-          "0.190284, 0.2314, 0.408261" \
+          "0.117716, 0.195423, 0.437544", \
+          "0.123556, 0.196231, 0.437125", \
+          "0.216671, 0.264369, 0.463294" \
           );
         }
       }
@@ -146,30 +146,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.0811448, 0.126925, 0.268455", \
-          "0.0599451, 0.107128, 0.247421", \
-          "-0.00181886, 0.0463701, 0.183225" \
+          "0.072742, 0.112327, 0.234571", \
+          "0.0502709, 0.0925104, 0.213569", \
+          "-0.0149594, 0.0286093, 0.148162" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0631686, 0.109155, 0.254009", \
-          "0.0707481, 0.112424, 0.253966", \
-          "0.097606, 0.132027, 0.265433" \
+          "0.0790849, 0.135933, 0.314819", \
+          "0.0900953, 0.142857, 0.31537", \
+          "0.134442, 0.177795, 0.336938" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0695336, 0.109911, 0.234631", \
-          "0.104303, 0.141672, 0.264543", \
-          "0.247547, 0.287313, 0.396403" \
+          "0.0687704, 0.108531, 0.231218", \
+          "0.103525, 0.140242, 0.261134", \
+          "0.245983, 0.285392, 0.392957" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.10356, 0.174268, 0.390703", \
-          "0.107617, 0.173638, 0.390437", \
-          "0.190503, 0.231601, 0.408374" \
+          "0.117759, 0.195455, 0.437544", \
+          "0.123751, 0.196295, 0.437145", \
+          "0.216895, 0.264573, 0.46343" \
           );
         }
       }
@@ -180,30 +180,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.0552737, 0.0899103, 0.198115", \
-          "0.0254434, 0.0615393, 0.169968", \
-          "-0.0948905, -0.0483265, 0.0680056" \
+          "0.0558408, 0.0908703, 0.200407", \
+          "0.0260648, 0.0626062, 0.172287", \
+          "-0.0937361, -0.0468781, 0.0704897" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0629844, 0.109011, 0.25391", \
-          "0.0718334, 0.114791, 0.255401", \
-          "0.134287, 0.166064, 0.278895" \
+          "0.0722229, 0.124811, 0.290597", \
+          "0.0826807, 0.131213, 0.292709", \
+          "0.154167, 0.189779, 0.320771" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0610798, 0.100676, 0.224608", \
-          "0.100214, 0.136301, 0.257484", \
-          "0.265733, 0.302188, 0.40386" \
+          "0.0603287, 0.0992904, 0.221156", \
+          "0.0993885, 0.134908, 0.254073", \
+          "0.264092, 0.300294, 0.400351" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.103113, 0.173911, 0.390588", \
-          "0.108195, 0.173901, 0.390365", \
-          "0.198195, 0.237955, 0.409589" \
+          "0.117188, 0.195109, 0.437424", \
+          "0.12521, 0.196547, 0.437048", \
+          "0.228155, 0.274229, 0.467083" \
           );
         }
       }
@@ -212,16 +212,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0142239, 0.0142958, 0.0143393", \
-          "0.0199841, 0.0199482, 0.0199226", \
-          "0.0448466, 0.044147, 0.0429924" \
+          "0.00455053, 0.00451032, 0.00444368", \
+          "0.00510597, 0.00450903, 0.00443482", \
+          "0.00792184, 0.00649635, 0.00521762" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00166296, 0.00336101, 0.00836329", \
-          "0.00246421, 0.00370369, 0.00842498", \
-          "0.00928243, 0.0101965, 0.0124117" \
+          "0.00156962, 0.00319272, 0.00794762", \
+          "0.00236603, 0.00352674, 0.00800775", \
+          "0.00907855, 0.00994888, 0.0119774" \
           );
         }
       }
@@ -230,16 +230,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0143058, 0.0143831, 0.0144309", \
-          "0.0200536, 0.0200235, 0.0200063", \
-          "0.0449083, 0.0442114, 0.0430632" \
+          "0.00454695, 0.00450821, 0.00444207", \
+          "0.005113, 0.00450626, 0.00443417", \
+          "0.0079593, 0.00653259, 0.00524206" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00165914, 0.00336939, 0.00838477", \
-          "0.0024684, 0.00370774, 0.00843792", \
-          "0.00928222, 0.0101992, 0.012414" \
+          "0.00156537, 0.00320075, 0.00796917", \
+          "0.00237014, 0.00353064, 0.00802049", \
+          "0.00907842, 0.00995156, 0.01198" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115343, 0.0115454, 0.0115418", \
-          "0.0161722, 0.0161257, 0.0160685", \
-          "0.0348709, 0.0343969, 0.0337085" \
+          "0.00386179, 0.00382901, 0.00377057", \
+          "0.00451531, 0.00406042, 0.003771", \
+          "0.00871878, 0.00669704, 0.00461886" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00189031, 0.00347137, 0.00835497", \
-          "0.00305022, 0.00410715, 0.00858723", \
-          "0.0115864, 0.0121567, 0.013508" \
+          "0.00180001, 0.00330512, 0.00794111", \
+          "0.00294967, 0.00393861, 0.0081768", \
+          "0.0113837, 0.0119231, 0.0130801" \
           );
         }
       }
@@ -470,16 +470,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00925356, 0.0128893, 0.0208567", \
-          "0.00948823, 0.013117, 0.0210817", \
-          "0.012836, 0.0164431, 0.0243644" \
+          "0.00920866, 0.0128289, 0.0207624", \
+          "0.00942055, 0.0130337, 0.0209645", \
+          "0.0126785, 0.0162696, 0.0241566" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0115131, 0.0115676, 0.0117049", \
-          "0.0130467, 0.0131037, 0.0132447", \
-          "0.0281771, 0.0281325, 0.0282131" \
+          "0.00311859, 0.00193167, 0.00114834", \
+          "0.00294628, 0.00181287, 0.00108582", \
+          "0.00364134, 0.00212659, 0.0011328" \
           );
         }
       }
@@ -488,16 +488,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00931021, 0.0129471, 0.0209139", \
-          "0.0096481, 0.0132727, 0.0212348", \
-          "0.0136832, 0.017233, 0.0251299" \
+          "0.00926836, 0.0128905, 0.0208252", \
+          "0.00958413, 0.013194, 0.021124", \
+          "0.0135298, 0.0170647, 0.0249293" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0121084, 0.01216, 0.0122988", \
-          "0.0147021, 0.0147317, 0.0148616", \
-          "0.0283722, 0.0283262, 0.0284073" \
+          "0.00321547, 0.00201093, 0.00120101", \
+          "0.00323185, 0.00201793, 0.00119964", \
+          "0.00374896, 0.00222226, 0.00120705" \
           );
         }
       }
@@ -506,16 +506,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00916948, 0.01281, 0.0207811", \
-          "0.0101082, 0.0137164, 0.0216709", \
-          "0.0176315, 0.0212398, 0.0290845" \
+          "0.0090919, 0.0127046, 0.0206151", \
+          "0.00999235, 0.0135728, 0.0214667", \
+          "0.0173545, 0.0209337, 0.0287178" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.013063, 0.0131222, 0.0132731", \
-          "0.0164461, 0.0164911, 0.0166269", \
-          "0.0318133, 0.0317707, 0.0318484" \
+          "0.00317356, 0.00197906, 0.00118099", \
+          "0.00312596, 0.00194156, 0.00115567", \
+          "0.00406802, 0.00248845, 0.00125722" \
           );
         }
       }
@@ -524,16 +524,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00867974, 0.0116073, 0.0178191", \
-          "0.00987253, 0.0127372, 0.0189568", \
-          "0.016943, 0.0201909, 0.0264883" \
+          "0.00865222, 0.0115686, 0.0177558", \
+          "0.00982399, 0.0126776, 0.0188726", \
+          "0.0168148, 0.0200493, 0.0263214" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00948842, 0.00956324, 0.00987024", \
-          "0.0130467, 0.0132927, 0.0134354", \
-          "0.0283722, 0.0283262, 0.0284073" \
+          "0.00294436, 0.00181127, 0.00115425", \
+          "0.00294628, 0.00192736, 0.00115106", \
+          "0.00374896, 0.00222226, 0.00120705" \
           );
         }
       }
@@ -746,16 +746,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0144796, 0.0146052, 0.0147225", \
-          "0.0160174, 0.0161477, 0.0162693", \
-          "0.0311276, 0.0312362, 0.0313608" \
+          "0.00306749, 0.00200258, 0.00113014", \
+          "0.00290734, 0.00189442, 0.00105601", \
+          "0.00342825, 0.00222745, 0.00117659" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0149977, 0.0172213, 0.0230284", \
-          "0.0152344, 0.017456, 0.0232624", \
-          "0.0186497, 0.0208657, 0.026672" \
+          "0.0149399, 0.0171545, 0.0229371", \
+          "0.0151539, 0.0173664, 0.0231483", \
+          "0.0184789, 0.0206857, 0.0264673" \
           );
         }
       }
@@ -764,16 +764,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0150751, 0.015201, 0.0153206", \
-          "0.017665, 0.0177896, 0.0179089", \
-          "0.0313235, 0.0314322, 0.0315585" \
+          "0.0031575, 0.00208211, 0.00119224", \
+          "0.00316924, 0.00209343, 0.00119563", \
+          "0.00353519, 0.00232195, 0.00125831" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0150592, 0.0172775, 0.0230863", \
-          "0.0153927, 0.0176153, 0.0234217", \
-          "0.0194531, 0.0216677, 0.027473" \
+          "0.0150051, 0.0172149, 0.0230005", \
+          "0.0153165, 0.0175306, 0.0233138", \
+          "0.0192873, 0.0214932, 0.0272752" \
           );
         }
       }
@@ -782,16 +782,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.016031, 0.0161578, 0.0162767", \
-          "0.019414, 0.0195403, 0.0196583", \
-          "0.0347644, 0.0348759, 0.0349948" \
+          "0.00310739, 0.00206223, 0.00117152", \
+          "0.00306185, 0.00202436, 0.00114308", \
+          "0.00382169, 0.00257171, 0.00136638" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0149206, 0.0171387, 0.0229458", \
-          "0.0158473, 0.018071, 0.0238774", \
-          "0.0235288, 0.025735, 0.031537" \
+          "0.01482, 0.0170219, 0.0227853", \
+          "0.0157085, 0.0179161, 0.0236787", \
+          "0.0232272, 0.0254173, 0.0311755" \
           );
         }
       }
@@ -800,16 +800,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.012461, 0.0125921, 0.012714", \
-          "0.0160174, 0.0163377, 0.0164613", \
-          "0.0313235, 0.0314322, 0.0315585" \
+          "0.00290912, 0.0018898, 0.00105634", \
+          "0.00290734, 0.00201171, 0.00113799", \
+          "0.00353519, 0.00232195, 0.00125831" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.013996, 0.0161876, 0.0220662", \
-          "0.0151761, 0.0173654, 0.0232432", \
-          "0.0226313, 0.0248215, 0.0307104" \
+          "0.0139584, 0.0161418, 0.0219973", \
+          "0.0151175, 0.0172987, 0.0231533", \
+          "0.0224912, 0.0246731, 0.0305388" \
           );
         }
       }
@@ -970,15 +970,15 @@ library (isofeed_tt_vrefhalf) {
         rise_power (energy_3x3) {
           values ( \
           "0.0154178, 0.0155678, 0.0157989", \
-          "0.015266, 0.0152834, 0.0155018", \
-          "0.0152115, 0.0151803, 0.0153516" \
+          "0.015266, 0.0152833, 0.0155017", \
+          "0.0152114, 0.0151802, 0.0153515" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0060215, 0.00619248, 0.00637316", \
-          "0.00570416, 0.00586485, 0.0060829", \
-          "0.00555549, 0.00564739, 0.00582072" \
+          "0.00602145, 0.00619243, 0.00637311", \
+          "0.0057041, 0.00586478, 0.00608282", \
+          "0.00555535, 0.00564725, 0.00582056" \
           );
         }
       }
@@ -986,16 +986,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.014387, 0.0145378, 0.0147444", \
-          "0.0141925, 0.0143226, 0.0145224", \
-          "0.0144647, 0.0145064, 0.0146614" \
+          "0.0143869, 0.0145377, 0.0147443", \
+          "0.0141925, 0.0143226, 0.0145223", \
+          "0.0144646, 0.0145062, 0.0146613" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00652141, 0.00670449, 0.00694213", \
-          "0.00625713, 0.00642406, 0.00665188", \
-          "0.00663891, 0.00670737, 0.00685568" \
+          "0.00652137, 0.00670444, 0.00694207", \
+          "0.00625706, 0.00642399, 0.0066518", \
+          "0.00663879, 0.00670725, 0.00685554" \
           );
         }
       }
@@ -1003,16 +1003,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0135791, 0.0137237, 0.0139263", \
-          "0.0133761, 0.013494, 0.0136873", \
-          "0.0134667, 0.0134804, 0.0136149" \
+          "0.0135791, 0.0137237, 0.0139262", \
+          "0.013376, 0.013494, 0.0136872", \
+          "0.0134666, 0.0134803, 0.0136148" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00766606, 0.00784754, 0.00808385", \
-          "0.00743847, 0.00759068, 0.00780878", \
-          "0.00744688, 0.00750311, 0.00765949" \
+          "0.00766602, 0.00784749, 0.0080838", \
+          "0.00743841, 0.00759062, 0.0078087", \
+          "0.00744676, 0.00750298, 0.00765935" \
           );
         }
       }
@@ -1124,16 +1124,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00601487, 0.00618854, 0.00642229", \
-          "0.00569937, 0.00586167, 0.00608153", \
-          "0.00555307, 0.00564559, 0.0058198" \
+          "0.00601484, 0.00618851, 0.00642224", \
+          "0.00575863, 0.00586161, 0.00608146", \
+          "0.00555295, 0.00564547, 0.00581966" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.015407, 0.015562, 0.0157962", \
-          "0.0151437, 0.0152791, 0.0154995", \
-          "0.0151167, 0.0151779, 0.0153501" \
+          "0.015407, 0.0155619, 0.0157961", \
+          "0.0151437, 0.015279, 0.0154994", \
+          "0.0151166, 0.0151778, 0.01535" \
           );
         }
       }
@@ -1141,16 +1141,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00684889, 0.00701351, 0.00722488", \
-          "0.00660828, 0.00676069, 0.00695933", \
-          "0.00663735, 0.00670618, 0.00685502" \
+          "0.00684887, 0.00701349, 0.00722484", \
+          "0.00660824, 0.00676065, 0.00695927", \
+          "0.00663724, 0.00670607, 0.0068549" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0145204, 0.0146739, 0.014906", \
-          "0.0143223, 0.0144548, 0.0146698", \
-          "0.0144615, 0.0145041, 0.0146601" \
+          "0.0145203, 0.0146738, 0.0149059", \
+          "0.0143222, 0.0144548, 0.0146698", \
+          "0.0144614, 0.014504, 0.0146599" \
           );
         }
       }
@@ -1158,16 +1158,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0073684, 0.00753985, 0.00776129", \
-          "0.00714879, 0.00730256, 0.00750811", \
-          "0.00707547, 0.00714377, 0.00729577" \
+          "0.00736838, 0.00753983, 0.00776125", \
+          "0.00714875, 0.00730251, 0.00750805", \
+          "0.00707536, 0.00714366, 0.00729564" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0134181, 0.0135682, 0.0139251", \
-          "0.0132158, 0.0133469, 0.0136862", \
-          "0.0132244, 0.0132629, 0.0136143" \
+          "0.0134181, 0.0135681, 0.0139251", \
+          "0.0132158, 0.0133468, 0.0136862", \
+          "0.0132243, 0.0132628, 0.0136142" \
           );
         }
       }
@@ -1318,16 +1318,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0204381, 0.0205321, 0.0206402", \
-          "0.0201693, 0.0202606, 0.0203684", \
-          "0.0199815, 0.020078, 0.0201866" \
+          "0.0204379, 0.0205319, 0.0206399", \
+          "0.020169, 0.0202603, 0.0203681", \
+          "0.0199807, 0.0200772, 0.0201857" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0197733, 0.0199122, 0.0200685", \
-          "0.0195109, 0.0196455, 0.0198003", \
-          "0.0192446, 0.0193668, 0.0195189" \
+          "0.0197712, 0.0199099, 0.0200656", \
+          "0.0195078, 0.0196422, 0.0197963", \
+          "0.0192373, 0.0193592, 0.0195104" \
           );
         }
       }
@@ -1373,16 +1373,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0203972, 0.0204948, 0.020607", \
-          "0.0201281, 0.0202232, 0.0203351", \
-          "0.0199405, 0.0200402, 0.0201527" \
+          "0.020397, 0.0204947, 0.0206071", \
+          "0.0201279, 0.020223, 0.0203353", \
+          "0.0199398, 0.0200395, 0.0201534" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.019625, 0.0197633, 0.0199215", \
-          "0.0193626, 0.0194967, 0.0196535", \
-          "0.0190983, 0.0192199, 0.0193729" \
+          "0.0196229, 0.019761, 0.0199183", \
+          "0.0193595, 0.0194934, 0.019649", \
+          "0.0190909, 0.0192123, 0.0193628" \
           );
         }
       }
@@ -1428,16 +1428,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0197742, 0.0199134, 0.0200701", \
-          "0.0195116, 0.0196466, 0.0198019", \
-          "0.019245, 0.0193674, 0.0195201" \
+          "0.0197719, 0.0199106, 0.0200656", \
+          "0.0195082, 0.0196427, 0.0197963", \
+          "0.0192374, 0.0193592, 0.0195098" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.020439, 0.0205335, 0.020642", \
-          "0.02017, 0.0202618, 0.0203702", \
-          "0.019982, 0.0200787, 0.0201879" \
+          "0.0204388, 0.0205332, 0.0206417", \
+          "0.0201697, 0.0202615, 0.0203697", \
+          "0.0199812, 0.0200779, 0.0201868" \
           );
         }
       }
@@ -1483,16 +1483,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.019626, 0.0197645, 0.0199231", \
-          "0.0193633, 0.0194978, 0.019655", \
-          "0.0190987, 0.0192206, 0.0193741" \
+          "0.0196236, 0.0197616, 0.0199182", \
+          "0.0193599, 0.0194939, 0.0196487", \
+          "0.019091, 0.0192123, 0.0193619" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.020398, 0.0204962, 0.0206088", \
-          "0.0201288, 0.0202245, 0.0203369", \
-          "0.0199409, 0.020041, 0.020154" \
+          "0.0203979, 0.020496, 0.020609", \
+          "0.0201285, 0.0202242, 0.0203371", \
+          "0.0199403, 0.0200403, 0.0201549" \
           );
         }
       }

@@ -101,17 +101,24 @@ def test_recorded_edge_settles_between_the_two_lower_thresholds():
     assert run["v(CON)"].min() > 0.24
 
 
-def test_recorded_edge_is_measured_within_the_stated_swing():
-    # The stated swing 0.35 V to 1.15 V puts 50% at 0.75 V, 80% at 0.99 V and 20% at 0.51 V;
-    # CI crosses 0.6 V at 500 ps.
+def test_recorded_edge_is_measured_between_its_own_levels():
+    # The edge falls from VDD to its settled low level, which passes the stated 0.35 V, and its 50%,
+    # 80% and 20% points lie between those two levels; CI crosses 0.6 V at 500 ps.
     carry, run, change = recorded_fall()
     time, con = run["time"], run["v(CON)"]
-    assert arcs.swing(carry.spec, "CON", carry.vdd) == pytest.approx((0.35, 1.15))
+    high, low = con[0], con[-1]
+    assert high == pytest.approx(1.2, abs=1e-3) and low < 0.35
     delay, slew = characterise.measure_arc(carry, run, change, "CI")
     start = measure.input_time(time, run["v(CI)"], 0.0, 1.2, "rise")
     assert start == pytest.approx(500e-12, abs=0.01e-12)
-    assert delay == pytest.approx(falling_crossing(time, con, 0.75) - start, abs=0.01e-12)
-    assert slew == pytest.approx(falling_crossing(time, con, 0.51) - falling_crossing(time, con, 0.99), abs=0.01e-12)
+    share = lambda fraction: low + fraction * (high - low)
+    assert delay == pytest.approx(falling_crossing(time, con, share(0.5)) - start, abs=0.01e-12)
+    assert slew == pytest.approx(falling_crossing(time, con, share(0.2)) - falling_crossing(time, con, share(0.8)), abs=0.01e-12)
+
+    # the stated swing, 0.35 V to 1.15 V, would put 20% at 0.51 V and 80% at 0.99 V, more than 20 mV
+    # inside this edge's points, and give a shorter slew
+    assert share(0.2) < 0.51 - 0.02 and share(0.8) > 0.99 + 0.02
+    assert slew > falling_crossing(time, con, 0.51) - falling_crossing(time, con, 0.99)
 
 
 def test_recorded_edge_has_no_slew_on_the_full_swing():

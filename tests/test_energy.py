@@ -62,45 +62,48 @@ def con_edge(edge, crossing_ps):
 # the energy of a grid run
 
 @pytest.mark.parametrize("edge, crossing_ps, expected_fj", [
-    ("fall", 600, 11.8333),
-    ("fall", 700, 22.8333),
-    ("rise", 600, 3.1933),
-    ("rise", 700, 14.1933),
+    ("fall", 600, 10.0),
+    ("fall", 700, 20.0),
+    ("rise", 600, 1.36),
+    ("rise", 700, 11.36),
 ])
 def test_grid_energy_by_hand(edge, crossing_ps, expected_fj):
-    # The window runs from the start of the 100 ps slew's ramp, 500 - 83.33 = 416.67 ps, to 1500 ps. The
-    # pulses give 1.2 V x 10 fC + 0.6 V x 5 fC = 15 fJ, and the static power, which steps from 10 uW to
-    # 110 uW at 650 ps, 10 uW x 233.33 ps + 110 uW x 850 ps = 95.83 fJ. The definition takes 110 uW off
-    # from the output's 50% point on, 99 fJ from 600 ps and 88 fJ from 700 ps, which leaves 11.83 fJ and
-    # 22.83 fJ. A rising output charges its 8 fF load by 0.9 V from VDD, 8 fF x 1.2 V x 0.9 V = 8.64 fJ,
-    # which leaves 3.19 fJ and 14.19 fJ.
+    # The pulses give 1.2 V x 10 fC + 0.6 V x 5 fC = 15 fJ. The static power steps from 10 uW to
+    # 110 uW at 650 ps, and the definition charges 110 uW from the output's 50% point on, so an output
+    # that crosses at 600 ps has 100 uW x 50 ps = 5 fJ too much taken off, one at 700 ps 5 fJ too little:
+    # 10 fJ and 20 fJ. A rising output charges its 8 fF load by 0.9 V from VDD, 8 fF x 1.2 V x 0.9 V = 8.64 fJ,
+    # which leaves 1.36 fJ and 11.36 fJ. Up to the crossing the supply gives 15 fJ or more beyond the
+    # static power, more than the 4.32 fJ of load charge there, so nothing is held at zero.
     _, change = carry_change(edge)
     run = synthetic_run({"CON": con_edge(edge, crossing_ps)}, 10e-6, 110e-6, 650, 1500)
     energy = characterise.grid_energy(carry_deck(), run, change, SLEWS[1], LOADS[1])
     assert energy / FS == pytest.approx(expected_fj, abs=1e-4)
 
 
-@pytest.mark.parametrize("crossing_ps, expected_fj", [(600, 35.1667), (900, 68.1667)])
-def test_static_power_before_the_crossing_belongs_to_the_edge(crossing_ps, expected_fj):
-    # With 110 uW on both sides, what flows from the ramp's start at 416.67 ps to the crossing is the
-    # edge's: 15 fJ + 110 uW x 183.33 ps = 35.17 fJ, and 15 fJ + 110 uW x 483.33 ps = 68.17 fJ.
+@pytest.mark.parametrize("crossing_ps, expected_fj", [(700, 10.0), (900, 0.0)])
+def test_static_power_that_stops_early_is_not_taken_below_nothing(crossing_ps, expected_fj):
+    # The static power falls from 110 uW to 10 uW at 650 ps, before the output crosses, as a sum
+    # slice's node settles before its inverter does. From the ramp's start at 416.67 ps to 700 ps the
+    # supply gives 15 + 25.67 + 0.5 = 41.17 fJ against 110 uW x 283.33 ps = 31.17 fJ, which leaves 10 fJ.
+    # To 900 ps it gives 43.17 fJ against 53.17 fJ, a shortfall that is held at 0 fJ. After either
+    # crossing 10 uW flows and 10 uW comes off.
     _, change = carry_change("fall")
-    run = synthetic_run({"CON": con_edge("fall", crossing_ps)}, 110e-6, 110e-6, 650, 1500)
+    run = synthetic_run({"CON": con_edge("fall", crossing_ps)}, 110e-6, 10e-6, 650, 1500)
     energy = characterise.grid_energy(carry_deck(), run, change, SLEWS[1], LOADS[1])
     assert energy / FS == pytest.approx(expected_fj, abs=1e-4)
 
 
 def test_vref_at_zero_gives_no_energy():
-    # the same run with Vref at 0 V loses the 3 fJ of the Vref pulse: 11.83 fJ - 3 fJ = 8.83 fJ
+    # the same run with Vref at 0 V loses the 3 fJ of the Vref pulse: 10 fJ - 3 fJ = 7 fJ
     _, change = carry_change("fall")
     run = synthetic_run({"CON": con_edge("fall", 600)}, 10e-6, 110e-6, 650, 1500)
-    assert characterise.grid_energy(carry_deck(vref=0.0), run, change, SLEWS[1], LOADS[1]) / FS == pytest.approx(8.8333, abs=1e-4)
+    assert characterise.grid_energy(carry_deck(vref=0.0), run, change, SLEWS[1], LOADS[1]) / FS == pytest.approx(7.0, abs=1e-6)
 
 
-def test_output_that_never_crosses_has_no_energy():
+def test_output_short_of_its_stated_level_has_no_energy():
     _, change = carry_change("fall")
     run = synthetic_run({"CON": [(0, VDD), (1500, 0.8)]}, 10e-6, 110e-6, 650, 1500)
-    with pytest.raises(measure.MeasureError, match="never crosses 0.75 V falling"):
+    with pytest.raises(measure.MeasureError, match="ends at 0.8 V, short of its stated low level 0.35 V"):
         characterise.grid_energy(carry_deck(), run, change, SLEWS[1], LOADS[1])
 
 
@@ -108,13 +111,13 @@ def test_crossing_outside_the_window_fails():
     run = synthetic_run({"CON": con_edge("fall", 600)}, 10e-6, 110e-6, 650, 1500)
     for crossing in (399 * PS, 1501 * PS):
         with pytest.raises(CharacteriseError, match="outside the window"):
-            deck.transition_energy(carry_deck(), run, 400 * PS, 1500 * PS, crossing, 110e-6, LOADS[1])
+            deck.transition_energy(carry_deck(), run, 400 * PS, 1500 * PS, crossing, 10e-6, 110e-6, LOADS[1])
 
 
 def test_window_outside_the_run_fails():
     run = synthetic_run({"CON": con_edge("fall", 600)}, 10e-6, 110e-6, 650, 1500)
     with pytest.raises(CharacteriseError, match="not within the run"):
-        deck.transition_energy(carry_deck(), run, 400 * PS, 1600 * PS, 600 * PS, 110e-6, LOADS[1])
+        deck.transition_energy(carry_deck(), run, 400 * PS, 1600 * PS, 600 * PS, 10e-6, 110e-6, LOADS[1])
     with pytest.raises(CharacteriseError, match="not within the run"):
         deck.mean_power(carry_deck(), run, -1 * PS, 400 * PS)
 
@@ -125,7 +128,7 @@ def test_garbled_probe_fails(probe):
     run[probe] = run[probe].copy()
     run[probe][800] = math.nan
     with pytest.raises(CharacteriseError, match="not a finite number"):
-        deck.transition_energy(carry_deck(), run, 400 * PS, 1500 * PS, 600 * PS, 110e-6, LOADS[1])
+        deck.transition_energy(carry_deck(), run, 400 * PS, 1500 * PS, 600 * PS, 10e-6, 110e-6, LOADS[1])
 
 
 @pytest.mark.parametrize("probe", ["i(vvdd)", "i(vvref)", "v(CON)"])
@@ -133,7 +136,7 @@ def test_missing_probe_fails(probe):
     run = synthetic_run({"CON": con_edge("fall", 600)}, 10e-6, 110e-6, 650, 1500)
     del run[probe]
     with pytest.raises(KeyError):
-        deck.transition_energy(carry_deck(), run, 400 * PS, 1500 * PS, 600 * PS, 110e-6, LOADS[1])
+        deck.transition_energy(carry_deck(), run, 400 * PS, 1500 * PS, 600 * PS, 10e-6, 110e-6, LOADS[1])
 
 
 # outputs that switch on one input edge share its energy
@@ -177,40 +180,38 @@ def test_register_outputs_share_their_run(rising):
                "Q1": [(0, 0.0)], "QN1": [(0, VDD)]}
     run = synthetic_run(outputs, 0.0, 0.0, 650, 1500)
     crossings = {rising: 620 * PS, falling: 610 * PS}
-    energies = register.shared_energies(register_deck(), run, crossings, 500 * PS, LOADS[1])
+    energies = register.shared_energies(register_deck(), run, crossings, 500 * PS, 200 * PS, LOADS[1])
     assert sorted(energies) == sorted(crossings)
     for pin in crossings:
         assert energies[pin] / FS == pytest.approx(0.24, abs=1e-6)
 
 
 def test_register_share_follows_each_output_crossing():
-    # The leakage steps from 1 uW to 101 uW at 650 ps, so from 500 ps to 1500 ps the supply gives
-    # 12 fJ + 1 uW x 150 ps + 101 uW x 850 ps = 98 fJ. Q0 crossing at 620 ps has 101 uW x 880 ps =
-    # 88.88 fJ taken off and QN0 crossing at 680 ps 82.82 fJ, and 11.52 fJ go to the rising load:
-    # (98 - 88.88 - 11.52) / 2 = -1.2 fJ and (98 - 82.82 - 11.52) / 2 = 1.83 fJ.
+    # The leakage steps from 1 uW to 101 uW at 650 ps, so Q0 crossing at 620 ps has 100 uW x 30 ps = 3 fJ
+    # too much taken off and QN0 crossing at 680 ps 3 fJ too little, before the halving:
+    # (0.48 fJ - 3 fJ) / 2 = -1.26 fJ and (0.48 fJ + 3 fJ) / 2 = 1.74 fJ.
     outputs = {"Q0": [(600, 0.0), (640, VDD)], "QN0": [(660, VDD), (700, 0.0)], "Q1": [(0, 0.0)], "QN1": [(0, VDD)]}
     run = synthetic_run(outputs, 1e-6, 101e-6, 650, 1500)
-    energies = register.shared_energies(register_deck(), run, {"Q0": 620 * PS, "QN0": 680 * PS}, 500 * PS, LOADS[1])
-    assert energies["Q0"] / FS == pytest.approx(-1.2, abs=1e-6)
-    assert energies["QN0"] / FS == pytest.approx(1.83, abs=1e-6)
+    energies = register.shared_energies(register_deck(), run, {"Q0": 620 * PS, "QN0": 680 * PS}, 500 * PS, 200 * PS, LOADS[1])
+    assert energies["Q0"] / FS == pytest.approx(-1.26, abs=1e-6)
+    assert energies["QN0"] / FS == pytest.approx(1.74, abs=1e-6)
 
 
 def test_register_reads_the_state_after_from_the_end_of_its_edge():
     # A late edge from 1000 ps, with its 12 fJ pulse over 1210-1250 ps, lies in the last fifth of the
-    # 1500 ps run; the state after is read from the last fifth after the edge, 1400-1500 ps, at 1 uW.
-    # From 1000 ps the supply gives 12 fJ + 0.5 fJ, 1 uW is taken off after each crossing, 0.25 fJ
-    # for Q0 and 0.26 fJ for QN0, and 11.52 fJ go to the rising load: 0.365 fJ and 0.36 fJ each.
+    # 1500 ps run; the state after is read from the last fifth after the edge, 1400-1500 ps, at 1 uW,
+    # so each output is given (12 fJ - 11.52 fJ) / 2 = 0.24 fJ again.
     outputs = {"Q0": [(1230, 0.0), (1270, VDD)], "QN0": [(1220, VDD), (1260, 0.0)], "Q1": [(0, 0.0)], "QN1": [(0, VDD)]}
     run = synthetic_run(outputs, 1e-6, 1e-6, 650, 1500, pulse_ps=1210)
-    energies = register.shared_energies(register_deck(), run, {"Q0": 1250 * PS, "QN0": 1240 * PS}, 1000 * PS, LOADS[1])
-    assert energies["Q0"] / FS == pytest.approx(0.365, abs=1e-6)
-    assert energies["QN0"] / FS == pytest.approx(0.36, abs=1e-6)
+    energies = register.shared_energies(register_deck(), run, {"Q0": 1250 * PS, "QN0": 1240 * PS}, 1000 * PS, 700 * PS, LOADS[1])
+    for pin in ("Q0", "QN0"):
+        assert energies[pin] / FS == pytest.approx(0.24, abs=1e-6)
 
 
 def test_register_edge_that_switches_nothing_fails():
     run = synthetic_run({"Q0": [(0, 0.0)], "QN0": [(0, VDD)], "Q1": [(0, 0.0)], "QN1": [(0, VDD)]}, 1e-6, 1e-6, 650, 1500)
     with pytest.raises(CharacteriseError, match="switches no output"):
-        register.shared_energies(register_deck(), run, {}, 500 * PS, LOADS[1])
+        register.shared_energies(register_deck(), run, {}, 500 * PS, 200 * PS, LOADS[1])
 
 
 # one grid point against ngspice's own measures
@@ -232,13 +233,19 @@ CCON CON 0 {load}
 .control
 set num_threads=1
 tran 1p 4n
+meas tran fall_before avg i(vvdd) from=0.2n to={fall_start}
 meas tran fall_after avg i(vvdd) from=1.6n to=2n
-meas tran fall_charge integ i(vvdd) from={fall_start} to=2n
-meas tran fall_cross when v(CON)=0.75 fall=1 td=0.9n
+meas tran fall_early integ i(vvdd) from={fall_start} to={fall_cross}
+meas tran fall_late integ i(vvdd) from={fall_cross} to=2n
+meas tran fall_crossing when v(CON)={fall_level} fall=1 td=0.9n
+meas tran rise_before avg i(vvdd) from=2.1n to={rise_start}
 meas tran rise_after avg i(vvdd) from=3.6n to=4n
-meas tran rise_charge integ i(vvdd) from={rise_start} to=4n
-meas tran rise_cross when v(CON)=0.75 rise=1 td=2.4n
+meas tran rise_early integ i(vvdd) from={rise_start} to={rise_cross}
+meas tran rise_late integ i(vvdd) from={rise_cross} to=4n
+meas tran rise_crossing when v(CON)={rise_level} rise=1 td=2.4n
+meas tran fall_high find v(CON) at={fall_start}
 meas tran rise_low find v(CON) at={rise_start}
+meas tran rise_middle find v(CON) at={rise_cross}
 meas tran rise_high find v(CON) at=4n
 .endc
 .end
@@ -247,24 +254,39 @@ meas tran rise_high find v(CON) at=4n
 
 def hand_energies(folder, netlist, pdk_root):
     """The energy of the CON fall at 1 ns and of the CON rise at 2.5 ns, by the library's definition,
-    from one transient that ngspice integrates itself. Vref is at 0 V and gives no energy."""
+    from a transient whose supply charge, static currents and crossings ngspice measures itself. The
+    transient runs three times: for the levels of each edge, for the crossings at their middle, and
+    for the charge on either side of each crossing. Vref is at 0 V and gives no energy."""
     ramp = SLEWS[1] / 0.6
     times = {"fall": (1e-9 - ramp / 2, 2e-9), "rise": (2.5e-9 - ramp / 2, 4e-9)}
     kit = Path(pdk_root) / ngspice.MODELS
-    text = HAND_DECK.format(models=kit / "cornerMOSlv.lib", netlist=Path(netlist).resolve(), load=LOADS[1],
-                            fall_start=times["fall"][0], fall_end=times["fall"][0] + ramp,
-                            rise_start=times["rise"][0], rise_end=times["rise"][0] + ramp)
-    result = ngspice.run_checked(text, folder, pdk_root, name="hand")
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.log, re.M))
-    names = [f"{edge}_{item}" for edge in times for item in ("after", "charge", "cross")] + ["rise_low", "rise_high"]
-    missing = [name for name in names if name not in found]
-    assert not missing, f"ngspice measured no {', '.join(missing)}: {result.log[-500:]}"
-    value = {name: float(found[name]) for name in names}
+    names = [f"{edge}_{item}" for edge in times for item in ("before", "after", "early", "late", "crossing")]
+    names += ["fall_high", "rise_low", "rise_middle", "rise_high"]
+    marks = {"fall_level": 0.75, "rise_level": 0.75, "fall_cross": 1.5e-9, "rise_cross": 3e-9}
+    for attempt in ("levels", "crossings", "charges"):
+        text = HAND_DECK.format(models=kit / "cornerMOSlv.lib", netlist=Path(netlist).resolve(), load=LOADS[1],
+                                fall_start=times["fall"][0], fall_end=times["fall"][0] + ramp,
+                                rise_start=times["rise"][0], rise_end=times["rise"][0] + ramp, **marks)
+        result = ngspice.run_checked(text, folder / attempt, pdk_root, name="hand")
+        found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.log, re.M))
+        missing = [name for name in names if name not in found]
+        assert not missing, f"ngspice measured no {', '.join(missing)}: {result.log[-500:]}"
+        value = {name: float(found[name]) for name in names}
+
+        # the fall ends where the rise starts, at CON's low level
+        if attempt == "levels":
+            marks.update(fall_level=(value["fall_high"] + value["rise_low"]) / 2, rise_level=(value["rise_low"] + value["rise_high"]) / 2)
+        elif attempt == "crossings":
+            marks.update(fall_cross=value["fall_crossing"], rise_cross=value["rise_crossing"])
     energies = {}
     for edge, (start, end) in times.items():
-        after = -VDD * value[f"{edge}_after"]
-        energies[edge] = -VDD * value[f"{edge}_charge"] - after * (end - value[f"{edge}_cross"])
-    energies["rise"] -= LOADS[1] * VDD * (value["rise_high"] - value["rise_low"])
+        crossing = marks[f"{edge}_cross"]
+        early = -VDD * value[f"{edge}_early"] + VDD * value[f"{edge}_before"] * (crossing - start)
+        late = -VDD * value[f"{edge}_late"] + VDD * value[f"{edge}_after"] * (end - crossing)
+        if edge == "rise":
+            early -= LOADS[1] * VDD * (value["rise_middle"] - value["rise_low"])
+            late -= LOADS[1] * VDD * (value["rise_high"] - value["rise_middle"])
+        energies[edge] = max(early, 0.0) + late
     return energies
 
 

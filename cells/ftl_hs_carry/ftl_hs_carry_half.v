@@ -15,9 +15,9 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK, VREF);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
-    (A => CON) = (0:0:0.032, 0.07:0.07:0.112);
-    (B => CON) = (0:0:0.033, 0.07:0.07:0.111);
-    (CI => CON) = (0:0:0, 0.062:0.062:0.098);
+    (A => CON) = (0:0:0.011, 0.069:0.069:0.114);
+    (B => CON) = (0:0:0.012, 0.069:0.069:0.113);
+    (CI => CON) = (0:0:0, 0.061:0.061:0.1);
   endspecify
   // end specify
 endmodule

@@ -20,15 +20,24 @@ def edge_of(state_before, state_after, pin):
     return "rise" if state_after[pin] > state_before[pin] else "fall"
 
 
+def output_levels(deck, run, change):
+    """The levels between which an output's thresholds lie. A pin with a stated swing must pass its
+    stated level, and its thresholds are then taken between the levels that the edge starts and ends
+    at, as sign-off's arcs take them, since an HS node's low level depends on the inputs that hold it."""
+    volts = run[f"v({change.output})"]
+    levels = swing(deck.spec, change.output, deck.vdd)
+    if change.output not in deck.spec.levels:
+        return levels
+    measure.passes_level(run["time"], volts, *levels, change.edge)
+    return float(min(volts[0], volts[-1])), float(max(volts[0], volts[-1]))
+
+
 def measure_arc(deck, run, change, pin):
-    """Delay and slew of change's output against pin's edge, in seconds, with the thresholds of a
-    reduced-swing pin taken within its stated swing."""
+    """Delay and slew of change's output against pin's edge, in seconds."""
     before, after = change.state("before"), change.state("after")
     time = run["time"]
     out_volts = run[f"v({change.output})"]
-    out_levels = swing(deck.spec, change.output, deck.vdd)
-    if change.output in deck.spec.levels:
-        measure.passes_level(time, out_volts, *out_levels, change.edge)
+    out_levels = output_levels(deck, run, change)
     in_levels = swing(deck.spec, pin, deck.vdd)
     delay = measure.delay(time, run[f"v({pin})"], out_volts, in_levels, out_levels, edge_of(before, after, pin), change.edge)
     slew = measure.slew(time, out_volts, *out_levels, change.edge)
@@ -36,19 +45,21 @@ def measure_arc(deck, run, change, pin):
 
 
 def output_time(deck, run, change):
-    return measure.output_time(run["time"], run[f"v({change.output})"], *swing(deck.spec, change.output, deck.vdd), change.edge)
+    return measure.output_time(run["time"], run[f"v({change.output})"], *output_levels(deck, run, change), change.edge)
 
 
 def grid_energy(deck, run, change, slew, load):
     """The energy of a grid run, from the start of the input ramp to the end of the run, with the
-    state after read from its end.
+    state before read from the start of the run and the state after from its end.
 
     An input edge that switches several outputs gives each of them an equal part of the run's energy,
     since a power tool adds the energies of every output that switches."""
     start = SETTLE - slew / 1.2
-    energy = transition_energy(deck, run, start, run["time"][-1], output_time(deck, run, change), static_power(deck, run), load)
-    before, after = deck.spec.evaluate(change.state("before")), deck.spec.evaluate(change.state("after"))
-    return energy / sum(before[output] != after[output] for output in deck.spec.outputs)
+    before = mean_power(deck, run, 0.0, start)
+    energy = transition_energy(deck, run, start, run["time"][-1], output_time(deck, run, change), before,
+                               static_power(deck, run), load)
+    old, new = deck.spec.evaluate(change.state("before")), deck.spec.evaluate(change.state("after"))
+    return energy / sum(old[output] != new[output] for output in deck.spec.outputs)
 
 
 def characterise(cell, corner, vref, netlist, folder, pdk_root):
@@ -232,8 +243,9 @@ def characterise_walk(cell, corner, netlist, folder, pdk_root):
 
                         # energy from the input ramp to halfway to the next change
                         start, end = at - SLEWS[i] / 1.2, at + step / 2
+                        quiet_before = mean_power(deck, run, at - step / 2, start)
                         quiet_after = mean_power(deck, run, at + 0.4 * step, end)
-                        energy = transition_energy(deck, run, start, end, crossing, quiet_after, LOADS[j])
+                        energy = transition_energy(deck, run, start, end, crossing, quiet_before, quiet_after, LOADS[j])
                         entry.setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energy
     return timing
 

@@ -161,27 +161,35 @@ def static_power(deck, run, since=None):
     return mean_power(deck, run, time[-1] - (time[-1] - since) / 5, time[-1])
 
 
-def transition_energy(deck, run, start, end, crossing, after, load):
-    """The supply energy from start, where the input's edge begins, to end, less the static power of the
-    state after from the output's 50% point at crossing on, less the charge into every rising output's load.
+def transition_energy(deck, run, start, end, crossing, before, after, load):
+    """The supply energy from start to end, less the static power of the state before up to the output's
+    50% point at crossing and that of the state after from then on, less the charge into every rising
+    output's load.
 
-    Static power comes off only where it flows apart from the edge. An HS gate's load current while
-    its node is low turns, once the input moves, into the current that charges a rising output, so
-    taking off the state before as well would count that current twice. A falling HS output draws
-    the static power of its low state only once it has fallen."""
+    A falling HS output draws the static power of its low state only once it has fallen. The static
+    current of the state before stops once the FTL node has moved, which for a sum slice is well before
+    its output inverter crosses 50%, and while it flows it may be charging a rising output. So the part
+    up to the crossing is never taken below nothing: what the supply gave there beyond that static
+    power and the load charge of the same time is the edge's, and a shortfall means the static current
+    had stopped."""
     time = run["time"]
     if not start <= crossing <= end:
         raise CharacteriseError(f"the output's 50% point at {crossing:.6g} s is outside the window "
                                 f"{start:.6g} to {end:.6g} s")
-    energy = integral(time, supply_power(deck, run), start, end) - after * (end - crossing)
+    power = supply_power(deck, run)
+    early = integral(time, power, start, crossing) if crossing > start else 0.0
+    late = integral(time, power, crossing, end) if end > crossing else 0.0
+    early -= before * (crossing - start)
+    late -= after * (end - crossing)
     for output in deck.spec.outputs:
         volts = run[f"v({output})"]
         if not np.isfinite(volts).all():
             raise CharacteriseError(f"a sample of {output} is not a finite number")
-        rise = float(np.interp(end, time, volts) - np.interp(start, time, volts))
-        if rise > 0:
-            energy -= load * deck.vdd * rise
-    return energy
+        levels = [float(np.interp(at, time, volts)) for at in (start, crossing, end)]
+        if levels[2] > levels[0]:
+            early -= load * deck.vdd * (levels[1] - levels[0])
+            late -= load * deck.vdd * (levels[2] - levels[1])
+    return max(early, 0.0) + late
 
 
 def charge(run, pin, start):

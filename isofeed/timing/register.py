@@ -7,7 +7,7 @@ import numpy as np
 
 from isofeed.timing import measure, ngspice
 from isofeed.timing.arcs import spec
-from isofeed.timing.deck import (LOADS, SLEWS, TIME_STEP, CharacteriseError, Deck, Run, static_power,
+from isofeed.timing.deck import (LOADS, SLEWS, TIME_STEP, CharacteriseError, Deck, Run, mean_power, static_power,
                                  transition_energy, window)
 from isofeed.views import circuits
 
@@ -129,19 +129,21 @@ def register_leakage(cell, corner, netlist, folder, pdk_root, vdd):
     return leakage
 
 
-def shared_energies(deck, run, crossings, start, load):
+def shared_energies(deck, run, crossings, start, quiet, load):
     """The energy of a clock edge for each output that it switches, crossings giving each one's 50% point.
-    The state after is read from the last fifth of the time after start, since the preamble makes the
-    run's own last fifth reach back over the edge.
+    The state before is read from quiet to start, once the master holds the new data, and the state
+    after from the last fifth of the time after start, since the preamble makes the run's own last
+    fifth reach back over the edge.
 
     Both outputs of a bit switch in one run, and a power tool adds the energies of the two. So every
     rising output's load charge comes off the run's energy, and what is left is divided equally
     between the outputs that switch in the run."""
     if not crossings:
         raise CharacteriseError(f"{deck.cell.name}: a clock edge that switches no output has no energy to share")
+    before = mean_power(deck, run, quiet, start)
     after = static_power(deck, run, since=start)
     end = run["time"][-1]
-    return {pin: transition_energy(deck, run, start, end, crossing, after, load) / len(crossings)
+    return {pin: transition_energy(deck, run, start, end, crossing, before, after, load) / len(crossings)
             for pin, crossing in crossings.items()}
 
 
@@ -200,7 +202,7 @@ def characterise_register(cell, corner, netlist, folder, pdk_root):
                     for kind, number in (("delay", delay), ("slew", slew)):
                         entry.setdefault(f"{edge}_{kind}", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = number
             crossings = {pin: crossing for pin, (_, crossing) in switching.items()}
-            energies = shared_energies(grid, run, crossings, edge_at - SLEWS[i] / 1.2, LOADS[j])
+            energies = shared_energies(grid, run, crossings, edge_at - SLEWS[i] / 1.2, data_at + 0.3e-9, LOADS[j])
             for pin, (edge, _) in switching.items():
                 timing[f"{register.clock}>{pin}"].setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energies[pin]
     leakage = register_leakage(cell, corner, netlist, folder, pdk_root, grid.vdd)

@@ -131,7 +131,7 @@ Each configuration has a Liberty library for each corner, written by `python3 -m
 | reduced swing | `CON` of the carry is measured within its stated swing, 0.35 V to VDD - 0.05 V, and the sum slices' `CI`, `CIN` and `MAJN` are driven from 0.35 V to VDD |
 | Vref = VDD/2 | the reset level is no logic value, so the library leaves `CLK` out of the function, its arcs hold while `CLK` is low, and the slices are measured along the walk of inputs that the sign-off's vectors take; these cells' Verilog at this Vref is `cells/NAME/NAME_half.v`, which reads x in reset |
 | `ms_reg2` | clock-to-output arcs on the rising edge of `CK`, setup and hold of `D0` by bisection to 3 ps on two by two tables of clock and data slew, taken for `D1` as well since both bits are drawn alike |
-| energy | the supply energy from the start of the input's edge, less the static power of the state after from the output's 50% point and the charge into a rising output's load. The static power of the state before is not taken off within the edge, because an HS gate's load current turns into the current that charges its rising node, and taking it off would count that current twice and leave negative entries. A power tool that changes the leakage state at the input's 50% point therefore also counts that state's static power over the first half of the input's edge. An edge that switches several outputs gives each of them an equal part |
+| energy | the supply energy from the start of the input's edge, less the static power of the state before up to the output's 50% point and that of the state after from then on, and less the charge into a rising output's load. The part up to the 50% point is never taken below nothing, because the static current of the state before stops once the FTL node has moved, which on a sum slice comes well before its output inverter crosses, and while it flows it may be charging the rising output. An edge that switches several outputs gives each of them an equal part |
 
 `python3 -m isofeed.views.specify` writes each Verilog model's ports from the cell's description and its specify block from these libraries. Every FTL model has a `VREF` port, which its logic does not read, so that a block simulated with the models has every port of the layout.
 
@@ -142,7 +142,7 @@ Each configuration has a Liberty library for each corner, written by `python3 -m
 <!-- delay -->
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
 |---|---|---|---|---|---|---|---|
-| `ftl_hs_carry` CI to CON | 0.062 | 0.137 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_carry` CI to CON | 0.063 | 0.135 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
 | `ftl_hs_sum_even` CI to S | 0.256 | 0.246 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `ftl_hs_sum_odd` CIN to S | 0.258 | 0.283 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `mirror_adder` CI to CO | 0.160 | 0.184 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
@@ -215,4 +215,4 @@ The Python package `isofeed` has one subpackage for each stage. The description 
 
 ## Generated parts of this file
 
-The cell table, the slice template table and the bit pitch lie between marker comments and are written by `python3 -m isofeed.reports.readme` from the slice template, the cell descriptions and the `SITES` constant of each cell's generator. `python3 -m isofeed.reports.readme --check` fails when this file differs from what it would write, and the tests run that check.
+The cell table, the slice template table, the bit pitch, the static current table and the delay table lie between marker comments and are written by `python3 -m isofeed.reports.readme`. It takes them from the slice template, the cell descriptions, the `SITES` constant of each cell's generator, the committed libraries at Vref = 0 and the two kit reports in `doc/`. `python3 -m isofeed.reports.readme --check` fails when this file differs from what it would write, and the tests run that check.
