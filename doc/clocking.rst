@@ -52,7 +52,7 @@ The chosen period, its two phases and the margin are stated beside the chosen Pa
 Evaluated node
 --------------
 
-A node counts as evaluated when it enters, for the last time, the band within 10% of its final level. For a reduced-swing HS node the final level is bounded by the cell's stated swing. FTL nodes wait near their switching threshold, which at the slow corner lies above VDD/2, so a VDD/2 crossing would count a waiting node as resolved. Every chain delay, every yield sample and every loop score uses this band. The Liberty libraries are read by STA beside the kit's cells, so their delays use the kit's 50% points instead, with a reduced-swing pin's points taken within its stated swing. A chain is not timed by adding slice arcs, because its nodes pre-evaluate together.
+A node counts as evaluated when it enters, for the last time, the band within 10% of its final level. For a reduced-swing HS node the final level is bounded by the cell's stated swing. FTL nodes wait near their switching threshold, which at the slow corner lies above VDD/2, so a VDD/2 crossing would count a waiting node as resolved. Every chain delay, every yield sample and every loop score uses this band. The Liberty libraries are read by STA beside the kit's cells, so their delays use the kit's 50% points instead, with a reduced-swing output's points taken between the levels of its edge. A chain is not timed by adding slice arcs, because its nodes pre-evaluate together.
 
 Capture race
 ------------

@@ -287,7 +287,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - The kit's 20% to 80% slew points cannot be measured on a raw HS node.
      - Carry ``CI`` to ``CON`` falling with ``A = 1`` and ``B = 0``: ``CON`` settles at 0.31 V at tt, above the 20% point of 0.24 V, so neither its falling nor its rising slew exists. The characteriser of commit aa5db75 timed it to its settled band instead, 0.398 V for 10%, which a tool reads as 0.12 V.
      - high
-     - A pin with a stated swing has its 50%, 20% and 80% points taken within that swing, as sign-off's ``levels`` take them, and an output that does not pass its stated level fails.
+     - An output with a stated swing must pass its stated level, and its 50%, 20% and 80% points are then taken between the levels that its edge starts and ends at, as sign-off's ``arcs`` take them. Points within the stated swing itself, 0.35 V to 1.15 V, put the carry's delays up to 24% and its slews up to 21% away from sign-off's at tt in the sign-off run of ``make check`` on commit 2e747c6.
      - ``test_recorded_edge_is_measured_within_the_stated_swing``, ``test_recorded_edge_has_no_slew_on_the_full_swing`` and ``test_recorded_edge_must_pass_the_stated_low_level`` on a recorded ``CON`` edge, and sign-off ``arcs`` on the carry at tt and ss.
    * - 46
      - The odd sum's own-carry relation was left in true-operand terms after its pins took inverted operands.

@@ -510,8 +510,9 @@ def report(figures):
     if reduced:
         lines += [
             "Some of the Isofeed pins have a reduced swing, which the cells' descriptions (`cells/NAME/cell.toml`) "
-            "state. On these pins the project's thresholds are taken within the stated swing, as sign-off's `levels` "
-            "take them, rather than between the rails. The kit's pins swing from rail to rail.",
+            "state. Such an input is driven across its stated swing, and such an output must pass it, with its "
+            "thresholds taken between the levels that its edge starts and ends at, as sign-off's `arcs` take them. "
+            "The kit's pins swing from rail to rail.",
             "",
             "| cell | pin | stated swing |",
             "|---|---|---|",

@@ -123,12 +123,12 @@ Each figure is the largest supply current of the slice over its input states whi
 
 ## Timing views
 
-Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.timing.characterise` and `python3 -m isofeed.views.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold them at Vref = VDD/2. The static cells have no Vref pin, so both pairs give them the same tables, and both configurations list all five cells because the routed block holds them all. The libraries use the kit's thresholds, so that STA reads them beside the kit's cells. Delays run from the input's 50% point to the output's 50% point, and slews from 20% to 80%. A pin with a stated swing has these points taken within that swing, as sign-off's `levels` take them. The delay and slew tables take three input slews by three loads. The band within 10% of a node's final level stays the measure of chain delays, yield samples and loop scores, whose nodes wait near their switching threshold.
+Each configuration has a Liberty library for each corner, written by `python3 -m isofeed.timing.characterise` and `python3 -m isofeed.views.liberty` (`make lib`) from ngspice runs on the netlists that `signoff extract` writes. `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib` hold all five cells, and `lib/isofeed_tt_vrefhalf.lib` and `lib/isofeed_ss_vrefhalf.lib` hold them at Vref = VDD/2. The static cells have no Vref pin, so both pairs give them the same tables, and both configurations list all five cells because the routed block holds them all. The libraries use the kit's thresholds, so that STA reads them beside the kit's cells. Delays run from the input's 50% point to the output's 50% point, and slews from 20% to 80%. An output with a stated swing must pass its stated level, and its points are then taken between the levels that its edge starts and ends at, as sign-off's `arcs` take them. The delay and slew tables take three input slews by three loads. The band within 10% of a node's final level stays the measure of chain delays, yield samples and loop scores, whose nodes wait near their switching threshold.
 
 | item | definition |
 |---|---|
 | side state | each delay is that of the slowest side state, found at the middle of the grid among every state that moves the output, with every state within 15% of it carried through the grid |
-| reduced swing | `CON` of the carry is measured within its stated swing, 0.35 V to VDD - 0.05 V, and the sum slices' `CI`, `CIN` and `MAJN` are driven from 0.35 V to VDD |
+| reduced swing | `CON` of the carry must pass its stated swing, 0.35 V to VDD - 0.05 V, and is measured between the levels of each edge, and the sum slices' `CI`, `CIN` and `MAJN` are driven from 0.35 V to VDD |
 | Vref = VDD/2 | the reset level is no logic value, so the library leaves `CLK` out of the function, its arcs hold while `CLK` is low, and the slices are measured along the walk of inputs that the sign-off's vectors take; these cells' Verilog at this Vref is `cells/NAME/NAME_half.v`, which reads x in reset |
 | `ms_reg2` | clock-to-output arcs on the rising edge of `CK`, setup and hold of `D0` by bisection to 3 ps on two by two tables of clock and data slew, taken for `D1` as well since both bits are drawn alike |
 | energy | the supply energy from the start of the input's edge, less the static power of the state before up to the output's 50% point and that of the state after from then on, and less the charge into a rising output's load. The part up to the 50% point is never taken below nothing, because the static current of the state before stops once the FTL node has moved, which on a sum slice comes well before its output inverter crosses, and while it flows it may be charging the rising output. An edge that switches several outputs gives each of them an equal part |
@@ -137,7 +137,7 @@ Each configuration has a Liberty library for each corner, written by `python3 -m
 
 ## Delay against the kit
 
-`python3 -m isofeed.reports.kit_delay` reads these delays from `lib/isofeed_tt_vref0.lib` at 0.1 ns input slew and 8 fF load, and the kit's from OpenSTA on a full adder that Yosys maps onto `sg13g2_stdcell`; `doc/kit_delay.md` gives the commands. Both libraries measure a delay from 50% of the input to 50% of the output, with a reduced-swing pin's points taken within its stated swing, so the table compares like with like. The report stops when the two libraries' thresholds differ.
+`python3 -m isofeed.reports.kit_delay` reads these delays from `lib/isofeed_tt_vref0.lib` at 0.1 ns input slew and 8 fF load, and the kit's from OpenSTA on a full adder that Yosys maps onto `sg13g2_stdcell`; `doc/kit_delay.md` gives the commands. Both libraries measure a delay from 50% of the input to 50% of the output, with a reduced-swing output's points taken between the levels of its edge, so the table compares like with like. The report stops when the two libraries' thresholds differ.
 
 <!-- delay -->
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |

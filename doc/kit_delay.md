@@ -27,7 +27,7 @@ The kit's output slew is the slew that OpenSTA carries at the output port. It is
 
 The project's library and the kit's state the same thresholds, so both sides of the delay table are measured alike. Each delay runs from 50% of the input to 50% of the output, and each slew from 20% to 80% of the edge.
 
-Some of the Isofeed pins have a reduced swing, which the cells' descriptions (`cells/NAME/cell.toml`) state. On these pins the project's thresholds are taken within the stated swing, as sign-off's `levels` take them, rather than between the rails. The kit's pins swing from rail to rail.
+Some of the Isofeed pins have a reduced swing, which the cells' descriptions (`cells/NAME/cell.toml`) state. Such an input is driven across its stated swing, and such an output must pass it, with its thresholds taken between the levels that its edge starts and ends at, as sign-off's `arcs` take them. The kit's pins swing from rail to rail.
 
 | cell | pin | stated swing |
 |---|---|---|
