@@ -4,7 +4,7 @@ Isofeed is a library of feedthrough-logic (FTL) cells for the IHP SG13G2 process
 
 An FTL gate is an NMOS logic block with a clocked PMOS load, a footer under the block and a reset transmission gate from the output node to a reference voltage, Vref. While `CLK` is high every node is held at Vref. When `CLK` falls, every node of a cascade rises together towards its switching threshold and each gate then completes a short transition once its inputs settle, so a long chain of gates evaluates much faster than a static one. The logic family is described in the thesis "Contributions to the design of high-performance circuits in CMOS technologies: the FTL-CMOS logic family" (Navarro Botello, Las Palmas, 2015).
 
-Release 1 holds the HS (pseudo-NMOS load) slices of a ripple-carry adder. The majority function is self-dual, so one carry slice serves every bit and the carry's polarity alternates from bit to bit. The sum slice comes in an even form, which works on true operands and a true carry in, and an odd form, which works on inverted operands and the inverted carry from the bit before it. Both sum forms are drawn at the same width, so every bit of a chain has the same pitch. The same slices work with Vref at 0 and at VDD/2.
+Release 1 holds the HS (pseudo-NMOS load) slices of a ripple-carry adder. The majority function is self-dual, so one carry slice serves every bit and the carry's polarity alternates from bit to bit. The sum slice comes in an even form, which works on true operands and a true carry in, and an odd form, which works on inverted operands and the inverted carry from the bit before it. Both sum forms are drawn at the same width, so every bit of a chain has the same pitch. No slice buffers its operands. An even bit takes them from the registers' `Q` outputs and an odd bit from their `QN` outputs. The same slices work with Vref at 0 and at VDD/2. `doc/hs_slices.rst` gives their ports and sizes and how the sum gate and the reset devices were sized.
 
 Two static cells complete release 1. `mirror_adder` is the 28-transistor mirror adder, sized as the kit sizes a single-drive cell with 0.74 um NMOS and 1.12 um PMOS for every device, and is the reference beside which the FTL slices are measured. `ms_reg2` holds two positive-edge master-slave bits that share one clock driver of two inverters. Each latch passes data through a transmission gate and holds it with a clocked inverter, and each bit drives `QN` from an inverter of its own. Neither static cell touches Vref, so neither carries the Vref strap. Both route their gate nets on short Metal2 risers and Metal3 trunks inside the cell, and their pins are on Metal1.
 
