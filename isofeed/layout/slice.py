@@ -79,7 +79,7 @@ def gate_offset(items, gate, series=SERIES_SPACE, wide=()):
 
 def stepped(*widths):
     """Whether a contacted node beside gates of these widths takes its contact in a taller part."""
-    return len(set(widths)) == len(widths) and min(widths) < rules.Cnt_a + 2 * rules.Cnt_c
+    return len(set(widths)) == len(widths) and min(widths) < round(rules.Cnt_a + 2 * rules.Cnt_c, 3)
 
 
 class Slice(Tcl):
