@@ -254,7 +254,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - Sign-off ``arcs`` at tt and ss in both configurations, ``compare-delay-check`` in ``make check``, and the threshold tests of ``tests/test_kit_delay.py``.
    * - 40
      - Most energy entries that an HS output drew were negative.
-     - 81 of the 432 energy entries of ``lib/isofeed_tt_vref0.lib`` on commit aa5db75 were negative, because the static power of the state after was taken off from the input's 50% point. Switching from the state before to the state after at the output's 50% point, as the plan first read, still left 17 of the 72 entries of the carry of commit aa5db75 at tt negative, down to -20.8 fJ, all on a rising ``CON`` at 8 and 30 fF.
+     - 81 of the 432 energy entries of ``lib/isofeed_tt_vref0.lib`` on commit aa5db75 were negative, because the static power of the state after was taken off from the input's 50% point. Switching from the state before to the state after at the output's 50% point alone, as the Views section of the architecture states it, still left 17 of the 72 entries of the carry of commit aa5db75 at tt negative, down to -20.8 fJ, all on a rising ``CON`` at 8 and 30 fF.
      - medium
      - The static power switches from the state before to the state after at the output's 50% point, and the energy up to that point is never taken below nothing. The static current of the state before stops once the FTL node has moved, which on a sum slice comes well before its output inverter crosses, and while it flows it may be charging a rising output.
      - ``test_committed_library_has_no_negative_energy`` on every committed library, the hand-worked cases of ``tests/test_energy.py``, and ``test_carry_energy_agrees_with_a_hand_integration``, which compares both edges of the carry with a transient that ngspice integrates itself. Sign-off's ``arcs`` gives the carry's ``CI`` arcs a smaller energy by its own accounting of leakage, and those two items stand in ``signoff/pending`` with the reason.
