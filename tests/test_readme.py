@@ -474,10 +474,10 @@ def test_garbled_library_fails(library):
 
 @pytest.mark.parametrize("old, new, message", [
     ("  nom_voltage : 1.2;\n", "", "no nom_voltage"),
-    ("nom_voltage : 1.2;", "nom_voltage : high;", "nom_voltage 'high' is not a number"),
+    ("nom_voltage : 1.2;", "nom_voltage : high;", "nom_voltage: 'high' is not a number"),
     ("nom_voltage : 1.2;", "nom_voltage : 0;", "nom_voltage is 0, not above 0"),
     ("nom_voltage : 1.2;", "nom_voltage : -1.2;", "nom_voltage is -1.2, not above 0"),
-    ("nom_voltage : 1.2;", "nom_voltage : inf;", "nom_voltage is 'inf'"),
+    ("nom_voltage : 1.2;", "nom_voltage : inf;", "nom_voltage: 'inf' is not a finite number"),
     ('  leakage_power_unit : "1pW";\n', "", "no leakage_power_unit"),
     ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1pJ";', "leakage_power_unit '1pJ' is not one of"),
     ('leakage_power_unit : "1pW";', 'leakage_power_unit : "2pW";', "leakage_power_unit '2pW' is not one of"),
@@ -486,8 +486,8 @@ def test_garbled_library_fails(library):
     ('voltage_unit : "1V";', 'voltage_unit : "1kV";', "voltage_unit '1kV' is not one of"),
     ("cell (ftl_hs_sum_odd)", "cell (ftl_hs_sum_three)", "0 cell groups for ftl_hs_sum_odd"),
     ("cell (mirror_adder)", "cell (ftl_hs_carry)", "2 cell groups for ftl_hs_carry"),
-    ("value : 1.2e+08;", "value : high;", "leakage_power of ftl_hs_carry 'high' is not a number"),
-    ("value : 1.2e+08;", "value : nan;", "leakage_power of ftl_hs_carry is 'nan'"),
+    ("value : 1.2e+08;", "value : high;", "leakage_power of ftl_hs_carry: 'high' is not a number"),
+    ("value : 1.2e+08;", "value : nan;", "leakage_power of ftl_hs_carry: 'nan' is not a finite number"),
     ("      value : 1.2e+08;\n", "", "typical.lib:12: leakage_power of ftl_hs_carry has no value"),
 ])
 def test_unusable_library_fails(library, tmp_path, old, new, message):

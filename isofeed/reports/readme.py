@@ -5,14 +5,13 @@ the kit reports and the libraries.
 import argparse
 import importlib.machinery
 import importlib.util
-import math
 import sys
 from pathlib import Path
 
 from isofeed import cell as cells
 from isofeed.cell import ROOT
 from isofeed.layout import template
-from isofeed.reports import kit_area
+from isofeed.reports import kit_area, kit_delay
 from isofeed.views.liberty import LibertyReadError, read_library
 
 # words of the cell table for each function of the kit area report
@@ -165,12 +164,9 @@ def delay_table(report):
 
 def number(text, what, path):
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise ReadmeError(f"{path}: {what} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ReadmeError(f"{path}: {what} is {text!r}")
-    return value
+        return kit_delay.number(text, f"{path}: {what}")
+    except kit_delay.KitDelayError as error:
+        raise ReadmeError(str(error)) from None
 
 
 def library_unit(library, name, known, path):

@@ -62,6 +62,20 @@ def grid_energy(deck, run, change, slew, load):
     return energy / sum(old[output] != new[output] for output in deck.spec.outputs)
 
 
+def keep_slowest(timing, table, arc, point, delay, slew, energy):
+    """Enters an arc's delay, slew and energy at a grid point when the delay is the slowest there so
+    far. energy is called only then."""
+    pin, output, edge = arc
+    i, j = point
+    entry = timing.setdefault(f"{pin}>{output}", {"sense": sense(table[(pin, output)], pin)})
+    delays = entry.setdefault(f"{edge}_delay", [[None] * len(LOADS) for _ in SLEWS])
+    if delays[i][j] is not None and delay <= delays[i][j]:
+        return
+    delays[i][j] = delay
+    entry.setdefault(f"{edge}_slew", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = slew
+    entry.setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energy()
+
+
 def characterise(cell, corner, vref, netlist, folder, pdk_root):
     evaluating = spec(cell, vref)
     table = arcs(evaluating)
@@ -140,12 +154,7 @@ def characterise(cell, corner, vref, netlist, folder, pdk_root):
                     delay, slew = measure_arc(grid, run, change, pin)
                 except measure.MeasureError as error:
                     raise CharacteriseError(f"{where}, arc {pin} to {output}, {edge}: {error}") from None
-                entry = timing.setdefault(f"{pin}>{output}", {"sense": sense(table[(pin, output)], pin)})
-                delays = entry.setdefault(f"{edge}_delay", [[None] * len(LOADS) for _ in SLEWS])
-                if delays[i][j] is None or delay > delays[i][j]:
-                    delays[i][j] = delay
-                    entry.setdefault(f"{edge}_slew", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = slew
-                    entry.setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energy
+                keep_slowest(timing, table, (pin, output, edge), (i, j), delay, slew, lambda: energy)
     if vref == "half":
         timing = walked
     leakage = {}
@@ -235,18 +244,15 @@ def characterise_walk(cell, corner, netlist, folder, pdk_root):
                         crossing = output_time(deck, piece, moved)
                     except measure.MeasureError as error:
                         raise CharacteriseError(f"{cell.name} at {corner}, walk step {index}, arc {pin} to {output}, {edge}: {error}") from None
-                    entry = timing.setdefault(f"{pin}>{output}", {"sense": sense(table[(pin, output)], pin)})
-                    delays = entry.setdefault(f"{edge}_delay", [[None] * len(LOADS) for _ in SLEWS])
-                    if delays[i][j] is None or delay > delays[i][j]:
-                        delays[i][j] = delay
-                        entry.setdefault(f"{edge}_slew", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = slew
 
-                        # energy from the input ramp to halfway to the next change
+                    # energy from the input ramp to halfway to the next change
+                    def energy():
                         start, end = at - SLEWS[i] / 1.2, at + step / 2
                         quiet_before = mean_power(deck, run, at - step / 2, start)
                         quiet_after = mean_power(deck, run, at + 0.4 * step, end)
-                        energy = transition_energy(deck, run, start, end, crossing, quiet_before, quiet_after, LOADS[j])
-                        entry.setdefault(f"{edge}_energy", [[0.0] * len(LOADS) for _ in SLEWS])[i][j] = energy
+                        return transition_energy(deck, run, start, end, crossing, quiet_before, quiet_after, LOADS[j])
+
+                    keep_slowest(timing, table, (pin, output, edge), (i, j), delay, slew, energy)
     return timing
 
 
