@@ -99,7 +99,8 @@ def test_device_lines(cell):
 @pytest.mark.parametrize("cell, key", [(cell, key) for cell in CELLS for key in size_keys(cell)])
 def test_one_size_changes_only_its_devices(cell, key, write_sizes):
     widths = committed_widths(cell)
-    changed = round(widths[key] + 0.05, 3)
+    # a narrower width keeps every device at one finger
+    changed = round(widths[key] - 0.05, 3)
     before = devices(written(cell))
     after = devices(written(cell, sizes.load(write_sizes({**widths, key: changed}), circuit_of(cell).sizes)))
     users = {f"X{device.name}" for device in circuit_of(cell).devices if device.size == key}
@@ -113,14 +114,38 @@ def test_one_size_changes_only_its_devices(cell, key, write_sizes):
 @pytest.mark.parametrize("cell", CELLS)
 def test_width_over_one_finger_is_two_fingers(cell):
     nmos, pmos = 1.2, 1.5
-    assert template.NMOS_FINGER < nmos <= 2 * template.NMOS_FINGER
+    assert template.CHANNEL_FINGER < nmos <= 2 * template.CHANNEL_FINGER
     assert template.PMOS_FINGER < pmos <= 2 * template.PMOS_FINGER
     widths = {**committed_widths(cell), "nmos.block": nmos, "pmos.load": pmos}
     lines = {line.name: line for line in devices(written(cell, widths))}
     for device in circuit_of(cell).devices:
-        if device.size in ("nmos.block", "pmos.load"):
+        if device.size == "pmos.load" or (device.size == "nmos.block" and not device.stack):
             expected = {"nmos.block": "0.600u", "pmos.load": "0.750u"}[device.size]
             assert (lines[f"X{device.name}"].params["w"], lines[f"X{device.name}"].params["m"]) == (expected, "2")
+
+
+@pytest.mark.parametrize("cell", ["ftl_hs_carry", "ftl_hs_sum_even", "ftl_hs_sum_odd"])
+def test_a_stack_over_one_finger_is_two_stacks(cell):
+    widths = {**committed_widths(cell), "nmos.block": 1.2}
+    circuit = circuit_of(cell)
+    inner = circuits.inner_nodes(circuit.devices)
+    lines = {line.name: line for line in devices(written(cell, widths))}
+    stacked = [device for device in circuit.devices if device.stack]
+    assert stacked and inner
+    for device in stacked:
+        assert f"X{device.name}" not in lines
+        for finger in (1, 2):
+            line = lines[f"X{device.name}_{finger}"]
+            assert (line.params["w"], line.params["m"]) == ("0.600u", "1")
+            for net, written_net in ((device.drain, line.drain), (device.source, line.source)):
+                assert written_net == (f"{net}_{finger}" if net in inner else net)
+
+
+def test_inner_nodes_are_those_of_one_stack():
+    carry = circuit_of("ftl_hs_carry").devices
+    assert circuits.inner_nodes(carry) == {"n1", "n2", "n3", "n4"}
+    assert circuits.inner_nodes(circuit_of("ftl_hs_sum_even").devices) == {"m1", "m2"}
+    assert circuits.inner_nodes(circuit_of("mirror_adder").devices) == set()
 
 
 # committed schematics

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from isofeed.layout import sizes, template
+from isofeed.layout import rules, sizes, template
 
 CASES = Path(__file__).parent / "cases" / "sizes"
 REQUIRED = {"nmos": ("block", "footer", "reset"), "pmos": ("load", "reset")}
@@ -66,21 +66,48 @@ def test_one_finger_at_the_limit(kind, finger):
     assert sizes.fingers(finger, kind) == (1, finger)
 
 
+def on_grid(width):
+    return abs(width / rules.grid - round(width / rules.grid)) < 1e-6
+
+
 @pytest.mark.parametrize("kind, finger", [("nmos", template.NMOS_FINGER), ("pmos", template.PMOS_FINGER)])
 def test_two_fingers_just_past_the_limit(kind, finger):
-    width = round(finger + 0.005, 3)
+    width = round(finger + 0.01, 3)
     assert sizes.fingers(width, kind) == (2, round(width / 2, 3))
 
 
 @pytest.mark.parametrize("kind, finger", [("nmos", template.NMOS_FINGER), ("pmos", template.PMOS_FINGER)])
-def test_finger_width_is_total_over_count(kind, finger):
+def test_finger_width_is_total_over_count_on_the_grid(kind, finger):
     for count in (1, 2, 3, 4):
         at_limit = round(count * finger, 3)
-        assert sizes.fingers(at_limit, kind) == (count, round(at_limit / count, 3))
+        assert sizes.fingers(at_limit, kind) == (count, finger)
         past = round(at_limit + 0.005, 3)
         more, each = sizes.fingers(past, kind)
-        assert (more, each) == (count + 1, round(past / (count + 1), 3))
-        assert each <= finger
+        assert more == count + 1
+        assert on_grid(each) and each <= finger
+        assert abs(more * each - past) <= more * rules.grid / 2 + 1e-9
+
+
+def test_finger_off_the_grid_is_rounded_to_it():
+    assert sizes.fingers(1.7, "nmos") == (2, 0.85)
+    assert sizes.fingers(2.0, "nmos") == (3, 0.665)
+    assert sizes.fingers(0.965, "nmos") == (2, 0.485)
+
+
+def test_block_fingers_stop_at_the_channel_pad():
+    assert template.CHANNEL_FINGER == 0.80
+    assert sizes.fingers(0.80, "nmos.block") == (1, 0.80)
+    assert sizes.fingers(0.805, "nmos.block") == (2, 0.405)
+    assert sizes.fingers(0.805, "nmos.footer") == (1, 0.805)
+    assert sizes.fingers(0.805, "nmos") == (1, 0.805)
+
+
+def test_fingers_refuse_an_unknown_kind_or_width():
+    with pytest.raises(ValueError, match="no device kind"):
+        sizes.fingers(0.5, "nokind.block")
+    for width in (0.0, -0.2, float("nan"), float("inf")):
+        with pytest.raises(ValueError, match="not a positive finite"):
+            sizes.fingers(width, "nmos")
 
 
 def test_finger_limit_follows_the_kind():

@@ -107,6 +107,11 @@ def draw(name, w):
     c2 = cell.gate_pad(g[3], CI_ROW, metal="wide")
 
     cell.pin("CI", c1 - 0.08, CI_ROW - 0.08, c2 + 0.08, CI_ROW + 0.08)
+
+    # CI access for a tiler, on Metal2 of its own between the pads
+    ci_via = r3((c1 + c2) / 2)
+    cell.via(ci_via, CI_ROW)
+    cell.m2_path([(r3(ci_via - 0.36), CI_ROW), (r3(ci_via + 0.36), CI_ROW)])
     cell.pin("A", a_pads[0] - 0.08, CHANNEL - 0.13, a_pads[0] + 0.08, CHANNEL + 0.13)
     cell.pin("B", b_pads[0] - 0.13, B_TRACK - 0.08, b_pads[0] + 0.13, B_TRACK + 0.08)
     cell.pin("CON", con_left.x0c, r3(NMOS_CONTACTS[1] + 0.05), con_left.x1c, r3(CON_UP_TRACK - 0.1), direction="output")
@@ -119,6 +124,15 @@ def draw(name, w):
     cell.via(clk_via, CLK_ACCESS)
     cell.m2_path([(r3(clk_via - 0.27), CLK_ACCESS), (r3(clk_via + 0.27), CLK_ACCESS)])
     cell.pin("NCLK", n1, CHANNEL - 0.08, n2, CHANNEL + 0.08)
+    # tiler access
+    half = rules.Mn_a / 2
+    for net, track, first, last in (("A", GATE_TRACK, a_pads[0], a_pads[-1]), ("B", B_TRACK, b_pads[0], b_pads[-1]),
+                                    ("CON", CON_TRACK, con_left.x, con_right.x), ("CON", CON_UP_TRACK, con_left.x, con_p.x),
+                                    ("CI", CI_ROW, r3(ci_via - 0.36), r3(ci_via + 0.36)),
+                                    ("CLK", CLK_ACCESS, r3(clk_via - 0.27), r3(clk_via + 0.27)),
+                                    ("NCLK", NCLK_TRACK, n1, nclk_x)):
+        cell.access_box(net, r3(first - half), r3(track - half), r3(last + half), r3(track + half))
+
     cell.supply_ports()
     return cell
 

@@ -138,6 +138,13 @@ def draw(name, form, w):
     k = cell.gate_pad(g[8], CHANNEL, side="left")
     cell.pin("MAJN", r3(k - 0.25), 1.32, r3(k + 0.08), 1.60)
 
+    # MAJN access for a tiler, on Metal2 of its own on the gate track
+    # It starts Metal2's space right of the carry-in track and runs right for Metal2's least area.
+    landing = r3(rules.V1_a / 2 + rules.Mn_c1)
+    majn_via = r3(c_last - 0.08 + 2 * landing + rules.Mn_b)
+    cell.via(majn_via, GATE_TRACK)
+    cell.m2_path([(majn_via, GATE_TRACK), (r3(majn_via + 0.50), GATE_TRACK)])
+
     # CLK pad over the load, clear of the VDD riser
     clk_x = cell.gate_pad(clk_p, pad_y, side="left", top=clk_p.y1)
     # The pin reaches down past the pad to the Metal1 space above the load's drain and as far left as
@@ -183,6 +190,15 @@ def draw(name, form, w):
         cell.m2_path([(g[gates[0]].x, track), (g[gates[1]].x, track)])
         pad = g[gates[1]].x
         cell.pin(net, r3(pad - 0.13), r3(track - 0.08), r3(pad + 0.13), r3(track + 0.08))
+
+    # tiler access
+    half = rules.Mn_a / 2
+    for net, track, first, last in ((carry_in, GATE_TRACK, r3(c_first + 0.04), r3(c_last - 0.08)),
+                                    ("MAJN", GATE_TRACK, majn_via, r3(majn_via + 0.50)),
+                                    (x_net, X_TRACK, g[2].x, g[5].x), (y_net, Y_TRACK, g[1].x, g[6].x),
+                                    ("NCLK", NCLK_TRACK, n_pad, nclk_x)):
+        cell.access_box(net, r3(first - half), r3(track - half), r3(last + half), r3(track + half))
+    cell.access_box("CLK", r3(clk_via - 0.1), r3(NCLK_TRACK - 0.1), r3(clk_x + 0.40), r3(NCLK_TRACK + 0.19))
 
     cell.supply_ports()
     return cell

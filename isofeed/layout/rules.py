@@ -37,6 +37,7 @@ V1_c1 = 0.05  # Metal1 end cap enclosure of Via1
 
 # Metal2 and Metal3
 Mn_a = 0.20  # metal width
+Mn_b = 0.21  # metal space
 Mn_c = 0.005  # metal enclosure of the via below
 Mn_c1 = 0.05  # metal end cap enclosure of the via below
 Mn_d = 0.144  # metal area

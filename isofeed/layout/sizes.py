@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from isofeed.layout import template
+from isofeed.layout import rules, template
 
 
 class SizesError(ValueError):
@@ -45,12 +45,15 @@ def load(path, required):
     return widths
 
 
-def fingers(width, kind):
-    """Fingers and the width of each for a device drawn in one row of the slice template."""
-    limits = {"nmos": template.NMOS_FINGER, "pmos": template.PMOS_FINGER}
-    if kind not in limits:
+def fingers(width, size):
+    """Fingers and the width of each for a device drawn in one row of the slice template. size is a
+    device kind (nmos, pmos) or a size name (nmos.block), whose finger limit may be its own. Each
+    finger is on the manufacturing grid, so the fingers may fall short of width by under 5 nm each."""
+    kind = size.split(".")[0]
+    limit = template.FINGER_LIMITS.get(size, template.FINGER_LIMITS.get(kind))
+    if limit is None:
         raise ValueError(f"no device kind {kind!r}")
     if not math.isfinite(width) or width <= 0:
         raise ValueError(f"width {width} is not a positive finite number")
-    count = max(1, math.ceil(width / limits[kind] - 1e-9))
-    return count, round(width / count, 3)
+    count = max(1, math.ceil(width / limit - 1e-9))
+    return count, round(round(width / count / rules.grid + 1e-9) * rules.grid, 3)

@@ -89,6 +89,8 @@ class Slice(Tcl):
         super().__init__(name, r3(sites * template.SITE_WIDTH))
         self.sites = sites
         self.vref = vref
+        self.pins = {}
+        self.access = {}
         self.draw_template()
 
     def draw_template(self):
@@ -236,6 +238,14 @@ class Slice(Tcl):
     def pin(self, name, x0, y0, x1, y1, direction="input"):
         self.paint("metal1", x0, y0, x1, y1)
         self.port(name, "metal1", x0, y0, x1, y1, direction=direction)
+        self.pins[name] = (x0, y0, x1, y1)
+
+    def access_box(self, net, x0, y0, x1, y1):
+        """Records Metal2 of a pin's own net, drawn already, on which a tiler may put Via2 anywhere
+        along the box with Metal2's enclosure. Nothing of the slice lies on Metal3 or above."""
+        if r3(y1 - y0) < rules.Mn_a or r3(x1 - x0) < r3(rules.Vn_a + 2 * rules.Vn_c1):
+            raise ValueError(f"{self.name}: the access box of {net} is too small for Via2")
+        self.access.setdefault(net, []).append((r3(x0), r3(y0), r3(x1), r3(y1)))
 
     def supply_ports(self):
         w = self.width

@@ -31,6 +31,11 @@ NMOS_ACTIVE = (0.48, 1.44)
 PMOS_ACTIVE = (2.06, 3.33)
 NMOS_FINGER = round(NMOS_ACTIVE[1] - NMOS_ACTIVE[0], 3)
 PMOS_FINGER = round(PMOS_ACTIVE[1] - PMOS_ACTIVE[0], 3)
+# A block gate is contacted in the channel above the NMOS row, so its finger stops Cnt_e short of the
+# contact there.
+CHANNEL = 1.50
+CHANNEL_FINGER = round(CHANNEL - rules.Cnt_a / 2 - rules.Cnt_e - NMOS_ACTIVE[0], 3)
+FINGER_LIMITS = {"nmos": NMOS_FINGER, "pmos": PMOS_FINGER, "nmos.block": CHANNEL_FINGER}
 MIN_WIDTH = rules.Act_a
 GATE_LENGTH = rules.Gat_a
 
@@ -59,5 +64,6 @@ def rows():
         ("pin grid", f"{PIN_GRID_X} um by {PIN_GRID_Y} um"),
         ("NMOS finger", f"Activ, y from {NMOS_ACTIVE[0]} to {NMOS_ACTIVE[1]} um, at most {NMOS_FINGER} um"),
         ("PMOS finger", f"Activ, y from {PMOS_ACTIVE[0]} to {PMOS_ACTIVE[1]} um, at most {PMOS_FINGER} um"),
+        ("block finger", f"NMOS, at most {CHANNEL_FINGER} um under a gate contact at y = {CHANNEL} um"),
         ("HS bit pitch limit", f"{HS_PITCH_LIMIT_SITES} sites, {HS_PITCH_LIMIT_SITES * SITE_WIDTH:.2f} um"),
     ]

@@ -11,6 +11,10 @@ class Device:
     gate: str
     source: str
     size: str
+    # Devices of one stack are in series through nodes of their own. A stack whose devices need k
+    # fingers is drawn and written as k stacks, each with its own inner nodes, and any other device
+    # as k parallel fingers.
+    stack: str = ""
 
     @property
     def body(self):
@@ -61,14 +65,14 @@ def hs_carry():
     # branch with its upper device on and one with its lower device on. CI sits at the
     # top of its two pairs, next to CON, because it arrives last.
     block = [
-        Device("pair_ab_top", "nmos", "CON", "B", "n1", "nmos.block"),
-        Device("pair_ab_bottom", "nmos", "n1", "A", "f", "nmos.block"),
-        Device("pair_ba_top", "nmos", "CON", "A", "n2", "nmos.block"),
-        Device("pair_ba_bottom", "nmos", "n2", "B", "f", "nmos.block"),
-        Device("carry_a_top", "nmos", "CON", "CI", "n3", "nmos.block"),
-        Device("carry_a_bottom", "nmos", "n3", "A", "f", "nmos.block"),
-        Device("carry_b_top", "nmos", "CON", "CI", "n4", "nmos.block"),
-        Device("carry_b_bottom", "nmos", "n4", "B", "f", "nmos.block"),
+        Device("pair_ab_top", "nmos", "CON", "B", "n1", "nmos.block", "pair_ab"),
+        Device("pair_ab_bottom", "nmos", "n1", "A", "f", "nmos.block", "pair_ab"),
+        Device("pair_ba_top", "nmos", "CON", "A", "n2", "nmos.block", "pair_ba"),
+        Device("pair_ba_bottom", "nmos", "n2", "B", "f", "nmos.block", "pair_ba"),
+        Device("carry_a_top", "nmos", "CON", "CI", "n3", "nmos.block", "carry_a"),
+        Device("carry_a_bottom", "nmos", "n3", "A", "f", "nmos.block", "carry_a"),
+        Device("carry_b_top", "nmos", "CON", "CI", "n4", "nmos.block", "carry_b"),
+        Device("carry_b_bottom", "nmos", "n4", "B", "f", "nmos.block", "carry_b"),
     ]
     return ftl_gate("CON", "f") + block
 
@@ -79,9 +83,9 @@ def hs_sum(form):
     x, y, carry_in = ("A", "B", "CI") if form == "even" else ("AN", "BN", "CIN")
     devices = ftl_gate("sn", "f")
     devices += [
-        Device("all_c", "nmos", "sn", carry_in, "m1", "nmos.block"),
-        Device("all_y", "nmos", "m1", y, "m2", "nmos.block"),
-        Device("all_x", "nmos", "m2", x, "f", "nmos.block"),
+        Device("all_c", "nmos", "sn", carry_in, "m1", "nmos.block", "all"),
+        Device("all_y", "nmos", "m1", y, "m2", "nmos.block", "all"),
+        Device("all_x", "nmos", "m2", x, "f", "nmos.block", "all"),
         Device("carry", "nmos", "sn", "MAJN", "p", "nmos.block"),
         Device("any_x", "nmos", "p", x, "f", "nmos.block"),
         Device("any_y", "nmos", "p", y, "f", "nmos.block"),
@@ -187,11 +191,25 @@ def held_nodes(cell, index, value, clock):
     return HELD_NODES[cell.circuit](index, value, clock)
 
 
+def inner_nodes(devices):
+    """The nets that lie inside a stack: joined only to devices of that one stack."""
+    users = {}
+    for device in devices:
+        for net in (device.drain, device.source):
+            users.setdefault(net, set()).add(device.stack)
+    return {net for net, stacks in users.items() if len(stacks) == 1 and "" not in stacks}
+
+
 def build(cell):
     """The circuit of a described cell, whose ports must be the nets that its topology leaves open."""
     if cell.circuit not in TOPOLOGIES:
         raise CircuitError(f"{cell.name}: no circuit topology {cell.circuit!r}; the topologies are {', '.join(TOPOLOGIES)}")
     devices = tuple(TOPOLOGIES[cell.circuit](cell))
+    for name in {device.stack for device in devices if device.stack}:
+        sizes = {device.size for device in devices if device.stack == name}
+        if len(sizes) > 1:
+            raise CircuitError(f"{cell.name}: the devices of stack {name} have the sizes {' '.join(sorted(sizes))}, "
+                               "and a stack is drawn with one finger count")
     nets = {net for device in devices for net in (device.drain, device.gate, device.source, device.body)}
     open_nets = sorted(net for net in nets if net[0].isupper())
     if sorted(cell.port_names) != open_nets:

@@ -12,15 +12,25 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 COMMAND = "isofeed.views.schematic"
 
 
-def device_lines(device, widths):
-    width = widths[device.size]
-    count, each = sizes.fingers(width, device.kind)
-    return f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {MODELS[device.kind]} w={each:.3f}u l={template.GATE_LENGTH:.2f}u ng=1 m={count}"
+def device_lines(device, widths, inner):
+    """One line for a device, or one for each finger of a device in a stack, whose inner nodes are
+    then the finger's own."""
+    count, each = sizes.fingers(widths[device.size], device.size)
+    size = f"{MODELS[device.kind]} w={each:.3f}u l={template.GATE_LENGTH:.2f}u ng=1"
+    if not device.stack or count == 1:
+        return [f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} {size} m={count}"]
+    lines = []
+    for finger in range(1, count + 1):
+        drain, source = (f"{net}_{finger}" if net in inner else net for net in (device.drain, device.source))
+        lines.append(f"X{device.name}_{finger} {drain} {device.gate} {source} {device.body} {size} m=1")
+    return lines
 
 
 def write(circuit, widths):
     lines = [f"* {circuit.name}, written by {COMMAND} from its sizes file", f".subckt {circuit.name} {' '.join(circuit.ports)}"]
-    lines += [device_lines(device, widths) for device in circuit.devices]
+    inner = circuits.inner_nodes(circuit.devices)
+    for device in circuit.devices:
+        lines += device_lines(device, widths, inner)
     lines += [".ends", ""]
     return "\n".join(lines)
 
