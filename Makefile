@@ -36,7 +36,7 @@ SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract lib compare compare-check compare-delay compare-delay-check block block-check signoff-config signoff-config-check signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract lib loop loop-check compare compare-check compare-delay compare-delay-check block block-check signoff-config signoff-config-check signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -129,6 +129,22 @@ build/lib/isofeed_$(1)_vrefhalf.lib: $(foreach cell,$(HALF_CELLS),build/characte
 endef
 $(foreach corner,$(CORNERS),$(eval $(call LIBRARY_RULE,$(corner))))
 
+# sizing loop
+# make loop runs the full sweep and writes the chosen point's sizes over the slices' sizes files.
+# loop-check runs a fixed sweep of a few points, so that CI exercises the loop at every landing.
+LOOP_COUNT := 64
+LOOP_REFINE := 32
+LOOP_WORKERS := 6
+
+loop:
+	$(PYTHON) -m isofeed.loop.sweep --count $(LOOP_COUNT) --refine $(LOOP_REFINE) --workers $(LOOP_WORKERS)
+	$(PYTHON) -m isofeed.loop.choose
+
+loop-check:
+	$(PYTHON) -m isofeed.loop.sweep --points tests/cases/loop/ci_points.txt --refine 0 --workers 2 --run ci \
+	    --folder build/loop_ci --csv build/loop_ci/pareto_hs.csv --plot build/loop_ci/pareto_hs.svg
+	$(PYTHON) -m isofeed.loop.choose --check
+
 # area beside the kit's cells
 compare:
 	$(PYTHON) -m isofeed.reports.kit_area
@@ -205,4 +221,4 @@ $(SIGNOFF_RUNS): signoff-%: signoff-config-check cells views lib block
 test: extract
 	$(PYTHON) -m pytest -q tests
 
-check: test compare-check compare-delay-check block-check signoff-config-check cells views lib block signoff
+check: test loop-check compare-check compare-delay-check block-check signoff-config-check cells views lib block signoff

@@ -1,0 +1,234 @@
+"""One point of the sizing loop in its own folder: sizes, slices, chains, extraction, screens and scores."""
+
+import importlib.util
+import os
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+from isofeed import cell as cells
+from isofeed.layout import generate, sizes, template
+from isofeed.loop import low_level, points, provenance
+from isofeed.views import circuits, schematic
+
+ROOT = Path(__file__).resolve().parents[2]
+EXTRACT_TIMEOUT = 600
+
+
+class PointFailed(RuntimeError):
+    """A point that the loop lists with its reason and does not score."""
+
+    def __init__(self, stage, reason):
+        super().__init__(f"{stage}: {reason}")
+        self.stage, self.reason = stage, reason
+
+
+def draw_function(name, root=ROOT):
+    path = Path(root) / "cells" / name / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(f"generator_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.draw
+
+
+def chain_name(bits):
+    return f"ftl_hs_rca{bits}"
+
+
+def chain_ports(bits):
+    operands = []
+    for index in range(bits):
+        operands += [f"A{index}", f"B{index}"] if index % 2 == 0 else [f"AN{index}", f"BN{index}"]
+    return operands + ["CI"] + [f"S{index}" for index in range(bits)] + ["CO", "CLK", "NCLK", "VREF", "VDD", "VSS"]
+
+
+def clock_widths(tables, bits):
+    """Gate width in um that the clocks of an N-bit chain drive: CLK reaches each slice's load PMOS and
+    reset NMOS, NCLK its reset PMOS and footer."""
+    def total(table, pairs):
+        return sum(table[kind][name] for kind, name in pairs)
+
+    carry, summing = tables["ftl_hs_carry"], tables["ftl_hs_sum_even"]
+    clk = (("pmos", "load"), ("nmos", "reset"))
+    nclk = (("pmos", "reset"), ("nmos", "footer"))
+    return {"CLK": bits * (total(carry, clk) + total(summing, clk)),
+            "NCLK": bits * (total(carry, nclk) + total(summing, nclk))}
+
+
+def write_config(folder, names):
+    """The worker's candidate configuration: the point's slices and chains, nothing else."""
+    lines = ['kind = "cells"', 'kit = "ihp-sg13g2"', "", "[library]",
+             "cells = [" + ", ".join(f'"{name}"' for name in names) + "]",
+             'layout = "cells/{cell}/{cell}.gds"', 'schematic = "cells/{cell}/{cell}.spice"', ""]
+    for name in names:
+        if name.startswith("ftl_hs_rca"):
+            bits = int(name.removeprefix("ftl_hs_rca"))
+            ports = " ".join(chain_ports(bits))
+            lines += ["[[cell]]", f'name = "{name}"', "row = false", f'ports = "{ports}"', ""]
+        else:
+            ports = " ".join(cells.load(name).port_names)
+            lines += ["[[cell]]", f'name = "{name}"', f'ports = "{ports}"', ""]
+    path = Path(folder) / "signoff" / "candidate.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
+def extract(folder, name):
+    """signoff extract of one cell in the worker's folder, after deleting any netlist that an earlier
+    run left, so that a failed extraction can never leave a stale netlist to be scored."""
+    folder = Path(folder)
+    netlist = folder / "build" / "extracted" / f"{name}.spice"
+    netlist.unlink(missing_ok=True)
+    started = time.time()
+    try:
+        done = subprocess.run(["signoff", "extract", "signoff/candidate.toml", name], cwd=folder,
+                              capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
+    except FileNotFoundError:
+        raise PointFailed("extract", "signoff is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise PointFailed("extract", f"signoff extract {name} ran past {EXTRACT_TIMEOUT} s") from None
+    (folder / f"extract_{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise PointFailed("extract", f"signoff extract {name} ended with exit {done.returncode}: {' / '.join(tail)}")
+    if not netlist.is_file() or netlist.stat().st_mtime < started - 1:
+        raise PointFailed("extract", f"signoff extract {name} wrote no fresh {netlist}")
+    return netlist
+
+
+def scored_netlist(folder, name):
+    """The netlist that the benches simulate: the extracted one, after the provenance check."""
+    folder = Path(folder)
+    netlist = folder / "build" / "extracted" / f"{name}.spice"
+    try:
+        provenance.check(netlist, folder / "cells" / name / f"{name}.spice", name)
+    except provenance.ProvenanceError as error:
+        raise PointFailed("provenance", str(error)) from None
+    return netlist
+
+
+def slices(point, folder):
+    """Sizes, schematics and layouts of the point's three slices. Returns the drawings and the sizes."""
+    folder = Path(folder)
+    tables = points.sizes(point)
+    drawings = {}
+    for name in points.SLICES:
+        sizes_file = folder / "sizes" / f"{name}.toml"
+        sizes_file.parent.mkdir(parents=True, exist_ok=True)
+        sizes_file.write_text(points.toml(tables[name]))
+        circuit = circuits.build(cells.load(name))
+        try:
+            widths = sizes.load(sizes_file, circuit.sizes)
+            cell_folder = folder / "cells" / name
+            cell_folder.mkdir(parents=True, exist_ok=True)
+            (cell_folder / f"{name}.spice").write_text(schematic.write(circuit, widths))
+            drawings[name] = generate.build(name, draw_function(name), out=folder / "cells", sizes_file=sizes_file)
+        except Exception as error:
+            raise PointFailed("generate", f"{name}: {error}") from None
+    return drawings, tables
+
+
+def pitch_sites(drawings):
+    sums = {drawings[name].sites for name in ("ftl_hs_sum_even", "ftl_hs_sum_odd")}
+    if len(sums) != 1:
+        raise PointFailed("generate", f"the sum forms are {' and '.join(map(str, sorted(sums)))} sites wide")
+    return drawings["ftl_hs_carry"].sites + sums.pop()
+
+
+def chain_area(sites, bits=8):
+    return round(bits * sites * template.SITE_WIDTH * template.ROW_HEIGHT, 3)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the tools it has run and waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PointFailed("setup", "PDK_ROOT is not set")
+    return root
+
+
+def tile(folder, drawings, bits):
+    """The point's N-bit chain, layout and schematic, in the folder's cells/ as the candidate names it."""
+    from isofeed.layout import tiler
+
+    name = chain_name(bits)
+    try:
+        tiler.tile(bits, Path(folder) / "cells" / name, slices=Path(folder) / "cells", drawings=drawings)
+    except Exception as error:
+        raise PointFailed("tile", f"{name}: {error}") from None
+    return name
+
+
+def score(folder, netlist, bits, corner, tables):
+    from isofeed.loop import bench
+
+    try:
+        result = bench.run(netlist, Path(folder) / f"bench_{bits}_{corner}", bits=bits, corner=corner, vref="zero",
+                           clock=clock_widths(tables, bits), pdk_root=pdk_root())
+    except Exception as error:
+        raise PointFailed(f"bench {bits}-bit {corner}", str(error)) from None
+    return result
+
+
+def screen(point, folder, bits=4):
+    """The screen of one point: its slices, the pitch limit, the low level and the short chain at ss."""
+    folder = Path(folder)
+    record = {"point": point, "folder": str(folder)}
+    started = cpu_seconds()
+    try:
+        drawings, tables = slices(point, folder)
+        sites = pitch_sites(drawings)
+        record.update(pitch_sites=sites, area_um2=chain_area(sites))
+        if sites > template.HS_PITCH_LIMIT_SITES:
+            raise PointFailed("pitch", f"the bit pitch is {sites} sites, over the HS limit of "
+                                       f"{template.HS_PITCH_LIMIT_SITES}")
+        write_config(folder, [*points.SLICES, chain_name(bits), chain_name(8)])
+
+        extract(folder, "ftl_hs_carry")
+        found = low_level.run(scored_netlist(folder, "ftl_hs_carry"), folder / "low_level", pdk_root())
+        record["low_v"] = round(found["low_v"], 4)
+        if found["low_v"] > found["limit_v"]:
+            raise PointFailed("low level", f"the carry's low level is {found['low_v']:.3f} V at ss through one "
+                                           f"path ({found['case']}), over its stated {found['limit_v']} V")
+
+        name = tile(folder, drawings, bits)
+        extract(folder, name)
+        result = score(folder, scored_netlist(folder, name), bits, "ss", tables)
+        record.update(delay_ps_screen=round(result.delay_ps, 1), energy_fj_screen=round(result.energy_fj, 1))
+        record["status"] = "screened"
+    except PointFailed as failure:
+        record.update(status="failed", stage=failure.stage, reason=failure.reason)
+    record["cpu_s"] = round(cpu_seconds() - started, 1)
+    return record
+
+
+def full(record, bits=8):
+    """The long chain of a screened point at ss and tt, on the slices that its screen drew."""
+    folder = Path(record["folder"])
+    point = record["point"]
+    record = dict(record)
+    started = cpu_seconds()
+    try:
+        drawings = {name: draw_function(name)(name, sizes.load(folder / "sizes" / f"{name}.toml",
+                                                               circuits.build(cells.load(name)).sizes))
+                    for name in points.SLICES}
+        tables = points.sizes(point)
+        name = tile(folder, drawings, bits)
+        extract(folder, name)
+        netlist = scored_netlist(folder, name)
+        for corner in ("ss", "tt"):
+            result = score(folder, netlist, bits, corner, tables)
+            record[f"delay_ps_{corner}"] = round(result.delay_ps, 1)
+            record[f"energy_fj_{corner}"] = round(result.energy_fj, 1)
+        record["status"] = "scored"
+    except PointFailed as failure:
+        record.update(status="failed", stage=failure.stage, reason=failure.reason)
+    record["cpu_s"] = round(record.get("cpu_s", 0) + cpu_seconds() - started, 1)
+    return record
