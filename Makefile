@@ -21,7 +21,8 @@ PYTHON := PYTHONPATH=.$(if $(PYTHONPATH),:$(PYTHONPATH)) python3
 # Each output depends on the descriptions and on the modules that make it, so that an edit of one
 # stage's code does not rebuild every layout and characterise every cell again.
 DESCRIPTIONS := isofeed/cell.py isofeed/logic.py $(CELLS:%=cells/%/cell.toml)
-LAYOUT_CODE := $(DESCRIPTIONS) $(wildcard isofeed/layout/*.py) isofeed/views/circuits.py
+TILER := isofeed/layout/tiler.py
+LAYOUT_CODE := $(DESCRIPTIONS) $(filter-out $(TILER),$(wildcard isofeed/layout/*.py)) isofeed/views/circuits.py
 VIEW_CODE := $(DESCRIPTIONS) $(wildcard isofeed/views/*.py) isofeed/layout/sizes.py isofeed/layout/template.py
 TIMING_CODE := $(DESCRIPTIONS) $(wildcard isofeed/timing/*.py) isofeed/views/circuits.py
 
@@ -36,7 +37,7 @@ SCHEMATICS := $(CELLS:%=build/views/%.spice)
 ABSTRACTS := $(CELLS:%=build/lef/%.lef)
 SIGNOFF_RUNS := $(CONFIGS:%=signoff-%)
 
-.PHONY: all setup cells views update extract lib loop loop-check compare compare-check compare-delay compare-delay-check block block-check signoff-config signoff-config-check signoff $(SIGNOFF_RUNS) test check
+.PHONY: all setup cells views update extract chain lib loop loop-check compare compare-check compare-delay compare-delay-check block block-check signoff-config signoff-config-check signoff $(SIGNOFF_RUNS) test check
 
 all: setup
 	$(MAKE) cells views signoff
@@ -106,6 +107,15 @@ extract: build/extracted/.done
 build/extracted/.done: $(LAYOUTS) $(wildcard cells/*/*.spice)
 	signoff extract signoff/isofeed.toml
 	touch $@
+
+# HS chains tiled from the built slices
+HS_CELLS := ftl_hs_carry ftl_hs_sum_even ftl_hs_sum_odd
+CHAINS := build/chain/ftl_hs_rca4.gds build/chain/ftl_hs_rca8.gds
+
+chain: $(CHAINS)
+
+build/chain/ftl_hs_rca%.gds: $(foreach cell,$(HS_CELLS),build/cells/$(cell)/$(cell).gds cells/$(cell)/$(cell).spice) $(TILER) $(LAYOUT_CODE)
+	$(PYTHON) -m isofeed.layout.tiler --bits $* --out $(@D)
 
 # characterisation: one run for each cell, corner and Vref value, then one library for each corner and Vref
 CORNERS := tt ss

@@ -3,7 +3,7 @@ Clocking
 
 One global clock ``CK`` drives the registers, and the FTL slices run on ``CLK`` and ``NCLK``, which are derived from it. ``CLK`` lags ``CK`` by a fixed skew. The registers capture on the rising edge of ``CK``, and the FTL chain resets while ``CLK`` is high and evaluates while it is low. In release 1 the benches derive ``CLK`` and ``NCLK``, and in release 2 the clock-driver slice ``ftl_clkdrv`` does.
 
-None of the parts on this page is built yet. There is no 8-bit chain, no pipelined bench, no pilot run and no clock-driver slice, so no period has been chosen.
+None of the parts on this page is built yet. The 8-bit chain is tiled, as the HS chain page describes, but there is no pipelined bench, no pilot run and no clock-driver slice, so no period has been chosen.
 
 Phases
 ------
@@ -87,7 +87,7 @@ Status
      - Not built
      - ``isofeed:spec:capture_hold``
    * - Inverter chains on ``CLK`` and ``NCLK`` in the energy benches
-     - Not built
+     - Built in the sizing loop's chain bench, not yet in the static comparison
      - ``plan:rule:clock_drive_energy``
    * - ``ftl_clkdrv``
      - Not built, release 2

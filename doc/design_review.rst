@@ -72,7 +72,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - A point whose extraction fails leaves the previous point's extracted netlist in place.
      - medium
      - The netlist is deleted before extraction, a failure fails the point, and scored device sizes must match the point's sizes (see Sizing loop).
-     - Pending as ``plan:test:loop_provenance`` and ``plan:fault:prelayout_netlist``.
+     - Now by ``test_screen_scores_only_extracted_netlists``, ``test_the_schematic_is_refused``, ``test_a_netlist_of_other_sizes_is_refused`` and ``test_a_failed_extraction_leaves_no_netlist`` in ``tests/test_loop_run.py``, and by the fault ``prelayout_netlist``, which the first of them catches.
    * - 11
      - The Vref strap dropped too much along a row.
      - With static current from Vref and the strap fed from one end, the drop grows with the row length.
@@ -84,13 +84,13 @@ This table holds every finding against the Isofeed architecture with its fix and
      - At a fixed pitch every point tiles to the same 8 x 15.36 x 3.78 um2 = 464.5 um2, whatever its score.
      - medium
      - Wide devices become fingers, the pitch follows the sizes, and the area score is the tiled chain at that pitch.
-     - Pending as ``plan:loop:sizing``, through the Pareto table.
+     - Now by the area column of ``doc/pareto_hs.csv``, which follows each point's drawn pitch, and by ``tests/test_fingers.py``, which builds slices that grow with their sizes.
    * - 13
      - A loop point cost too much for a fine sweep, and part of the range did not work.
      - A fine grid over every width is out of reach, and a wide Tp against a narrow pair gives an unusable low level.
      - medium
      - A coarse grid of ratios refined near the front, screening on a 4-bit chain, and rejection of points whose low level exceeds the swing.
-     - Pending as ``plan:loop:sizing``, through the loop's tests and the point count in the Pareto table.
+     - Now by ``tests/test_loop_points.py``, ``tests/test_loop_low_level.py`` and ``make loop-check`` in CI. The run of ``make loop`` in ``doc/pareto_hs.csv`` gives its point count and CPU time.
    * - 14
      - The strap-cut fault could have planted nothing.
      - Skipping a strap drawn over one that every slice already draws cuts no metal.
@@ -120,7 +120,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - A waiting node counts as resolved, so the loop ranks points on delays that are too short.
      - medium
      - The case holds. The delay score runs to the last entry of every carry and buffered sum into its band (see Sizing loop).
-     - Pending as ``plan:rule:loop_delay_band``.
+     - Now by ``test_waiting_carry_scores_at_its_late_settling`` in ``tests/test_loop_bench.py``, on a recorded waveform whose carry nodes cross VDD/2 early and settle late on both edges, and by the tests beside it of a level just past the band and of a truncated waveform.
    * - 19
      - The static adder was measured with its registers and the FTL chain without.
      - From the kit's LEF, 26 ``sg13g2_dfrbp_1`` of 13.92 x 3.78 um take 1368.1 um2, about 2.9 times the chain's bound of 464.5 um2 (both computed).
@@ -132,7 +132,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - Ideal clock sources supply the gate charge of Tp, Tn and Tr unmeasured, so the loop favours oversized clocked devices.
      - medium
      - The case holds. The loop and comparison benches drive the clocks through tapered chains of kit inverters and count their supply charge (see Clocking).
-     - Pending as ``plan:rule:clock_drive_energy``.
+     - Now for the loop by ``test_clock_drivers_count_in_the_energy`` in ``tests/test_loop_bench.py``, where wider reset devices raise a chain's energy and its drivers' part. The comparison bench is pending as ``plan:rule:clock_drive_energy``.
 
    * - 21
      - The HS carry and sum pair cannot be drawn in 32 sites.

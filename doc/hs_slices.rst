@@ -172,4 +172,4 @@ The reset levels below are the largest distance of the slice's FTL node from Vre
 Pitch
 -----
 
-Without operand buffers both sum forms are 15 sites wide and the carry 13, so the bit pitch is 28 sites, within the limit of 32. The README gives the drawn pitch from the generators.
+Without operand buffers both sum forms are 15 sites wide and the carry 13, so the bit pitch is 28 sites, within the limit of 32. The README gives the drawn pitch from the generators. The HS chain page describes how the tiler places the slices in a row and wires them into a chain.

@@ -1,38 +1,73 @@
 Sizing loop
 ===========
 
-The sizing loop sizes the FTL slices. It sweeps the sizes of a slice family, lays out and extracts each point, simulates chains of the extracted slices, and keeps the points that no other point beats in delay, energy and area. It runs under ``make loop`` and is not part of CI.
-
-The loop is not built yet. Until it is, the HS slices carry sizes written by hand.
+The sizing loop sizes the HS slices. It sweeps seven free variables, lays out and extracts each point, simulates chains of the extracted slices, and keeps the points that no other point beats in delay, energy and area. ``make loop`` runs a full sweep and writes the chosen point's sizes into the slices' ``sizes.toml``. ``make loop-check`` runs a fixed sweep of a few points, and CI runs it at every landing.
 
 Free variables
 --------------
+
+Block widths are in micrometres. Every other variable is a ratio to the block of the same slice, so one value sets the carry and the sum slices alike.
 
 .. list-table::
    :header-rows: 1
 
    * - Variable
      - Meaning
-   * - Block width
-     - NMOS width of the logic block, with each compensating device equal to its twin
-   * - Load ratio
-     - Width of Tp over the block width
-   * - Reset ratio
-     - Width of Tr over the block width
-   * - Footer
-     - Width of Tn
+     - Coarse levels
+   * - ``carry_block``
+     - NMOS width of each device of the carry's block
+     - 0.6, 0.8, 1.2, 1.6
+   * - ``carry_load``
+     - Width of the carry's load PMOS (Tp) over its block width
+     - 0.4, 0.6, 0.8
+   * - ``sum_block``
+     - NMOS width of each device of the sum gate's block
+     - 0.4, 0.6, 0.8
+   * - ``sum_load``
+     - Width of the sum gate's load PMOS over its block width
+     - 0.25, 0.4
+   * - ``reset_n``
+     - Width of the reset NMOS over the block width
+     - 0.6, 1.0
+   * - ``reset_p``
+     - Width of the reset PMOS over the block width
+     - 0.6, 1.0
+   * - ``footer``
+     - Width of the footer (Tn) over the block width
+     - 1.5, 2.0, 3.0
 
-A width above one finger of the slice template is drawn as more fingers, so the slice width and the bit pitch follow the sizes.
+Widths are rounded to the 5 nm grid and kept at or above the kit's least Activ width. The sum's output inverters keep 0.36 um NMOS and 0.96 um PMOS, because they drive the capture register, whose load does not follow the gate. A device wider than its finger limit is drawn as fingers of equal width (NMOS 0.96 um, PMOS 1.27 um, and 0.80 um for a block device, whose gate is contacted in the channel). A series stack is drawn and written as whole stacks, each with its own inner nodes. The slice width and the bit pitch therefore follow the sizes.
 
 Sweep
 -----
 
-The sweep starts on a coarse grid of ratios and refines near the front. A fixed seed orders the points, and a count of points bounds each sweep. A point whose low level at the slow corner exceeds the stated swing is rejected before any chain is simulated. Each surviving point is screened on a 4-bit chain, and only points near the front go on to the 8-bit chain.
+A sweep takes a count of points from the coarse grid in an order that a fixed seed sets, and screens each. It then refines near the front of the screened points, trying the points half a coarse step away in one variable at a time, up to a second count. Every point screened within 5% of the screening front in all three scores goes on to the 8-bit chain.
 
-For each point the loop writes the sizes, generates the layout, deletes any earlier netlist and extracts with ``signoff extract`` on a candidate configuration in the worker's own run folder. A failed generation, extraction or simulation fails the point.
+For each point a worker takes a folder of its own and one thread. It writes the sizes files and the schematics, generates the three slices in Magic, and writes a candidate sign-off configuration that lists the slices and chains. Before each extraction it deletes any netlist that an earlier run left, then runs ``signoff extract`` in that folder. A failed generation, extraction or simulation fails the point, and the sweep lists each failed point with its stage and reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Does
+     - Fails the point when
+   * - Pitch
+     - Adds the carry and sum slice widths
+     - The pitch exceeds the HS limit of 32 sites
+   * - Low level
+     - Extracts the carry slice and finds its output level at ss through one pull-down path, with ``A`` and ``CI`` high or ``B`` and ``CI`` high, from an operating point
+     - The level is above the carry's stated low level
+   * - Screen
+     - Tiles, extracts and simulates the 4-bit chain at ss
+     - A bench fails
+   * - Full
+     - Tiles, extracts and simulates the 8-bit chain at ss and at tt
+     - A bench fails
 
 Scores
 ------
+
+Every score is taken at Vref = 0, the configuration that holds the yield row.
 
 .. list-table::
    :header-rows: 1
@@ -40,47 +75,24 @@ Scores
    * - Score
      - Definition
    * - Delay
-     - From the falling edge of ``CLK`` to the last entry of every carry node and every buffered sum into the band of its final level, worst input pattern, slow corner
+     - From ``CLK`` falling through VDD/2 to the last entry of every carry node and every buffered sum into the band of its final level, the worse of the full-propagate operands with carry in 1 and carry in 0
    * - Energy
-     - Charge drawn from VDD and from Vref over one reset and one evaluation, each times its voltage, per addition, with the drivers of ``CLK`` and ``NCLK`` on VDD
+     - Energy drawn from VDD, from Vref and by the clock drivers, from the start of the reset to ``CLK`` falling plus the point's delay, the mean of the two full-propagate additions
    * - Area
-     - Area of the tiled 8-bit chain at the bit pitch that the point needs
+     - The 8-bit chain, eight bit pitches by one row
 
-The band is the one given on the Clocking page. A score taken at the VDD/2 crossing would count nodes that still wait near their threshold as resolved, and the loop would rank points on delays that are too short.
+The band is the one on the Clocking page. It is 10% of VDD around a sum's final level, and 10% of the stated swing around a carry node's final level, which must lie beyond the carry's stated level. A score taken at the VDD/2 crossing would count nodes that still wait near their threshold as resolved.
 
-``CLK`` and ``NCLK`` come from the inverter chains that the Clocking page describes, sized from the point's own clocked devices. The gate charge of Tp, Tn and Tr is thereby part of the point's energy, and a point gains nothing from clocked devices larger than its delay needs.
+The bench runs four cycles of one reset and one evaluation each: kill with carry in 0, full propagate with carry in 1, generate, and full propagate with carry in 0. Each scored evaluation therefore follows one that left every carry at the opposite level, and the operands change early in each reset as registers launch them. Every sum and the carry out drive the data input of a ``sg13g2_dfrbp_1``, whose capacitance comes from the kit's Liberty at the corner.
+
+``CLK`` and ``NCLK`` come from an ideal clock through chains of the kit's inverters, ``sg13g2_inv_1`` up to parallel ``sg13g2_inv_16``, tapered by about four per stage up to the clocked gate width of the chain. The ``CLK`` chain has an even number of stages and the ``NCLK`` chain an odd number. The chains run from a supply of their own, whose charge counts in the energy. The gate charge of Tp, Tn and Tr is thereby part of the point's energy, and a point gains nothing from clocked devices larger than its delay needs.
 
 Results
 -------
 
-A point is kept when no other point is better in all three scores. The loop writes the kept points to ``doc/pareto_hs.csv`` with the run that produced them and the point count of the sweep. The README names the point chosen for release.
+A point is kept when no other point is at least as good in all three scores and better in one. ``python3 -m isofeed.loop.sweep`` writes the kept points to ``doc/pareto_hs.csv`` with their sizes, their scores at ss and tt and the run that made them, and draws the front beside it in ``doc/pareto_hs.svg``, delay against energy at ss with the marker area following the chain area. It marks as chosen the kept point of least energy-delay product at ss. ``python3 -m isofeed.loop.choose`` writes that point's sizes into the slices' sizes files, and ``--check`` fails when they differ.
 
 Provenance
 ----------
 
-The loop scores only netlists that come from extraction. Its provenance test checks that every scored netlist holds extracted parasitic capacitors, and that its device widths and lengths match the point's sizes file within 1%. A schematic, or a stale netlist left by another point, therefore fails the point. The fault that feeds the loop the pre-layout netlist must be caught by this test.
-
-Status
-------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - State
-     - Pending key
-   * - The loop, its tests and ``doc/pareto_hs.csv``
-     - Not built
-     - ``plan:loop:sizing``
-   * - Delay score on the band
-     - Not built
-     - ``plan:rule:loop_delay_band``
-   * - Clock drivers counted in the energy score
-     - Not built
-     - ``plan:rule:clock_drive_energy``
-   * - Provenance test with a stale-netlist case
-     - Not built
-     - ``plan:test:loop_provenance``
-   * - Pre-layout netlist fault
-     - Not built
-     - ``plan:fault:prelayout_netlist``
+The loop scores only netlists that come from extraction. Before a bench runs, the provenance check reads the netlist and the point's own schematic. The netlist must hold parasitic capacitors, and its transistors must be those of the schematic, count for count, with widths and lengths within 1%. A schematic, or a netlist left by another point or by an extraction that failed, therefore fails the point. The fault ``prelayout_netlist`` makes the loop score the schematic, and ``tests/test_loop_run.py`` catches it.

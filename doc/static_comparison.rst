@@ -53,5 +53,5 @@ Status
      - Not built
      - ``plan:rule:clock_drive_energy``
    * - ``ftl_hs_rca8``
-     - Not built
+     - Tiled by ``make chain``, not yet in the sign-off configurations
      - ``plan:chain:ftl_hs_rca8``

@@ -44,5 +44,6 @@ Mn_d = 0.144  # metal area
 
 # Via2
 Vn_a = 0.19  # Via2 width
+Vn_b = 0.22  # Via2 space
 Vn_c = 0.005  # Metal2 enclosure of Via2
 Vn_c1 = 0.05  # Metal2 end cap enclosure of Via2

@@ -1,6 +1,5 @@
 """One point of the sizing loop in its own folder: sizes, slices, chains, extraction, screens and scores."""
 
-import importlib.util
 import os
 import resource
 import subprocess
@@ -8,8 +7,11 @@ import time
 from pathlib import Path
 
 from isofeed import cell as cells
-from isofeed.layout import generate, sizes, template
-from isofeed.loop import low_level, points, provenance
+from isofeed.layout import generate, sizes, template, tiler
+from isofeed.layout.tiler import chain_name
+from isofeed.layout.tiler import ports as chain_ports
+from isofeed.loop import bench, low_level, points, provenance
+from isofeed.timing import ngspice
 from isofeed.views import circuits, schematic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,38 +24,6 @@ class PointFailed(RuntimeError):
     def __init__(self, stage, reason):
         super().__init__(f"{stage}: {reason}")
         self.stage, self.reason = stage, reason
-
-
-def draw_function(name, root=ROOT):
-    path = Path(root) / "cells" / name / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(f"generator_{name}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.draw
-
-
-def chain_name(bits):
-    return f"ftl_hs_rca{bits}"
-
-
-def chain_ports(bits):
-    operands = []
-    for index in range(bits):
-        operands += [f"A{index}", f"B{index}"] if index % 2 == 0 else [f"AN{index}", f"BN{index}"]
-    return operands + ["CI"] + [f"S{index}" for index in range(bits)] + ["CO", "CLK", "NCLK", "VREF", "VDD", "VSS"]
-
-
-def clock_widths(tables, bits):
-    """Gate width in um that the clocks of an N-bit chain drive: CLK reaches each slice's load PMOS and
-    reset NMOS, NCLK its reset PMOS and footer."""
-    def total(table, pairs):
-        return sum(table[kind][name] for kind, name in pairs)
-
-    carry, summing = tables["ftl_hs_carry"], tables["ftl_hs_sum_even"]
-    clk = (("pmos", "load"), ("nmos", "reset"))
-    nclk = (("pmos", "reset"), ("nmos", "footer"))
-    return {"CLK": bits * (total(carry, clk) + total(summing, clk)),
-            "NCLK": bits * (total(carry, nclk) + total(summing, nclk))}
 
 
 def write_config(folder, names):
@@ -115,16 +85,14 @@ def slices(point, folder):
     tables = points.sizes(point)
     drawings = {}
     for name in points.SLICES:
-        sizes_file = folder / "sizes" / f"{name}.toml"
+        sizes_file = folder / "cells" / name / "sizes.toml"
         sizes_file.parent.mkdir(parents=True, exist_ok=True)
         sizes_file.write_text(points.toml(tables[name]))
         circuit = circuits.build(cells.load(name))
         try:
             widths = sizes.load(sizes_file, circuit.sizes)
-            cell_folder = folder / "cells" / name
-            cell_folder.mkdir(parents=True, exist_ok=True)
-            (cell_folder / f"{name}.spice").write_text(schematic.write(circuit, widths))
-            drawings[name] = generate.build(name, draw_function(name), out=folder / "cells", sizes_file=sizes_file)
+            (sizes_file.parent / f"{name}.spice").write_text(schematic.write(circuit, widths))
+            drawings[name] = generate.build(name, tiler.generator(name), out=folder / "cells", sizes_file=sizes_file)
         except Exception as error:
             raise PointFailed("generate", f"{name}: {error}") from None
     return drawings, tables
@@ -154,27 +122,26 @@ def pdk_root():
     return root
 
 
-def tile(folder, drawings, bits):
+def tile(folder, bits):
     """The point's N-bit chain, layout and schematic, in the folder's cells/ as the candidate names it."""
-    from isofeed.layout import tiler
-
     name = chain_name(bits)
     try:
-        tiler.tile(bits, Path(folder) / "cells" / name, slices=Path(folder) / "cells", drawings=drawings)
+        tiler.tile(bits, Path(folder) / "cells" / name, sizes_dir=Path(folder) / "cells")
     except Exception as error:
         raise PointFailed("tile", f"{name}: {error}") from None
     return name
 
 
 def score(folder, netlist, bits, corner, tables):
-    from isofeed.loop import bench
-
+    """The chain bench's delay and energy at a corner, at Vref = 0."""
+    widths = {name: {f"{kind}.{size}": value for kind, entries in tables[name].items() for size, value in entries.items()}
+              for name in points.SLICES}
     try:
-        result = bench.run(netlist, Path(folder) / f"bench_{bits}_{corner}", bits=bits, corner=corner, vref="zero",
-                           clock=clock_widths(tables, bits), pdk_root=pdk_root())
-    except Exception as error:
+        load = bench.clock_load(widths, bits)
+        return bench.run(netlist, bits, corner, load, Path(folder) / f"bench_{bits}_{corner}", vref="zero",
+                         pdk_root=pdk_root())
+    except (bench.BenchError, ngspice.NgspiceError) as error:
         raise PointFailed(f"bench {bits}-bit {corner}", str(error)) from None
-    return result
 
 
 def screen(point, folder, bits=4):
@@ -198,7 +165,7 @@ def screen(point, folder, bits=4):
             raise PointFailed("low level", f"the carry's low level is {found['low_v']:.3f} V at ss through one "
                                            f"path ({found['case']}), over its stated {found['limit_v']} V")
 
-        name = tile(folder, drawings, bits)
+        name = tile(folder, bits)
         extract(folder, name)
         result = score(folder, scored_netlist(folder, name), bits, "ss", tables)
         record.update(delay_ps_screen=round(result.delay_ps, 1), energy_fj_screen=round(result.energy_fj, 1))
@@ -216,11 +183,8 @@ def full(record, bits=8):
     record = dict(record)
     started = cpu_seconds()
     try:
-        drawings = {name: draw_function(name)(name, sizes.load(folder / "sizes" / f"{name}.toml",
-                                                               circuits.build(cells.load(name)).sizes))
-                    for name in points.SLICES}
         tables = points.sizes(point)
-        name = tile(folder, drawings, bits)
+        name = tile(folder, bits)
         extract(folder, name)
         netlist = scored_netlist(folder, name)
         for corner in ("ss", "tt"):

@@ -1,0 +1,9 @@
+library (d_pin) {
+  capacitive_load_unit (1, pf);
+  cell (sg13g2_dfrbp_1) {
+    pin (D) {
+      direction : input;
+      capacitance : 0.00146328;
+    }
+  }
+}

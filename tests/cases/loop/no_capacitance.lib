@@ -1,0 +1,8 @@
+library (no_capacitance) {
+  capacitive_load_unit (1, pf);
+  cell (sg13g2_dfrbp_1) {
+    pin (D) {
+      direction : input;
+    }
+  }
+}

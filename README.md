@@ -98,6 +98,7 @@ A cell is added to the library by its folder and one `CELLS +=` line in the Make
 | pin grid | 0.48 um by 0.42 um |
 | NMOS finger | Activ, y from 0.48 to 1.44 um, at most 0.96 um |
 | PMOS finger | Activ, y from 2.06 to 3.33 um, at most 1.27 um |
+| block finger | NMOS, at most 0.8 um under a gate contact at y = 1.5 um |
 | HS bit pitch limit | 32 sites, 15.36 um |
 <!-- /template -->
 
@@ -189,6 +190,7 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `views` | writes the schematics into `build/views/` and the LEF abstracts into `build/lef/` |
 | `update` | copies the rebuilt schematics and LEF abstracts over the committed ones, for developers only |
 | `extract` | `signoff extract signoff/isofeed.toml`, giving `build/extracted/NAME.spice` |
+| `chain` | tiles the 4-bit and 8-bit HS chains from the built slices, giving `build/chain/ftl_hs_rcaN.gds` and `.spice` |
 | `lib` | characterises every cell at both corners and Vref values and writes the libraries into `build/lib/` |
 | `compare`, `compare-check` | write, or check against the committed one, `doc/kit_area.md` |
 | `compare-delay`, `compare-delay-check` | write, or check against the committed one, `doc/kit_delay.md` |
@@ -199,7 +201,7 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `test` | the project's own tests with pytest |
 | `check` | `test`, `compare-check`, `compare-delay-check`, `block-check`, `signoff-config-check`, `cells`, `views`, `lib`, `block` and `signoff`, which is what `.ci/run` calls |
 
-Each output depends on the cell descriptions and on the modules that make it. The layouts depend on `isofeed/layout/` and the topologies, the schematics, abstracts and libraries on `isofeed/views/`, and the characterisation on `isofeed/timing/`, so an edit in the views or the characteriser rebuilds no layout.
+Each output depends on the cell descriptions and on the modules that make it. The layouts depend on `isofeed/layout/`, but for the chain tiler, and on the topologies, the schematics, abstracts and libraries on `isofeed/views/`, and the characterisation on `isofeed/timing/`, so an edit in the views or the characteriser rebuilds no layout and an edit of the tiler rebuilds only the chains.
 
 ## Package
 
@@ -207,7 +209,7 @@ The Python package `isofeed` has one subpackage for each stage. The description 
 
 | subpackage | holds |
 |---|---|
-| `isofeed/layout/` | the slice template, the slice drawing, the Magic runner, the sizes reader and the shared generator code, with the HS sum layout that both sum forms draw |
+| `isofeed/layout/` | the slice template, the slice drawing, the Magic runner, the sizes reader and the shared generator code, with the HS sum layout that both sum forms draw, and the tiler of the HS chain |
 | `isofeed/views/` | the transistor topologies, the schematic, LEF and Liberty writers, the Liberty and LEF readers, the specify writer and the sign-off configurations' cell entries |
 | `isofeed/timing/` | the one ngspice runner with its model setup and error scan, the arcs of a described cell, the characteriser's decks, the measures, the combinational characterisation with the walk at Vref = VDD/2, and the register's clock arcs and constraints |
 | `isofeed/reports/` | the area and delay comparisons with the kit's cells and the README writer |
