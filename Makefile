@@ -142,9 +142,9 @@ $(foreach corner,$(CORNERS),$(eval $(call LIBRARY_RULE,$(corner))))
 # sizing loop
 # make loop runs the full sweep and writes the chosen point's sizes over the slices' sizes files.
 # loop-check runs a fixed sweep of a few points, so that CI exercises the loop at every landing.
-LOOP_COUNT := 64
-LOOP_REFINE := 32
-LOOP_WORKERS := 6
+LOOP_COUNT := 96
+LOOP_REFINE := 48
+LOOP_WORKERS := 7
 
 loop:
 	$(PYTHON) -m isofeed.loop.sweep --count $(LOOP_COUNT) --refine $(LOOP_REFINE) --workers $(LOOP_WORKERS)

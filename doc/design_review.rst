@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, and rows 45 and 46 from the review of the slice and view changes in the design review of the architecture. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, rows 45 and 46 from the review of the slice and view changes in the design review of the architecture, and row 47 from drawing the slices' devices as fingers. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -295,5 +295,11 @@ This table holds every finding against the Isofeed architecture with its fix and
      - medium
      - ``S = AN ^ BN ^ !CIN`` and ``MAJN = !MAJ(AN, BN, CIN)``, the bit's true carry out.
      - ``test_odd_own_carry_is_the_true_carry_of_inverted_operands``, ``test_sum_functions_add``, and sign-off ``logic`` of ``ftl_hs_sum_odd`` at tt and ss. The chain's logic is pending as ``plan:chain:ftl_hs_rca8``.
+   * - 47
+     - The template's PMOS finger of 1.27 um cannot be drawn.
+     - A PMOS finger from y = 2.06 to 3.33 um ends 0.30 um below the well tap's Activ, and Magic's DRC reports pSD.i + pSD.d1, which keep a pFET 0.33 um from the tap.
+     - low
+     - The template's PMOS row ends at y = 3.30 um, so a PMOS finger is at most 1.24 um for the generators and the schematic writer alike, and the slice strip refuses a PMOS gate that crosses it.
+     - ``test_strip_refuses_a_pmos_gate_nearer_the_well_tap_than_psd_allows`` and ``test_carry_builds_at_one_finger``, which builds the carry at one full finger of every device.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, and rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation, and row 47 by the slice strip's tests. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

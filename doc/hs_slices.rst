@@ -31,7 +31,7 @@ Every slice also has ``CLK``, ``NCLK``, ``VREF``, ``VDD`` and ``VSS``. On an odd
 Sizes
 -----
 
-The sizes files give these widths in micrometres. Each footer is drawn as two fingers of half its width.
+The sizes files give these widths in micrometres. A device wider than its finger limit is drawn as equal fingers, so the slice width follows the sizes, as the Fingers section describes.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,20 @@ The reset levels below are the largest distance of the slice's FTL node from Vre
      - 17.48
      - 9.73
 
+Fingers
+-------
+
+The slice template gives each device a finger limit: 0.80 um for a block device, whose gate pad lies in the channel above the NMOS row, 0.96 um for any other NMOS device and 1.24 um for a PMOS device, whose row stops where Magic's rules pSD.i and pSD.d1 keep a pFET 0.33 um from the well tap. The schematic writer splits a wider device into the fewest equal fingers within its limit, and the generators draw exactly those fingers. A finger of a series stack is the whole stack with inner nodes of its own. The fingers of any other device share their drain and source nets.
+
+The carry's NMOS strip holds, from left to right, the pairs with ``CI``, all the ``A``-``B`` pairs but one, the footers, the last ``A``-``B`` pair and the reset fingers. An odd number of footer fingers ends the strip on VSS, and the last pair then starts a strip of its own. The sum's first strip holds one all-stack, the footers and the other all-stacks. The any fingers follow, with the carry-in ones last, so that all their p nodes lie under one Metal1 strap. The carry fingers and the reset fingers come last. The carry fingers' further p nodes lie past the last f node and are joined on the f track. A sum strip breaks wherever its next part cannot start on the node that the last one ended on.
+
+In both slices the reset PMOS fingers and then the load fingers lie on one strip over the right end of the block. The first load finger's ``CLK`` gate line is the first reset NMOS finger's carried on up, and poly bars join the other reset NMOS fingers and the other load fingers. The node before the reset NMOS fingers is widened where the PMOS strip would otherwise come too close to the last gate line that runs up through the PMOS row.
+
+The ``NCLK`` pads sit on the ``NCLK`` track above the reset PMOS fingers, and the ``CLK`` pad sits above the first load finger. The ``NCLK`` pads fit there for reset PMOS fingers up to 0.955 um in the carry and 0.91 um in the sums, and the ``CLK`` pad while neither the load nor the reset PMOS fingers exceed 0.97 um. A taller group of fingers is joined by a poly bar above it, which runs out past the end of the strip to a pad beside it, ``NCLK`` on the left and ``CLK`` on the right. Each such pad costs the slice about one site.
+
+The output inverters of the sum slices are drawn as one finger each, and the generator refuses output widths that need more.
+
 Pitch
 -----
 
-Without operand buffers both sum forms are 15 sites wide and the carry 13, so the bit pitch is 28 sites, within the limit of 32. The README gives the drawn pitch from the generators. The HS chain page describes how the tiler places the slices in a row and wires them into a chain.
+Without operand buffers and at the committed sizes both sum forms are 15 sites wide and the carry 13, so the bit pitch is 28 sites, within the limit of 32. The README gives the drawn pitch from the generators. The HS chain page describes how the tiler places the slices in a row and wires them into a chain.

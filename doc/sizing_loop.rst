@@ -16,7 +16,7 @@ Block widths are in micrometres. Every other variable is a ratio to the block of
      - Coarse levels
    * - ``carry_block``
      - NMOS width of each device of the carry's block
-     - 0.6, 0.8, 1.2, 1.6
+     - 0.5, 0.65, 0.8
    * - ``carry_load``
      - Width of the carry's load PMOS (Tp) over its block width
      - 0.4, 0.6, 0.8
@@ -34,9 +34,11 @@ Block widths are in micrometres. Every other variable is a ratio to the block of
      - 0.6, 1.0
    * - ``footer``
      - Width of the footer (Tn) over the block width
-     - 1.5, 2.0, 3.0
+     - 1.5, 2.0, 2.5
 
-Widths are rounded to the 5 nm grid and kept at or above the kit's least Activ width. The sum's output inverters keep 0.36 um NMOS and 0.96 um PMOS, because they drive the capture register, whose load does not follow the gate. A device wider than its finger limit is drawn as fingers of equal width (NMOS 0.96 um, PMOS 1.27 um, and 0.80 um for a block device, whose gate is contacted in the channel). A series stack is drawn and written as whole stacks, each with its own inner nodes. The slice width and the bit pitch therefore follow the sizes.
+The grid stops at a carry block of 0.80 um. A wider block needs two fingers of every stack, which makes the carry 21 sites wide and puts the bit pitch over the HS limit of 32 sites with any sum slice.
+
+Widths are rounded to the 5 nm grid and kept at or above the kit's least Activ width. The sum's output inverters keep 0.36 um NMOS and 0.96 um PMOS, because they drive the capture register, whose load does not follow the gate. A device wider than its finger limit is drawn as fingers of equal width (NMOS 0.96 um, PMOS 1.24 um, and 0.80 um for a block device, whose gate is contacted in the channel). A series stack is drawn and written as whole stacks, each with its own inner nodes. The slice width and the bit pitch therefore follow the sizes.
 
 Sweep
 -----

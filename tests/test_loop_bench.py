@@ -294,6 +294,7 @@ def test_netlist_without_a_carry_node_fails(tmp_path):
 
 @pytest.mark.parametrize("rise_ps, passes", [(bench.LAUNCH / PS - 1, True), (bench.LAUNCH / PS + 1, False)])
 def test_clk_must_rise_before_the_operands_launch(tmp_path, rise_ps, passes):
+    write_chain(tmp_path / "chain.spice", 4)
     chain = bench.Bench(tmp_path / "chain.spice", 4, "ss", ClockLoad(9.2, 20.0))
     start = chain.period
     fall = start + chain.reset + 30 * PS
@@ -321,6 +322,43 @@ def test_deck_loads_and_drives_the_chain(tmp_path):
     # odd bits start high, since the first cycle's operands are 0 in true value
     assert re.search(r"^van1 an1 0 PWL\(0\.000p 1\.0800 ", text, re.M)
     assert re.search(r"^va0 a0 0 PWL\(0\.000p 0\.0000 ", text, re.M)
+
+
+def with_wiring(netlist, lines):
+    text = netlist.read_text()
+    head = ".subckt ftl_hs_rca4"
+    start = text.index(head)
+    end = text.index(".ends", start)
+    netlist.write_text(text[:end] + "\n".join(lines) + "\n" + text[end:])
+
+
+def test_wiring_sums_every_capacitor_on_the_net(tmp_path):
+    netlist = tmp_path / "chain.spice"
+    write_chain(netlist, 4)
+    with_wiring(netlist, ["Cw1 CLK VSS 10f", "Cw2 NCLK CLK 4e-15", "Cw3 NCLK VSS 2f", "Cw4 con0 VSS 1f"])
+    assert bench.wiring(netlist, "ftl_hs_rca4", "CLK") == pytest.approx(14e-15)
+    assert bench.wiring(netlist, "ftl_hs_rca4", "NCLK") == pytest.approx(6e-15)
+    assert bench.wiring(netlist, "ftl_hs_rca4", "VREF") == 0
+
+
+def test_garbled_wiring_fails(tmp_path):
+    netlist = tmp_path / "chain.spice"
+    write_chain(netlist, 4)
+    with_wiring(netlist, ["Cw1 CLK VSS lots"])
+    with pytest.raises(BenchError, match="not a number"):
+        bench.wiring(netlist, "ftl_hs_rca4", "CLK")
+
+
+def test_clock_wiring_enlarges_the_drivers(tmp_path):
+    # 200 fF on CLK is about a hundred times the input of sg13g2_inv_1, so the chain grows
+    netlist = tmp_path / "chain.spice"
+    load = write_chain(netlist, 4)
+    bare = bench.Bench(netlist, 4, "ss", load)
+    with_wiring(netlist, ["Cw1 CLK VSS 200f"])
+    wired = bench.Bench(netlist, 4, "ss", load)
+    assert bare.wiring["CLK"] == 0 and wired.wiring["CLK"] == pytest.approx(200e-15)
+    assert wired.load.clk > bare.load.clk + 50 and wired.load.nclk == bare.load.nclk
+    assert sum(stage.width for stage in wired.stages["CLK"]) > sum(stage.width for stage in bare.stages["CLK"])
 
 
 # runs

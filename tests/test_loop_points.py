@@ -63,15 +63,17 @@ def test_order_is_fixed_by_the_seed():
 
 
 def test_neighbours_are_half_a_coarse_step_in_one_variable():
-    near = points.neighbours(point(carry_block=0.8))
-    moved = [(name, getattr(p, name)) for p in near for name in points.NAMES if getattr(p, name) != getattr(point(), name)]
-    assert ("carry_block", 0.7) in moved and ("carry_block", 1.0) in moved
-    assert all(sum(getattr(p, name) != getattr(point(), name) for name in points.NAMES) == 1 for p in near)
+    near = points.neighbours(point(carry_block=0.65))
+    base = point(carry_block=0.65)
+    moved = [(name, getattr(p, name)) for p in near for name in points.NAMES if getattr(p, name) != getattr(base, name)]
+    assert ("carry_block", 0.575) in moved and ("carry_block", 0.725) in moved
+    assert ("sum_load", 0.325) in moved and ("footer", 2.25) in moved
+    assert all(sum(getattr(p, name) != getattr(base, name) for name in points.NAMES) == 1 for p in near)
 
 
 def test_neighbours_stop_at_the_ends_of_the_grid():
-    near = points.neighbours(point(carry_block=0.6))
-    assert {p.carry_block for p in near} == {0.6, 0.7}
+    near = points.neighbours(point(carry_block=0.8))
+    assert {p.carry_block for p in near} == {0.8, 0.725}
 
 
 def test_refine_leaves_out_tried_points():
@@ -124,3 +126,12 @@ def test_margin_keeps_points_near_the_front(order):
 def test_front_refuses_a_garbled_entry(bad):
     with pytest.raises(pareto.ParetoError):
         pareto.front([entry("good", 1, 2, 3), bad])
+
+
+def test_points_that_draw_the_same_widths_are_screened_once():
+    # a 0.4 um sum block with a load ratio of 0.25 or 0.325 draws the least width either way
+    first, same, other = point(sum_block=0.4, sum_load=0.25), point(sum_block=0.4, sum_load=0.325), point(sum_block=0.6)
+    assert points.drawn(first) == points.drawn(same) != points.drawn(other)
+    assert points.distinct([first, same, other]) == [first, other]
+    assert points.distinct([same, first, other]) == [same, other]
+    assert points.distinct([first, other], tried=[same]) == [other]

@@ -8,6 +8,7 @@ import pytest
 
 from isofeed import cell as cells
 from isofeed.layout import generate, magic, sizes, template
+from isofeed.layout.slice import PMOS_TOP
 from isofeed.views import circuits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,11 +17,15 @@ CARRY = "ftl_hs_carry"
 CARRY_SIZES = ROOT / "cells" / CARRY / "sizes.toml"
 
 
-def carry_draw():
+def carry_module():
     spec = importlib.util.spec_from_file_location(CARRY, ROOT / "cells" / CARRY / f"{CARRY}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.draw
+    return module
+
+
+def carry_draw():
+    return carry_module().draw
 
 
 def script(name, *shapes, extra=()):
@@ -234,23 +239,22 @@ def carry_widths():
     return sizes.load(CARRY_SIZES, circuits.build(cells.load(CARRY)).sizes)
 
 
-@pytest.mark.parametrize("key, finger", [
-    ("nmos.block", template.NMOS_FINGER),
-    ("nmos.reset", template.NMOS_FINGER),
-    ("nmos.footer", 2 * template.NMOS_FINGER),
-    ("pmos.load", template.PMOS_FINGER),
-    ("pmos.reset", template.PMOS_FINGER),
+@pytest.mark.parametrize("key, limit, fingers", [
+    ("nmos.block", template.CHANNEL_FINGER, 2),
+    ("nmos.reset", template.NMOS_FINGER, 2),
+    ("nmos.footer", 2 * template.NMOS_FINGER, 3),
+    ("pmos.load", template.PMOS_FINGER, 2),
+    ("pmos.reset", template.PMOS_FINGER, 2),
 ])
-def test_carry_build_fails_over_one_finger(key, finger, tmp_path, write_sizes):
-    path = write_sizes({**carry_widths(), key: round(finger + 0.005, 3)})
-    with pytest.raises(ValueError, match="over one finger .* this generator draws one finger"):
-        generate.build(CARRY, carry_draw(), out=tmp_path, sizes_file=path)
-    assert not (tmp_path / CARRY).exists()
+def test_carry_draws_a_device_just_over_its_finger_limit_as_fingers_on_more_sites(key, limit, fingers, tmp_path, write_sizes):
+    width = round(limit + 0.005, 3)
+    assert sizes.fingers(width, key)[0] == fingers
+    path = write_sizes({**carry_widths(), key: width})
+    drawing = generate.build(CARRY, carry_draw(), out=tmp_path, sizes_file=path)
+    assert drawing.sites > carry_module().SITES
+    assert (tmp_path / CARRY / f"{CARRY}.gds").stat().st_size > 0
 
 
-@pytest.mark.xfail(strict=True, raises=magic.MagicError, reason="the carry cannot be drawn at one full finger: Magic's DRC reports Gat.f and "
-                                       "Cnt.e where the channel gate pads meet an NMOS block, footer or reset finger "
-                                       "at 0.96 um, and Cnt.c at the well tap for a PMOS finger at 1.27 um")
 def test_carry_builds_at_one_finger(tmp_path, write_sizes):
     path = write_sizes({"nmos.block": template.NMOS_FINGER, "nmos.footer": 2 * template.NMOS_FINGER,
                         "nmos.reset": template.NMOS_FINGER, "pmos.load": template.PMOS_FINGER,
@@ -258,19 +262,26 @@ def test_carry_builds_at_one_finger(tmp_path, write_sizes):
     generate.build(CARRY, carry_draw(), out=tmp_path, sizes_file=path)
 
 
+def test_carry_builds_at_one_full_nmos_finger_and_the_tallest_pmos_finger(tmp_path, write_sizes):
+    tallest = round(PMOS_TOP - template.PMOS_ACTIVE[0], 3)
+    path = write_sizes({"nmos.block": template.CHANNEL_FINGER, "nmos.footer": 2 * template.NMOS_FINGER,
+                        "nmos.reset": template.NMOS_FINGER, "pmos.load": tallest, "pmos.reset": tallest})
+    drawing = generate.build(CARRY, carry_draw(), out=tmp_path, sizes_file=path)
+    assert drawing.width == pytest.approx(drawing.sites * template.SITE_WIDTH)
+
+
 # generate.main
 
 @pytest.mark.parametrize("case, message", [
     (None, "no sizes file"),
     ("not_toml.toml", "not TOML"),
-    ("over_one_finger", "over one finger"),
+    ("unknown_size", "unknown sizes"),
 ])
 def test_main_fails_with_a_message(case, message, tmp_path, monkeypatch, capsys, write_sizes):
     folder = tmp_path / "cells" / CARRY
     folder.mkdir(parents=True)
-    if case == "over_one_finger":
-        shutil.copy(write_sizes({**carry_widths(), "nmos.block": round(template.NMOS_FINGER + 0.005, 3)}),
-                    folder / "sizes.toml")
+    if case == "unknown_size":
+        shutil.copy(write_sizes({**carry_widths(), "pmos.keeper": 0.5}), folder / "sizes.toml")
     elif case:
         shutil.copy(SIZES_CASES / case, folder / "sizes.toml")
     monkeypatch.chdir(tmp_path)

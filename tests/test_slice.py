@@ -1,7 +1,7 @@
 import pytest
 
 from isofeed.layout import rules, template
-from isofeed.layout.slice import Slice, gate_offset, node_span, stepped
+from isofeed.layout.slice import PMOS_TOP, Slice, gate_offset, node_span, positions, raised, stepped
 
 # a load narrower than a contact needs, beside a wide reset device, as in the sum slices
 ITEMS = ["VREF", ("NCLK", 0.90), "sn", ("CLK", 0.20), "VDD"]
@@ -68,7 +68,71 @@ def test_end_node_follows_its_contact_window():
     assert end.y1c - end.y0c == pytest.approx(rules.Cnt_a)
 
 
-def test_equal_narrow_gates_still_fail():
-    # two narrow gates give no taller part for the contact
-    with pytest.raises(ValueError, match="too narrow for a contact"):
-        drawn(["VREF", ("NCLK", 0.20), "sn", ("CLK", 0.20), "VDD"])
+@pytest.mark.parametrize("left, right", [(0.20, 0.20), (0.20, 0.25), (0.25, 0.20)])
+def test_node_between_narrow_gates_is_raised_in_the_middle(left, right):
+    # 0.14 um from each gate to the contact: Gat_d to the taller middle part and Cnt_c within it
+    items = ["VREF", ("NCLK", left), "sn", ("CLK", right), "VDD"]
+    assert raised(left, right)
+    assert node_span(items, 2) == pytest.approx(0.44)
+    strip = drawn(items)
+    middle = strip.nodes[1]
+    first, second = strip.gates
+    assert middle.x0c == pytest.approx(first.x1 + rules.Gat_d + rules.Cnt_c)
+    assert middle.x1c == pytest.approx(second.x0 - rules.Gat_d - rules.Cnt_c)
+    assert middle.y1c - middle.y0c == pytest.approx(rules.Cnt_a)
+
+
+@pytest.mark.parametrize("left, right", [(0.30, 0.20), (0.20, 0.30), (0.30, 0.30)])
+def test_node_beside_a_gate_wide_enough_for_a_contact_is_not_raised(left, right):
+    assert not raised(left, right)
+
+
+def test_raised_node_outside_its_window_fails():
+    cell = Slice("strip_case", 8)
+    with pytest.raises(ValueError, match="no room for a contact in its window"):
+        cell.strip("pmos", 0.5, ["VREF", ("NCLK", 0.20), "sn", ("CLK", 0.20), "VDD"],
+                   windows={"sn": (template.PMOS_ACTIVE[0] + 0.07, template.PMOS_ACTIVE[0] + 0.20)})
+
+
+# finger limits
+
+@pytest.mark.parametrize("kind, size", [("nmos", "nmos"), ("pmos", "pmos")])
+def test_strip_refuses_a_gate_just_over_its_finger_limit(kind, size):
+    limit = template.FINGER_LIMITS[size]
+    cell = Slice("strip_case", 8)
+    with pytest.raises(ValueError, match=f"over the finger limit of {limit} um"):
+        cell.strip(kind, 0.5, ["D", ("G", round(limit + 0.005, 3)), "S"])
+
+
+def test_strip_draws_an_nmos_gate_at_its_finger_limit():
+    strip = Slice("strip_case", 8).strip("nmos", 0.5, ["D", ("G", template.NMOS_FINGER), "S"])
+    assert strip.gates[0].y1 == pytest.approx(template.NMOS_ACTIVE[1])
+
+
+def test_strip_refuses_a_pmos_gate_nearer_the_well_tap_than_psd_allows():
+    assert PMOS_TOP == pytest.approx(template.WELL_TAP[0] - 0.33)
+    assert PMOS_TOP == pytest.approx(template.PMOS_ACTIVE[1])
+    tallest = round(PMOS_TOP - template.PMOS_ACTIVE[0], 3)
+    cell = Slice("strip_case", 8)
+    assert cell.strip("pmos", 0.5, ["D", ("G", tallest), "S"]).gates[0].y1 == pytest.approx(PMOS_TOP)
+    with pytest.raises(ValueError, match="finger limit"):
+        cell.strip("pmos", 2.0, ["D", ("G", round(tallest + 0.005, 3)), "S"])
+    with pytest.raises(ValueError, match="pSD.i and pSD.d1"):
+        cell.strip("pmos", 2.0, ["D", ("G", tallest), "S"], y0=round(template.PMOS_ACTIVE[0] + 0.005, 3))
+
+
+# widened nodes
+
+def test_widened_node_takes_its_contact_beside_the_next_gate():
+    items = ["VREF", ("NCLK", 0.90), "sn", ("CLK", 0.90), "VDD"]
+    least = node_span(items, 2)
+    assert node_span(items, 2, spans={2: least + 0.3}) == pytest.approx(least + 0.3)
+    assert positions(items, 0.5, spans={2: least + 0.3})[3][0] == pytest.approx(0.5 + gate_offset(items, 1) + 0.3)
+    strip = Slice("strip_case", 8).strip("pmos", 0.5, items, spans={2: least + 0.3})
+    middle, second = strip.nodes[1], strip.gates[1]
+    assert middle.x1c == pytest.approx(second.x0 - rules.Cnt_f)
+
+
+def test_node_cannot_be_narrowed():
+    with pytest.raises(ValueError, match="needs 0.38 um"):
+        node_span(["VREF", ("NCLK", 0.90), "sn", ("CLK", 0.90), "VDD"], 2, spans={2: 0.37})

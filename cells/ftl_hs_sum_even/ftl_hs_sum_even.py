@@ -2,7 +2,8 @@ import sys
 
 from isofeed.layout import generate, hs_sum
 
-SITES = hs_sum.SITES
+# the width at the committed sizes
+SITES = hs_sum.Plan("even", generate.committed(__file__)).sites
 
 
 def draw(name, widths):

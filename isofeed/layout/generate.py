@@ -29,6 +29,13 @@ def implants(gds, name, width):
     layout.write(str(gds))
 
 
+def committed(generator):
+    """The widths of the sizes file beside a generator, cells/NAME/sizes.toml."""
+    path = Path(generator)
+    circuit = circuits.build(cells.load(path.stem))
+    return sizes.load(path.parent / "sizes.toml", circuit.sizes)
+
+
 def build(name, draw, out="build/cells", sizes_file=None):
     cell = cells.load(name)
     circuit = circuits.build(cell)

@@ -11,6 +11,11 @@ NW_e = 0.24  # NWell enclosure of an NWell tie
 
 # Activ
 Act_a = 0.15  # Activ width
+Act_b = 0.21  # Activ space
+
+# pSD
+pSD_d1 = 0.03  # pSD space to N+ Activ in NWell
+pSD_i = 0.30  # pSD enclosure of a PMOS gate
 
 # GatPoly
 Gat_a = 0.13  # GatPoly width

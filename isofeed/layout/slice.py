@@ -12,6 +12,9 @@ POLY_PAD = round(rules.Cnt_a + 2 * rules.Cnt_d, 3)
 SERIES_SPACE = round((POLY_PAD - template.GATE_LENGTH) / 2 + rules.Gat_b, 3)
 # from a narrow gate to the contact in the taller part of a stepped node
 STEP_ENCLOSURE = round(rules.Gat_d + rules.Cnt_c, 3)
+# Magic keeps a pFET pSD.i + pSD.d1 from the well tap's Activ, where the template's PMOS row ends.
+TAP_SPACE = round(rules.pSD_i + rules.pSD_d1, 3)
+PMOS_TOP = round(template.WELL_TAP[0] - TAP_SPACE, 3)
 
 
 @dataclass
@@ -55,31 +58,56 @@ def r3(value):
     return round(value, 3)
 
 
-def node_span(items, index, series=SERIES_SPACE, wide=()):
-    """Width of the node at items[index] of a strip."""
+def node_span(items, index, series=SERIES_SPACE, wide=(), spans=None, tall=()):
+    """Width of the node at items[index] of a strip. spans gives a wider width for some contacted nodes,
+    and tall names end nodes drawn tall for their contact whatever the width of their gate."""
+    if spans and index in spans:
+        least = node_span(items, index, series, wide, tall=tall)
+        if spans[index] < least - 1e-9 or not items[index]:
+            raise ValueError(f"node {index} cannot be {spans[index]} um wide; it needs {least} um and a contact")
+        return r3(spans[index])
     item = items[index]
     end = index in (0, len(items) - 1)
     gap = WIDE_CONTACT_TO_GATE if item in wide else rules.Cnt_f
-    if end and stepped(items[1 if index == 0 else index - 1][1]):
+    if end and (stepped(items[1 if index == 0 else index - 1][1]) or index in tall):
         return r3(rules.Cnt_c + rules.Cnt_a + STEP_ENCLOSURE)
     if end:
         return r3(rules.Cnt_c + rules.Cnt_a + gap)
     if not item:
         return series
+    if raised(items[index - 1][1], items[index + 1][1]):
+        return r3(rules.Cnt_a + 2 * STEP_ENCLOSURE)
     if stepped(items[index - 1][1], items[index + 1][1]):
         return r3(gap + rules.Cnt_a + STEP_ENCLOSURE)
     return r3(2 * gap + rules.Cnt_a)
 
 
-def gate_offset(items, gate, series=SERIES_SPACE, wide=()):
+def gate_offset(items, gate, series=SERIES_SPACE, wide=(), spans=None, tall=()):
     """Distance from the start of a strip to the left edge of its gate-th gate."""
-    nodes = sum(node_span(items, index, series, wide) for index in range(0, 2 * gate + 1, 2))
+    nodes = sum(node_span(items, index, series, wide, spans, tall) for index in range(0, 2 * gate + 1, 2))
     return r3(nodes + gate * template.GATE_LENGTH)
+
+
+def positions(items, x0, series=SERIES_SPACE, wide=(), spans=None, tall=()):
+    """Left and right edges of every item of a strip drawn from x0."""
+    edges = []
+    x = x0
+    for index, item in enumerate(items):
+        step = template.GATE_LENGTH if index % 2 else node_span(items, index, series, wide, spans, tall)
+        edges.append((r3(x), r3(x + step)))
+        x = r3(x + step)
+    return edges
 
 
 def stepped(*widths):
     """Whether a contacted node beside gates of these widths takes its contact in a taller part."""
     return len(set(widths)) == len(widths) and min(widths) < round(rules.Cnt_a + 2 * rules.Cnt_c, 3)
+
+
+def raised(left, right):
+    """Whether a contacted node between gates of these widths, both too narrow for a contact, takes its
+    contact in a taller middle part that steps down Gat_d short of either gate."""
+    return max(left, right) < round(rules.Cnt_a + 2 * rules.Cnt_c, 3)
 
 
 class Slice(Tcl):
@@ -113,13 +141,16 @@ class Slice(Tcl):
             low, high = template.vref_track()
             self.paint("metal2", 0, low, w, high)
 
-    def strip(self, kind, x0, items, y0=None, window=None, series=SERIES_SPACE, windows=None, wide=()):
+    def strip(self, kind, x0, items, y0=None, window=None, series=SERIES_SPACE, windows=None, wide=(), spans=None,
+              tall=()):
         """A diffusion strip from x0: items alternate a node (net, or '' for an uncontacted series node)
-        and a gate (net, width). Width steps are allowed only at contacted nodes. Nodes named in wide
-        keep WIDE_CONTACT_TO_GATE from their gates, room for a Metal1 riser between gate pads."""
+        and a gate (net, width), each gate one finger. Width steps are allowed only at contacted nodes.
+        Nodes named in wide keep WIDE_CONTACT_TO_GATE from their gates, room for a Metal1 riser between
+        gate pads. spans widens the nodes at some indices, whose contact then lies beside the next gate,
+        and tall names end nodes drawn tall for a contact in their window."""
         diffusion, contact = ("ndiff", "ndc") if kind == "nmos" else ("pdiff", "pdc")
         y0 = y0 if y0 is not None else (template.NMOS_ACTIVE[0] if kind == "nmos" else template.PMOS_ACTIVE[0])
-        limit = template.NMOS_FINGER if kind == "nmos" else template.PMOS_FINGER
+        limit = template.FINGER_LIMITS[kind]
         if len(items) % 2 == 0 or not items[0] or not items[-1]:
             raise ValueError(f"{self.name}: a strip starts and ends with a contacted node")
         strip = Strip()
@@ -128,12 +159,17 @@ class Slice(Tcl):
             if index % 2:
                 net, width = item
                 if width > limit + 1e-9:
-                    raise ValueError(f"{self.name}: {kind} {net} is {width} um wide, over one finger ({limit} um); "
-                                     "this generator draws one finger")
+                    raise ValueError(f"{self.name}: {kind} gate {net} is {width} um wide, over the finger limit of "
+                                     f"{limit} um; the generator splits wider devices into fingers")
+                if kind == "pmos" and y0 + width > PMOS_TOP + 1e-9:
+                    space = r3(template.WELL_TAP[0] - y0 - width)
+                    raise ValueError(f"{self.name}: PMOS gate {net} is {width} um wide and ends {space} um from the "
+                                     f"well tap, under the {TAP_SPACE} um of pSD.i and pSD.d1; the row draws PMOS "
+                                     f"fingers up to {r3(PMOS_TOP - y0)} um")
                 strip.gates.append(Gate(net, width, x, r3(x + template.GATE_LENGTH), y0, r3(y0 + width)))
                 x = r3(x + template.GATE_LENGTH)
             else:
-                span = node_span(items, index, series, wide)
+                span = node_span(items, index, series, wide, spans, tall)
                 strip.nodes.append(Node(item, x, r3(x + span), y0, y0, bool(item)))
                 x = r3(x + span)
         strip.x1 = x
@@ -154,42 +190,72 @@ class Slice(Tcl):
             low, high = min(heights), max(heights)
             node.y1 = r3(y0 + low)
             limit = (windows or {}).get(node.net, window)
+            if len(heights) == 2 and raised(*heights):
+                self.raised_node(node, diffusion, contact, y0, heights, limit)
+                continue
             tall_left = len(heights) == 2 and heights[0] > heights[1]
-            if len(heights) == 1 and stepped(low):
+            lifted = len(heights) == 1 and (stepped(low) or 2 * index in tall)
+            if lifted:
                 # An end node beside a narrow gate is drawn tall enough for a contact within its window,
                 # stepping down Gat_d short of the gate.
                 floor = max(y0 + rules.Cnt_c, limit[0]) if limit else y0 + rules.Cnt_c
                 high = r3(floor - y0 + rules.Cnt_a + rules.Cnt_c)
                 tall_left = index == 0
                 heights = [low, high]
+            widened = bool(spans) and 2 * index in spans and right is not None
             if high == low:
                 self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + high))
             else:
                 # The taller part stops Gat_d short of the narrower gate, whose poly runs on past its Activ.
+                # In a widened node it keeps only the width the node would have had, by the taller gate.
                 if tall_left:
                     self.paint(diffusion, node.x0, y0, r3(node.x1 - rules.Gat_d), r3(y0 + high))
                     self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + low))
                 else:
-                    self.paint(diffusion, r3(node.x0 + rules.Gat_d), y0, node.x1, r3(y0 + high))
+                    start = node.x0 + rules.Gat_d
+                    if widened:
+                        start = node.x1 - node_span(items, 2 * index, series, wide, tall=tall) + rules.Gat_d
+                    self.paint(diffusion, r3(start), y0, node.x1, r3(y0 + high))
                     self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + low))
             gap = WIDE_CONTACT_TO_GATE if node.net in wide else rules.Cnt_f
             cx0 = r3(node.x0 + (rules.Cnt_c if index == 0 else gap))
+            if widened:
+                cx0 = r3(node.x1 - gap - rules.Cnt_a)
             cy0, cy1 = r3(y0 + rules.Cnt_c), r3(y0 + low - rules.Cnt_c)
-            if len(heights) == 2 and stepped(*heights):
+            if len(heights) == 2 and (stepped(*heights) or lifted):
                 # The narrower gate leaves no room for a contact, so it goes in the taller part, on the
                 # taller gate's side.
                 cy1 = r3(y0 + high - rules.Cnt_c)
                 if not tall_left:
                     cx0 = r3(node.x1 - (rules.Cnt_c if index == len(strip.nodes) - 1 else gap) - rules.Cnt_a)
+                elif widened:
+                    cx0 = r3(node.x1 - STEP_ENCLOSURE - rules.Cnt_a)
             if limit:
                 cy0, cy1 = max(cy0, limit[0]), min(cy1, limit[1])
-            if cy1 - cy0 < rules.Cnt_a:
+            if r3(cy1 - cy0) < rules.Cnt_a:
                 raise ValueError(f"{self.name}: {kind} node {node.net} is too narrow for a contact")
             self.paint(contact, cx0, cy0, r3(cx0 + rules.Cnt_a), cy1)
             node.x0c, node.x1c, node.y0c, node.y1c = cx0, r3(cx0 + rules.Cnt_a), cy0, cy1
         for gate in strip.gates:
             self.paint("poly", gate.x0, r3(gate.y0 - rules.Gat_c), gate.x1, r3(gate.y1 + rules.Gat_c))
         return strip
+
+    def raised_node(self, node, diffusion, contact, y0, heights, limit):
+        """A node between two gates too narrow for a contact: each gate keeps Activ of its own width
+        beside it, and the contact sits in a taller middle part."""
+        left, right = heights
+        self.paint(diffusion, node.x0, y0, node.x1, r3(y0 + min(heights)))
+        if left > right:
+            self.paint(diffusion, node.x0, y0, r3(node.x1 - rules.Gat_d), r3(y0 + left))
+        elif right > left:
+            self.paint(diffusion, r3(node.x0 + rules.Gat_d), y0, node.x1, r3(y0 + right))
+        cy0 = r3(max(y0 + rules.Cnt_c, limit[0]) if limit else y0 + rules.Cnt_c)
+        if limit and cy0 + rules.Cnt_a > limit[1] + 1e-9:
+            raise ValueError(f"{self.name}: node {node.net} has no room for a contact in its window")
+        self.paint(diffusion, r3(node.x0 + rules.Gat_d), y0, r3(node.x1 - rules.Gat_d), r3(cy0 + rules.Cnt_a + rules.Cnt_c))
+        cx0 = r3(node.x0 + STEP_ENCLOSURE)
+        self.paint(contact, cx0, cy0, r3(cx0 + rules.Cnt_a), r3(cy0 + rules.Cnt_a))
+        node.x0c, node.x1c, node.y0c, node.y1c = cx0, r3(cx0 + rules.Cnt_a), cy0, r3(cy0 + rules.Cnt_a)
 
     def metal1_on(self, node, y0=None, y1=None):
         """Metal1 over a node's contacts, stretched to y0 and y1 where given."""

@@ -28,7 +28,9 @@ PIN_GRID_Y = 0.42
 
 # one finger, as the row allows it
 NMOS_ACTIVE = (0.48, 1.44)
-PMOS_ACTIVE = (2.06, 3.33)
+# The PMOS row stops pSD.i + pSD.d1 = 0.33 um below the well tap's Activ, which Magic's rules keep
+# from a pFET.
+PMOS_ACTIVE = (2.06, 3.30)
 NMOS_FINGER = round(NMOS_ACTIVE[1] - NMOS_ACTIVE[0], 3)
 PMOS_FINGER = round(PMOS_ACTIVE[1] - PMOS_ACTIVE[0], 3)
 # A block gate is contacted in the channel above the NMOS row, so its finger stops Cnt_e short of the

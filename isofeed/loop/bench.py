@@ -11,6 +11,7 @@ import numpy as np
 from isofeed import cell as cells
 from isofeed.benches import reset_level
 from isofeed.layout.tiler import chain_name
+from isofeed.loop import provenance
 from isofeed.layout.tiler import ports as chain_ports
 from isofeed.timing import deck, measure, ngspice
 from isofeed.views import liberty
@@ -196,8 +197,8 @@ def driver(load, odd, widths):
     return tuple(kit_stage(first * taper ** index, widths) for index in range(count))
 
 
-def register_load(path):
-    """Input capacitance of the register's data pin in farads, from a Liberty library."""
+def pin_capacitance(path, cell=REGISTER, pin=REGISTER_PIN):
+    """Input capacitance of a kit cell's pin in farads, from a Liberty library."""
     try:
         library = liberty.read_library(path)
     except liberty.LibertyReadError as error:
@@ -209,13 +210,13 @@ def register_load(path):
     farads = {"ff": 1e-15, "pf": 1e-12}.get(unit.lower())
     if farads is None:
         raise BenchError(f"{path}: capacitive_load_unit in {unit!r}, not ff or pf")
-    found = [group for group in library.children("cell") if group.names == (REGISTER,)]
+    found = [group for group in library.children("cell") if group.names == (cell,)]
     if len(found) != 1:
-        raise BenchError(f"{path}: {len(found)} cells {REGISTER}, not one")
-    pins = [group for group in found[0].children("pin") if group.names == (REGISTER_PIN,)]
+        raise BenchError(f"{path}: {len(found)} cells {cell}, not one")
+    pins = [group for group in found[0].children("pin") if group.names == (pin,)]
     if len(pins) != 1 or "capacitance" not in pins[0].attributes:
-        raise BenchError(f"{path}: {REGISTER} has no capacitance on pin {REGISTER_PIN}")
-    where = f"{path}: {REGISTER} pin {REGISTER_PIN}"
+        raise BenchError(f"{path}: {cell} has no capacitance on pin {pin}")
+    where = f"{path}: {cell} pin {pin}"
     try:
         value = float(pins[0].attributes["capacitance"]) * float(scale) * farads
     except ValueError:
@@ -223,6 +224,29 @@ def register_load(path):
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"{where}: capacitance of {value:g} F is not a positive number")
     return value
+
+
+def register_load(path):
+    """Input capacitance of the capture register's data pin in farads."""
+    return pin_capacitance(path, REGISTER, REGISTER_PIN)
+
+
+def wiring(netlist, top, net):
+    """Capacitance in farads of every capacitor of the netlist's subcircuit top that touches net."""
+    try:
+        circuits = provenance.subcircuits(Path(netlist).read_text())
+    except provenance.ProvenanceError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    if top not in circuits:
+        raise BenchError(f"{netlist}: no subcircuit {top}")
+    total = 0.0
+    for tokens in circuits[top]["lines"]:
+        if tokens[0].upper().startswith("C") and len(tokens) >= 4 and net.upper() in (tokens[1].upper(), tokens[2].upper()):
+            try:
+                total += provenance.farads(tokens[3], f"{tokens[0]} of {top}")
+            except provenance.ProvenanceError as error:
+                raise BenchError(f"{netlist}: {error}") from None
+    return total
 
 
 def chain_nodes(bits):
@@ -352,7 +376,13 @@ class Bench:
         self.kit_netlist = kit_path(self.pdk_root, KIT_NETLIST)
         self.register_load = register_load(self.liberty_path)
         widths = input_widths(self.kit_netlist)
-        self.stages = {"CLK": driver(load.clk, False, widths), "NCLK": driver(load.nclk, True, widths)}
+        # The drivers see the wiring of the clock straps as well as the gates. It is taken as the gate
+        # width of sg13g2_inv_1 that has the same input capacitance in the kit's Liberty.
+        check_netlist(self.netlist, bits)
+        per_width = pin_capacitance(self.liberty_path, INVERTERS[0], "A") / widths[INVERTERS[0]]
+        self.wiring = {net: wiring(self.netlist, chain_name(bits), net) for net in ("CLK", "NCLK")}
+        self.load = ClockLoad(load.clk + self.wiring["CLK"] / per_width, load.nclk + self.wiring["NCLK"] / per_width)
+        self.stages = {"CLK": driver(self.load.clk, False, widths), "NCLK": driver(self.load.nclk, True, widths)}
         self.nodes = chain_nodes(bits)
         carry = cells.named(CARRY)
         low, high_offset = carry.levels[CARRY_NODE]

@@ -38,19 +38,21 @@ NAMES = tuple(field.name for field in fields(Point))
 # PMOS (Tp), each half of the reset transmission gate (Tr) and the footer (Tn).
 UNITS = {"carry_block": "um", "sum_block": "um"}
 
+# A carry block over 0.80 um needs two fingers of every stack, which puts the carry at 21 sites and the
+# bit pitch over the HS limit of 32, so the grid stops there.
 COARSE = {
-    "carry_block": (0.6, 0.8, 1.2, 1.6),
+    "carry_block": (0.5, 0.65, 0.8),
     "carry_load": (0.4, 0.6, 0.8),
     "sum_block": (0.4, 0.6, 0.8),
     "sum_load": (0.25, 0.4),
     "reset_n": (0.6, 1.0),
     "reset_p": (0.6, 1.0),
-    "footer": (1.5, 2.0, 3.0),
+    "footer": (1.5, 2.0, 2.5),
 }
 
 # refined values are kept on these steps
-RESOLUTION = {"carry_block": 0.05, "sum_block": 0.05}
-RATIO_RESOLUTION = 0.05
+RESOLUTION = {"carry_block": 0.025, "sum_block": 0.025}
+RATIO_RESOLUTION = 0.025
 
 
 class PointError(ValueError):
@@ -94,6 +96,26 @@ def toml(table):
     return "\n".join(lines[:-1]) + "\n"
 
 
+def drawn(point):
+    """A key of the widths that a point draws. Points whose small widths are raised to the least width
+    can draw the same slices, and the loop screens each drawing once."""
+    tables = sizes(point)
+    return tuple((name, kind, size, value) for name in SLICES for kind, entries in tables[name].items()
+                 for size, value in entries.items())
+
+
+def distinct(candidates, tried=()):
+    """The candidates, in their order, less those that draw what an earlier one or a tried point draws."""
+    seen = {drawn(point) for point in tried}
+    found = []
+    for point in candidates:
+        key = drawn(point)
+        if key not in seen:
+            seen.add(key)
+            found.append(point)
+    return found
+
+
 def grid():
     """Every point of the coarse grid, in a fixed order."""
     return [Point(*values) for values in itertools.product(*(COARSE[name] for name in NAMES))]
@@ -134,11 +156,9 @@ def neighbours(point):
 
 
 def refine(front, tried, seed):
-    """Neighbours of the front's points that have not been tried, ordered by the seed."""
-    seen = {point.key for point in tried}
+    """Neighbours of the front's points that draw what no tried point draws, ordered by the seed."""
     fresh = {}
     for point in front:
         for near in neighbours(point):
-            if near.key not in seen:
-                fresh[near.key] = near
-    return ordered(fresh.values(), seed)
+            fresh[near.key] = near
+    return distinct(ordered(fresh.values(), seed), tried)

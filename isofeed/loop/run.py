@@ -16,6 +16,9 @@ from isofeed.views import circuits, schematic
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACT_TIMEOUT = 600
+# The slowest points of the grid settle over 2 ns after CLK falls at ss on the 8-bit chain, so the
+# evaluation is longer than the bench's default.
+EVALUATION = 4e-9
 
 
 class PointFailed(RuntimeError):
@@ -139,7 +142,7 @@ def score(folder, netlist, bits, corner, tables):
     try:
         load = bench.clock_load(widths, bits)
         return bench.run(netlist, bits, corner, load, Path(folder) / f"bench_{bits}_{corner}", vref="zero",
-                         pdk_root=pdk_root())
+                         evaluation=EVALUATION, pdk_root=pdk_root())
     except (bench.BenchError, ngspice.NgspiceError) as error:
         raise PointFailed(f"bench {bits}-bit {corner}", str(error)) from None
 

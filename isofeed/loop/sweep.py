@@ -84,7 +84,7 @@ def sweep(args):
         return [(point, folder / "points" / f"{next(numbered):04d}") for point in candidates]
 
     # coarse grid
-    coarse = explicit(args.points) if args.points else points.ordered(points.grid(), args.seed)[:args.count]
+    coarse = explicit(args.points) if args.points else points.distinct(points.ordered(points.grid(), args.seed))[:args.count]
     records = parallel(screen_job, jobs(coarse), args.workers)
 
     # refinement near the front

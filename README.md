@@ -97,7 +97,7 @@ A cell is added to the library by its folder and one `CELLS +=` line in the Make
 | Vref | Metal2, y from 1.74 to 2.04 um, full width |
 | pin grid | 0.48 um by 0.42 um |
 | NMOS finger | Activ, y from 0.48 to 1.44 um, at most 0.96 um |
-| PMOS finger | Activ, y from 2.06 to 3.33 um, at most 1.27 um |
+| PMOS finger | Activ, y from 2.06 to 3.3 um, at most 1.24 um |
 | block finger | NMOS, at most 0.8 um under a gate contact at y = 1.5 um |
 | HS bit pitch limit | 32 sites, 15.36 um |
 <!-- /template -->
