@@ -6,7 +6,7 @@ The sizing loop sizes the HS slices. It sweeps seven free variables, lays out an
 Free variables
 --------------
 
-Block widths are in micrometres. Every other variable is a ratio to the block of the same slice, so one value sets the carry and the sum slices alike.
+Block widths and the two halves of the reset transmission gate (Tr) are in micrometres, and every slice takes the same Tr. The charge that Tr returns to Vref depends on the node's capacitance more than on its block, and a reset ratio to the small sum block left the sum slices farther from Vref at the end of reset than the reset-level row allows. The load and footer widths are ratios to the block of the same slice, so one value sets the carry and the sum slices alike.
 
 .. list-table::
    :header-rows: 1
@@ -19,19 +19,19 @@ Block widths are in micrometres. Every other variable is a ratio to the block of
      - 0.5, 0.65, 0.8
    * - ``carry_load``
      - Width of the carry's load PMOS (Tp) over its block width
-     - 0.4, 0.6, 0.8
+     - 0.3, 0.45, 0.6
    * - ``sum_block``
      - NMOS width of each device of the sum gate's block
-     - 0.4, 0.6, 0.8
+     - 0.3, 0.4, 0.6
    * - ``sum_load``
      - Width of the sum gate's load PMOS over its block width
-     - 0.25, 0.4
+     - 0.25, 0.5
    * - ``reset_n``
-     - Width of the reset NMOS over the block width
-     - 0.6, 1.0
+     - Width of the reset NMOS
+     - 0.5, 0.8, 1.1
    * - ``reset_p``
-     - Width of the reset PMOS over the block width
-     - 0.6, 1.0
+     - Width of the reset PMOS
+     - 0.6, 0.9, 1.2
    * - ``footer``
      - Width of the footer (Tn) over the block width
      - 1.5, 2.0, 2.5
@@ -59,6 +59,9 @@ For each point a worker takes a folder of its own and one thread. It writes the 
    * - Low level
      - Extracts the carry slice and finds its output level at ss through one pull-down path, with ``A`` and ``CI`` high or ``B`` and ``CI`` high, from an operating point
      - The level is above the carry's stated low level
+   * - Reset level
+     - Extracts the two sum slices and runs the reset-level bench of the single-slice reset rows on all three slices at ss and Vref = VDD/2
+     - A slice ends its reset farther from Vref than the reset-level row allows
    * - Screen
      - Tiles, extracts and simulates the 4-bit chain at ss
      - A bench fails

@@ -17,8 +17,9 @@ def point(**changes):
 def test_sizes_follow_the_ratios():
     tables = points.sizes(point(carry_block=1.2, carry_load=0.5, reset_n=0.6, reset_p=1.0, footer=3.0))
     carry = tables["ftl_hs_carry"]
-    assert carry["nmos"] == {"block": 1.2, "footer": 3.6, "reset": 0.72}
-    assert carry["pmos"] == {"load": 0.6, "reset": 1.2}
+    assert carry["nmos"] == {"block": 1.2, "footer": 3.6, "reset": 0.6}
+    assert carry["pmos"] == {"load": 0.6, "reset": 1.0}
+    assert tables["ftl_hs_sum_even"]["nmos"]["reset"] == 0.6 and tables["ftl_hs_sum_even"]["pmos"]["reset"] == 1.0
     assert tables["ftl_hs_sum_even"] == tables["ftl_hs_sum_odd"]
     assert tables["ftl_hs_sum_even"]["nmos"]["output"] == points.SUM_OUTPUT["nmos.output"]
 
@@ -135,3 +136,11 @@ def test_points_that_draw_the_same_widths_are_screened_once():
     assert points.distinct([first, same, other]) == [first, other]
     assert points.distinct([same, first, other]) == [same, other]
     assert points.distinct([first, other], tried=[same]) == [other]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_counts_a_tie_in_area_as_no_gain(order):
+    # equal areas: a point 10% slower and no better elsewhere is dropped, one 3% slower is kept
+    best, close, slow = entry("best", 500, 900, 400), entry("close", 515, 900, 400), entry("slow", 550, 900, 400)
+    kept = pareto.front([best, close, slow][::order], margin=0.05)
+    assert {e["name"] for e in kept} == {"best", "close"}

@@ -6,7 +6,7 @@ from isofeed.loop import choose, points, report
 def row(name, delay, energy, area=400.0, **changes):
     values = dict(carry_block=0.8, carry_load=0.6, sum_block=0.6, sum_load=0.4, reset_n=1.0, reset_p=1.0, footer=2.0)
     values.update(changes)
-    return {"point": name, **values, "pitch_sites": 28, "area_um2": area, "low_v": 0.29, "delay_ps_ss": delay,
+    return {"point": name, **values, "pitch_sites": 28, "area_um2": area, "low_v": 0.29, "reset_mv": 12.5, "delay_ps_ss": delay,
             "energy_fj_ss": energy, "delay_ps_tt": delay * 0.6, "energy_fj_tt": energy * 1.2}
 
 

@@ -331,12 +331,15 @@ def simulate(cell, vref_choice):
         vdd = float(vdd_text)
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD is {vdd_text!r}, not a number") from None
-    vref = vdd * cells.VREF_SHARES[vref_choice]
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = Path(environment("SIGNOFF_HEADER"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-    pdk_root = environment("PDK_ROOT")
     # Sign-off sets the corner, so the models come from its header and not from ngspice.models.
+    return measure(cell, vref_choice, vdd, environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"),
+                   environment("SIGNOFF_NETLIST"), environment("PDK_ROOT"))
+
+
+def measure(cell, vref_choice, vdd, folder, header, netlist, pdk_root):
+    """The worst reset reading of a cell's netlist, with the models that header includes."""
+    vref = vdd * cells.VREF_SHARES[vref_choice]
+    folder, header, netlist = Path(folder), Path(header), Path(netlist)
     if not header.is_file():
         raise BenchError(f"no file {header}")
     check_netlist(cell, netlist)

@@ -98,7 +98,7 @@ class ResetLoad:
 
         # reset NMOS gates joined above their Activ
         if len(resets) > 1:
-            bar(cell, resets[0].x0, resets[-1].x1, resets[0].y1)
+            bar(cell, resets[0].x0, resets[-1].x1, resets[0].y1, resets)
 
         # diffusion nets
         for node in pmos.nodes:
@@ -121,7 +121,7 @@ class ResetLoad:
             vias = pads
         else:
             side = r3(x0 - PAD_CLEAR)
-            self.side_pad(cell, side, track, nclk[-1].x1, activ_top(pmos, nclk), "wide")
+            self.side_pad(cell, side, track, nclk, activ_top(pmos, nclk), "wide")
             cell.via(side, track, landing=WIDE_LANDING)
             vias = [side]
 
@@ -129,14 +129,14 @@ class ResetLoad:
         y = self.clk_via_y
         if self.clk_above:
             if len(clk) > 1:
-                bar(cell, clk[0].x0, clk[-1].x1, activ_top(pmos, clk))
+                bar(cell, clk[0].x0, clk[-1].x1, activ_top(pmos, clk), clk)
             x = cell.gate_pad(clk[0], self.clk_y, side="left", top=clk[0].y1)
             via = r3(x - ACCESS_SHIFT)
             cell.pin("CLK", r3(via - UPRIGHT[0] / 2), PIN_BOTTOM, r3(x + rules.Cnt_a / 2), PIN_TOP)
             box = (r3(via - M2_HALF), r3(y - LANDING / 2), r3(via - M2_HALF + ACCESS_LENGTH), r3(y + LANDING / 2))
         else:
             via = r3(pmos.x1 + PAD_CLEAR)
-            self.side_pad(cell, via, y, clk[0].x0, activ_top(pmos, clk), "tall")
+            self.side_pad(cell, via, y, clk, activ_top(pmos, clk), "tall")
             cell.pin("CLK", r3(via - UPRIGHT[0] / 2), PIN_BOTTOM, r3(via + UPRIGHT[0] / 2), r3(y + LANDING / 2))
             box = (r3(via + M2_HALF - ACCESS_LENGTH), r3(y - LANDING / 2), r3(via + M2_HALF), r3(y + LANDING / 2))
         cell.via(via, y, landing=UPRIGHT, upright=True)
@@ -144,11 +144,12 @@ class ResetLoad:
         cell.access_box("CLK", *box)
         return pmos, vias
 
-    def side_pad(self, cell, x, y, reach, top, metal):
-        """A gate pad at (x, y) beside the strip, joined to the gate lines up to reach by a poly bar
-        above Activ that ends at top."""
+    def side_pad(self, cell, x, y, gates, top, metal):
+        """A gate pad at (x, y) beside the strip, joined to the gate lines by a poly bar above Activ
+        that ends at top."""
         half = POLY_PAD / 2
-        low, high = bar(cell, min(r3(x - half), reach), max(r3(x + half), reach), top)
+        reach = gates[-1].x1 if x < gates[0].x0 else gates[0].x0
+        low, high = bar(cell, min(r3(x - half), reach), max(r3(x + half), reach), top, gates)
         cell.poly(r3(x - half), min(y, low), r3(x + half), max(y, high))
         cell.poly_contact(x, y, metal=metal)
 
@@ -170,9 +171,12 @@ def activ_top(strip, gates):
     return r3(max([gate.y1 for gate in gates] + [node.y1c + rules.Cnt_c for node in nodes]))
 
 
-def bar(cell, x0, x1, top):
-    """Poly joining the gate lines from x0 to x1, Gat_d above Activ that ends at top."""
+def bar(cell, x0, x1, top, gates):
+    """Poly joining the gate lines from x0 to x1, Gat_d above Activ that ends at top. Each gate line
+    runs on up to the bar, since a node beside a short gate may be taller than the gate's end cap."""
     low = r3(top + rules.Gat_d)
     high = r3(low + template.GATE_LENGTH)
     cell.poly(x0, low, x1, high)
+    for gate in gates:
+        cell.poly(gate.x0, gate.y1, gate.x1, high)
     return low, high

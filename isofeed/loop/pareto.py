@@ -21,16 +21,15 @@ def scores(entry):
 
 
 def dominates(first, second, margin=0.0):
-    """Whether first is at least as good as second in every score and better in one, after each
-    of first's scores is raised by the share margin."""
-    a = [value * (1 + margin) for value in scores(first)]
-    b = scores(second)
-    return all(x <= y for x, y in zip(a, b)) and any(x < y for x, y in zip(a, b))
+    """Whether first is at least as good as second in every score and better in one by more than the
+    share margin."""
+    a, b = scores(first), scores(second)
+    return all(x <= y for x, y in zip(a, b)) and any(x * (1 + margin) < y for x, y in zip(a, b))
 
 
 def front(entries, margin=0.0):
-    """The entries that no other entry dominates, in their given order. With a margin, entries that
-    lie within that share of the front are kept as well."""
+    """The entries that no other entry dominates, in their given order. With a margin, an entry
+    that another beats in no score by more than that share is kept as well."""
     entries = list(entries)
     for entry in entries:
         scores(entry)

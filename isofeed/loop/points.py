@@ -34,24 +34,25 @@ class Point:
 
 NAMES = tuple(field.name for field in fields(Point))
 
-# Block widths are in um. The other variables are ratios to the block of the same slice: the load
-# PMOS (Tp), each half of the reset transmission gate (Tr) and the footer (Tn).
-UNITS = {"carry_block": "um", "sum_block": "um"}
+# Block widths and the two halves of the reset transmission gate (Tr) are in um. A node's charge at the
+# end of evaluation depends little on its block, so every slice takes the same Tr. The load PMOS (Tp)
+# and the footer (Tn) are ratios to the block of their slice.
+UNITS = {"carry_block": "um", "sum_block": "um", "reset_n": "um", "reset_p": "um"}
 
 # A carry block over 0.80 um needs two fingers of every stack, which puts the carry at 21 sites and the
 # bit pitch over the HS limit of 32, so the grid stops there.
 COARSE = {
     "carry_block": (0.5, 0.65, 0.8),
-    "carry_load": (0.4, 0.6, 0.8),
-    "sum_block": (0.4, 0.6, 0.8),
-    "sum_load": (0.25, 0.4),
-    "reset_n": (0.6, 1.0),
-    "reset_p": (0.6, 1.0),
+    "carry_load": (0.3, 0.45, 0.6),
+    "sum_block": (0.3, 0.4, 0.6),
+    "sum_load": (0.25, 0.5),
+    "reset_n": (0.5, 0.8, 1.1),
+    "reset_p": (0.6, 0.9, 1.2),
     "footer": (1.5, 2.0, 2.5),
 }
 
 # refined values are kept on these steps
-RESOLUTION = {"carry_block": 0.025, "sum_block": 0.025}
+RESOLUTION = {"carry_block": 0.025, "sum_block": 0.025, "reset_n": 0.025, "reset_p": 0.025}
 RATIO_RESOLUTION = 0.025
 
 
@@ -74,8 +75,8 @@ def sizes(point):
 
     def gate(block, load):
         return {
-            "nmos": {"block": width(block), "footer": width(point.footer * block), "reset": width(point.reset_n * block)},
-            "pmos": {"load": width(load * block), "reset": width(point.reset_p * block)},
+            "nmos": {"block": width(block), "footer": width(point.footer * block), "reset": width(point.reset_n)},
+            "pmos": {"load": width(load * block), "reset": width(point.reset_p)},
         }
 
     carry = gate(point.carry_block, point.carry_load)

@@ -9,7 +9,7 @@ from isofeed.loop import points
 
 COMMAND = "python3 -m isofeed.loop.sweep"
 SCORES = ("delay_ps_ss", "energy_fj_ss", "delay_ps_tt", "energy_fj_tt")
-COLUMNS = ("point", *points.NAMES, "pitch_sites", "area_um2", "low_v", *SCORES, "chosen", "run")
+COLUMNS = ("point", *points.NAMES, "pitch_sites", "area_um2", "low_v", "reset_mv", *SCORES, "chosen", "run")
 
 
 class ReportError(ValueError):
@@ -49,7 +49,7 @@ def read(path):
     if not rows:
         raise ReportError(f"{path}: no rows")
     for number, row in enumerate(rows, start=1):
-        for name in (*points.NAMES, "area_um2", "low_v", *SCORES):
+        for name in (*points.NAMES, "area_um2", "low_v", "reset_mv", *SCORES):
             try:
                 value = float(row[name])
             except (TypeError, ValueError):

@@ -10,8 +10,10 @@ from isofeed import cell as cells
 from isofeed.layout import generate, sizes, template, tiler
 from isofeed.layout.tiler import chain_name
 from isofeed.layout.tiler import ports as chain_ports
+from isofeed.benches import reset_level
 from isofeed.loop import bench, low_level, points, provenance
 from isofeed.timing import ngspice
+from isofeed.views import signoff as signoff_config
 from isofeed.views import circuits, schematic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -147,6 +149,25 @@ def score(folder, netlist, bits, corner, tables):
         raise PointFailed(f"bench {bits}-bit {corner}", str(error)) from None
 
 
+def reset_error(folder):
+    """The worst distance from Vref at the end of reset of the three extracted slices, in mV, at ss and
+    Vref = VDD/2, with the sign-off bench that the single-slice reset rows run."""
+    folder = Path(folder)
+    header = folder / "reset_level" / "models_ss.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text("\n".join(ngspice.models("ss", pdk_root())) + "\n")
+    found = {}
+    for name in points.SLICES:
+        netlist = extract(folder, name) if name != "ftl_hs_carry" else folder / "build" / "extracted" / f"{name}.spice"
+        try:
+            pick = reset_level.measure(cells.load(name), "half", ngspice.CORNERS["ss"]["vdd"], folder / "reset_level",
+                                       header, scored_netlist(folder, name), pdk_root())
+        except reset_level.BenchError as error:
+            raise PointFailed("reset level", f"{name}: {error}") from None
+        found[name] = pick.error_mv
+    return max(found.values()), max(found, key=found.get)
+
+
 def screen(point, folder, bits=4):
     """The screen of one point: its slices, the pitch limit, the low level and the short chain at ss."""
     folder = Path(folder)
@@ -167,6 +188,13 @@ def screen(point, folder, bits=4):
         if found["low_v"] > found["limit_v"]:
             raise PointFailed("low level", f"the carry's low level is {found['low_v']:.3f} V at ss through one "
                                            f"path ({found['case']}), over its stated {found['limit_v']} V")
+
+        error_mv, worst = reset_error(folder)
+        record["reset_mv"] = round(error_mv, 2)
+        limit, _ = signoff_config.reset_limit(ROOT, "half")
+        if error_mv > limit:
+            raise PointFailed("reset level", f"{worst} ends reset {error_mv:.2f} mV from Vref at ss and Vref = VDD/2, "
+                                             f"over the {limit:g} mV of the reset-level row")
 
         name = tile(folder, bits)
         extract(folder, name)

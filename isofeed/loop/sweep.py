@@ -129,13 +129,13 @@ def screen_job(job):
 
 def row_of(record):
     row = {"point": Path(record["folder"]).name, **record["point"].values()}
-    for name in ("pitch_sites", "area_um2", "low_v", *report.SCORES):
+    for name in ("pitch_sites", "area_um2", "low_v", "reset_mv", *report.SCORES):
         row[name] = record[name]
     return row
 
 
 def write_log(path, records):
-    columns = ("point", *points.NAMES, "status", "stage", "reason", "pitch_sites", "area_um2", "low_v",
+    columns = ("point", *points.NAMES, "status", "stage", "reason", "pitch_sites", "area_um2", "low_v", "reset_mv",
                "delay_ps_screen", "energy_fj_screen", *report.SCORES, "cpu_s")
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore", lineterminator="\n")

@@ -192,6 +192,8 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `extract` | `signoff extract signoff/isofeed.toml`, giving `build/extracted/NAME.spice` |
 | `chain` | tiles the 4-bit and 8-bit HS chains from the built slices, giving `build/chain/ftl_hs_rcaN.gds` and `.spice` |
 | `lib` | characterises every cell at both corners and Vref values and writes the libraries into `build/lib/` |
+| `loop` | the sizing loop's full sweep in `build/loop/`, which writes `doc/pareto_hs.csv` and `doc/pareto_hs.svg` and the chosen point's sizes into the HS slices' `sizes.toml`; it is not part of CI |
+| `loop-check` | a fixed sweep of the points in `tests/cases/loop/ci_points.txt` in `build/loop_ci/`, and a check that the slices carry the chosen point's sizes |
 | `compare`, `compare-check` | write, or check against the committed one, `doc/kit_area.md` |
 | `compare-delay`, `compare-delay-check` | write, or check against the committed one, `doc/kit_delay.md` |
 | `block` | places and routes the block of `flow/block/` in `build/block/` |
@@ -199,7 +201,7 @@ Every step works in its own folder under `build/`, and the rules are written for
 | `signoff-config`, `signoff-config-check` | write, or check against the committed ones, the sign-off configurations' cell entries |
 | `signoff` | `signoff run` on both configurations, with logs in `build/signoff/` |
 | `test` | the project's own tests with pytest |
-| `check` | `test`, `compare-check`, `compare-delay-check`, `block-check`, `signoff-config-check`, `cells`, `views`, `lib`, `block` and `signoff`, which is what `.ci/run` calls |
+| `check` | `test`, `loop-check`, `compare-check`, `compare-delay-check`, `block-check`, `signoff-config-check`, `cells`, `views`, `lib`, `block` and `signoff`, which is what `.ci/run` calls |
 
 Each output depends on the cell descriptions and on the modules that make it. The layouts depend on `isofeed/layout/`, but for the chain tiler, and on the topologies, the schematics, abstracts and libraries on `isofeed/views/`, and the characterisation on `isofeed/timing/`, so an edit in the views or the characteriser rebuilds no layout and an edit of the tiler rebuilds only the chains.
 
@@ -214,6 +216,7 @@ The Python package `isofeed` has one subpackage for each stage. The description 
 | `isofeed/timing/` | the one ngspice runner with its model setup and error scan, the arcs of a described cell, the characteriser's decks, the measures, the combinational characterisation with the walk at Vref = VDD/2, and the register's clock arcs and constraints |
 | `isofeed/reports/` | the area and delay comparisons with the kit's cells and the README writer |
 | `isofeed/benches/` | the reset-level bench and the block check |
+| `isofeed/loop/` | the sizing loop: its points and their sizes, the per-point pipeline, the low-level screen, the chain bench and its scores, the provenance check, the Pareto front, the table and plot and the writer of the chosen sizes |
 
 ## Generated parts of this file
 
