@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, rows 45 and 46 from the review of the slice and view changes in the design review of the architecture, and row 47 from drawing the slices' devices as fingers. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, rows 45 and 46 from the review of the slice and view changes in the design review of the architecture, row 47 from drawing the slices' devices as fingers, and rows 48 to 50 from running the sizing loop. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -301,5 +301,23 @@ This table holds every finding against the Isofeed architecture with its fix and
      - low
      - The template's PMOS row ends at y = 3.30 um, so a PMOS finger is at most 1.24 um for the generators and the schematic writer alike, and the slice strip refuses a PMOS gate that crosses it.
      - ``test_strip_refuses_a_pmos_gate_nearer_the_well_tap_than_psd_allows`` and ``test_carry_builds_at_one_finger``, which builds the carry at one full finger of every device.
+   * - 48
+     - The clock drivers of the loop's bench could not raise ``CLK`` of an extracted 8-bit chain before the operands launched.
+     - Drivers sized from the clocked gate width alone left out the wiring of the ``CLK`` and ``NCLK`` straps, which the tiler draws the length of the chain. In the first trial sweep, of eight points on the work that followed commit b297921, every 8-bit point failed because ``CLK`` had not risen 200 ps after ``CK``.
+     - medium
+     - The bench adds the capacitance of every extracted capacitor on each clock net, taken as the gate width of ``sg13g2_inv_1`` with the same input capacitance in the kit's Liberty, before it tapers the drivers.
+     - ``test_wiring_sums_every_capacitor_on_the_net`` and ``test_clock_wiring_enlarges_the_drivers`` in ``tests/test_loop_bench.py``.
+   * - 49
+     - Reset devices sized as a ratio to the block left the sum slices out of the reset-level row.
+     - The sum block is about half the carry's, so a reset ratio that suits the carry leaves the sum node farther from Vref at the end of reset. In a trial sweep of nine points on the work that followed commit 0e99d68, eight points failed the 30 mV row, the worst sum slice at 64.45 mV, and the ninth failed its extraction (row 50), and nothing in the loop looked at the reset level.
+     - medium
+     - Every slice takes the same absolute Tr widths, and the loop runs the single-slice reset-level bench on all three extracted slices before any chain and fails a point past the row.
+     - ``test_reset_level_just_past_the_row_fails`` in ``tests/test_loop_run.py``, and the reset column of ``doc/pareto_hs.csv``.
+   * - 50
+     - A carry with a reset PMOS finger over 0.97 um and a short load had its load gate open.
+     - The ``CLK`` pad moves beside the strip and a poly bar joins the gate lines to it, above the tallest node. The short load's gate line ended below the bar. Magic's DRC was clean, and the extraction in the same trial sweep reported the open ``CLK`` gate.
+     - high
+     - Every gate line of a joined group runs up to its bar.
+     - ``test_tall_reset_pmos_beside_a_short_load_matches_its_schematic`` in ``tests/test_loop_run.py``, and the layout-to-schematic match of every point's extraction in the loop.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation, and row 47 by the slice strip's tests. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation, row 47 by the slice strip's tests, rows 10, 12, 13, 18 and 48 to 50 by the sizing loop's tests, and row 20 in part by the chain bench's tests. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

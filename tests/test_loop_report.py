@@ -11,6 +11,20 @@ def row(name, delay, energy, area=400.0, **changes):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_chosen_keeps_half_the_reset_row_in_hand(order):
+    rows = [dict(row("close", 500, 900), reset_mv=15.001), dict(row("margin", 600, 800), reset_mv=15.0)][::order]
+    assert report.chosen(rows, 30)["point"] == "margin"
+    with pytest.raises(report.ReportError, match="within 15 mV"):
+        report.chosen([rows[0] if rows[0]["point"] == "close" else rows[1]], 30)
+
+
+def test_chosen_reads_the_reset_row_of_the_specification():
+    assert report.chosen([dict(row("only", 500, 900), reset_mv=14.9)])["point"] == "only"
+    with pytest.raises(report.ReportError):
+        report.chosen([dict(row("only", 500, 900), reset_mv=15.1)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_chosen_is_the_least_energy_delay_product(order):
     rows = [row("fast", 500, 1000), row("frugal", 800, 700), row("middle", 600, 800)][::order]
     assert report.chosen(rows)["point"] == "middle"

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from isofeed import cell as cells
-from isofeed.layout import sizes
+from isofeed.layout import generate, sizes, tiler
 from isofeed.loop import points, provenance, report, run
 from isofeed.views import circuits, schematic
 
@@ -78,3 +78,50 @@ def test_a_point_over_the_pitch_limit_fails_before_extraction(tmp_path):
     assert record["stage"] in ("pitch", "generate")
     assert not (tmp_path / "build" / "extracted").exists()
 
+
+
+# limits of the screens
+
+@pytest.mark.parametrize("sites, passes", [(32, True), (33, False)])
+def test_pitch_just_past_the_limit_fails(sites, passes):
+    if passes:
+        run.judge_pitch(sites)
+    else:
+        with pytest.raises(run.PointFailed, match="33 sites, over the HS limit of 32"):
+            run.judge_pitch(sites)
+
+
+@pytest.mark.parametrize("low, passes", [(0.35, True), (0.3501, False)])
+def test_low_level_just_past_the_stated_level_fails(low, passes):
+    found = {"low_v": low, "limit_v": 0.35, "case": "a_ci"}
+    if passes:
+        run.judge_low_level(found)
+    else:
+        with pytest.raises(run.PointFailed, match="over its stated 0.35 V"):
+            run.judge_low_level(found)
+
+
+@pytest.mark.parametrize("error_mv, passes", [(30.0, True), (30.001, False)])
+def test_reset_level_just_past_the_row_fails(error_mv, passes):
+    if passes:
+        run.judge_reset_level(error_mv, "ftl_hs_sum_odd", 30)
+    else:
+        with pytest.raises(run.PointFailed, match="ftl_hs_sum_odd ends reset 30.00 mV .* over the 30 mV"):
+            run.judge_reset_level(error_mv, "ftl_hs_sum_odd", 30)
+
+
+def test_tall_reset_pmos_beside_a_short_load_matches_its_schematic(tmp_path):
+    # A reset PMOS finger over 0.97 um moves the CLK pad beside the strip, where the short load's gate
+    # line once ended below the bar that joins it to that pad.
+    name = "ftl_hs_carry"
+    folder = tmp_path / "cells" / name
+    folder.mkdir(parents=True)
+    (folder / "sizes.toml").write_text("[nmos]\nblock = 0.650\nfooter = 1.625\nreset = 0.650\n\n"
+                                       "[pmos]\nload = 0.295\nreset = 0.975\n")
+    circuit = circuits.build(cells.load(name))
+    widths = sizes.load(folder / "sizes.toml", circuit.sizes)
+    (folder / f"{name}.spice").write_text(schematic.write(circuit, widths))
+    generate.build(name, tiler.generator(name), out=tmp_path / "cells", sizes_file=folder / "sizes.toml")
+    run.write_config(tmp_path, [name])
+    netlist = run.extract(tmp_path, name)
+    provenance.check(netlist, folder / f"{name}.spice", name)

@@ -6,8 +6,13 @@ import math
 from pathlib import Path
 
 from isofeed.loop import points
+from isofeed.views import signoff as signoff_config
 
 COMMAND = "python3 -m isofeed.loop.sweep"
+ROOT = Path(__file__).resolve().parents[2]
+# The single-slice reset bench sees neither the strap along a row nor operands that change during the
+# reset, so the chosen point keeps half the reset-level row in hand for the chain.
+RESET_SHARE = 0.5
 SCORES = ("delay_ps_ss", "energy_fj_ss", "delay_ps_tt", "energy_fj_tt")
 COLUMNS = ("point", *points.NAMES, "pitch_sites", "area_um2", "low_v", "reset_mv", *SCORES, "chosen", "run")
 
@@ -16,11 +21,18 @@ class ReportError(ValueError):
     pass
 
 
-def chosen(rows):
-    """The kept point of least energy-delay product at the slow corner; the first in table order on a tie."""
+def chosen(rows, reset_limit_mv=None):
+    """The kept point of least energy-delay product at the slow corner among those whose single slices end
+    their reset within RESET_SHARE of the reset-level row; the first in table order on a tie."""
     if not rows:
         raise ReportError("no kept points to choose from")
-    return min(rows, key=lambda row: float(row["delay_ps_ss"]) * float(row["energy_fj_ss"]))
+    if reset_limit_mv is None:
+        reset_limit_mv = signoff_config.reset_limit(ROOT, "half")[0]
+    bound = RESET_SHARE * reset_limit_mv
+    allowed = [row for row in rows if float(row["reset_mv"]) <= bound]
+    if not allowed:
+        raise ReportError(f"no kept point ends its reset within {bound:g} mV of Vref")
+    return min(allowed, key=lambda row: float(row["delay_ps_ss"]) * float(row["energy_fj_ss"]))
 
 
 def table(rows, run):

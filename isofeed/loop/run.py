@@ -149,6 +149,23 @@ def score(folder, netlist, bits, corner, tables):
         raise PointFailed(f"bench {bits}-bit {corner}", str(error)) from None
 
 
+def judge_pitch(sites):
+    if sites > template.HS_PITCH_LIMIT_SITES:
+        raise PointFailed("pitch", f"the bit pitch is {sites} sites, over the HS limit of {template.HS_PITCH_LIMIT_SITES}")
+
+
+def judge_low_level(found):
+    if found["low_v"] > found["limit_v"]:
+        raise PointFailed("low level", f"the carry's low level is {found['low_v']:.3f} V at ss through one path "
+                                       f"({found['case']}), over its stated {found['limit_v']} V")
+
+
+def judge_reset_level(error_mv, worst, limit):
+    if error_mv > limit:
+        raise PointFailed("reset level", f"{worst} ends reset {error_mv:.2f} mV from Vref at ss and Vref = VDD/2, "
+                                         f"over the {limit:g} mV of the reset-level row")
+
+
 def reset_error(folder):
     """The worst distance from Vref at the end of reset of the three extracted slices, in mV, at ss and
     Vref = VDD/2, with the sign-off bench that the single-slice reset rows run."""
@@ -177,24 +194,20 @@ def screen(point, folder, bits=4):
         drawings, tables = slices(point, folder)
         sites = pitch_sites(drawings)
         record.update(pitch_sites=sites, area_um2=chain_area(sites))
-        if sites > template.HS_PITCH_LIMIT_SITES:
-            raise PointFailed("pitch", f"the bit pitch is {sites} sites, over the HS limit of "
-                                       f"{template.HS_PITCH_LIMIT_SITES}")
+        judge_pitch(sites)
         write_config(folder, [*points.SLICES, chain_name(bits), chain_name(8)])
 
         extract(folder, "ftl_hs_carry")
-        found = low_level.run(scored_netlist(folder, "ftl_hs_carry"), folder / "low_level", pdk_root())
+        try:
+            found = low_level.run(scored_netlist(folder, "ftl_hs_carry"), folder / "low_level", pdk_root())
+        except (low_level.LowLevelError, ngspice.NgspiceError) as error:
+            raise PointFailed("low level", str(error)) from None
         record["low_v"] = round(found["low_v"], 4)
-        if found["low_v"] > found["limit_v"]:
-            raise PointFailed("low level", f"the carry's low level is {found['low_v']:.3f} V at ss through one "
-                                           f"path ({found['case']}), over its stated {found['limit_v']} V")
+        judge_low_level(found)
 
         error_mv, worst = reset_error(folder)
         record["reset_mv"] = round(error_mv, 2)
-        limit, _ = signoff_config.reset_limit(ROOT, "half")
-        if error_mv > limit:
-            raise PointFailed("reset level", f"{worst} ends reset {error_mv:.2f} mV from Vref at ss and Vref = VDD/2, "
-                                             f"over the {limit:g} mV of the reset-level row")
+        judge_reset_level(error_mv, worst, signoff_config.reset_limit(ROOT, "half")[0])
 
         name = tile(folder, bits)
         extract(folder, name)
