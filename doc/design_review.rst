@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, rows 45 and 46 from the review of the slice and view changes in the design review of the architecture, row 47 from drawing the slices' devices as fingers, and rows 48 to 50 from running the sizing loop. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, rows 45 and 46 from the review of the slice and view changes in the design review of the architecture, row 47 from drawing the slices' devices as fingers, and rows 48 to 51 from running the sizing loop. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -319,5 +319,11 @@ This table holds every finding against the Isofeed architecture with its fix and
      - high
      - Every gate line of a joined group runs up to its bar.
      - ``test_tall_reset_pmos_beside_a_short_load_matches_its_schematic`` in ``tests/test_loop_run.py``, and the layout-to-schematic match of every point's extraction in the loop.
+   * - 51
+     - The full-propagate operands are not the slowest addition of an HS chain.
+     - The Sizing loop section of the Isofeed architecture takes the delay score from the full-propagate operands alone, which exercise one pull-down path of each sum gate. The chosen point of the sweep ``loop-b9a5efd-seed1`` settled its full-propagate additions in 1827.7 ps at ss, and the bench, run again on the same extracted chain with the generate addition judged as well, found that addition, which pulls every sum node down through the three-device stack, settled at 1872.3 ps. On the 4-bit schematic chain of ``test_energy_matches_ngspice_integrals`` at tt and Vref = VDD/2, the kill addition settled at 641.0 ps against 402.3 ps for the full-propagate ones. A clock built from the full-propagate delay would capture such additions wrong, and the libraries of that point could not be characterised within the characteriser's window.
+     - high
+     - The bench scores kill, both full-propagate additions and generate, each after one that left every carry at the opposite level, and the delay score is the worst of the four.
+     - ``test_every_evaluation_but_the_first_is_scored`` and ``test_scored_evaluation_follows_carries_at_the_opposite_level`` in ``tests/test_loop_bench.py``.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation, row 47 by the slice strip's tests, rows 10, 12, 13, 18 and 48 to 50 by the sizing loop's tests, and row 20 in part by the chain bench's tests. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation, row 47 by the slice strip's tests, rows 10, 12, 13, 18 and 48 to 51 by the sizing loop's tests, and row 20 in part by the chain bench's tests. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

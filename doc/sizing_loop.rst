@@ -80,15 +80,15 @@ Every score is taken at Vref = 0, the configuration that holds the yield row.
    * - Score
      - Definition
    * - Delay
-     - From ``CLK`` falling through VDD/2 to the last entry of every carry node and every buffered sum into the band of its final level, the worse of the full-propagate operands with carry in 1 and carry in 0
+     - From ``CLK`` falling through VDD/2 to the last entry of every carry node and every buffered sum into the band of its final level, the worst of the four scored additions
    * - Energy
-     - Energy drawn from VDD, from Vref and by the clock drivers, from the start of the reset to ``CLK`` falling plus the point's delay, the mean of the two full-propagate additions
+     - Energy drawn from VDD, from Vref and by the clock drivers, from the start of the reset to ``CLK`` falling plus the point's delay, the mean of the four scored additions
    * - Area
      - The 8-bit chain, eight bit pitches by one row
 
 The band is the one on the Clocking page. It is 10% of VDD around a sum's final level, and 10% of the stated swing around a carry node's final level, which must lie beyond the carry's stated level. A score taken at the VDD/2 crossing would count nodes that still wait near their threshold as resolved.
 
-The bench runs four cycles of one reset and one evaluation each: kill with carry in 0, full propagate with carry in 1, generate, and full propagate with carry in 0. Each scored evaluation therefore follows one that left every carry at the opposite level, and the operands change early in each reset as registers launch them. Every sum and the carry out drive the data input of a ``sg13g2_dfrbp_1``, whose capacitance comes from the kit's Liberty at the corner.
+The bench runs five cycles of one reset and one evaluation each: generate, kill with carry in 0, full propagate with carry in 1, full propagate with carry in 0, and generate again. The last four are scored, and each follows one that left every carry at the opposite level. The operands change early in each reset as registers launch them. The full-propagate additions are not the slowest. In the kill addition every sum node rises through its load, and in the generate addition every sum node falls through its three-device stack, and either may settle last (see the design review, row 51). Every sum and the carry out drive the data input of a ``sg13g2_dfrbp_1``, whose capacitance comes from the kit's Liberty at the corner.
 
 ``CLK`` and ``NCLK`` come from an ideal clock through chains of the kit's inverters, ``sg13g2_inv_1`` up to parallel ``sg13g2_inv_16``, tapered by about four per stage up to the clocked gate width of the chain. The ``CLK`` chain has an even number of stages and the ``NCLK`` chain an odd number. The chains run from a supply of their own, whose charge counts in the energy. The gate charge of Tp, Tn and Tr is thereby part of the point's energy, and a point gains nothing from clocked devices larger than its delay needs.
 

@@ -172,8 +172,13 @@ def test_scored_evaluation_follows_carries_at_the_opposite_level(index):
         assert before[node] != scored[node]
 
 
+def test_every_evaluation_but_the_first_is_scored():
+    assert bench.SCORED == tuple(range(1, len(bench.CYCLES)))
+    assert {bench.CYCLES[index].name for index in bench.SCORED} == {"kill", "propagate_c1", "propagate_c0", "generate"}
+
+
 def test_expected_levels_of_a_full_propagate():
-    values = bench.expected(bench.CYCLES[1], 4)
+    values = bench.expected(bench.CYCLES[2], 4)
     assert values == {"con0": 0, "con1": 1, "con2": 0, "CO": 1, "S0": 0, "S1": 0, "S2": 0, "S3": 0}
 
 
@@ -319,9 +324,9 @@ def test_deck_loads_and_drives_the_chain(tmp_path):
     assert all(float(value) == pytest.approx(1.46328e-15) for _, value in loads)
     assert re.search(r"^xclk_1 clk_1 ck drive 0 sg13g2_inv_1$", text, re.M)
     assert re.search(r"^xnclk_\d nclk nclk_\d drive 0 sg13g2_inv_\d+$", text, re.M)
-    # odd bits start high, since the first cycle's operands are 0 in true value
-    assert re.search(r"^van1 an1 0 PWL\(0\.000p 1\.0800 ", text, re.M)
-    assert re.search(r"^va0 a0 0 PWL\(0\.000p 0\.0000 ", text, re.M)
+    # odd bits start low, since the first cycle's operands are 1 in true value
+    assert re.search(r"^van1 an1 0 PWL\(0\.000p 0\.0000 ", text, re.M)
+    assert re.search(r"^va0 a0 0 PWL\(0\.000p 1\.0800 ", text, re.M)
 
 
 def with_wiring(netlist, lines):
@@ -396,3 +401,4 @@ def test_clock_drivers_count_in_the_energy(tmp_path):
     assert wide_load.clk > narrow_load.clk and wide_load.nclk > narrow_load.nclk
     assert wide.energy_fj > narrow.energy_fj
     assert wide.parts["drivers"] > narrow.parts["drivers"]
+

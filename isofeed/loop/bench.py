@@ -66,10 +66,13 @@ class Cycle:
         return found
 
 
-# Each scored evaluation follows one that left every carry at the opposite level.
-CYCLES = (Cycle("kill", 0, 0, 0), Cycle("propagate_c1", 1, 0, 1), Cycle("generate", 1, 1, 1),
-          Cycle("propagate_c0", 1, 0, 0))
-SCORED = (1, 3)
+# Each scored evaluation follows one that left every carry at the opposite level, and the first cycle
+# only sets that level for the second. The full-propagate evaluations are not the slowest: the kill
+# evaluation leaves every sum node to rise through its load, and the generate evaluation pulls every
+# sum node down through its three-device stack, so all four are scored.
+CYCLES = (Cycle("generate_first", 1, 1, 1), Cycle("kill", 0, 0, 0), Cycle("propagate_c1", 1, 0, 1),
+          Cycle("propagate_c0", 1, 0, 0), Cycle("generate", 1, 1, 1))
+SCORED = (1, 2, 3, 4)
 
 
 @dataclass(frozen=True)
@@ -530,25 +533,29 @@ class Bench:
         return {"chain": self.vdd * charge["vvdd"], "vref": self.vref * charge["vvref"],
                 "drivers": self.vdd * charge["vdrive"]}
 
+    def settled(self, data, index):
+        """CLK's fall and NCLK's rise in a cycle, and when each node of the chain is evaluated after it."""
+        cycle = CYCLES[index]
+        fall, rise = self.clock_edges(data, index)
+        end = (index + 1) * self.period
+        values = expected(cycle, self.bits)
+        delays = {}
+        for node in self.nodes:
+            levels = self.carry_levels if node.carry else None
+            try:
+                delays[node.name] = evaluated(data["time"], data[node.probe], fall, end, values[node.name],
+                                              self.vdd, levels) - fall
+            except (BenchError, measure.MeasureError) as error:
+                raise BenchError(f"cycle {cycle.name}, {node.name}: {error}") from None
+        return fall, rise, delays
+
     def score(self, data):
         """Delay and energy of the scored evaluations of one run."""
         evaluations, falls, skews = {}, {}, []
         for index in SCORED:
-            cycle = CYCLES[index]
-            fall, rise = self.clock_edges(data, index)
-            falls[cycle.name] = fall
+            fall, rise, evaluations[CYCLES[index].name] = self.settled(data, index)
+            falls[CYCLES[index].name] = fall
             skews.append(rise - fall)
-            end = (index + 1) * self.period
-            values = expected(cycle, self.bits)
-            delays = {}
-            for node in self.nodes:
-                levels = self.carry_levels if node.carry else None
-                try:
-                    delays[node.name] = evaluated(data["time"], data[node.probe], fall, end, values[node.name],
-                                                  self.vdd, levels) - fall
-                except (BenchError, measure.MeasureError) as error:
-                    raise BenchError(f"cycle {cycle.name}, {node.name}: {error}") from None
-            evaluations[cycle.name] = delays
         delay, cycle_name, node_name = worst(evaluations)
 
         # energy per addition
