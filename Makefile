@@ -153,7 +153,7 @@ loop:
 loop-check:
 	$(PYTHON) -m isofeed.loop.sweep --points tests/cases/loop/ci_points.txt --refine 0 --workers 2 --run ci \
 	    --folder build/loop_ci --csv build/loop_ci/pareto_hs.csv --plot build/loop_ci/pareto_hs.svg
-	$(PYTHON) -m isofeed.loop.choose --check
+	$(PYTHON) -m isofeed.loop.choose --check --against build/loop_ci/pareto_hs.csv
 
 # area beside the kit's cells
 compare:

@@ -100,7 +100,7 @@ Each wired pin reaches up through a Via2 placed in one of the slice's Metal2 acc
      - ``NCLK``
      - The whole chain
 
-The heights are those of the slices at their committed sizes. The tiler keeps the order of the tracks and places them as near to the mean height of their nets' access boxes as the pitch and the row allow, by least squares. The two carry tracks lie between the two operand tracks, so that the carry wires of even and odd bits have like neighbours. The ``CLK`` and ``NCLK`` straps switch in opposite directions, so they lie two pitches apart. With them one pitch apart, ``signoff extract`` gave 14.6 fF between the two straps on the 4-bit chain, against 6.0 fF at two pitches.
+The heights are those of the slices at their committed sizes. The tiler keeps the order of the tracks and places them as near to the mean height of their nets' access boxes as the pitch and the row allow, by least squares. The two carry tracks lie between the two operand tracks, so that the carry wires of even and odd bits have like neighbours. The ``CLK`` and ``NCLK`` straps switch in opposite directions, so they lie two pitches apart. While the tiler was written, on the slices of commit 0e239e7, ``signoff extract`` gave 14.6 fF between the two straps of the 4-bit chain with them one pitch apart, against 6.0 fF at two pitches.
 
 A carry wire runs from the carry slice of its bit to the sum slice of the next bit, so the wires of neighbouring bits overlap and alternate between the two carry tracks. Each carry riser spans both carry tracks and takes its Via3 on its own bit's track, so that every bit's carry wire has one shape and one length. ``CI`` takes the carry 1 track in bit 0, and ``CO`` ends at the last sum slice.
 
@@ -138,6 +138,6 @@ Checks
 
 Before it writes anything, the tiler checks its own Metal3, Metal4, Via2 and Via3 shapes. Two shapes of different nets on one layer must not touch, and two shapes that do not touch must be at least the layer's space apart. It also fails, with a message that names the slice and port, when a slice GDS or schematic is missing, when an access box is too small for a Via2 with the Metal2 enclosure, when no site clears the other risers, and when the two sum forms differ in width or share no site for a port.
 
-The drawn checks run on a scratch sign-off configuration of kind ``cells`` that lists ``ftl_hs_rca4`` and ``ftl_hs_rca8`` with ``row = false`` and their ports. ``drc`` and ``lvs`` pass on both chains, and ``signoff extract`` on ``ftl_hs_rca4`` writes its flat netlist with the carry nodes ``con0`` to ``con2``. The chain is not yet part of the sign-off configurations.
+The chain is not yet part of the sign-off configurations, so CI runs no DRC on it. The sizing loop's extraction matches each point's chains to their schematics. ``signoff run`` with ``--only drc,lvs`` on a configuration of kind ``cells`` that lists ``ftl_hs_rca4`` and ``ftl_hs_rca8`` with ``row = false``, as the loop writes it, passed on both chains at the sizes of point 0107, and ``signoff extract`` keeps the carry nodes ``con0`` and up in the flat netlist.
 
-At the committed sizes the bit pitch is 13.44 um. In the extraction of ``ftl_hs_rca4`` each inner carry node carries 14.6 to 14.9 fF of wiring capacitance, against 9.0 fF for the same pins in the four single-slice extractions, and ``CO``, which has no next bit, carries 8.2 fF.
+At the sizes of point 0107 of the sizing loop the bit pitch is 13.44 um and every carry wire is 22.07 um long. In ``signoff extract`` of ``ftl_hs_rca4`` as ``python3 -m isofeed.layout.tiler`` tiles it at those sizes, each inner carry node carries 14.4 to 14.8 fF of wiring capacitance, ``CO``, which has no next bit, 8.0 fF, and ``CLK`` and ``NCLK`` 17.8 and 17.4 fF, of which 5.4 fF lies between the two straps.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, rows 45 and 46 from the review of the slice and view changes in the design review of the architecture, row 47 from drawing the slices' devices as fingers, and rows 48 to 51 from running the sizing loop. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
+This table holds every finding against the Isofeed architecture with its fix and what covers it. Rows 1 to 14 come from the design review of the architecture, rows 15 to 20 from a second review of the clocking, yield, loop and comparison rules, which worked from the plan alone and simulated nothing, rows 21 to 24 from drawing and simulating the release 1 HS slices, rows 25 and 26 from drawing the static reference cells, rows 27 to 30 from characterising the cells, rows 31 to 33 from routing the block, rows 34 and 35 from moving every cell into one description, rows 36 to 44 from measuring the release 1 slices and their views, rows 45 and 46 from the review of the slice and view changes in the design review of the architecture, row 47 from drawing the slices' devices as fingers, rows 48 to 51 from running the sizing loop, row 52 from characterising its chosen point, and row 53 from routing its slices in the block. The table is kept true as findings get their tests, and a row names a key in ``signoff/pending`` only until a check or test covers it.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +257,7 @@ This table holds every finding against the Isofeed architecture with its fix and
      - 81 of the 432 energy entries of ``lib/isofeed_tt_vref0.lib`` on commit aa5db75 were negative, because the static power of the state after was taken off from the input's 50% point. Switching from the state before to the state after at the output's 50% point alone, as the Views section of the architecture states it, still left 17 of the 72 entries of the carry of commit aa5db75 at tt negative, down to -20.8 fJ, all on a rising ``CON`` at 8 and 30 fF.
      - medium
      - The static power switches from the state before to the state after at the output's 50% point, and the energy up to that point is never taken below nothing. The static current of the state before stops once the FTL node has moved, which on a sum slice comes well before its output inverter crosses, and while it flows it may be charging a rising output.
-     - ``test_committed_library_has_no_negative_energy`` on every committed library, the hand-worked cases of ``tests/test_energy.py``, and ``test_carry_energy_agrees_with_a_hand_integration``, which compares both edges of the carry with a transient that ngspice integrates itself. Sign-off's ``arcs`` gives the carry's ``CI`` arcs a smaller energy by its own accounting of leakage, and those two items stand in ``signoff/pending`` with the reason.
+     - ``test_committed_library_has_no_negative_energy`` on every committed library, the hand-worked cases of ``tests/test_energy.py``, and ``test_carry_energy_agrees_with_a_hand_integration``, which compares both edges of the carry with a transient that ngspice integrates itself. Sign-off's ``arcs`` gives the carry's ``CI`` arcs another energy by its own accounting of leakage, smaller than the library's at the hand-chosen sizes and larger at the sizes of the sizing loop's point 0107, where one item at ss and Vref = 0 stands in ``signoff/pending`` with the reason.
    * - 41
      - ``ms_reg2`` gave each clock edge's whole energy to both outputs that it switched.
      - A power tool adds the ``Q0`` rise and the ``QN0`` fall of one edge, so it counted that edge twice, and ``Q0``'s energy also held the charge into ``QN0``'s load. The mirror adder did the same where one input edge switches ``S`` and ``CO``.
@@ -325,5 +325,17 @@ This table holds every finding against the Isofeed architecture with its fix and
      - high
      - The bench scores kill, both full-propagate additions and generate, each after one that left every carry at the opposite level, and the delay score is the worst of the four.
      - ``test_every_evaluation_but_the_first_is_scored`` and ``test_scored_evaluation_follows_carries_at_the_opposite_level`` in ``tests/test_loop_bench.py``.
+   * - 52
+     - The characteriser's windows cut off the tail of a rising ``CON`` once the carry's load was narrowed.
+     - At the sizes of point 0107 the carry's load PMOS is 0.24 um, and a rising ``CON`` nears VDD slowly. The window of 0.6 ns plus twice the slew and 25 ps per fF after the input edge took the static power after the edge from that tail, and gave the rising edge of ``CI`` to ``CON`` at 0.1 ns and 8 fF at tt 4.55 fJ, where the hand integration gave 5.01 fJ. At Vref = VDD/2 and ss the walk took the static power after a change from 2.0 to 2.5 ns after it, while ``CON`` still charged 30 fF, and eight of the carry's energy entries came out negative, down to -1.21 fJ.
+     - medium
+     - The window starts from 1.0 ns, doubled at ss as before, and the walk steps 8 ns apart at ss instead of 5 ns.
+     - ``test_carry_energy_agrees_with_a_hand_integration`` in ``tests/test_energy.py`` and ``test_committed_library_has_no_negative_energy`` in ``tests/test_liberty_energy.py``, each of which failed on the libraries of the shorter windows and passes on the committed ones.
+   * - 53
+     - The router left a Metal2 spacing error at the carry's ``CI`` pin under a power stripe.
+     - With the slices of point 0107 and the block placed at a density of 0.5, the detailed router reached ``CI`` of one carry through a via whose Metal2 landing came 0.19 um from the Metal2 landing of the power grid's via stack on the VDD rail. The router reported it in its own DRC report, and sign-off's ``routed`` failed on M2.b. The ``CI`` pin lies 0.22 um below the VDD rail. Routing seeds 1 to 4 gave the same error, and densities of 0.45 and 0.55 gave none.
+     - medium
+     - The block is placed at a density of 0.55. The ``CI`` pin is not moved, so a block that puts a carry under a stripe's via stack can meet the error again.
+     - Sign-off ``routed`` in both configurations. The pin's reach from the rail is left to the block of utilisation 40% or more, which will place the slices at many more places.
 
-Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation, row 47 by the slice strip's tests, rows 10, 12, 13, 18 and 48 to 51 by the sizing loop's tests, and row 20 in part by the chain bench's tests. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.
+Rows 1 and 5 are covered in part by checks that the sign-off configurations hold today, on the single slices, rows 22 to 24 by checks on the drawn slices, row 25 by the register's checks, rows 4 and 27 to 30 by the characterisation's tests and sign-off checks, rows 31 to 33 by the routed block, rows 34 and 35 by the project's tests, rows 21 and 36 to 46 by the redrawn slices, their libraries and the block's simulation, row 47 by the slice strip's tests, rows 10, 12, 13, 18 and 48 to 51 by the sizing loop's tests, row 52 by the characterisation's tests, row 53 by the routed block, and row 20 in part by the chain bench's tests. Every other row is only pending, because the part that would cover it is not built yet. The sums and areas quoted in rows 12, 15, 16, 17 and 19 were computed from the figures given there and from the kit's standard-cell LEF, and no simulation was run for rows 15 to 20.

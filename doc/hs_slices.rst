@@ -31,7 +31,7 @@ Every slice also has ``CLK``, ``NCLK``, ``VREF``, ``VDD`` and ``VSS``. On an odd
 Sizes
 -----
 
-The sizes files give these widths in micrometres. A device wider than its finger limit is drawn as equal fingers, so the slice width follows the sizes, as the Fingers section describes.
+The sizes files give these widths in micrometres. They are those of point 0107 of the sizing loop's run ``loop-0d885bb-seed1``, which ``doc/pareto_hs.csv`` holds and the README's Sizing loop section explains. A device wider than its finger limit is drawn as equal fingers, so the slice width follows the sizes, as the Fingers section describes.
 
 .. list-table::
    :header-rows: 1
@@ -43,20 +43,22 @@ The sizes files give these widths in micrometres. A device wider than its finger
      - 0.80
      - 0.60
    * - NMOS footer
-     - 1.60
-     - 1.60
+     - 1.20
+     - 0.90
    * - NMOS reset
-     - 0.80
-     - 0.80
+     - 0.95
+     - 0.95
    * - PMOS load
-     - 0.50
-     - 0.20
+     - 0.24
+     - 0.15
    * - PMOS reset
      - 0.90
      - 0.90
    * - Output inverter, NMOS and PMOS
      -
      - 0.36 and 0.96
+
+The two sections below record how the hand-chosen sizes that came before the loop were found. Their figures belong to those sizes.
 
 Sum gate
 --------
@@ -149,7 +151,7 @@ A 0.20 um load is narrower than a contact needs, so the load's drain and source 
 Reset devices
 -------------
 
-The reset transmission gate pulls each FTL node to Vref while ``CLK`` is high. At Vref = VDD/2 the PMOS of that gate had 0.50 um under an empty part of the PMOS row. It is now 0.90 um in all three slices, the widest single finger whose gate contact fits on the ``NCLK`` Metal2 track below the VDD rail. The ``CLK`` pad above the load moved up to clear the taller reset device.
+The reset transmission gate pulls each FTL node to Vref while ``CLK`` is high. At Vref = VDD/2 the PMOS of that gate had 0.50 um under an empty part of the PMOS row. It became 0.90 um in all three slices, then the widest single finger whose gate contact fitted on the ``NCLK`` Metal2 track below the VDD rail. The ``CLK`` pad above the load moved up to clear the taller reset device.
 
 The reset levels below are the largest distance of the slice's FTL node from Vref at the end of a 1 ns reset at the slow corner, from the configuration at Vref = VDD/2. The figures before come from the sign-off run of the CI run on commit 75d54af. The figures after come from ``signoff run signoff/isofeed_half.toml --only spec`` on commit 4a5b8af, which also holds the new sum gate sizes.
 

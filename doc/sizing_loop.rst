@@ -1,7 +1,7 @@
 Sizing loop
 ===========
 
-The sizing loop sizes the HS slices. It sweeps seven free variables, lays out and extracts each point, simulates chains of the extracted slices, and keeps the points that no other point beats in delay, energy and area. ``make loop`` runs a full sweep and writes the chosen point's sizes into the slices' ``sizes.toml``. ``make loop-check`` runs a fixed sweep of a few points, and CI runs it at every landing.
+The sizing loop sizes the HS slices. It sweeps seven free variables, lays out and extracts each point, simulates chains of the extracted slices, and keeps the points that no other point beats in delay, energy and area. ``make loop`` runs a full sweep and writes the chosen point's sizes into the slices' ``sizes.toml``. ``make loop-check`` runs a fixed sweep of the chosen point and a neighbour on the front, checks that the slices carry the chosen point's sizes and that its scores come out within 1% of the committed table, and CI runs it at every landing.
 
 Free variables
 --------------
@@ -95,7 +95,7 @@ The bench runs five cycles of one reset and one evaluation each: generate, kill 
 Results
 -------
 
-A point is kept when no other point is at least as good in all three scores and better in one. ``python3 -m isofeed.loop.sweep`` writes the kept points to ``doc/pareto_hs.csv`` with their sizes, their scores at ss and tt and the run that made them, and draws the front beside it in ``doc/pareto_hs.svg``, delay against energy at ss with the marker area following the chain area. It marks as chosen the kept point of least energy-delay product at ss. ``python3 -m isofeed.loop.choose`` writes that point's sizes into the slices' sizes files, and ``--check`` fails when they differ.
+A point is kept when no other point is at least as good in all three scores and better in one. ``python3 -m isofeed.loop.sweep`` writes the kept points to ``doc/pareto_hs.csv`` with their sizes, their scores at ss and tt and the run that made them, and draws the front beside it in ``doc/pareto_hs.svg``, delay against energy at ss with the marker area following the chain area. It marks one kept point as chosen. ``python3 -m isofeed.loop.choose`` writes that point's sizes into the slices' sizes files, and ``--check`` fails when they differ. The chosen point is the one of least energy-delay product at ss among the kept points whose slices end their reset within half the reset-level row, because the single-slice bench sees neither the strap along a row nor operands that change during the reset. The README gives the committed run, its point count and CPU time, and the chosen point.
 
 Provenance
 ----------

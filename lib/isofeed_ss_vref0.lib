@@ -45,90 +45,90 @@ library (isofeed_ss_vref0) {
   }
   cell (ftl_hs_carry) {
     area : 23.5872;
-    cell_leakage_power : 1.555e+07;
+    cell_leakage_power : 7.61894e+06;
     leakage_power () {
-      value : 660.213;
+      value : 695.849;
       when : "!A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "!A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 844.341;
+      value : 879.971;
       when : "!A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "!A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 964.483;
+      value : 1000.11;
       when : "!A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "!A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 6.07721e+07;
+      value : 3.03003e+07;
       when : "!A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "!A&B&CI&CLK";
     }
     leakage_power () {
-      value : 964.483;
+      value : 1000.11;
       when : "A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 6.07721e+07;
+      value : 3.03003e+07;
       when : "A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 6.32362e+07;
+      value : 3.05851e+07;
       when : "A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 6.40122e+07;
+      value : 3.07117e+07;
       when : "A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 397.912;
+      value : 268.286;
       when : "A&B&CI&CLK";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00524996;
+      capacitance : 0.00507155;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00534988;
+      capacitance : 0.00526344;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00295843;
+      capacitance : 0.00318081;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00296064;
+      capacitance : 0.00247236;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00486395;
+      capacitance : 0.0040011;
     }
     pin (VREF) {
       direction : input;
@@ -143,30 +143,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.114691, 0.176663, 0.368825", \
-          "0.0918472, 0.153118, 0.344833", \
-          "0.010509, 0.0739958, 0.265343" \
+          "0.277082, 0.408386, 0.817926", \
+          "0.252279, 0.384127, 0.796925", \
+          "0.182512, 0.322199, 0.734945" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.123357, 0.211911, 0.48986", \
-          "0.133291, 0.216505, 0.489627", \
-          "0.169165, 0.244675, 0.505765" \
+          "0.275559, 0.458865, 1.04403", \
+          "0.274989, 0.4582, 1.04445", \
+          "0.301001, 0.477617, 1.05106" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.115357, 0.184115, 0.395125", \
-          "0.148137, 0.215493, 0.426779", \
-          "0.304443, 0.361267, 0.555091" \
+          "0.120165, 0.188095, 0.398055", \
+          "0.150989, 0.218489, 0.428744", \
+          "0.277256, 0.345697, 0.547539" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.221034, 0.362789, 0.796028", \
-          "0.21995, 0.362081, 0.797652", \
-          "0.285076, 0.399006, 0.803878" \
+          "0.164371, 0.265991, 0.585144", \
+          "0.163602, 0.265599, 0.584978", \
+          "0.214287, 0.292269, 0.58651" \
           );
         }
       }
@@ -176,30 +176,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.116218, 0.178245, 0.37045", \
-          "0.0933213, 0.15461, 0.346403", \
-          "0.0111024, 0.0747441, 0.266728" \
+          "0.280524, 0.411934, 0.821494", \
+          "0.255482, 0.387486, 0.800271", \
+          "0.184422, 0.325192, 0.737902" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.123396, 0.211891, 0.489833", \
-          "0.133709, 0.216527, 0.489612", \
-          "0.169455, 0.245333, 0.506489" \
+          "0.275596, 0.458831, 1.04398", \
+          "0.275019, 0.458192, 1.04443", \
+          "0.302752, 0.478889, 1.05119" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.115977, 0.184948, 0.396167", \
-          "0.148625, 0.216136, 0.427679", \
-          "0.305084, 0.361884, 0.555797" \
+          "0.12106, 0.189199, 0.399344", \
+          "0.151742, 0.219455, 0.429944", \
+          "0.277949, 0.346478, 0.548521" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.221157, 0.362949, 0.796161", \
-          "0.220085, 0.362273, 0.797819", \
-          "0.28534, 0.399224, 0.80401" \
+          "0.164428, 0.266095, 0.585231", \
+          "0.163655, 0.265702, 0.585043", \
+          "0.214382, 0.292325, 0.586527" \
           );
         }
       }
@@ -209,30 +209,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0883682, 0.142885, 0.313117", \
-          "0.0573423, 0.113436, 0.282812", \
-          "-0.0654666, -0.00215746, 0.170036" \
+          "0.229835, 0.360008, 0.764632", \
+          "0.205623, 0.335709, 0.740993", \
+          "0.125223, 0.25535, 0.656679" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.111135, 0.192179, 0.446687", \
-          "0.120776, 0.197786, 0.446716", \
-          "0.177579, 0.238148, 0.466108" \
+          "0.258154, 0.44066, 1.01189", \
+          "0.258002, 0.440545, 1.01259", \
+          "0.285311, 0.457989, 1.01947" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.100771, 0.168125, 0.377691", \
-          "0.136332, 0.201393, 0.410188", \
-          "0.309618, 0.361175, 0.549181" \
+          "0.102117, 0.1688, 0.377648", \
+          "0.134857, 0.200467, 0.408799", \
+          "0.274845, 0.339327, 0.535397" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.220022, 0.362209, 0.795944", \
-          "0.220393, 0.361422, 0.797506", \
-          "0.296175, 0.406778, 0.804886" \
+          "0.163696, 0.265631, 0.584987", \
+          "0.163362, 0.26508, 0.584802", \
+          "0.230708, 0.301884, 0.587284" \
           );
         }
       }
@@ -242,30 +242,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.129217, 0.197522, 0.410308", \
-          "0.166289, 0.234722, 0.447809", \
-          "0.305698, 0.375565, 0.588253" \
+          "0.260533, 0.402318, 0.844033", \
+          "0.298265, 0.440274, 0.883093", \
+          "0.44434, 0.585811, 1.02869" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.145495, 0.241714, 0.543343", \
-          "0.145514, 0.241728, 0.543365", \
-          "0.181112, 0.257647, 0.543425" \
+          "0.302201, 0.498908, 1.11286", \
+          "0.302225, 0.498953, 1.11406", \
+          "0.306222, 0.499053, 1.11526" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0359868, 0.0551465, 0.116163", \
-          "0.0749148, 0.0949125, 0.155136", \
-          "0.160209, 0.208551, 0.301141" \
+          "0.0316468, 0.0481031, 0.0998745", \
+          "0.0692254, 0.0875742, 0.138761", \
+          "0.144036, 0.190467, 0.279001" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0513168, 0.0760734, 0.176589", \
-          "0.0647299, 0.0825658, 0.176745", \
-          "0.149966, 0.170367, 0.227802" \
+          "0.0379301, 0.0637418, 0.147455", \
+          "0.0579943, 0.0719344, 0.14802", \
+          "0.142957, 0.160277, 0.206355" \
           );
         }
       }
@@ -273,16 +273,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00407473, 0.00405345, 0.00401139", \
-          "0.00409151, 0.00405381, 0.00402644", \
-          "0.00544497, 0.00485574, 0.00424473" \
+          "0.00439596, 0.00433872, 0.00338814", \
+          "0.00439453, 0.00435129, 0.00384938", \
+          "0.00482928, 0.00445635, 0.0043441" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00125438, 0.00277463, 0.00727044", \
-          "0.00128607, 0.00268953, 0.00713699", \
-          "0.00468165, 0.00516323, 0.00814416" \
+          "0.00127282, 0.00235249, 0.00546771", \
+          "0.00120179, 0.0022639, 0.0054083", \
+          "0.00256264, 0.00330832, 0.00584697" \
           );
         }
       }
@@ -290,16 +290,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00407329, 0.00405236, 0.00401035", \
-          "0.00408853, 0.00405319, 0.00402584", \
-          "0.00569926, 0.00506228, 0.00429504" \
+          "0.00439545, 0.00433809, 0.00338036", \
+          "0.00439434, 0.00435107, 0.00384538", \
+          "0.00493937, 0.00445498, 0.00434381" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000767027, 0.00230388, 0.00681643", \
-          "0.000787653, 0.00220366, 0.0066718", \
-          "0.00419334, 0.00467379, 0.00766247" \
+          "0.000835043, 0.00192892, 0.00505692", \
+          "0.000751391, 0.00182875, 0.00499049", \
+          "0.00210632, 0.00285835, 0.00541255" \
           );
         }
       }
@@ -307,16 +307,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00341881, 0.00339815, 0.00336261", \
-          "0.00365953, 0.003406, 0.00338067", \
-          "0.0054332, 0.00451811, 0.00377322" \
+          "0.00419109, 0.0041602, 0.00335022", \
+          "0.00419626, 0.0041725, 0.00373096", \
+          "0.00470748, 0.00437546, 0.00413378" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00101776, 0.00242762, 0.0068055", \
-          "0.00129927, 0.00253036, 0.00678301", \
-          "0.00558977, 0.00574925, 0.00833875" \
+          "0.000886178, 0.00187995, 0.00491901", \
+          "0.000970367, 0.00190485, 0.00491823", \
+          "0.00293699, 0.00346825, 0.00568054" \
           );
         }
       }
@@ -324,16 +324,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115271, 0.01155, 0.0115462", \
-          "0.0114841, 0.0115145, 0.0115524", \
-          "0.0115499, 0.0115483, 0.0115684" \
+          "0.0114377, 0.0114281, 0.010207", \
+          "0.0113972, 0.0114048, 0.0106744", \
+          "0.011423, 0.0114214, 0.0113145" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000471822, 0.000474348, 0.00047862", \
-          "0.000444554, 0.000456068, 0.000469882", \
-          "0.000528638, 0.000508431, 0.000494411" \
+          "0.000585569, 0.000586043, 0.000587176", \
+          "0.000584333, 0.000584407, 0.000586736", \
+          "0.00063018, 0.000618548, 0.000605806" \
           );
         }
       }
@@ -341,94 +341,94 @@ library (isofeed_ss_vref0) {
   }
   cell (ftl_hs_sum_even) {
     area : 27.2160;
-    cell_leakage_power : 6.62211e+06;
+    cell_leakage_power : 6.30136e+06;
     leakage_power () {
-      value : 197235;
+      value : 196810;
       when : "!A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "!A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 2.62488e+07;
+      value : 2.49602e+07;
       when : "!A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "!A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 2.62493e+07;
+      value : 2.49606e+07;
       when : "!A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "!A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 281867;
+      value : 280924;
       when : "!A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "!A&B&CI&CLK";
     }
     leakage_power () {
-      value : 2.62493e+07;
+      value : 2.49606e+07;
       when : "A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 281869;
+      value : 280925;
       when : "A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 554033;
+      value : 550338;
       when : "A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 2.58888e+07;
+      value : 2.46293e+07;
       when : "A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 298.849;
+      value : 276.008;
       when : "A&B&CI&CLK";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00302553;
+      capacitance : 0.00300282;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0031529;
+      capacitance : 0.00322656;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00590152;
+      capacitance : 0.00590035;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00119803;
+      capacitance : 0.00156429;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00219806;
+      capacitance : 0.0023741;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00443217;
+      capacitance : 0.00340066;
     }
     pin (VREF) {
       direction : input;
@@ -443,30 +443,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.290752, 0.395907, 0.619194", \
-          "0.323612, 0.428783, 0.652065", \
-          "0.445254, 0.550092, 0.773378" \
+          "0.319426, 0.431981, 0.665982", \
+          "0.351479, 0.464021, 0.698019", \
+          "0.471518, 0.583747, 0.817708" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0928444, 0.17593, 0.433038", \
-          "0.0929024, 0.175939, 0.433064", \
-          "0.0932752, 0.176404, 0.433189" \
+          "0.10134, 0.188269, 0.450968", \
+          "0.101164, 0.188223, 0.450937", \
+          "0.101425, 0.18863, 0.451068" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.296387, 0.391926, 0.588994", \
-          "0.271391, 0.366856, 0.563905", \
-          "0.280594, 0.377492, 0.574345" \
+          "0.311441, 0.410182, 0.610299", \
+          "0.287009, 0.385715, 0.585811", \
+          "0.293281, 0.393371, 0.593257" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0832267, 0.155461, 0.372218", \
-          "0.0832702, 0.155549, 0.372202", \
-          "0.0873724, 0.157827, 0.372445" \
+          "0.087033, 0.160401, 0.376074", \
+          "0.0870359, 0.160433, 0.376088", \
+          "0.091018, 0.162578, 0.376357" \
           );
         }
       }
@@ -476,30 +476,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.284321, 0.389491, 0.612767", \
-          "0.316412, 0.421553, 0.644831", \
-          "0.456017, 0.560752, 0.783969" \
+          "0.311564, 0.424092, 0.658089", \
+          "0.342586, 0.455124, 0.689114", \
+          "0.479862, 0.592005, 0.825897" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0929535, 0.175952, 0.433045", \
-          "0.0928602, 0.17592, 0.433057", \
-          "0.093207, 0.176421, 0.433207" \
+          "0.10132, 0.188288, 0.45097", \
+          "0.101185, 0.188208, 0.450937", \
+          "0.101452, 0.188706, 0.451116" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.307272, 0.403332, 0.601136", \
-          "0.282781, 0.378864, 0.57672", \
-          "0.276601, 0.373868, 0.57167" \
+          "0.321981, 0.421264, 0.622129", \
+          "0.297711, 0.397026, 0.59795", \
+          "0.289565, 0.390003, 0.590845" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0838893, 0.156343, 0.373376", \
-          "0.0841449, 0.15658, 0.373495", \
-          "0.0879584, 0.158404, 0.373997" \
+          "0.0877091, 0.161286, 0.377254", \
+          "0.0878771, 0.161525, 0.377384", \
+          "0.0914607, 0.163223, 0.377912" \
           );
         }
       }
@@ -509,30 +509,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.277861, 0.38307, 0.606365", \
-          "0.296732, 0.401796, 0.625063", \
-          "0.416855, 0.521495, 0.744568" \
+          "0.303997, 0.416569, 0.650584", \
+          "0.321564, 0.434041, 0.668012", \
+          "0.438264, 0.550156, 0.783869" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.092857, 0.175908, 0.433053", \
-          "0.0928605, 0.175975, 0.433072", \
-          "0.0951117, 0.177448, 0.433498" \
+          "0.101201, 0.188224, 0.450936", \
+          "0.101165, 0.188274, 0.450959", \
+          "0.102642, 0.189541, 0.451401" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.340626, 0.436571, 0.634331", \
-          "0.330821, 0.426493, 0.623892", \
-          "0.346185, 0.444307, 0.642296" \
+          "0.357379, 0.456606, 0.657432", \
+          "0.348047, 0.446962, 0.647429", \
+          "0.362103, 0.462835, 0.663698" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0837695, 0.156069, 0.373049", \
-          "0.0834354, 0.155825, 0.372711", \
-          "0.0900065, 0.159487, 0.373623" \
+          "0.0875776, 0.160964, 0.376969", \
+          "0.0872243, 0.160725, 0.376607", \
+          "0.0931302, 0.163696, 0.377365" \
           );
         }
       }
@@ -542,30 +542,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0671277, 0.108316, 0.21873", \
-          "0.105297, 0.147029, 0.257914", \
-          "0.19535, 0.247476, 0.359725" \
+          "0.0626671, 0.102624, 0.213063", \
+          "0.0998388, 0.140311, 0.251122", \
+          "0.181689, 0.232045, 0.343986" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0266788, 0.0733878, 0.227109", \
-          "0.0276858, 0.0737224, 0.227312", \
-          "0.0446626, 0.0835388, 0.228452" \
+          "0.0255804, 0.0721247, 0.227001", \
+          "0.0264434, 0.07253, 0.227177", \
+          "0.0425852, 0.0814751, 0.228237" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.348347, 0.444157, 0.642057", \
-          "0.38676, 0.482537, 0.680428", \
-          "0.53459, 0.630294, 0.827958" \
+          "0.370878, 0.46993, 0.670916", \
+          "0.407619, 0.506648, 0.707616", \
+          "0.553329, 0.652311, 0.853079" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0835386, 0.155828, 0.372731", \
-          "0.0835686, 0.155808, 0.372717", \
-          "0.0834966, 0.155846, 0.372748" \
+          "0.0872863, 0.16078, 0.376604", \
+          "0.0872855, 0.160779, 0.376605", \
+          "0.0873841, 0.160673, 0.376634" \
           );
         }
       }
@@ -575,30 +575,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.177304, 0.257982, 0.429126", \
-          "0.201329, 0.281867, 0.453157", \
-          "0.314266, 0.398245, 0.570061" \
+          "0.196266, 0.283907, 0.463816", \
+          "0.219588, 0.307127, 0.487184", \
+          "0.332547, 0.421889, 0.602361" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0683418, 0.12968, 0.334714", \
-          "0.0686519, 0.130032, 0.334879", \
-          "0.0811519, 0.135195, 0.335785" \
+          "0.0757366, 0.139814, 0.348616", \
+          "0.0759403, 0.140224, 0.348842", \
+          "0.0855602, 0.144065, 0.349674" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.270635, 0.365054, 0.561293", \
-          "0.265344, 0.359705, 0.555906", \
-          "0.280594, 0.377492, 0.574345" \
+          "0.287081, 0.384756, 0.584038", \
+          "0.280464, 0.378045, 0.577277", \
+          "0.293281, 0.393371, 0.593257" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0814881, 0.153754, 0.371449", \
-          "0.0814901, 0.153811, 0.371461", \
-          "0.0873724, 0.157827, 0.372445" \
+          "0.0851442, 0.158473, 0.375274", \
+          "0.085191, 0.158621, 0.375312", \
+          "0.091018, 0.162578, 0.376357" \
           );
         }
       }
@@ -606,16 +606,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00757498, 0.0103424, 0.0161739", \
-          "0.00759857, 0.0103651, 0.0161974", \
-          "0.00854724, 0.0112761, 0.0171012" \
+          "0.00774992, 0.0105424, 0.0163523", \
+          "0.00776952, 0.0105611, 0.0163706", \
+          "0.00862038, 0.0113805, 0.0171795" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00239054, 0.00146968, 0.000897469", \
-          "0.00241547, 0.00148251, 0.000900281", \
-          "0.00241396, 0.00145723, 0.000886693" \
+          "0.00252419, 0.0015568, 0.000921213", \
+          "0.00253213, 0.00156165, 0.00092265", \
+          "0.00251857, 0.00153275, 0.000913324" \
           );
         }
       }
@@ -623,16 +623,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00742156, 0.0101894, 0.0160202", \
-          "0.00747445, 0.0102392, 0.0160707", \
-          "0.0087808, 0.0115019, 0.0173193" \
+          "0.00760741, 0.0103993, 0.0162086", \
+          "0.00764802, 0.0104389, 0.0162474", \
+          "0.00882429, 0.0115783, 0.0173696" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0024261, 0.00150499, 0.000933627", \
-          "0.00246921, 0.00152924, 0.000941119", \
-          "0.00248565, 0.00153872, 0.000951406" \
+          "0.00258032, 0.00160701, 0.000965937", \
+          "0.00260057, 0.00162039, 0.000971251", \
+          "0.00259991, 0.0016197, 0.000982069" \
           );
         }
       }
@@ -640,16 +640,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00751616, 0.0102583, 0.0160306", \
-          "0.00780217, 0.0105313, 0.0163", \
-          "0.0108832, 0.0135385, 0.0192663" \
+          "0.00769045, 0.0104547, 0.0162034", \
+          "0.00793801, 0.0106935, 0.0164363", \
+          "0.0107683, 0.0134547, 0.0191537" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00241108, 0.00149506, 0.00092625", \
-          "0.00242932, 0.0014996, 0.000922106", \
-          "0.00255751, 0.0015438, 0.000915721" \
+          "0.00256759, 0.0015963, 0.000957472", \
+          "0.00255843, 0.00158832, 0.000950416", \
+          "0.00263251, 0.0016067, 0.000936704" \
           );
         }
       }
@@ -657,16 +657,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0034829, 0.00360309, 0.00361488", \
-          "0.00339475, 0.00352156, 0.00356711", \
-          "0.0033426, 0.00342722, 0.00350042" \
+          "0.00351248, 0.00362752, 0.00363626", \
+          "0.00341569, 0.00354344, 0.00358692", \
+          "0.00335933, 0.00344823, 0.0035217" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00914892, 0.00925935, 0.00948077", \
-          "0.00913771, 0.0092329, 0.00944256", \
-          "0.00917729, 0.00925041, 0.00942592" \
+          "0.00946587, 0.00953968, 0.00973467", \
+          "0.00940681, 0.00947656, 0.00966674", \
+          "0.00941413, 0.00947451, 0.00964259" \
           );
         }
       }
@@ -674,16 +674,16 @@ library (isofeed_ss_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00662959, 0.00886102, 0.01341", \
-          "0.00703844, 0.00924553, 0.013802", \
-          "0.0103908, 0.0126055, 0.0171553" \
+          "0.00676426, 0.00905128, 0.0136007", \
+          "0.0071172, 0.00938427, 0.0139382", \
+          "0.0102554, 0.0124865, 0.0170257" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00229426, 0.0014027, 0.000870274", \
-          "0.00230762, 0.00141075, 0.000874092", \
-          "0.00241396, 0.00145723, 0.000886693" \
+          "0.00241625, 0.00148727, 0.000899392", \
+          "0.00242217, 0.00149241, 0.000902405", \
+          "0.00251857, 0.00153275, 0.000913324" \
           );
         }
       }
@@ -691,94 +691,94 @@ library (isofeed_ss_vref0) {
   }
   cell (ftl_hs_sum_odd) {
     area : 27.2160;
-    cell_leakage_power : 6.62242e+06;
+    cell_leakage_power : 6.30168e+06;
     leakage_power () {
-      value : 197287;
+      value : 196862;
       when : "!AN&!BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 704.775;
+      value : 681.934;
       when : "!AN&!BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 2.62493e+07;
+      value : 2.49606e+07;
       when : "!AN&!BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 704.775;
+      value : 681.934;
       when : "!AN&!BN&CIN&CLK";
     }
     leakage_power () {
-      value : 2.62497e+07;
+      value : 2.4961e+07;
       when : "!AN&BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 704.775;
+      value : 681.934;
       when : "!AN&BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 281919;
+      value : 280976;
       when : "!AN&BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 704.775;
+      value : 681.934;
       when : "!AN&BN&CIN&CLK";
     }
     leakage_power () {
-      value : 2.62497e+07;
+      value : 2.4961e+07;
       when : "AN&!BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 704.775;
+      value : 681.934;
       when : "AN&!BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 281920;
+      value : 280977;
       when : "AN&!BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 704.775;
+      value : 681.934;
       when : "AN&!BN&CIN&CLK";
     }
     leakage_power () {
-      value : 554085;
+      value : 550390;
       when : "AN&BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 704.776;
+      value : 681.934;
       when : "AN&BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 2.58892e+07;
+      value : 2.46297e+07;
       when : "AN&BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 704.775;
+      value : 681.935;
       when : "AN&BN&CIN&CLK";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00302513;
+      capacitance : 0.00300241;
     }
     pin (BN) {
       direction : input;
-      capacitance : 0.00315242;
+      capacitance : 0.00322608;
     }
     pin (CIN) {
       direction : input;
-      capacitance : 0.00589982;
+      capacitance : 0.00589863;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00119803;
+      capacitance : 0.00156429;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00219806;
+      capacitance : 0.0023741;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00443212;
+      capacitance : 0.0034006;
     }
     pin (VREF) {
       direction : input;
@@ -793,30 +793,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.364211, 0.408507, 0.520356", \
-          "0.339236, 0.383508, 0.495349", \
-          "0.349535, 0.394088, 0.505947" \
+          "0.380914, 0.425739, 0.537665", \
+          "0.356462, 0.401322, 0.513243", \
+          "0.363857, 0.408987, 0.520937" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0377989, 0.078292, 0.230353", \
-          "0.0377502, 0.0784561, 0.23037", \
-          "0.0384362, 0.0787092, 0.230405" \
+          "0.0389034, 0.0791624, 0.230574", \
+          "0.0391022, 0.0791894, 0.230565", \
+          "0.0397781, 0.0793989, 0.230583" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.381618, 0.44448, 0.619958", \
-          "0.414429, 0.477348, 0.652843", \
-          "0.53604, 0.598947, 0.774432" \
+          "0.414898, 0.478602, 0.654129", \
+          "0.446964, 0.510654, 0.686181", \
+          "0.566939, 0.630632, 0.80615" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0453975, 0.110241, 0.341891", \
-          "0.0453377, 0.110346, 0.341846", \
-          "0.0453203, 0.110278, 0.341876" \
+          "0.0475194, 0.111423, 0.3422", \
+          "0.0474043, 0.111263, 0.342215", \
+          "0.0474251, 0.111273, 0.342223" \
           );
         }
       }
@@ -826,30 +826,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.375354, 0.419752, 0.531602", \
-          "0.350945, 0.395347, 0.507216", \
-          "0.3457, 0.390341, 0.502228" \
+          "0.391775, 0.436657, 0.548583", \
+          "0.367535, 0.412473, 0.524418", \
+          "0.360351, 0.405488, 0.517434" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0382553, 0.078362, 0.230341", \
-          "0.0380375, 0.0784074, 0.230391", \
-          "0.0389228, 0.078919, 0.230457" \
+          "0.0388873, 0.0792185, 0.230588", \
+          "0.03913, 0.0792916, 0.230617", \
+          "0.0393607, 0.0792359, 0.230595" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.375148, 0.438064, 0.613541", \
-          "0.40725, 0.470139, 0.645625", \
-          "0.546763, 0.609662, 0.78514" \
+          "0.406994, 0.470705, 0.646246", \
+          "0.438108, 0.501767, 0.677286", \
+          "0.575206, 0.638914, 0.814446" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0452964, 0.110383, 0.341865", \
-          "0.0452541, 0.110173, 0.341889", \
-          "0.0452709, 0.110225, 0.341885" \
+          "0.0472769, 0.111388, 0.342172", \
+          "0.0475545, 0.111311, 0.342221", \
+          "0.0473018, 0.111323, 0.342205" \
           );
         }
       }
@@ -859,30 +859,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.408577, 0.452976, 0.564848", \
-          "0.398767, 0.44306, 0.554906", \
-          "0.415964, 0.460727, 0.572629" \
+          "0.427041, 0.471963, 0.583917", \
+          "0.417624, 0.462479, 0.574399", \
+          "0.433121, 0.478318, 0.590299" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0383501, 0.0786023, 0.230393", \
-          "0.037801, 0.0785247, 0.230383", \
-          "0.0391694, 0.0790605, 0.230486" \
+          "0.0393943, 0.0791631, 0.230567", \
+          "0.0389528, 0.0791965, 0.230575", \
+          "0.040051, 0.0794748, 0.230619" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.368693, 0.431599, 0.607103", \
-          "0.387552, 0.450434, 0.625917", \
-          "0.507835, 0.570724, 0.746172" \
+          "0.399472, 0.463173, 0.638707", \
+          "0.417028, 0.480716, 0.656242", \
+          "0.533645, 0.597371, 0.772883" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0453151, 0.110304, 0.341879", \
-          "0.0453056, 0.110186, 0.341876", \
-          "0.045523, 0.110273, 0.341879" \
+          "0.0472608, 0.11125, 0.342221", \
+          "0.0474154, 0.111263, 0.342198", \
+          "0.0473802, 0.111435, 0.342156" \
           );
         }
       }
@@ -892,30 +892,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.416386, 0.46074, 0.572611", \
-          "0.454773, 0.499141, 0.611016", \
-          "0.602622, 0.64697, 0.758831" \
+          "0.440637, 0.485515, 0.597446", \
+          "0.47738, 0.522253, 0.634185", \
+          "0.623062, 0.667946, 0.779895" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0382973, 0.0783828, 0.230338", \
-          "0.0383299, 0.0785445, 0.230377", \
-          "0.038243, 0.0783211, 0.230325" \
+          "0.0390339, 0.0792193, 0.230589", \
+          "0.039019, 0.0792165, 0.230587", \
+          "0.0393042, 0.079065, 0.230543" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.118761, 0.177437, 0.351861", \
-          "0.157135, 0.215777, 0.390294", \
-          "0.255109, 0.31403, 0.488886" \
+          "0.113451, 0.172006, 0.346418", \
+          "0.150765, 0.209263, 0.383768", \
+          "0.240165, 0.299022, 0.47387" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0314751, 0.104136, 0.33965", \
-          "0.0316231, 0.104184, 0.339648", \
-          "0.0329735, 0.10457, 0.339675" \
+          "0.0311442, 0.1041, 0.339619", \
+          "0.0311239, 0.104097, 0.339628", \
+          "0.0330147, 0.10445, 0.33964" \
           );
         }
       }
@@ -925,30 +925,30 @@ library (isofeed_ss_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.337698, 0.381829, 0.493691", \
-          "0.332438, 0.376565, 0.488392", \
-          "0.349535, 0.394088, 0.505947" \
+          "0.35586, 0.400506, 0.512421", \
+          "0.349279, 0.393884, 0.505773", \
+          "0.363857, 0.408987, 0.520937" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.037882, 0.0782354, 0.230307", \
-          "0.0377579, 0.0780525, 0.230265", \
-          "0.0384362, 0.0787092, 0.230405" \
+          "0.0387788, 0.078699, 0.230462", \
+          "0.0382872, 0.0788222, 0.230495", \
+          "0.0397781, 0.0793989, 0.230583" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.252729, 0.313261, 0.488569", \
-          "0.276722, 0.337286, 0.512598", \
-          "0.393216, 0.453827, 0.629119" \
+          "0.275955, 0.336955, 0.512334", \
+          "0.299329, 0.360292, 0.535683", \
+          "0.414388, 0.475426, 0.6508" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.038181, 0.107044, 0.340708", \
-          "0.0384408, 0.10712, 0.340687", \
-          "0.0395872, 0.107404, 0.340758" \
+          "0.0402249, 0.107794, 0.340963", \
+          "0.039686, 0.107682, 0.340959", \
+          "0.0408831, 0.108022, 0.340972" \
           );
         }
       }
@@ -956,16 +956,16 @@ library (isofeed_ss_vref0) {
         related_pin : "AN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00231579, 0.00155243, 0.000900001", \
-          "0.00233772, 0.00156389, 0.000901949", \
-          "0.00233298, 0.00154166, 0.000882509" \
+          "0.00245823, 0.00166378, 0.000955419", \
+          "0.00246761, 0.00166851, 0.000956697", \
+          "0.0024502, 0.00164393, 0.00094131" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0121464, 0.0138716, 0.018483", \
-          "0.0121689, 0.0138948, 0.0185067", \
-          "0.0131112, 0.014836, 0.0194467" \
+          "0.0123119, 0.013971, 0.0183635", \
+          "0.0123318, 0.0139906, 0.018383", \
+          "0.013177, 0.0148354, 0.0192269" \
           );
         }
       }
@@ -973,16 +973,16 @@ library (isofeed_ss_vref0) {
         related_pin : "BN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00234831, 0.00159008, 0.000945888", \
-          "0.00238644, 0.00161303, 0.000953702", \
-          "0.00241734, 0.00162371, 0.000958943" \
+          "0.0025067, 0.0017157, 0.00100975", \
+          "0.00252713, 0.00172862, 0.00101604", \
+          "0.00253501, 0.00173068, 0.00102402" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0119922, 0.0137187, 0.0183301", \
-          "0.0120453, 0.0137705, 0.018382", \
-          "0.0133432, 0.0150679, 0.0196782" \
+          "0.0121684, 0.0138278, 0.0182206", \
+          "0.0122112, 0.0138692, 0.0182615", \
+          "0.0133786, 0.0150374, 0.0194292" \
           );
         }
       }
@@ -990,16 +990,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CIN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00233713, 0.00157928, 0.000934504", \
-          "0.00235034, 0.00158146, 0.00092738", \
-          "0.00244221, 0.00162845, 0.000927701" \
+          "0.00250035, 0.00170741, 0.000999594", \
+          "0.00249042, 0.00169576, 0.000988794", \
+          "0.00253797, 0.00171916, 0.000980984" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0120619, 0.013771, 0.0183353", \
-          "0.0123469, 0.0140548, 0.0186185", \
-          "0.0154185, 0.0171232, 0.0216835" \
+          "0.0122266, 0.0138685, 0.0182139", \
+          "0.0124734, 0.0141149, 0.01846", \
+          "0.0152907, 0.0169312, 0.0212738" \
           );
         }
       }
@@ -1007,16 +1007,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115155, 0.0116602, 0.0118062", \
-          "0.0115029, 0.011634, 0.0117695", \
-          "0.0115405, 0.0116563, 0.0117743" \
+          "0.0118274, 0.0119461, 0.0120714", \
+          "0.011768, 0.0118835, 0.0120051", \
+          "0.0117747, 0.011885, 0.0119998" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00587375, 0.00602608, 0.00602847", \
-          "0.00577024, 0.00591619, 0.00592493", \
-          "0.00564888, 0.00578246, 0.00582359" \
+          "0.00591241, 0.00606362, 0.00606152", \
+          "0.0057984, 0.00594344, 0.00594928", \
+          "0.00567102, 0.00580583, 0.00584496" \
           );
         }
       }
@@ -1024,16 +1024,16 @@ library (isofeed_ss_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00224458, 0.00148742, 0.000859186", \
-          "0.00225551, 0.00149382, 0.000864601", \
-          "0.00233298, 0.00154166, 0.000882509" \
+          "0.00237299, 0.00159589, 0.000921422", \
+          "0.00237502, 0.00159832, 0.000923291", \
+          "0.0024502, 0.00164393, 0.00094131" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0108702, 0.0125789, 0.0172433", \
-          "0.0112743, 0.0129834, 0.0176476", \
-          "0.0146902, 0.0163849, 0.0210507" \
+          "0.0110024, 0.0126379, 0.0170818", \
+          "0.0113541, 0.0129884, 0.0174322", \
+          "0.0145191, 0.0161436, 0.0205868" \
           );
         }
       }
@@ -1193,16 +1193,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0123464, 0.0124762, 0.0126636", \
-          "0.0122782, 0.0122898, 0.0124694", \
-          "0.0121202, 0.0121058, 0.0122609" \
+          "0.0123752, 0.0124984, 0.012677", \
+          "0.0122931, 0.0123071, 0.0124803", \
+          "0.0121288, 0.0121167, 0.0122687" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00505506, 0.00519848, 0.00532469", \
-          "0.00485295, 0.00499273, 0.00510131", \
-          "0.00463506, 0.0047449, 0.00489878" \
+          "0.00507365, 0.00521228, 0.00532877", \
+          "0.00486799, 0.00500452, 0.005106", \
+          "0.00464372, 0.00475238, 0.00490408" \
           );
         }
       }
@@ -1210,16 +1210,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115422, 0.0116682, 0.0118325", \
-          "0.0114271, 0.0115483, 0.0117102", \
-          "0.0114196, 0.011507, 0.0116541" \
+          "0.0115575, 0.0116791, 0.0118383", \
+          "0.0114389, 0.0115572, 0.0117154", \
+          "0.011432, 0.0115177, 0.0116618" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00539751, 0.00554624, 0.00572871", \
-          "0.00526663, 0.00541031, 0.00559046", \
-          "0.00501086, 0.00511804, 0.00527669" \
+          "0.00542385, 0.00556455, 0.00573791", \
+          "0.00529, 0.00542804, 0.00560046", \
+          "0.00502395, 0.00512919, 0.00528434" \
           );
         }
       }
@@ -1227,16 +1227,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0109209, 0.0110439, 0.0112063", \
-          "0.0107851, 0.0109003, 0.0110586", \
-          "0.0106456, 0.0107162, 0.0108513" \
+          "0.0109361, 0.0110547, 0.011212", \
+          "0.0107967, 0.0109093, 0.0110638", \
+          "0.010652, 0.0107216, 0.0108551" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00628008, 0.00642972, 0.00661533", \
-          "0.00615585, 0.00629455, 0.00647099", \
-          "0.00597192, 0.0060625, 0.00620999" \
+          "0.00631071, 0.00645197, 0.00662748", \
+          "0.0061799, 0.00631311, 0.00648195", \
+          "0.0059853, 0.00607396, 0.006218" \
           );
         }
       }
@@ -1348,16 +1348,16 @@ library (isofeed_ss_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00505084, 0.00519572, 0.0053803", \
-          "0.00484972, 0.00499043, 0.0051694", \
-          "0.00463338, 0.00474357, 0.00489802" \
+          "0.00507155, 0.00521069, 0.00538837", \
+          "0.00486612, 0.00500305, 0.00517679", \
+          "0.00464251, 0.00475138, 0.00490346" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0123398, 0.0124719, 0.0126614", \
-          "0.0121611, 0.0122865, 0.0124676", \
-          "0.0120087, 0.0121039, 0.0122596" \
+          "0.0123715, 0.0124956, 0.0126753", \
+          "0.0121845, 0.0123049, 0.0124789", \
+          "0.0120218, 0.0121152, 0.0122677" \
           );
         }
       }
@@ -1365,16 +1365,16 @@ library (isofeed_ss_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00563195, 0.00577217, 0.00594076", \
-          "0.00549691, 0.0054068, 0.00558887", \
-          "0.00535185, 0.00545098, 0.00558977" \
+          "0.00564551, 0.00578302, 0.00594748", \
+          "0.00550759, 0.0054259, 0.0055993", \
+          "0.00535828, 0.00545664, 0.00559391" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0116344, 0.011767, 0.0119543", \
-          "0.0115038, 0.0116282, 0.0118056", \
-          "0.0114174, 0.0115052, 0.011653" \
+          "0.0116682, 0.0117926, 0.0119692", \
+          "0.0115277, 0.0116471, 0.0118174", \
+          "0.0114303, 0.0115164, 0.0116609" \
           );
         }
       }
@@ -1382,16 +1382,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00605189, 0.00619664, 0.00637209", \
-          "0.00594243, 0.00608006, 0.00624801", \
-          "0.00573382, 0.00582977, 0.00597152" \
+          "0.00607227, 0.0062115, 0.00638024", \
+          "0.00595851, 0.0060925, 0.00625538", \
+          "0.00574282, 0.00583749, 0.00597692" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.010807, 0.0109369, 0.0112054", \
-          "0.0106798, 0.0108032, 0.0110578", \
-          "0.010518, 0.0106004, 0.0108508" \
+          "0.0108271, 0.0109516, 0.0112113", \
+          "0.0106956, 0.0108155, 0.0110631", \
+          "0.0105269, 0.0106081, 0.0108546" \
           );
         }
       }
@@ -1542,16 +1542,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.01657, 0.0166484, 0.0167332", \
-          "0.0164394, 0.0165165, 0.0166002", \
-          "0.0161369, 0.0162129, 0.0162953" \
+          "0.0165783, 0.0166546, 0.0167368", \
+          "0.0164464, 0.0165219, 0.0166036", \
+          "0.0161415, 0.0162167, 0.016298" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0160547, 0.0161666, 0.016289", \
-          "0.0159287, 0.0160391, 0.0161602", \
-          "0.015597, 0.0157008, 0.0158175" \
+          "0.016062, 0.0161721, 0.0162923", \
+          "0.0159349, 0.016044, 0.0161633", \
+          "0.0156012, 0.0157043, 0.01582" \
           );
         }
       }
@@ -1597,16 +1597,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0165363, 0.0166184, 0.0167091", \
-          "0.016406, 0.0164865, 0.016577", \
-          "0.0161038, 0.0161831, 0.0162776" \
+          "0.0165446, 0.0166246, 0.0167126", \
+          "0.016413, 0.0164919, 0.0165803", \
+          "0.0161084, 0.0161869, 0.0162802" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.015934, 0.0160455, 0.016167", \
-          "0.0158081, 0.015918, 0.0160374", \
-          "0.0154764, 0.0155799, 0.0156895" \
+          "0.0159413, 0.016051, 0.0161703", \
+          "0.0158143, 0.0159229, 0.0160405", \
+          "0.0154806, 0.0155835, 0.0156919" \
           );
         }
       }
@@ -1652,16 +1652,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0160551, 0.0161668, 0.0162879", \
-          "0.0159289, 0.0160392, 0.016159", \
-          "0.0155969, 0.0157005, 0.0158157" \
+          "0.0160621, 0.0161719, 0.0162909", \
+          "0.0159349, 0.0160438, 0.0161618", \
+          "0.015601, 0.0157038, 0.015818" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165708, 0.0166497, 0.0167349", \
-          "0.0164401, 0.0165176, 0.0166018", \
-          "0.0161373, 0.0162136, 0.0162964" \
+          "0.0165788, 0.0166554, 0.0167381", \
+          "0.0164468, 0.0165226, 0.0166048", \
+          "0.0161418, 0.0162172, 0.0162989" \
           );
         }
       }
@@ -1707,16 +1707,16 @@ library (isofeed_ss_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0159343, 0.0160457, 0.0161647", \
-          "0.0158083, 0.015918, 0.0160348", \
-          "0.0154763, 0.0155796, 0.0156853" \
+          "0.0159413, 0.0160508, 0.0161676", \
+          "0.0158142, 0.0159226, 0.0160375", \
+          "0.0154804, 0.015583, 0.0156876" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165372, 0.0166197, 0.0167121", \
-          "0.0164067, 0.0164876, 0.0165799", \
-          "0.0161042, 0.0161838, 0.016281" \
+          "0.0165451, 0.0166254, 0.0167153", \
+          "0.0164134, 0.0164927, 0.0165829", \
+          "0.0161087, 0.0161874, 0.0162834" \
           );
         }
       }

@@ -45,58 +45,58 @@ library (isofeed_ss_vrefhalf) {
   }
   cell (ftl_hs_carry) {
     area : 23.5872;
-    cell_leakage_power : 3.10993e+07;
+    cell_leakage_power : 1.52374e+07;
     leakage_power () {
-      value : 259.816;
+      value : 258.712;
       when : "!A&!B&!CI";
     }
     leakage_power () {
-      value : 443.949;
+      value : 442.842;
       when : "!A&!B&CI";
     }
     leakage_power () {
-      value : 564.094;
+      value : 562.984;
       when : "!A&B&!CI";
     }
     leakage_power () {
-      value : 6.0772e+07;
+      value : 3.03002e+07;
       when : "!A&B&CI";
     }
     leakage_power () {
-      value : 564.094;
+      value : 562.984;
       when : "A&!B&!CI";
     }
     leakage_power () {
-      value : 6.0772e+07;
+      value : 3.03002e+07;
       when : "A&!B&CI";
     }
     leakage_power () {
-      value : 6.32361e+07;
+      value : 3.0585e+07;
       when : "A&B&!CI";
     }
     leakage_power () {
-      value : 6.40121e+07;
+      value : 3.07116e+07;
       when : "A&B&CI";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00524996;
+      capacitance : 0.00507155;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00534988;
+      capacitance : 0.00526344;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00295843;
+      capacitance : 0.00318081;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00227924;
+      capacitance : 0.00189567;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00492067;
+      capacitance : 0.00406132;
     }
     pin (VREF) {
       direction : input;
@@ -112,30 +112,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.114704, 0.176678, 0.368806", \
-          "0.0918533, 0.153124, 0.344809", \
-          "0.0105071, 0.0739909, 0.265309" \
+          "0.277158, 0.408492, 0.818509", \
+          "0.25232, 0.384184, 0.797009", \
+          "0.182514, 0.322198, 0.734676" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.12339, 0.211945, 0.489816", \
-          "0.133304, 0.216517, 0.489571", \
-          "0.169162, 0.244664, 0.505693" \
+          "0.275716, 0.459086, 1.04528", \
+          "0.27507, 0.458319, 1.04463", \
+          "0.301006, 0.477617, 1.05049" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.113223, 0.181796, 0.391296", \
-          "0.146302, 0.213233, 0.422092", \
-          "0.303671, 0.3603, 0.549804" \
+          "0.118441, 0.186129, 0.395851", \
+          "0.14899, 0.216257, 0.426162", \
+          "0.275611, 0.344041, 0.545244" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.212867, 0.354185, 0.784028", \
-          "0.21184, 0.353271, 0.783141", \
-          "0.278631, 0.391419, 0.785014" \
+          "0.160578, 0.262516, 0.581851", \
+          "0.159968, 0.262039, 0.581663", \
+          "0.212263, 0.289951, 0.583481" \
           );
         }
       }
@@ -146,30 +146,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.116232, 0.178259, 0.370431", \
-          "0.0933272, 0.154616, 0.346379", \
-          "0.0111005, 0.0747392, 0.266695" \
+          "0.2806, 0.41204, 0.822081", \
+          "0.255523, 0.387543, 0.800357", \
+          "0.184425, 0.325191, 0.737633" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.123427, 0.211924, 0.489789", \
-          "0.133722, 0.21654, 0.489556", \
-          "0.169451, 0.245322, 0.506417" \
+          "0.275749, 0.459049, 1.04523", \
+          "0.275104, 0.458309, 1.04461", \
+          "0.302757, 0.478888, 1.05063" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.112658, 0.18138, 0.391038", \
-          "0.146265, 0.213233, 0.42223", \
-          "0.304286, 0.360847, 0.550309" \
+          "0.117407, 0.185166, 0.395142", \
+          "0.148609, 0.215951, 0.426105", \
+          "0.275986, 0.344465, 0.545787" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.212836, 0.354187, 0.783956", \
-          "0.211908, 0.353334, 0.783103", \
-          "0.278999, 0.391741, 0.785099" \
+          "0.160523, 0.262468, 0.581592", \
+          "0.15996, 0.262014, 0.581445", \
+          "0.212826, 0.290276, 0.583336" \
           );
         }
       }
@@ -180,30 +180,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.0883772, 0.142894, 0.314385", \
-          "0.0573479, 0.11344, 0.28416", \
-          "-0.0654684, -0.00216188, 0.172052" \
+          "0.229864, 0.360051, 0.765098", \
+          "0.20564, 0.335733, 0.74106", \
+          "0.125225, 0.255349, 0.656472" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.111159, 0.192204, 0.445818", \
-          "0.120788, 0.197797, 0.445771", \
-          "0.177576, 0.23814, 0.464091" \
+          "0.258215, 0.440754, 1.01291", \
+          "0.258037, 0.440597, 1.01274", \
+          "0.285315, 0.457989, 1.01902" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.099009, 0.166402, 0.374783", \
-          "0.135502, 0.200485, 0.407305", \
-          "0.309793, 0.361226, 0.545568" \
+          "0.0994992, 0.166085, 0.374985", \
+          "0.132885, 0.198285, 0.406598", \
+          "0.273786, 0.338347, 0.534085" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.211625, 0.353467, 0.784011", \
-          "0.212547, 0.352725, 0.783213", \
-          "0.288469, 0.398263, 0.785902" \
+          "0.15975, 0.262025, 0.581493", \
+          "0.159779, 0.261465, 0.581323", \
+          "0.228305, 0.299246, 0.584066" \
           );
         }
       }
@@ -212,16 +212,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00373461, 0.00369894, 0.00359042", \
-          "0.00372744, 0.00368031, 0.00358469", \
-          "0.00527974, 0.00463877, 0.00383803" \
+          "0.00411133, 0.004051, 0.00360579", \
+          "0.00407145, 0.00402209, 0.0036141", \
+          "0.00454607, 0.00406468, 0.00365859" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00152142, 0.00301317, 0.00748074", \
-          "0.0016071, 0.00297528, 0.00741776", \
-          "0.00510009, 0.00556515, 0.00858756" \
+          "0.00158175, 0.00264823, 0.00575041", \
+          "0.00153196, 0.00257675, 0.00569954", \
+          "0.00295585, 0.00368531, 0.00617894" \
           );
         }
       }
@@ -230,16 +230,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00373272, 0.00369752, 0.00358928", \
-          "0.00372427, 0.00367956, 0.00358395", \
-          "0.00530914, 0.0046646, 0.00384067" \
+          "0.00411079, 0.00405053, 0.00360245", \
+          "0.0040713, 0.00402196, 0.00361125", \
+          "0.00455288, 0.00405521, 0.0036566" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00152118, 0.00302349, 0.00750138", \
-          "0.00160647, 0.00297785, 0.00743081", \
-          "0.00511379, 0.00557426, 0.00859446" \
+          "0.00162173, 0.00269336, 0.00580289", \
+          "0.00156521, 0.00261521, 0.00574721", \
+          "0.00299473, 0.00372448, 0.00621983" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00312292, 0.00309271, 0.00300324", \
-          "0.00335298, 0.0030905, 0.00300685", \
-          "0.00510389, 0.00418297, 0.00337999" \
+          "0.00385002, 0.00382104, 0.00346868", \
+          "0.00383977, 0.00381411, 0.00348208", \
+          "0.00433158, 0.0039946, 0.00353263" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0017019, 0.00310087, 0.0074723", \
-          "0.00199239, 0.00321858, 0.00750024", \
-          "0.00627531, 0.00643951, 0.00913766" \
+          "0.00165563, 0.00264675, 0.00568619", \
+          "0.00175794, 0.00268348, 0.0056916", \
+          "0.00372543, 0.00426386, 0.00646672" \
           );
         }
       }
@@ -265,62 +265,62 @@ library (isofeed_ss_vrefhalf) {
   }
   cell (ftl_hs_sum_even) {
     area : 27.2160;
-    cell_leakage_power : 1.32437e+07;
+    cell_leakage_power : 1.26022e+07;
     leakage_power () {
-      value : 196845;
+      value : 196384;
       when : "!A&!B&!CI";
     }
     leakage_power () {
-      value : 2.62488e+07;
+      value : 2.49602e+07;
       when : "!A&!B&CI";
     }
     leakage_power () {
-      value : 2.62492e+07;
+      value : 2.49605e+07;
       when : "!A&B&!CI";
     }
     leakage_power () {
-      value : 281482;
+      value : 280503;
       when : "!A&B&CI";
     }
     leakage_power () {
-      value : 2.62492e+07;
+      value : 2.49605e+07;
       when : "A&!B&!CI";
     }
     leakage_power () {
-      value : 281483;
+      value : 280504;
       when : "A&!B&CI";
     }
     leakage_power () {
-      value : 553661;
+      value : 549932;
       when : "A&B&!CI";
     }
     leakage_power () {
-      value : 2.58888e+07;
+      value : 2.46292e+07;
       when : "A&B&CI";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00302553;
+      capacitance : 0.00300282;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0031529;
+      capacitance : 0.00322656;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00590152;
+      capacitance : 0.00590035;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00119803;
+      capacitance : 0.00156429;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00173198;
+      capacitance : 0.00186753;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00449519;
+      capacitance : 0.00345431;
     }
     pin (VREF) {
       direction : input;
@@ -336,30 +336,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.28669, 0.391874, 0.615157", \
-          "0.319113, 0.424245, 0.647527", \
-          "0.442756, 0.547576, 0.770843" \
+          "0.31533, 0.427885, 0.661886", \
+          "0.347014, 0.459547, 0.693544", \
+          "0.468963, 0.581152, 0.815098" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0929129, 0.175929, 0.433062", \
-          "0.0929118, 0.175978, 0.433043", \
-          "0.0934048, 0.176455, 0.433201" \
+          "0.101166, 0.188194, 0.450928", \
+          "0.101342, 0.188296, 0.450977", \
+          "0.10158, 0.188724, 0.451112" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.296332, 0.391852, 0.588872", \
-          "0.271339, 0.366786, 0.563794", \
-          "0.281017, 0.377888, 0.574728" \
+          "0.311391, 0.410115, 0.610192", \
+          "0.286963, 0.385654, 0.585716", \
+          "0.294, 0.394062, 0.593932" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0832098, 0.155426, 0.372124", \
-          "0.083252, 0.155517, 0.372123", \
-          "0.0873387, 0.1578, 0.372438" \
+          "0.0870174, 0.160369, 0.375995", \
+          "0.0870216, 0.160405, 0.376022", \
+          "0.0909811, 0.16253, 0.376344" \
           );
         }
       }
@@ -370,30 +370,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.282335, 0.387486, 0.610762", \
-          "0.314543, 0.419692, 0.642968", \
-          "0.455454, 0.560187, 0.783392" \
+          "0.309569, 0.422125, 0.656118", \
+          "0.340765, 0.45329, 0.68728", \
+          "0.479278, 0.591409, 0.825291" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0929067, 0.175962, 0.433039", \
-          "0.0928568, 0.175953, 0.43307", \
-          "0.0932053, 0.176439, 0.433216" \
+          "0.101342, 0.188271, 0.450972", \
+          "0.101195, 0.188262, 0.450956", \
+          "0.101488, 0.188723, 0.451127" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.31125, 0.407329, 0.605243", \
-          "0.287719, 0.38377, 0.581667", \
-          "0.282263, 0.379518, 0.577423" \
+          "0.325495, 0.424872, 0.625842", \
+          "0.302127, 0.401488, 0.60245", \
+          "0.2956, 0.396107, 0.597089" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0840411, 0.156477, 0.373497", \
-          "0.084189, 0.15663, 0.373526", \
-          "0.0878673, 0.158619, 0.374172" \
+          "0.087927, 0.161277, 0.377417", \
+          "0.0880757, 0.161444, 0.377464", \
+          "0.091595, 0.163426, 0.378111" \
           );
         }
       }
@@ -404,30 +404,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.277862, 0.383072, 0.606367", \
-          "0.296733, 0.401798, 0.625065", \
-          "0.416856, 0.521496, 0.744571" \
+          "0.303999, 0.416571, 0.650588", \
+          "0.321566, 0.434044, 0.668015", \
+          "0.438266, 0.550158, 0.783872" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0928573, 0.175909, 0.433053", \
-          "0.0928608, 0.175976, 0.433073", \
-          "0.095112, 0.177449, 0.433499" \
+          "0.101201, 0.188225, 0.450938", \
+          "0.101166, 0.188275, 0.45096", \
+          "0.102643, 0.189542, 0.451403" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.340625, 0.436569, 0.634329", \
-          "0.33082, 0.426492, 0.623889", \
-          "0.346184, 0.444305, 0.642293" \
+          "0.357377, 0.456604, 0.657428", \
+          "0.348045, 0.44696, 0.647426", \
+          "0.362101, 0.462832, 0.663694" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0837691, 0.156068, 0.373047", \
-          "0.083435, 0.155825, 0.372709", \
-          "0.0900063, 0.159487, 0.373621" \
+          "0.0875771, 0.160963, 0.376966", \
+          "0.0872239, 0.160724, 0.376605", \
+          "0.0931299, 0.163696, 0.377363" \
           );
         }
       }
@@ -438,30 +438,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.175566, 0.254872, 0.425813", \
-          "0.199623, 0.278751, 0.449829", \
-          "0.312296, 0.394846, 0.566509" \
+          "0.194583, 0.280766, 0.460431", \
+          "0.217918, 0.303973, 0.483796", \
+          "0.33067, 0.418602, 0.598839" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0662596, 0.128693, 0.334556", \
-          "0.0664252, 0.129059, 0.334691", \
-          "0.0788383, 0.134181, 0.335604" \
+          "0.0736481, 0.13873, 0.348419", \
+          "0.0737415, 0.139127, 0.348631", \
+          "0.08329, 0.142898, 0.349439" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.270619, 0.365038, 0.562559", \
-          "0.265597, 0.360528, 0.558185", \
-          "0.282263, 0.379518, 0.577423" \
+          "0.287062, 0.384737, 0.584939", \
+          "0.280835, 0.379045, 0.579799", \
+          "0.2956, 0.396107, 0.597089" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0814881, 0.153753, 0.3735", \
-          "0.0814949, 0.155827, 0.373494", \
-          "0.0878673, 0.158619, 0.374172" \
+          "0.0851449, 0.158472, 0.377443", \
+          "0.0852027, 0.160745, 0.377422", \
+          "0.091595, 0.163426, 0.378111" \
           );
         }
       }
@@ -470,16 +470,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00748007, 0.0102456, 0.0160693", \
-          "0.0075194, 0.0102823, 0.0161041", \
-          "0.00858215, 0.0113061, 0.0171089" \
+          "0.00763457, 0.0104257, 0.0162329", \
+          "0.0076658, 0.0104555, 0.016262", \
+          "0.00861715, 0.011373, 0.0171669" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00238971, 0.00147347, 0.000896916", \
-          "0.00239004, 0.00147424, 0.000897306", \
-          "0.00234116, 0.00143147, 0.000871189" \
+          "0.00249659, 0.0015489, 0.000923061", \
+          "0.00249718, 0.00154934, 0.000923205", \
+          "0.00246836, 0.0015175, 0.00090785" \
           );
         }
       }
@@ -488,16 +488,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00752643, 0.0102924, 0.0161179", \
-          "0.007591, 0.0103546, 0.0161782", \
-          "0.00894748, 0.0116669, 0.0174643" \
+          "0.00768743, 0.0104794, 0.0162874", \
+          "0.00773937, 0.0105291, 0.0163361", \
+          "0.00895972, 0.0117123, 0.0175012" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00246502, 0.00153462, 0.000934905", \
-          "0.00246685, 0.00153499, 0.000933977", \
-          "0.00243311, 0.0015088, 0.000917386" \
+          "0.0025935, 0.00162996, 0.000980438", \
+          "0.00259401, 0.0016291, 0.000978264", \
+          "0.00257838, 0.00161177, 0.000970147" \
           );
         }
       }
@@ -506,16 +506,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00735823, 0.0101, 0.0158693", \
-          "0.00764384, 0.010373, 0.0161368", \
-          "0.0107249, 0.0133802, 0.0190957" \
+          "0.00750799, 0.0102723, 0.0160211", \
+          "0.00775561, 0.0105111, 0.016254", \
+          "0.0105859, 0.0132724, 0.0189715" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00244125, 0.0015158, 0.000923378", \
-          "0.00241977, 0.00149992, 0.000915022", \
-          "0.00250358, 0.00151957, 0.000907442" \
+          "0.00256509, 0.00160648, 0.000964137", \
+          "0.00254073, 0.00158851, 0.00095354", \
+          "0.00259008, 0.00159066, 0.000935799" \
           );
         }
       }
@@ -524,16 +524,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00700876, 0.0092042, 0.0137461", \
-          "0.0074181, 0.00958818, 0.0141373", \
-          "0.0107617, 0.0129397, 0.0174838" \
+          "0.00705616, 0.00930736, 0.0138498", \
+          "0.00740915, 0.00963979, 0.0141871", \
+          "0.010541, 0.012738, 0.0172709" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0022801, 0.00140412, 0.000915038", \
-          "0.00228067, 0.00149114, 0.000915044", \
-          "0.00243311, 0.0015088, 0.000917386" \
+          "0.00240112, 0.00149117, 0.000968272", \
+          "0.00240097, 0.00159587, 0.000968302", \
+          "0.00257838, 0.00161177, 0.000970147" \
           );
         }
       }
@@ -541,62 +541,62 @@ library (isofeed_ss_vrefhalf) {
   }
   cell (ftl_hs_sum_odd) {
     area : 27.2160;
-    cell_leakage_power : 1.32439e+07;
+    cell_leakage_power : 1.26024e+07;
     leakage_power () {
-      value : 196897;
+      value : 196436;
       when : "!AN&!BN&!CIN";
     }
     leakage_power () {
-      value : 2.62492e+07;
+      value : 2.49606e+07;
       when : "!AN&!BN&CIN";
     }
     leakage_power () {
-      value : 2.62496e+07;
+      value : 2.49609e+07;
       when : "!AN&BN&!CIN";
     }
     leakage_power () {
-      value : 281534;
+      value : 280555;
       when : "!AN&BN&CIN";
     }
     leakage_power () {
-      value : 2.62496e+07;
+      value : 2.49609e+07;
       when : "AN&!BN&!CIN";
     }
     leakage_power () {
-      value : 281535;
+      value : 280556;
       when : "AN&!BN&CIN";
     }
     leakage_power () {
-      value : 553713;
+      value : 549983;
       when : "AN&BN&!CIN";
     }
     leakage_power () {
-      value : 2.58892e+07;
+      value : 2.46296e+07;
       when : "AN&BN&CIN";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00302513;
+      capacitance : 0.00300241;
     }
     pin (BN) {
       direction : input;
-      capacitance : 0.00315242;
+      capacitance : 0.00322608;
     }
     pin (CIN) {
       direction : input;
-      capacitance : 0.00589982;
+      capacitance : 0.00589863;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00119803;
+      capacitance : 0.00156429;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00173147;
+      capacitance : 0.00186696;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00449515;
+      capacitance : 0.00345426;
     }
     pin (VREF) {
       direction : input;
@@ -612,30 +612,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.364148, 0.40844, 0.520289", \
-          "0.339177, 0.383445, 0.495286", \
-          "0.34993, 0.394485, 0.506343" \
+          "0.380855, 0.42568, 0.537605", \
+          "0.356408, 0.401267, 0.513188", \
+          "0.364564, 0.409697, 0.52164" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0377729, 0.0782888, 0.230353", \
-          "0.0377466, 0.078458, 0.23037", \
-          "0.0383427, 0.0786601, 0.230398" \
+          "0.0389101, 0.0791613, 0.230573", \
+          "0.0391055, 0.0791866, 0.230564", \
+          "0.0397778, 0.0794343, 0.230592" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.37751, 0.44043, 0.615924", \
-          "0.409945, 0.472835, 0.648304", \
-          "0.533532, 0.596458, 0.771935" \
+          "0.410836, 0.474513, 0.650036", \
+          "0.442463, 0.506174, 0.681706", \
+          "0.564326, 0.628037, 0.803573" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0453398, 0.110355, 0.341854", \
-          "0.0454617, 0.110336, 0.341884", \
-          "0.0453752, 0.110389, 0.341853" \
+          "0.0474863, 0.111271, 0.342239", \
+          "0.047403, 0.111417, 0.342186", \
+          "0.0473112, 0.111373, 0.342201" \
           );
         }
       }
@@ -646,30 +646,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.379311, 0.423743, 0.53562", \
-          "0.355815, 0.40026, 0.512138", \
-          "0.351353, 0.395988, 0.507866" \
+          "0.395289, 0.44023, 0.55217", \
+          "0.371958, 0.416911, 0.52886", \
+          "0.366425, 0.411612, 0.52357" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0383419, 0.0786702, 0.230422", \
-          "0.0383877, 0.0786799, 0.230423", \
-          "0.038493, 0.0786265, 0.230413" \
+          "0.0392884, 0.0790098, 0.230536", \
+          "0.039315, 0.0790259, 0.230549", \
+          "0.0397924, 0.0795551, 0.230657" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.373174, 0.436062, 0.61153", \
-          "0.405358, 0.468265, 0.643767", \
-          "0.546191, 0.609097, 0.78458" \
+          "0.405039, 0.468744, 0.644271", \
+          "0.436227, 0.499928, 0.67546", \
+          "0.57461, 0.638317, 0.813854" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0454622, 0.110331, 0.341882", \
-          "0.0453154, 0.110304, 0.341871", \
-          "0.045308, 0.110267, 0.34188" \
+          "0.0475039, 0.111423, 0.342187", \
+          "0.0472583, 0.111248, 0.342216", \
+          "0.0473066, 0.111357, 0.342198" \
           );
         }
       }
@@ -680,30 +680,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.408575, 0.452974, 0.564846", \
-          "0.398765, 0.443059, 0.554905", \
-          "0.415962, 0.460725, 0.572627" \
+          "0.427039, 0.47196, 0.583915", \
+          "0.417622, 0.462477, 0.574397", \
+          "0.433119, 0.478316, 0.590297" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0383501, 0.0786022, 0.230393", \
-          "0.0378009, 0.0785248, 0.230383", \
-          "0.0391695, 0.0790604, 0.230486" \
+          "0.0393941, 0.0791628, 0.230567", \
+          "0.038953, 0.0791965, 0.230575", \
+          "0.0400507, 0.0794745, 0.230619" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.368694, 0.431601, 0.607104", \
-          "0.387554, 0.450436, 0.625918", \
-          "0.507837, 0.570725, 0.746173" \
+          "0.399474, 0.463176, 0.638709", \
+          "0.41703, 0.480718, 0.656244", \
+          "0.533647, 0.597373, 0.772886" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0453151, 0.110304, 0.341879", \
-          "0.0453059, 0.110186, 0.341876", \
-          "0.0455233, 0.110273, 0.341879" \
+          "0.0472609, 0.11125, 0.342222", \
+          "0.047416, 0.111264, 0.342198", \
+          "0.0473804, 0.111435, 0.342156" \
           );
         }
       }
@@ -714,30 +714,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.337682, 0.381813, 0.493675", \
-          "0.332685, 0.37697, 0.488843", \
-          "0.351353, 0.395988, 0.507866" \
+          "0.355841, 0.400487, 0.512401", \
+          "0.349648, 0.394458, 0.506386", \
+          "0.366425, 0.411612, 0.52357" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0378822, 0.078234, 0.230307", \
-          "0.0377931, 0.0783115, 0.230343", \
-          "0.038493, 0.0786265, 0.230413" \
+          "0.0387761, 0.0786964, 0.230462", \
+          "0.0382799, 0.0790371, 0.230574", \
+          "0.0397924, 0.0795551, 0.230657" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.249881, 0.310407, 0.485707", \
-          "0.273904, 0.33445, 0.509725", \
-          "0.390149, 0.450684, 0.625981" \
+          "0.273166, 0.334081, 0.509463", \
+          "0.296467, 0.357409, 0.532803", \
+          "0.411442, 0.472412, 0.64777" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0382099, 0.107055, 0.340673", \
-          "0.0385127, 0.107092, 0.340709", \
-          "0.0389606, 0.107218, 0.340748" \
+          "0.0395415, 0.107581, 0.340949", \
+          "0.0398119, 0.107697, 0.340912", \
+          "0.0405074, 0.107884, 0.340981" \
           );
         }
       }
@@ -746,16 +746,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00232173, 0.00154112, 0.000883603", \
-          "0.00232041, 0.00154066, 0.000883011", \
-          "0.00229006, 0.00150141, 0.000850907" \
+          "0.0024369, 0.00164083, 0.000941034", \
+          "0.00243924, 0.00164123, 0.000940944", \
+          "0.00241789, 0.0016128, 0.000919113" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0120529, 0.0137776, 0.0183858", \
-          "0.0120924, 0.0138163, 0.0184239", \
-          "0.0131478, 0.0148717, 0.0194783" \
+          "0.0122004, 0.0138582, 0.0182485", \
+          "0.0122302, 0.0138887, 0.0182793", \
+          "0.013175, 0.0148331, 0.0192228" \
           );
         }
       }
@@ -764,16 +764,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00239404, 0.00160321, 0.000930083", \
-          "0.00239489, 0.00160335, 0.000929231", \
-          "0.00237532, 0.00158009, 0.000911174" \
+          "0.00252816, 0.00172603, 0.00101089", \
+          "0.00252762, 0.00172484, 0.00100889", \
+          "0.00251745, 0.00170644, 0.000995429" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0121008, 0.0138254, 0.018435", \
-          "0.0121645, 0.0138896, 0.0184999", \
-          "0.0135128, 0.015237, 0.0198457" \
+          "0.0122531, 0.0139119, 0.0183035", \
+          "0.0123047, 0.0139634, 0.0183551", \
+          "0.0135173, 0.0151757, 0.0195666" \
           );
         }
       }
@@ -782,16 +782,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00237291, 0.0015849, 0.000915719", \
-          "0.0023484, 0.00156687, 0.000904303", \
-          "0.00239914, 0.00158943, 0.0009032" \
+          "0.00250335, 0.00170257, 0.000990168", \
+          "0.00247888, 0.00168098, 0.000975769", \
+          "0.00250336, 0.00168824, 0.00096365" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0119084, 0.0136169, 0.0181811", \
-          "0.0121928, 0.0139007, 0.0184644", \
-          "0.0152644, 0.0169691, 0.0215295" \
+          "0.0120484, 0.0136903, 0.0180357", \
+          "0.0122952, 0.0139368, 0.0182819", \
+          "0.0151126, 0.0167531, 0.0210958" \
           );
         }
       }
@@ -800,16 +800,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00223823, 0.00147398, 0.000842941", \
-          "0.00223715, 0.00156271, 0.000905592", \
-          "0.00237532, 0.00158009, 0.000911174" \
+          "0.00236385, 0.00158485, 0.000912044", \
+          "0.00236031, 0.00169087, 0.000991455", \
+          "0.00251745, 0.00170644, 0.000995429" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0112263, 0.0129356, 0.0175968", \
-          "0.0116307, 0.0133403, 0.0180004", \
-          "0.015038, 0.0167315, 0.0213946" \
+          "0.0112727, 0.0129072, 0.0173489", \
+          "0.0116221, 0.0132571, 0.0176988", \
+          "0.0147834, 0.0164073, 0.0208485" \
           );
         }
       }
@@ -969,16 +969,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0123464, 0.0124762, 0.0126636", \
-          "0.0122782, 0.0122898, 0.0124694", \
-          "0.0121202, 0.0121058, 0.0122609" \
+          "0.0123752, 0.0124984, 0.012677", \
+          "0.0122931, 0.0123071, 0.0124803", \
+          "0.0121288, 0.0121167, 0.0122687" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00505506, 0.00519848, 0.00532469", \
-          "0.00485295, 0.00499273, 0.00510131", \
-          "0.00463506, 0.0047449, 0.00489878" \
+          "0.00507365, 0.00521228, 0.00532877", \
+          "0.00486799, 0.00500452, 0.005106", \
+          "0.00464372, 0.00475238, 0.00490408" \
           );
         }
       }
@@ -986,16 +986,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0115422, 0.0116682, 0.0118325", \
-          "0.0114271, 0.0115483, 0.0117102", \
-          "0.0114196, 0.011507, 0.0116541" \
+          "0.0115575, 0.0116791, 0.0118383", \
+          "0.0114389, 0.0115572, 0.0117154", \
+          "0.011432, 0.0115177, 0.0116618" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00539751, 0.00554624, 0.00572871", \
-          "0.00526663, 0.00541031, 0.00559046", \
-          "0.00501086, 0.00511804, 0.00527669" \
+          "0.00542385, 0.00556455, 0.00573791", \
+          "0.00529, 0.00542804, 0.00560046", \
+          "0.00502395, 0.00512919, 0.00528434" \
           );
         }
       }
@@ -1003,16 +1003,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0109209, 0.0110439, 0.0112063", \
-          "0.0107851, 0.0109003, 0.0110586", \
-          "0.0106456, 0.0107162, 0.0108513" \
+          "0.0109361, 0.0110547, 0.011212", \
+          "0.0107967, 0.0109093, 0.0110638", \
+          "0.010652, 0.0107216, 0.0108551" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00628008, 0.00642972, 0.00661533", \
-          "0.00615585, 0.00629455, 0.00647099", \
-          "0.00597192, 0.0060625, 0.00620999" \
+          "0.00631071, 0.00645197, 0.00662748", \
+          "0.0061799, 0.00631311, 0.00648195", \
+          "0.0059853, 0.00607396, 0.006218" \
           );
         }
       }
@@ -1124,16 +1124,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00505084, 0.00519572, 0.0053803", \
-          "0.00484972, 0.00499043, 0.0051694", \
-          "0.00463338, 0.00474357, 0.00489802" \
+          "0.00507155, 0.00521069, 0.00538837", \
+          "0.00486612, 0.00500305, 0.00517679", \
+          "0.00464251, 0.00475138, 0.00490346" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0123398, 0.0124719, 0.0126614", \
-          "0.0121611, 0.0122865, 0.0124676", \
-          "0.0120087, 0.0121039, 0.0122596" \
+          "0.0123715, 0.0124956, 0.0126753", \
+          "0.0121845, 0.0123049, 0.0124789", \
+          "0.0120218, 0.0121152, 0.0122677" \
           );
         }
       }
@@ -1141,16 +1141,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00563195, 0.00577217, 0.00594076", \
-          "0.00549691, 0.0054068, 0.00558887", \
-          "0.00535185, 0.00545098, 0.00558977" \
+          "0.00564551, 0.00578302, 0.00594748", \
+          "0.00550759, 0.0054259, 0.0055993", \
+          "0.00535828, 0.00545664, 0.00559391" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0116344, 0.011767, 0.0119543", \
-          "0.0115038, 0.0116282, 0.0118056", \
-          "0.0114174, 0.0115052, 0.011653" \
+          "0.0116682, 0.0117926, 0.0119692", \
+          "0.0115277, 0.0116471, 0.0118174", \
+          "0.0114303, 0.0115164, 0.0116609" \
           );
         }
       }
@@ -1158,16 +1158,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00605189, 0.00619664, 0.00637209", \
-          "0.00594243, 0.00608006, 0.00624801", \
-          "0.00573382, 0.00582977, 0.00597152" \
+          "0.00607227, 0.0062115, 0.00638024", \
+          "0.00595851, 0.0060925, 0.00625538", \
+          "0.00574282, 0.00583749, 0.00597692" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.010807, 0.0109369, 0.0112054", \
-          "0.0106798, 0.0108032, 0.0110578", \
-          "0.010518, 0.0106004, 0.0108508" \
+          "0.0108271, 0.0109516, 0.0112113", \
+          "0.0106956, 0.0108155, 0.0110631", \
+          "0.0105269, 0.0106081, 0.0108546" \
           );
         }
       }
@@ -1318,16 +1318,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.01657, 0.0166484, 0.0167332", \
-          "0.0164394, 0.0165165, 0.0166002", \
-          "0.0161369, 0.0162129, 0.0162953" \
+          "0.0165783, 0.0166546, 0.0167368", \
+          "0.0164464, 0.0165219, 0.0166036", \
+          "0.0161415, 0.0162167, 0.016298" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0160547, 0.0161666, 0.016289", \
-          "0.0159287, 0.0160391, 0.0161602", \
-          "0.015597, 0.0157008, 0.0158175" \
+          "0.016062, 0.0161721, 0.0162923", \
+          "0.0159349, 0.016044, 0.0161633", \
+          "0.0156012, 0.0157043, 0.01582" \
           );
         }
       }
@@ -1373,16 +1373,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0165363, 0.0166184, 0.0167091", \
-          "0.016406, 0.0164865, 0.016577", \
-          "0.0161038, 0.0161831, 0.0162776" \
+          "0.0165446, 0.0166246, 0.0167126", \
+          "0.016413, 0.0164919, 0.0165803", \
+          "0.0161084, 0.0161869, 0.0162802" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.015934, 0.0160455, 0.016167", \
-          "0.0158081, 0.015918, 0.0160374", \
-          "0.0154764, 0.0155799, 0.0156895" \
+          "0.0159413, 0.016051, 0.0161703", \
+          "0.0158143, 0.0159229, 0.0160405", \
+          "0.0154806, 0.0155835, 0.0156919" \
           );
         }
       }
@@ -1428,16 +1428,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0160551, 0.0161668, 0.0162879", \
-          "0.0159289, 0.0160392, 0.016159", \
-          "0.0155969, 0.0157005, 0.0158157" \
+          "0.0160621, 0.0161719, 0.0162909", \
+          "0.0159349, 0.0160438, 0.0161618", \
+          "0.015601, 0.0157038, 0.015818" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165708, 0.0166497, 0.0167349", \
-          "0.0164401, 0.0165176, 0.0166018", \
-          "0.0161373, 0.0162136, 0.0162964" \
+          "0.0165788, 0.0166554, 0.0167381", \
+          "0.0164468, 0.0165226, 0.0166048", \
+          "0.0161418, 0.0162172, 0.0162989" \
           );
         }
       }
@@ -1483,16 +1483,16 @@ library (isofeed_ss_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0159343, 0.0160457, 0.0161647", \
-          "0.0158083, 0.015918, 0.0160348", \
-          "0.0154763, 0.0155796, 0.0156853" \
+          "0.0159413, 0.0160508, 0.0161676", \
+          "0.0158142, 0.0159226, 0.0160375", \
+          "0.0154804, 0.015583, 0.0156876" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0165372, 0.0166197, 0.0167121", \
-          "0.0164067, 0.0164876, 0.0165799", \
-          "0.0161042, 0.0161838, 0.016281" \
+          "0.0165451, 0.0166254, 0.0167153", \
+          "0.0164134, 0.0164927, 0.0165829", \
+          "0.0161087, 0.0161874, 0.0162834" \
           );
         }
       }

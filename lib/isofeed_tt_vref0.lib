@@ -45,90 +45,90 @@ library (isofeed_tt_vref0) {
   }
   cell (ftl_hs_carry) {
     area : 23.5872;
-    cell_leakage_power : 3.03826e+07;
+    cell_leakage_power : 1.56274e+07;
     leakage_power () {
-      value : 93.4919;
+      value : 94.0025;
       when : "!A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "!A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 121.118;
+      value : 121.628;
       when : "!A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "!A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 139.825;
+      value : 140.335;
       when : "!A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "!A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 1.18869e+08;
+      value : 6.21235e+07;
       when : "!A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "!A&B&CI&CLK";
     }
     leakage_power () {
-      value : 139.825;
+      value : 140.335;
       when : "A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 1.18869e+08;
+      value : 6.21235e+07;
       when : "A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 1.23429e+08;
+      value : 6.27555e+07;
       when : "A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 1.24955e+08;
+      value : 6.30357e+07;
       when : "A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 27.9115;
+      value : 10.6917;
       when : "A&B&CI&CLK";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00539959;
+      capacitance : 0.00524617;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0054985;
+      capacitance : 0.00543843;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00306673;
+      capacitance : 0.00329079;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.0030502;
+      capacitance : 0.00255947;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00499848;
+      capacitance : 0.00410488;
     }
     pin (VREF) {
       direction : input;
@@ -143,30 +143,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0717861, 0.11133, 0.233482", \
-          "0.0495396, 0.0915689, 0.212582", \
-          "-0.015279, 0.028237, 0.147579" \
+          "0.165899, 0.245023, 0.488504", \
+          "0.144639, 0.223497, 0.471288", \
+          "0.102585, 0.18059, 0.429711" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0790617, 0.135931, 0.314652", \
-          "0.0895689, 0.142478, 0.315402", \
-          "0.134373, 0.177617, 0.336324" \
+          "0.166643, 0.27817, 0.628965", \
+          "0.171017, 0.278072, 0.63214", \
+          "0.187449, 0.298931, 0.645819" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0703896, 0.110206, 0.231909", \
-          "0.104385, 0.14148, 0.262171", \
-          "0.245987, 0.285467, 0.393457" \
+          "0.0740485, 0.114199, 0.238376", \
+          "0.10474, 0.143707, 0.26735", \
+          "0.21326, 0.261995, 0.38512" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.123078, 0.200524, 0.438554", \
-          "0.12823, 0.201042, 0.440026", \
-          "0.220747, 0.268495, 0.467466" \
+          "0.0976906, 0.158137, 0.348057", \
+          "0.100582, 0.15782, 0.347864", \
+          "0.173546, 0.21207, 0.365944" \
           );
         }
       }
@@ -176,30 +176,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0727297, 0.11231, 0.234504", \
-          "0.0502636, 0.0925016, 0.213547", \
-          "-0.0149627, 0.0286066, 0.148164" \
+          "0.167905, 0.24712, 0.49059", \
+          "0.14649, 0.225445, 0.4732", \
+          "0.103314, 0.181656, 0.431395" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0790572, 0.135895, 0.314655", \
-          "0.0900796, 0.142836, 0.315319", \
-          "0.134437, 0.17779, 0.336942" \
+          "0.166666, 0.278156, 0.628885", \
+          "0.170838, 0.278042, 0.632101", \
+          "0.188086, 0.300035, 0.646453" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0707371, 0.110686, 0.232543", \
-          "0.104703, 0.141875, 0.262699", \
-          "0.246341, 0.285862, 0.393891" \
+          "0.0746077, 0.114872, 0.239148", \
+          "0.105174, 0.144254, 0.268038", \
+          "0.213644, 0.262444, 0.385683" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.123168, 0.200622, 0.438625", \
-          "0.128293, 0.20108, 0.440108", \
-          "0.220956, 0.26869, 0.467574" \
+          "0.0977539, 0.158199, 0.348107", \
+          "0.1006, 0.157856, 0.347914", \
+          "0.17366, 0.212142, 0.36598" \
           );
         }
       }
@@ -209,30 +209,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0558313, 0.0908578, 0.20033", \
-          "0.0260583, 0.0625973, 0.172236", \
-          "-0.0937389, -0.0468805, 0.0704116" \
+          "0.136934, 0.21528, 0.456245", \
+          "0.115641, 0.193278, 0.435197", \
+          "0.0497274, 0.125265, 0.36495" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0721993, 0.124777, 0.29051", \
-          "0.0826622, 0.131194, 0.2927", \
-          "0.154161, 0.189775, 0.320879" \
+          "0.155493, 0.266751, 0.610421", \
+          "0.160679, 0.267855, 0.613287", \
+          "0.189061, 0.289359, 0.62405" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0613175, 0.100233, 0.221057", \
-          "0.0997272, 0.135284, 0.254", \
-          "0.263847, 0.300159, 0.400402" \
+          "0.0628838, 0.102209, 0.225721", \
+          "0.0971405, 0.134733, 0.256848", \
+          "0.221498, 0.269934, 0.387258" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.122634, 0.200222, 0.438649", \
-          "0.130249, 0.201597, 0.439984", \
-          "0.233584, 0.279566, 0.471936" \
+          "0.0972851, 0.157917, 0.347951", \
+          "0.102674, 0.158299, 0.347759", \
+          "0.195311, 0.227036, 0.370853" \
           );
         }
       }
@@ -242,30 +242,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0847786, 0.128115, 0.262938", \
-          "0.120372, 0.16368, 0.298675", \
-          "0.238432, 0.295627, 0.433129" \
+          "0.159566, 0.245056, 0.508033", \
+          "0.195837, 0.281322, 0.546037", \
+          "0.335946, 0.42084, 0.686673" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0934276, 0.154988, 0.348264", \
-          "0.0942192, 0.154985, 0.34839", \
-          "0.152273, 0.195216, 0.356494" \
+          "0.183513, 0.303389, 0.671203", \
+          "0.183527, 0.303464, 0.674327", \
+          "0.208544, 0.311722, 0.678714" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0251619, 0.0366434, 0.0727476", \
-          "0.0581717, 0.0744545, 0.111041", \
-          "0.115978, 0.156256, 0.234713" \
+          "0.0225249, 0.0322329, 0.0631573", \
+          "0.0533363, 0.0687589, 0.10137", \
+          "0.101014, 0.140303, 0.21559" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0321023, 0.0496273, 0.106495", \
-          "0.0514788, 0.0630082, 0.109819", \
-          "0.125738, 0.143257, 0.18454" \
+          "0.0273269, 0.0416179, 0.0890982", \
+          "0.0482762, 0.056879, 0.093844", \
+          "0.120925, 0.135526, 0.171689" \
           );
         }
       }
@@ -273,16 +273,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00495271, 0.00490456, 0.00446543", \
-          "0.00541662, 0.00494582, 0.00474119", \
-          "0.00807137, 0.00669206, 0.00553807" \
+          "0.00525248, 0.00505361, 0.000977254", \
+          "0.00527205, 0.00517652, 0.00260418", \
+          "0.00614837, 0.00582098, 0.00486407" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00120953, 0.00289636, 0.00784722", \
-          "0.00188082, 0.00311567, 0.00778634", \
-          "0.00847294, 0.00936209, 0.0114567" \
+          "0.0013358, 0.00258199, 0.00615357", \
+          "0.00152466, 0.00261394, 0.00612242", \
+          "0.00445169, 0.00541168, 0.00791005" \
           );
         }
       }
@@ -290,16 +290,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00494982, 0.00490294, 0.00446156", \
-          "0.00554177, 0.00494318, 0.00473971", \
-          "0.00840873, 0.0069908, 0.00572249" \
+          "0.00525208, 0.00505071, 0.000949883", \
+          "0.00527175, 0.00517564, 0.0025879", \
+          "0.00636434, 0.00596294, 0.00486154" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000604153, 0.00231226, 0.0072878", \
-          "0.00126935, 0.00251641, 0.00720968", \
-          "0.00786825, 0.00876206, 0.010863" \
+          "0.000795188, 0.00205852, 0.00564551", \
+          "0.000966311, 0.00207183, 0.0056022", \
+          "0.0038885, 0.00485485, 0.00736882" \
           );
         }
       }
@@ -307,16 +307,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00421276, 0.00417885, 0.00389115", \
-          "0.00488004, 0.00443217, 0.00407348", \
-          "0.00911059, 0.0070932, 0.00503162" \
+          "0.00503774, 0.00490371, 0.00145074", \
+          "0.0050499, 0.00499108, 0.00282943", \
+          "0.00608488, 0.00565979, 0.00469682" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000941338, 0.00248099, 0.00727923", \
-          "0.00207751, 0.00307995, 0.00744191", \
-          "0.0105266, 0.0110652, 0.0122158" \
+          "0.000877973, 0.00200879, 0.00548257", \
+          "0.00137513, 0.0022771, 0.00557638", \
+          "0.00534933, 0.00616528, 0.00807109" \
           );
         }
       }
@@ -324,16 +324,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0142113, 0.0142088, 0.0135968", \
-          "0.0141609, 0.014179, 0.0138723", \
-          "0.0144468, 0.0143908, 0.0142967" \
+          "0.0140246, 0.0138462, 0.00863909", \
+          "0.0139699, 0.013891, 0.00998173", \
+          "0.0141098, 0.0140695, 0.0127957" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.000495898, 0.000503473, 0.000509477", \
-          "0.00048129, 0.000491332, 0.000503129", \
-          "0.000856176, 0.000762261, 0.000659503" \
+          "0.000652935, 0.000653225, 0.00065305", \
+          "0.000662716, 0.000660683, 0.000657582", \
+          "0.000864905, 0.000812353, 0.000751281" \
           );
         }
       }
@@ -341,94 +341,94 @@ library (isofeed_tt_vref0) {
   }
   cell (ftl_hs_sum_even) {
     area : 27.2160;
-    cell_leakage_power : 1.39042e+07;
+    cell_leakage_power : 1.39202e+07;
     leakage_power () {
-      value : 150746;
+      value : 150559;
       when : "!A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "!A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 5.55872e+07;
+      value : 5.56636e+07;
       when : "!A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "!A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56638e+07;
       when : "!A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "!A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 213558;
+      value : 213177;
       when : "!A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "!A&B&CI&CLK";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56638e+07;
       when : "A&!B&!CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "A&!B&!CI&CLK";
     }
     leakage_power () {
-      value : 213558;
+      value : 213178;
       when : "A&!B&CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "A&!B&CI&CLK";
     }
     leakage_power () {
-      value : 423550;
+      value : 422054;
       when : "A&B&!CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "A&B&!CI&CLK";
     }
     leakage_power () {
-      value : 5.4703e+07;
+      value : 5.4733e+07;
       when : "A&B&CI&!CLK";
     }
     leakage_power () {
-      value : 29.8749;
+      value : 25.3684;
       when : "A&B&CI&CLK";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00311377;
+      capacitance : 0.00308371;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00323289;
+      capacitance : 0.00329585;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00588433;
+      capacitance : 0.00585081;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00124535;
+      capacitance : 0.00161789;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00227219;
+      capacitance : 0.0024572;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00456485;
+      capacitance : 0.00348048;
     }
     pin (VREF) {
       direction : input;
@@ -443,30 +443,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.175301, 0.241003, 0.384163", \
-          "0.204938, 0.27061, 0.413766", \
-          "0.326308, 0.393312, 0.536667" \
+          "0.200878, 0.275131, 0.435049", \
+          "0.230224, 0.304456, 0.464362", \
+          "0.355585, 0.430085, 0.589913" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0570211, 0.111408, 0.278807", \
-          "0.0572166, 0.1114, 0.278829", \
-          "0.0625963, 0.114265, 0.279479" \
+          "0.0664606, 0.127169, 0.309728", \
+          "0.0665954, 0.127139, 0.309741", \
+          "0.0702271, 0.129183, 0.31031" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.165999, 0.222767, 0.339343", \
-          "0.149875, 0.205694, 0.321488", \
-          "0.160316, 0.223801, 0.34525" \
+          "0.164125, 0.22106, 0.337762", \
+          "0.147451, 0.203456, 0.319393", \
+          "0.14812, 0.212891, 0.335626" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0488692, 0.0922815, 0.220227", \
-          "0.0478483, 0.0909572, 0.219191", \
-          "0.0595607, 0.102845, 0.225508" \
+          "0.0491698, 0.0923973, 0.220274", \
+          "0.0478768, 0.091152, 0.219359", \
+          "0.0610507, 0.104728, 0.226991" \
           );
         }
       }
@@ -476,30 +476,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.171165, 0.23683, 0.379986", \
-          "0.202739, 0.268387, 0.411531", \
-          "0.34685, 0.412918, 0.556018" \
+          "0.195767, 0.270047, 0.429955", \
+          "0.22685, 0.301072, 0.460959", \
+          "0.373917, 0.447946, 0.607587" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0570137, 0.111231, 0.278777", \
-          "0.0571185, 0.111458, 0.27883", \
-          "0.061515, 0.113501, 0.279344" \
+          "0.0664881, 0.127153, 0.309766", \
+          "0.0664207, 0.127229, 0.309759", \
+          "0.0687178, 0.128582, 0.310208" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.172047, 0.228994, 0.345959", \
-          "0.15143, 0.20864, 0.325741", \
-          "0.158224, 0.221968, 0.343641" \
+          "0.169009, 0.226203, 0.34327", \
+          "0.147722, 0.205114, 0.322382", \
+          "0.146406, 0.211321, 0.334214" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0493483, 0.0925935, 0.220729", \
-          "0.0500214, 0.0932388, 0.221048", \
-          "0.0597885, 0.10325, 0.225961" \
+          "0.0490458, 0.0927508, 0.220827", \
+          "0.0501743, 0.0933803, 0.221061", \
+          "0.0610618, 0.105003, 0.227325" \
           );
         }
       }
@@ -509,30 +509,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.166504, 0.232227, 0.375401", \
-          "0.19014, 0.255669, 0.398779", \
-          "0.320759, 0.389314, 0.532611" \
+          "0.190515, 0.264786, 0.424719", \
+          "0.213539, 0.287715, 0.44755", \
+          "0.351202, 0.425876, 0.585431" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.057156, 0.111405, 0.278815", \
-          "0.0569789, 0.111441, 0.278801", \
-          "0.0690539, 0.117826, 0.280281" \
+          "0.0664194, 0.127174, 0.309729", \
+          "0.066401, 0.127277, 0.309811", \
+          "0.0739981, 0.130727, 0.310808" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.193664, 0.250601, 0.367505", \
-          "0.189579, 0.246228, 0.36285", \
-          "0.203919, 0.266371, 0.389031" \
+          "0.191463, 0.248528, 0.36554", \
+          "0.18709, 0.243935, 0.360684", \
+          "0.193486, 0.256684, 0.380107" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0492226, 0.0924677, 0.220568", \
-          "0.0490725, 0.0922431, 0.220247", \
-          "0.0570649, 0.101957, 0.227332" \
+          "0.0492546, 0.0925105, 0.220548", \
+          "0.0489916, 0.0923496, 0.220328", \
+          "0.0579672, 0.102986, 0.228187" \
           );
         }
       }
@@ -542,30 +542,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.0446705, 0.0708243, 0.141463", \
-          "0.0777801, 0.105234, 0.176212", \
-          "0.135393, 0.174768, 0.248195" \
+          "0.0418455, 0.0674869, 0.13806", \
+          "0.0736581, 0.100262, 0.171174", \
+          "0.124442, 0.162337, 0.235157" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0181604, 0.0475807, 0.146939", \
-          "0.0202947, 0.0482063, 0.147058", \
-          "0.0359143, 0.0606474, 0.149209" \
+          "0.0165454, 0.0467245, 0.146789", \
+          "0.0193432, 0.0476301, 0.147", \
+          "0.0344585, 0.0585747, 0.148791" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.20308, 0.259905, 0.376941", \
-          "0.239825, 0.296638, 0.413644", \
-          "0.380331, 0.436889, 0.553656" \
+          "0.205583, 0.262667, 0.379864", \
+          "0.240073, 0.297095, 0.414267", \
+          "0.374534, 0.43135, 0.548281" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0491144, 0.0922641, 0.220305", \
-          "0.0491137, 0.092272, 0.220311", \
-          "0.0493021, 0.0924982, 0.220387" \
+          "0.0491244, 0.0925051, 0.220413", \
+          "0.0492496, 0.0924426, 0.220385", \
+          "0.0491475, 0.0927511, 0.220503" \
           );
         }
       }
@@ -575,30 +575,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.1071, 0.157898, 0.267323", \
-          "0.133977, 0.18455, 0.294059", \
-          "0.238354, 0.299057, 0.411435" \
+          "0.121663, 0.178346, 0.297151", \
+          "0.148292, 0.204774, 0.323639", \
+          "0.263509, 0.327645, 0.448096" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.042569, 0.0824443, 0.215167", \
-          "0.0427244, 0.0827355, 0.215242", \
-          "0.0636685, 0.0969781, 0.218631" \
+          "0.0487117, 0.0915804, 0.231102", \
+          "0.0487842, 0.0918047, 0.231198", \
+          "0.0672117, 0.103203, 0.233741" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.152032, 0.207942, 0.323764", \
-          "0.149875, 0.205694, 0.321488", \
-          "0.160316, 0.223801, 0.34525" \
+          "0.151492, 0.2076, 0.323558", \
+          "0.147451, 0.203456, 0.319393", \
+          "0.14812, 0.212891, 0.335626" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0477651, 0.0907742, 0.219195", \
-          "0.0478483, 0.0909572, 0.219191", \
-          "0.0595607, 0.102845, 0.225508" \
+          "0.0478774, 0.0909598, 0.219297", \
+          "0.0478768, 0.091152, 0.219359", \
+          "0.0610507, 0.104728, 0.226991" \
           );
         }
       }
@@ -606,16 +606,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00930753, 0.0129405, 0.0207504", \
-          "0.00948276, 0.0131014, 0.0209935", \
-          "0.0125424, 0.0161351, 0.0240306" \
+          "0.0103104, 0.0143319, 0.0231555", \
+          "0.0104646, 0.0144814, 0.0233098", \
+          "0.013606, 0.0175532, 0.0263242" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00301422, 0.00187008, 0.00112256", \
-          "0.00296418, 0.00180661, 0.00107447", \
-          "0.00377952, 0.0021988, 0.00113466" \
+          "0.00319439, 0.00195132, 0.00114664", \
+          "0.00305642, 0.00185414, 0.00108927", \
+          "0.00402789, 0.00233998, 0.00116865" \
           );
         }
       }
@@ -623,16 +623,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0091273, 0.0127575, 0.020572", \
-          "0.00941534, 0.0130293, 0.0209197", \
-          "0.0132922, 0.016828, 0.0246963" \
+          "0.0101337, 0.0141566, 0.0229797", \
+          "0.0103964, 0.0144105, 0.0232357", \
+          "0.014273, 0.0181947, 0.026946" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00303247, 0.00189721, 0.00115194", \
-          "0.00316622, 0.00195309, 0.00117039", \
-          "0.00380416, 0.0022367, 0.00120672" \
+          "0.00324599, 0.00199574, 0.00118456", \
+          "0.00330948, 0.00203546, 0.0011995", \
+          "0.00405317, 0.0023806, 0.00124443" \
           );
         }
       }
@@ -640,16 +640,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00929892, 0.0129196, 0.0207138", \
-          "0.0102093, 0.0137909, 0.0216483", \
-          "0.0175731, 0.0211523, 0.0289367" \
+          "0.0102873, 0.0142955, 0.0230904", \
+          "0.0111415, 0.0151297, 0.0239113", \
+          "0.0186061, 0.02248, 0.0311295" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00299059, 0.00187858, 0.00114178", \
-          "0.00308088, 0.00189631, 0.00113439", \
-          "0.00402269, 0.00245656, 0.00126067" \
+          "0.0032191, 0.0019776, 0.00117334", \
+          "0.00321013, 0.0019654, 0.00115618", \
+          "0.00422569, 0.00257826, 0.00129539" \
           );
         }
       }
@@ -657,16 +657,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00427685, 0.00445294, 0.00450506", \
-          "0.00418952, 0.00434765, 0.00445309", \
-          "0.0043638, 0.00442448, 0.00453528" \
+          "0.00431749, 0.00448447, 0.00453125", \
+          "0.00422229, 0.0043811, 0.00448409", \
+          "0.00443619, 0.0045062, 0.00461972" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0111606, 0.0113508, 0.0116285", \
-          "0.0112127, 0.0113287, 0.0115813", \
-          "0.0114105, 0.0114499, 0.0116291" \
+          "0.0116174, 0.0117017, 0.011937", \
+          "0.0115579, 0.0116358, 0.0118598", \
+          "0.0117634, 0.0117898, 0.0119544" \
           );
         }
       }
@@ -674,16 +674,16 @@ library (isofeed_tt_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00819261, 0.0111582, 0.0173455", \
-          "0.00936466, 0.0122677, 0.0184692", \
-          "0.0164116, 0.0196931, 0.0259574" \
+          "0.00875897, 0.012024, 0.018751", \
+          "0.00985486, 0.0130695, 0.0197972", \
+          "0.0172201, 0.020671, 0.0273765" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00291996, 0.00179263, 0.0010699", \
-          "0.00296418, 0.00180661, 0.00107447", \
-          "0.00377952, 0.0021988, 0.00113466" \
+          "0.00304692, 0.00184679, 0.00108601", \
+          "0.00305642, 0.00185414, 0.00108927", \
+          "0.00402789, 0.00233998, 0.00116865" \
           );
         }
       }
@@ -691,94 +691,94 @@ library (isofeed_tt_vref0) {
   }
   cell (ftl_hs_sum_odd) {
     area : 27.2160;
-    cell_leakage_power : 1.39042e+07;
+    cell_leakage_power : 1.39203e+07;
     leakage_power () {
-      value : 150769;
+      value : 150582;
       when : "!AN&!BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1662;
       when : "!AN&!BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 5.55872e+07;
+      value : 5.56637e+07;
       when : "!AN&!BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1662;
       when : "!AN&!BN&CIN&CLK";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56639e+07;
       when : "!AN&BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1662;
       when : "!AN&BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 213581;
+      value : 213200;
       when : "!AN&BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1663;
       when : "!AN&BN&CIN&CLK";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56639e+07;
       when : "AN&!BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1662;
       when : "AN&!BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 213581;
+      value : 213201;
       when : "AN&!BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1662;
       when : "AN&!BN&CIN&CLK";
     }
     leakage_power () {
-      value : 423573;
+      value : 422077;
       when : "AN&BN&!CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1662;
       when : "AN&BN&!CIN&CLK";
     }
     leakage_power () {
-      value : 5.4703e+07;
+      value : 5.47331e+07;
       when : "AN&BN&CIN&!CLK";
     }
     leakage_power () {
-      value : 86.6727;
+      value : 82.1663;
       when : "AN&BN&CIN&CLK";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00311337;
+      capacitance : 0.0030833;
     }
     pin (BN) {
       direction : input;
-      capacitance : 0.00323242;
+      capacitance : 0.00329537;
     }
     pin (CIN) {
       direction : input;
-      capacitance : 0.00588273;
+      capacitance : 0.00584916;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00124535;
+      capacitance : 0.00161789;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.0022722;
+      capacitance : 0.00245721;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.0045648;
+      capacitance : 0.00348043;
     }
     pin (VREF) {
       direction : input;
@@ -793,30 +793,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.206127, 0.234281, 0.305687", \
-          "0.189593, 0.217455, 0.288869", \
-          "0.204271, 0.233562, 0.305112" \
+          "0.204326, 0.232367, 0.303801", \
+          "0.187092, 0.215113, 0.286501", \
+          "0.192731, 0.222143, 0.293734" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0244529, 0.0499856, 0.148655", \
-          "0.0240899, 0.0503089, 0.148677", \
-          "0.0266797, 0.0515734, 0.148964" \
+          "0.0243156, 0.0503282, 0.148704", \
+          "0.0238228, 0.0502873, 0.14865", \
+          "0.0272931, 0.0519861, 0.14898" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.229737, 0.267762, 0.371149", \
-          "0.259455, 0.29737, 0.400792", \
-          "0.382324, 0.420483, 0.523879" \
+          "0.260438, 0.299596, 0.403081", \
+          "0.28982, 0.328934, 0.432434", \
+          "0.415774, 0.455061, 0.558513" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0285715, 0.0660562, 0.202488", \
-          "0.0288544, 0.0661744, 0.202565", \
-          "0.0288632, 0.0662701, 0.202597" \
+          "0.0312077, 0.0676854, 0.202989", \
+          "0.0312771, 0.0676349, 0.203009", \
+          "0.0312494, 0.067763, 0.202983" \
           );
         }
       }
@@ -826,30 +826,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.212344, 0.240393, 0.311815", \
-          "0.191895, 0.220095, 0.29152", \
-          "0.202366, 0.231596, 0.303182" \
+          "0.209243, 0.237486, 0.308891", \
+          "0.188244, 0.216386, 0.287805", \
+          "0.19104, 0.220515, 0.292096" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0245236, 0.0505266, 0.148727", \
-          "0.0245807, 0.0502796, 0.148706", \
-          "0.0270039, 0.0518407, 0.148956" \
+          "0.0243079, 0.0503856, 0.148671", \
+          "0.0246346, 0.0506037, 0.148736", \
+          "0.0272388, 0.052103, 0.149051" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.225572, 0.263586, 0.366996", \
-          "0.257194, 0.295183, 0.398572", \
-          "0.402124, 0.440207, 0.543602" \
+          "0.25533, 0.294525, 0.398005", \
+          "0.286377, 0.325568, 0.429044", \
+          "0.433681, 0.472952, 0.576404" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0283222, 0.0660581, 0.202568", \
-          "0.0287354, 0.0661202, 0.202524", \
-          "0.0287326, 0.0661981, 0.202588" \
+          "0.0309787, 0.0674723, 0.202994", \
+          "0.031093, 0.0676544, 0.202975", \
+          "0.0307574, 0.0675167, 0.202975" \
           );
         }
       }
@@ -859,30 +859,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.233924, 0.261964, 0.333414", \
-          "0.229763, 0.257758, 0.329197", \
-          "0.247135, 0.276371, 0.347858" \
+          "0.231702, 0.259758, 0.33117", \
+          "0.22721, 0.255349, 0.326754", \
+          "0.23704, 0.266376, 0.337869" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0242716, 0.0504004, 0.148716", \
-          "0.0243777, 0.0504484, 0.148715", \
-          "0.0261114, 0.051339, 0.149017" \
+          "0.0244579, 0.0505109, 0.148717", \
+          "0.0241661, 0.050451, 0.148692", \
+          "0.026292, 0.0514604, 0.149045" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.221008, 0.258969, 0.362366", \
-          "0.24448, 0.282538, 0.385928", \
-          "0.378638, 0.416833, 0.52021" \
+          "0.250072, 0.289247, 0.392728", \
+          "0.273036, 0.312258, 0.41573", \
+          "0.411953, 0.451294, 0.554738" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0288028, 0.0661472, 0.202535", \
-          "0.0280982, 0.066023, 0.202538", \
-          "0.0299904, 0.0666669, 0.202621" \
+          "0.0311557, 0.067672, 0.202982", \
+          "0.0307451, 0.0674578, 0.202977", \
+          "0.0315461, 0.0677202, 0.203029" \
           );
         }
       }
@@ -892,30 +892,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.243384, 0.271385, 0.342838", \
-          "0.280128, 0.308129, 0.379581", \
-          "0.420618, 0.448643, 0.520088" \
+          "0.245884, 0.274036, 0.345445", \
+          "0.280415, 0.308425, 0.379879", \
+          "0.41479, 0.443018, 0.514416" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0243401, 0.0504352, 0.148716", \
-          "0.0243232, 0.0504288, 0.148715", \
-          "0.0242623, 0.0503871, 0.148711" \
+          "0.0244813, 0.0500583, 0.148668", \
+          "0.0242705, 0.050406, 0.148715", \
+          "0.0244205, 0.0501898, 0.148616" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0760993, 0.110742, 0.213429", \
-          "0.110251, 0.144896, 0.247653", \
-          "0.176042, 0.211532, 0.31458" \
+          "0.0729022, 0.107552, 0.210172", \
+          "0.105224, 0.139894, 0.242663", \
+          "0.164183, 0.199523, 0.302509" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0200482, 0.0618016, 0.20109", \
-          "0.0196979, 0.0616547, 0.201054", \
-          "0.0225785, 0.0627373, 0.201164" \
+          "0.0191574, 0.0616205, 0.201072", \
+          "0.0196959, 0.0618418, 0.201115", \
+          "0.0220844, 0.0624945, 0.201157" \
           );
         }
       }
@@ -925,30 +925,30 @@ library (isofeed_tt_vref0) {
         timing_type : combinational;
         cell_rise (delay_3x3) {
           values ( \
-          "0.191721, 0.219622, 0.291019", \
-          "0.189593, 0.217455, 0.288869", \
-          "0.204271, 0.233562, 0.305112" \
+          "0.191169, 0.219128, 0.29052", \
+          "0.187092, 0.215113, 0.286501", \
+          "0.192731, 0.222143, 0.293734" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0240867, 0.0503262, 0.148669", \
-          "0.0240899, 0.0503089, 0.148677", \
-          "0.0266797, 0.0515734, 0.148964" \
+          "0.0240233, 0.0503197, 0.148663", \
+          "0.0238228, 0.0502873, 0.14865", \
+          "0.0272931, 0.0519861, 0.14898" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.15274, 0.188956, 0.292201", \
-          "0.179586, 0.2158, 0.319044", \
-          "0.292106, 0.329065, 0.432371" \
+          "0.170614, 0.207377, 0.310691", \
+          "0.197208, 0.233979, 0.337288", \
+          "0.318988, 0.35638, 0.459701" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0243539, 0.0638535, 0.201782", \
-          "0.0243675, 0.063871, 0.201788", \
-          "0.02748, 0.0651284, 0.202022" \
+          "0.0257415, 0.0643944, 0.201977", \
+          "0.0257436, 0.0644066, 0.20198", \
+          "0.0276273, 0.0655066, 0.202146" \
           );
         }
       }
@@ -956,16 +956,16 @@ library (isofeed_tt_vref0) {
         related_pin : "AN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00295314, 0.00196084, 0.00112136", \
-          "0.00291432, 0.00190524, 0.00106333", \
-          "0.00353083, 0.00231442, 0.00121293" \
+          "0.0031007, 0.00204986, 0.00115509", \
+          "0.0029994, 0.00194561, 0.00108126", \
+          "0.0037174, 0.00247045, 0.00128414" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0150355, 0.0172642, 0.0230496", \
-          "0.015217, 0.0174269, 0.0232134", \
-          "0.0183356, 0.0205453, 0.0263294" \
+          "0.0163029, 0.018563, 0.0243577", \
+          "0.0164591, 0.0187162, 0.0245116", \
+          "0.0196161, 0.021875, 0.0276651" \
           );
         }
       }
@@ -973,16 +973,16 @@ library (isofeed_tt_vref0) {
         related_pin : "BN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00295502, 0.00200015, 0.00116552", \
-          "0.00308791, 0.00204562, 0.0011823", \
-          "0.0035561, 0.00236684, 0.00128435" \
+          "0.00316286, 0.00208829, 0.00120019", \
+          "0.00319927, 0.00213476, 0.00122408", \
+          "0.00375817, 0.002517, 0.0013563" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0148536, 0.0170809, 0.0228674", \
-          "0.0151458, 0.0173598, 0.0231444", \
-          "0.0190447, 0.0212514, 0.0270346" \
+          "0.0161267, 0.0183885, 0.0241829", \
+          "0.0163868, 0.0186484, 0.0244425", \
+          "0.0202605, 0.0225209, 0.0283106" \
           );
         }
       }
@@ -990,16 +990,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CIN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00291541, 0.00198337, 0.00114845", \
-          "0.00300833, 0.00199734, 0.00113964", \
-          "0.00379168, 0.00256467, 0.00139184" \
+          "0.00312297, 0.00207743, 0.00119103", \
+          "0.00312665, 0.00205943, 0.00116637", \
+          "0.00395283, 0.00269207, 0.00145542" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0150195, 0.0172344, 0.0229985", \
-          "0.0159199, 0.0181294, 0.0238921", \
-          "0.0234406, 0.0256307, 0.0313889" \
+          "0.0162669, 0.0185198, 0.0242927", \
+          "0.0171163, 0.0193713, 0.0251435", \
+          "0.0246213, 0.0268678, 0.0326329" \
           );
         }
       }
@@ -1007,16 +1007,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0141275, 0.0143855, 0.0145799", \
-          "0.0141818, 0.0143614, 0.0145401", \
-          "0.0143719, 0.014515, 0.0146654" \
+          "0.0145854, 0.0147336, 0.0148928", \
+          "0.0145241, 0.0146693, 0.0148228", \
+          "0.0147238, 0.0148576, 0.0149961" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00724331, 0.00745258, 0.0074973", \
-          "0.0071172, 0.00730945, 0.00737218", \
-          "0.00718815, 0.00735975, 0.00746911" \
+          "0.00728932, 0.00750111, 0.00754214", \
+          "0.00715966, 0.00734932, 0.00740887", \
+          "0.00726531, 0.0074409, 0.00754813" \
           );
         }
       }
@@ -1024,16 +1024,16 @@ library (isofeed_tt_vref0) {
         related_pin : "MAJN";
         rise_power (energy_3x3) {
           values ( \
-          "0.00287186, 0.00189005, 0.00105789", \
-          "0.00291432, 0.00190524, 0.00106333", \
-          "0.00353083, 0.00231442, 0.00121293" \
+          "0.00298445, 0.00194224, 0.00107962", \
+          "0.0029994, 0.00194561, 0.00108126", \
+          "0.0037174, 0.00247045, 0.00128414" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0135341, 0.0157127, 0.0215721", \
-          "0.014693, 0.0168702, 0.0227289", \
-          "0.0221356, 0.0243071, 0.0301758" \
+          "0.0142691, 0.016467, 0.0223443", \
+          "0.0153558, 0.0175537, 0.0234299", \
+          "0.0230372, 0.0252294, 0.0311071" \
           );
         }
       }
@@ -1193,16 +1193,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0154178, 0.0155678, 0.0157989", \
-          "0.015266, 0.0152833, 0.0155017", \
-          "0.0152114, 0.0151802, 0.0153515" \
+          "0.0154588, 0.0155918, 0.0158116", \
+          "0.0152836, 0.0153025, 0.0155124", \
+          "0.015221, 0.0151923, 0.0153595" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00602145, 0.00619243, 0.00637311", \
-          "0.0057041, 0.00586478, 0.00608282", \
-          "0.00555535, 0.00564725, 0.00582056" \
+          "0.00604478, 0.00620783, 0.00637738", \
+          "0.0057216, 0.00587764, 0.00608996", \
+          "0.00556486, 0.00565521, 0.00582589" \
           );
         }
       }
@@ -1210,16 +1210,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0143869, 0.0145377, 0.0147443", \
-          "0.0141925, 0.0143226, 0.0145223", \
-          "0.0144646, 0.0145062, 0.0146613" \
+          "0.0144169, 0.0145503, 0.0147499", \
+          "0.0142074, 0.0143322, 0.0145273", \
+          "0.0144791, 0.0145184, 0.0146693" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00652137, 0.00670444, 0.00694207", \
-          "0.00625706, 0.00642399, 0.0066518", \
-          "0.00663879, 0.00670725, 0.00685554" \
+          "0.00656365, 0.00673027, 0.00695337", \
+          "0.00628959, 0.00644697, 0.00666375", \
+          "0.00664471, 0.00671241, 0.00685922" \
           );
         }
       }
@@ -1227,16 +1227,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0135791, 0.0137237, 0.0139262", \
-          "0.013376, 0.013494, 0.0136872", \
-          "0.0134666, 0.0134803, 0.0136148" \
+          "0.0136082, 0.0137361, 0.0139318", \
+          "0.0133909, 0.0135036, 0.0136921", \
+          "0.0134734, 0.0134858, 0.0136183" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00766602, 0.00784749, 0.0080838", \
-          "0.00743841, 0.00759062, 0.0078087", \
-          "0.00744676, 0.00750298, 0.00765935" \
+          "0.00771019, 0.00787559, 0.00809722", \
+          "0.00747079, 0.00761352, 0.00782077", \
+          "0.00746342, 0.00751671, 0.00766824" \
           );
         }
       }
@@ -1348,16 +1348,16 @@ library (isofeed_tt_vref0) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00601484, 0.00618851, 0.00642224", \
-          "0.00575863, 0.00586161, 0.00608146", \
-          "0.00555295, 0.00564547, 0.00581966" \
+          "0.00604186, 0.00620566, 0.00643053", \
+          "0.00577838, 0.00587571, 0.00608896", \
+          "0.00556318, 0.0056539, 0.00582516" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.015407, 0.0155619, 0.0157961", \
-          "0.0151437, 0.015279, 0.0154994", \
-          "0.0151166, 0.0151778, 0.01535" \
+          "0.0154542, 0.0155884, 0.0158095", \
+          "0.0151732, 0.0152998, 0.0155107", \
+          "0.0151321, 0.0151905, 0.0153583" \
           );
         }
       }
@@ -1365,16 +1365,16 @@ library (isofeed_tt_vref0) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00684887, 0.00701349, 0.00722484", \
-          "0.00660824, 0.00676065, 0.00695927", \
-          "0.00663724, 0.00670607, 0.0068549" \
+          "0.00686339, 0.00702341, 0.00723075", \
+          "0.00661833, 0.00676858, 0.00696418", \
+          "0.00664358, 0.00671151, 0.00685869" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0145203, 0.0146738, 0.0149059", \
-          "0.0143222, 0.0144548, 0.0146698", \
-          "0.0144614, 0.014504, 0.0146599" \
+          "0.0145672, 0.0147022, 0.0149208", \
+          "0.0143513, 0.0144754, 0.0146811", \
+          "0.0144769, 0.0145167, 0.0146683" \
           );
         }
       }
@@ -1382,16 +1382,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00736838, 0.00753983, 0.00776125", \
-          "0.00714875, 0.00730251, 0.00750805", \
-          "0.00707536, 0.00714366, 0.00729564" \
+          "0.00739403, 0.00755643, 0.0077694", \
+          "0.0071679, 0.00731613, 0.00751539", \
+          "0.00708535, 0.00715193, 0.00730108" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0134181, 0.0135681, 0.0139251", \
-          "0.0132158, 0.0133468, 0.0136862", \
-          "0.0132243, 0.0132628, 0.0136142" \
+          "0.0134471, 0.0135846, 0.013931", \
+          "0.0132347, 0.0133603, 0.0136914", \
+          "0.0132341, 0.0132709, 0.0136178" \
           );
         }
       }
@@ -1542,16 +1542,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0204379, 0.0205319, 0.0206399", \
-          "0.020169, 0.0202603, 0.0203681", \
-          "0.0199807, 0.0200772, 0.0201857" \
+          "0.0204474, 0.0205375, 0.0206434", \
+          "0.020177, 0.020265, 0.0203709", \
+          "0.0199847, 0.0200804, 0.0201878" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0197712, 0.0199099, 0.0200656", \
-          "0.0195078, 0.0196422, 0.0197963", \
-          "0.0192373, 0.0193592, 0.0195104" \
+          "0.0197806, 0.019915, 0.0200687", \
+          "0.0195136, 0.0196463, 0.0197988", \
+          "0.0192408, 0.0193621, 0.0195123" \
           );
         }
       }
@@ -1597,16 +1597,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.020397, 0.0204947, 0.0206071", \
-          "0.0201279, 0.020223, 0.0203353", \
-          "0.0199398, 0.0200395, 0.0201534" \
+          "0.0204068, 0.0205002, 0.0206106", \
+          "0.020136, 0.0202277, 0.0203382", \
+          "0.0199439, 0.0200428, 0.0201556" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0196229, 0.019761, 0.0199183", \
-          "0.0193595, 0.0194934, 0.019649", \
-          "0.0190909, 0.0192123, 0.0193628" \
+          "0.0196322, 0.019766, 0.0199214", \
+          "0.0193652, 0.0194975, 0.0196515", \
+          "0.0190945, 0.0192152, 0.0193648" \
           );
         }
       }
@@ -1652,16 +1652,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0197719, 0.0199106, 0.0200656", \
-          "0.0195082, 0.0196427, 0.0197963", \
-          "0.0192374, 0.0193592, 0.0195098" \
+          "0.0197808, 0.0199151, 0.0200683", \
+          "0.0195137, 0.0196465, 0.0197985", \
+          "0.0192408, 0.019362, 0.0195115" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0204388, 0.0205332, 0.0206417", \
-          "0.0201697, 0.0202615, 0.0203697", \
-          "0.0199812, 0.0200779, 0.0201868" \
+          "0.0204478, 0.0205383, 0.0206447", \
+          "0.0201773, 0.0202658, 0.0203722", \
+          "0.019985, 0.020081, 0.0201888" \
           );
         }
       }
@@ -1707,16 +1707,16 @@ library (isofeed_tt_vref0) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0196236, 0.0197616, 0.0199182", \
-          "0.0193599, 0.0194939, 0.0196487", \
-          "0.019091, 0.0192123, 0.0193619" \
+          "0.0196324, 0.0197662, 0.0199208", \
+          "0.0193653, 0.0194976, 0.0196509", \
+          "0.0190945, 0.019215, 0.0193637" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0203979, 0.020496, 0.020609", \
-          "0.0201285, 0.0202242, 0.0203371", \
-          "0.0199403, 0.0200403, 0.0201549" \
+          "0.0204072, 0.020501, 0.020612", \
+          "0.0201363, 0.0202285, 0.0203396", \
+          "0.0199442, 0.0200433, 0.0201568" \
           );
         }
       }

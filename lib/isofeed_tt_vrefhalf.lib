@@ -45,58 +45,58 @@ library (isofeed_tt_vrefhalf) {
   }
   cell (ftl_hs_carry) {
     area : 23.5872;
-    cell_leakage_power : 6.07652e+07;
+    cell_leakage_power : 3.12548e+07;
     leakage_power () {
-      value : 40.5836;
+      value : 35.9861;
       when : "!A&!B&!CI";
     }
     leakage_power () {
-      value : 68.2098;
+      value : 63.6122;
       when : "!A&!B&CI";
     }
     leakage_power () {
-      value : 86.9167;
+      value : 82.3191;
       when : "!A&B&!CI";
     }
     leakage_power () {
-      value : 1.18869e+08;
+      value : 6.21235e+07;
       when : "!A&B&CI";
     }
     leakage_power () {
-      value : 86.9167;
+      value : 82.3191;
       when : "A&!B&!CI";
     }
     leakage_power () {
-      value : 1.18869e+08;
+      value : 6.21235e+07;
       when : "A&!B&CI";
     }
     leakage_power () {
-      value : 1.23429e+08;
+      value : 6.27555e+07;
       when : "A&B&!CI";
     }
     leakage_power () {
-      value : 1.24955e+08;
+      value : 6.30358e+07;
       when : "A&B&CI";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00539959;
+      capacitance : 0.00524617;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0054985;
+      capacitance : 0.00543843;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00306673;
+      capacitance : 0.00329079;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00248555;
+      capacitance : 0.00205038;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00507121;
+      capacitance : 0.00417919;
     }
     pin (VREF) {
       direction : input;
@@ -112,30 +112,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.0717986, 0.111347, 0.23355", \
-          "0.0495469, 0.0915778, 0.212604", \
-          "-0.0152757, 0.0282398, 0.147577" \
+          "0.165944, 0.245114, 0.49019", \
+          "0.144665, 0.223538, 0.471555", \
+          "0.102587, 0.18059, 0.428732" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0790903, 0.13597, 0.314817", \
-          "0.0895851, 0.1425, 0.315454", \
-          "0.134378, 0.177622, 0.33632" \
+          "0.166738, 0.278365, 0.63268", \
+          "0.171066, 0.278161, 0.632725", \
+          "0.187453, 0.298931, 0.643677" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0689529, 0.108631, 0.231225", \
-          "0.103361, 0.140082, 0.260924", \
-          "0.245623, 0.285007, 0.392569" \
+          "0.0723403, 0.112346, 0.236376", \
+          "0.103299, 0.141927, 0.265229", \
+          "0.212137, 0.260763, 0.383634" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.117716, 0.195423, 0.437544", \
-          "0.123556, 0.196231, 0.437125", \
-          "0.216671, 0.264369, 0.463294" \
+          "0.0947259, 0.155508, 0.345503", \
+          "0.0984858, 0.155179, 0.34531", \
+          "0.172018, 0.210914, 0.364074" \
           );
         }
       }
@@ -146,30 +146,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.072742, 0.112327, 0.234571", \
-          "0.0502709, 0.0925104, 0.213569", \
-          "-0.0149594, 0.0286093, 0.148162" \
+          "0.167951, 0.247211, 0.492291", \
+          "0.146515, 0.225487, 0.473468", \
+          "0.103316, 0.181656, 0.43041" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0790849, 0.135933, 0.314819", \
-          "0.0900953, 0.142857, 0.31537", \
-          "0.134442, 0.177795, 0.336938" \
+          "0.16676, 0.278349, 0.632648", \
+          "0.170887, 0.27813, 0.632687", \
+          "0.188089, 0.300035, 0.644309" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0687704, 0.108531, 0.231218", \
-          "0.103525, 0.140242, 0.261134", \
-          "0.245983, 0.285392, 0.392957" \
+          "0.0718927, 0.111983, 0.236821", \
+          "0.103339, 0.141985, 0.265987", \
+          "0.212449, 0.261104, 0.384541" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.117759, 0.195455, 0.437544", \
-          "0.123751, 0.196295, 0.437145", \
-          "0.216895, 0.264573, 0.46343" \
+          "0.0946813, 0.155498, 0.345017", \
+          "0.0986507, 0.155162, 0.344902", \
+          "0.172347, 0.211131, 0.363551" \
           );
         }
       }
@@ -180,30 +180,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.0558408, 0.0908703, 0.200407", \
-          "0.0260648, 0.0626062, 0.172287", \
-          "-0.0937361, -0.0468781, 0.0704897" \
+          "0.136951, 0.215322, 0.457612", \
+          "0.115651, 0.193298, 0.435411", \
+          "0.0497291, 0.125265, 0.364246" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0722229, 0.124811, 0.290597", \
-          "0.0826807, 0.131213, 0.292709", \
-          "0.154167, 0.189779, 0.320771" \
+          "0.155532, 0.266847, 0.613507", \
+          "0.160703, 0.267898, 0.613774", \
+          "0.189064, 0.289359, 0.622448" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0603287, 0.0992904, 0.221156", \
-          "0.0993885, 0.134908, 0.254073", \
-          "0.264092, 0.300294, 0.400351" \
+          "0.0610889, 0.100446, 0.224518", \
+          "0.0962097, 0.133612, 0.256092", \
+          "0.220874, 0.269352, 0.387037" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.117188, 0.195109, 0.437424", \
-          "0.12521, 0.196547, 0.437048", \
-          "0.228155, 0.274229, 0.467083" \
+          "0.0941009, 0.155258, 0.345052", \
+          "0.100279, 0.155684, 0.344875", \
+          "0.192933, 0.2252, 0.368092" \
           );
         }
       }
@@ -212,16 +212,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00455053, 0.00451032, 0.00444368", \
-          "0.00510597, 0.00450903, 0.00443482", \
-          "0.00792184, 0.00649635, 0.00521762" \
+          "0.00488252, 0.00481696, 0.00288407", \
+          "0.00486443, 0.00480456, 0.00299175", \
+          "0.00587442, 0.00547069, 0.0032257" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00156962, 0.00319272, 0.00794762", \
-          "0.00236603, 0.00352674, 0.00800775", \
-          "0.00907855, 0.00994888, 0.0119774" \
+          "0.00172493, 0.00295152, 0.00650318", \
+          "0.00199705, 0.00304168, 0.0065019", \
+          "0.00503134, 0.00595799, 0.00839042" \
           );
         }
       }
@@ -230,16 +230,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00454695, 0.00450821, 0.00444207", \
-          "0.005113, 0.00450626, 0.00443417", \
-          "0.0079593, 0.00653259, 0.00524206" \
+          "0.00488244, 0.0048167, 0.00287101", \
+          "0.00486427, 0.00480447, 0.00298065", \
+          "0.00589574, 0.00548363, 0.00321704" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00156537, 0.00320075, 0.00796917", \
-          "0.00237014, 0.00353064, 0.00802049", \
-          "0.00907842, 0.00995156, 0.01198" \
+          "0.0017668, 0.00300309, 0.00659117", \
+          "0.00203874, 0.00308722, 0.00657413", \
+          "0.0050656, 0.00599296, 0.00842264" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00386179, 0.00382901, 0.00377057", \
-          "0.00451531, 0.00406042, 0.003771", \
-          "0.00871878, 0.00669704, 0.00461886" \
+          "0.00461094, 0.00457773, 0.00296839", \
+          "0.00461006, 0.00457778, 0.00307749", \
+          "0.00562496, 0.00519547, 0.00337975" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00180001, 0.00330512, 0.00794111", \
-          "0.00294967, 0.00393861, 0.0081768", \
-          "0.0113837, 0.0119231, 0.0130801" \
+          "0.00182519, 0.00295557, 0.006448", \
+          "0.00235972, 0.00324778, 0.00654738", \
+          "0.00630476, 0.00712883, 0.00903232" \
           );
         }
       }
@@ -265,62 +265,62 @@ library (isofeed_tt_vrefhalf) {
   }
   cell (ftl_hs_sum_even) {
     area : 27.2160;
-    cell_leakage_power : 2.78083e+07;
+    cell_leakage_power : 2.78404e+07;
     leakage_power () {
-      value : 150694;
+      value : 150502;
       when : "!A&!B&!CI";
     }
     leakage_power () {
-      value : 5.55872e+07;
+      value : 5.56636e+07;
       when : "!A&!B&CI";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56638e+07;
       when : "!A&B&!CI";
     }
     leakage_power () {
-      value : 213506;
+      value : 213121;
       when : "!A&B&CI";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56638e+07;
       when : "A&!B&!CI";
     }
     leakage_power () {
-      value : 213507;
+      value : 213121;
       when : "A&!B&CI";
     }
     leakage_power () {
-      value : 423499;
+      value : 421998;
       when : "A&B&!CI";
     }
     leakage_power () {
-      value : 5.4703e+07;
+      value : 5.4733e+07;
       when : "A&B&CI";
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00311377;
+      capacitance : 0.00308371;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00323289;
+      capacitance : 0.00329586;
     }
     pin (CI) {
       direction : input;
-      capacitance : 0.00588433;
+      capacitance : 0.00585081;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00124535;
+      capacitance : 0.00161789;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00183228;
+      capacitance : 0.00195747;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00464473;
+      capacitance : 0.00354755;
     }
     pin (VREF) {
       direction : input;
@@ -336,30 +336,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.172822, 0.238491, 0.381645", \
-          "0.202085, 0.267742, 0.410893", \
-          "0.325479, 0.392526, 0.53587" \
+          "0.197978, 0.272264, 0.432168", \
+          "0.227107, 0.301333, 0.46123", \
+          "0.354792, 0.429318, 0.589124" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0569692, 0.111305, 0.278751", \
-          "0.0570393, 0.111443, 0.278819", \
-          "0.0626999, 0.114306, 0.279521" \
+          "0.0664282, 0.12722, 0.309769", \
+          "0.0664145, 0.127214, 0.309751", \
+          "0.0703784, 0.12924, 0.310336" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.165997, 0.222764, 0.339339", \
-          "0.15011, 0.205935, 0.321728", \
-          "0.160666, 0.224101, 0.345522" \
+          "0.164123, 0.221058, 0.337759", \
+          "0.147883, 0.203873, 0.319811", \
+          "0.148817, 0.213491, 0.336164" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0488688, 0.0922801, 0.220224", \
-          "0.0478452, 0.0909779, 0.219189", \
-          "0.059486, 0.102793, 0.225476" \
+          "0.0491695, 0.0923966, 0.220272", \
+          "0.0479316, 0.0911109, 0.219349", \
+          "0.0609524, 0.104633, 0.226919" \
           );
         }
       }
@@ -370,30 +370,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.169838, 0.235527, 0.378684", \
-          "0.201713, 0.267344, 0.410486", \
-          "0.346714, 0.412789, 0.555883" \
+          "0.194324, 0.26859, 0.428503", \
+          "0.225708, 0.299938, 0.459816", \
+          "0.373791, 0.44782, 0.607455" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.057149, 0.111291, 0.278804", \
-          "0.0569833, 0.111449, 0.278818", \
-          "0.0615338, 0.113507, 0.279351" \
+          "0.0665789, 0.127109, 0.309749", \
+          "0.0664354, 0.127256, 0.309778", \
+          "0.0687352, 0.128585, 0.310211" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.176093, 0.23317, 0.350181", \
-          "0.156489, 0.213611, 0.330712", \
-          "0.161639, 0.225186, 0.346802" \
+          "0.173711, 0.230947, 0.348083", \
+          "0.153531, 0.210915, 0.328143", \
+          "0.149816, 0.214674, 0.337594" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0492566, 0.0927976, 0.220907", \
-          "0.0496364, 0.093063, 0.22099", \
-          "0.0596641, 0.103094, 0.225938" \
+          "0.0495731, 0.0929078, 0.220953", \
+          "0.0499204, 0.093384, 0.221134", \
+          "0.0612918, 0.105057, 0.227396" \
           );
         }
       }
@@ -404,30 +404,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.166504, 0.232227, 0.375401", \
-          "0.19014, 0.25567, 0.39878", \
-          "0.320759, 0.389314, 0.532611" \
+          "0.190516, 0.264786, 0.424719", \
+          "0.213539, 0.287715, 0.44755", \
+          "0.351202, 0.425876, 0.585431" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.057156, 0.111405, 0.278815", \
-          "0.0569789, 0.111441, 0.278801", \
-          "0.0690539, 0.117826, 0.280281" \
+          "0.0664194, 0.127174, 0.309729", \
+          "0.066401, 0.127277, 0.309811", \
+          "0.0739981, 0.130727, 0.310808" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.193664, 0.250601, 0.367505", \
-          "0.189579, 0.246228, 0.36285", \
-          "0.203919, 0.266371, 0.389031" \
+          "0.191462, 0.248527, 0.36554", \
+          "0.18709, 0.243934, 0.360684", \
+          "0.193486, 0.256684, 0.380107" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0492225, 0.0924677, 0.220568", \
-          "0.0490725, 0.092243, 0.220247", \
-          "0.0570649, 0.101957, 0.227332" \
+          "0.0492546, 0.0925104, 0.220548", \
+          "0.0489915, 0.0923496, 0.220328", \
+          "0.0579672, 0.102986, 0.228187" \
           );
         }
       }
@@ -438,30 +438,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.105964, 0.15586, 0.265146", \
-          "0.13285, 0.182514, 0.291882", \
-          "0.236295, 0.296042, 0.40852" \
+          "0.120249, 0.175884, 0.294498", \
+          "0.146889, 0.202313, 0.320983", \
+          "0.261382, 0.324425, 0.444906" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0411468, 0.0817939, 0.215018", \
-          "0.0413159, 0.08206, 0.215093", \
-          "0.061377, 0.0962658, 0.21876" \
+          "0.0467135, 0.0906517, 0.230968", \
+          "0.0467833, 0.0909157, 0.231066", \
+          "0.0649146, 0.102599, 0.233703" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.152055, 0.207965, 0.32448", \
-          "0.15011, 0.206267, 0.322846", \
-          "0.161639, 0.225186, 0.346802" \
+          "0.151522, 0.207629, 0.324289", \
+          "0.147883, 0.204303, 0.321", \
+          "0.149816, 0.214674, 0.337594" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0477667, 0.0907743, 0.22044", \
-          "0.0478452, 0.0919733, 0.220292", \
-          "0.0596641, 0.103094, 0.225938" \
+          "0.0478803, 0.0909601, 0.220521", \
+          "0.0479316, 0.0920743, 0.220364", \
+          "0.0612918, 0.105057, 0.227396" \
           );
         }
       }
@@ -470,16 +470,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00920866, 0.0128289, 0.0207624", \
-          "0.00942055, 0.0130337, 0.0209645", \
-          "0.0126785, 0.0162696, 0.0241566" \
+          "0.0101613, 0.0141825, 0.023013", \
+          "0.0103683, 0.0143819, 0.0232082", \
+          "0.0137161, 0.0176609, 0.0264188" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00311859, 0.00193167, 0.00114834", \
-          "0.00294628, 0.00181287, 0.00108582", \
-          "0.00364134, 0.00212659, 0.0011328" \
+          "0.00319505, 0.00196775, 0.00115613", \
+          "0.0030235, 0.00184946, 0.00109362", \
+          "0.00390184, 0.00227132, 0.00116127" \
           );
         }
       }
@@ -488,16 +488,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00926836, 0.0128905, 0.0208252", \
-          "0.00958413, 0.013194, 0.021124", \
-          "0.0135298, 0.0170647, 0.0249293" \
+          "0.0102313, 0.0142524, 0.0230846", \
+          "0.0105288, 0.0145419, 0.023367", \
+          "0.014479, 0.0183995, 0.0271424" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00321547, 0.00201093, 0.00120101", \
-          "0.00323185, 0.00201793, 0.00119964", \
-          "0.00374896, 0.00222226, 0.00120705" \
+          "0.00329238, 0.00204752, 0.00120909", \
+          "0.00331515, 0.00205617, 0.00120821", \
+          "0.00402061, 0.00237307, 0.00123609" \
           );
         }
       }
@@ -506,16 +506,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0090919, 0.0127046, 0.0206151", \
-          "0.00999235, 0.0135728, 0.0214667", \
-          "0.0173545, 0.0209337, 0.0287178" \
+          "0.0100358, 0.0140438, 0.022849", \
+          "0.0108898, 0.014878, 0.0236622", \
+          "0.0183544, 0.0222283, 0.0308739" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00317356, 0.00197906, 0.00118099", \
-          "0.00312596, 0.00194156, 0.00115567", \
-          "0.00406802, 0.00248845, 0.00125722" \
+          "0.00324591, 0.00201263, 0.00118741", \
+          "0.00320166, 0.00197557, 0.00116168", \
+          "0.00426158, 0.00260203, 0.00128464" \
           );
         }
       }
@@ -524,16 +524,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00865222, 0.0115686, 0.0177558", \
-          "0.00982399, 0.0126776, 0.0188726", \
-          "0.0168148, 0.0200493, 0.0263214" \
+          "0.0090847, 0.012294, 0.0190101", \
+          "0.0101806, 0.0133388, 0.0200553", \
+          "0.0175, 0.020897, 0.0276068" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00294436, 0.00181127, 0.00115425", \
-          "0.00294628, 0.00192736, 0.00115106", \
-          "0.00374896, 0.00222226, 0.00120705" \
+          "0.00302153, 0.00184729, 0.0011621", \
+          "0.0030235, 0.00196258, 0.00115853", \
+          "0.00402061, 0.00237307, 0.00123609" \
           );
         }
       }
@@ -541,62 +541,62 @@ library (isofeed_tt_vrefhalf) {
   }
   cell (ftl_hs_sum_odd) {
     area : 27.2160;
-    cell_leakage_power : 2.78083e+07;
+    cell_leakage_power : 2.78404e+07;
     leakage_power () {
-      value : 150717;
+      value : 150525;
       when : "!AN&!BN&!CIN";
     }
     leakage_power () {
-      value : 5.55872e+07;
+      value : 5.56637e+07;
       when : "!AN&!BN&CIN";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56639e+07;
       when : "!AN&BN&!CIN";
     }
     leakage_power () {
-      value : 213529;
+      value : 213144;
       when : "!AN&BN&CIN";
     }
     leakage_power () {
-      value : 5.55875e+07;
+      value : 5.56639e+07;
       when : "AN&!BN&!CIN";
     }
     leakage_power () {
-      value : 213530;
+      value : 213144;
       when : "AN&!BN&CIN";
     }
     leakage_power () {
-      value : 423522;
+      value : 422021;
       when : "AN&BN&!CIN";
     }
     leakage_power () {
-      value : 5.4703e+07;
+      value : 5.47331e+07;
       when : "AN&BN&CIN";
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00311337;
+      capacitance : 0.0030833;
     }
     pin (BN) {
       direction : input;
-      capacitance : 0.00323241;
+      capacitance : 0.00329538;
     }
     pin (CIN) {
       direction : input;
-      capacitance : 0.00588273;
+      capacitance : 0.00584916;
     }
     pin (MAJN) {
       direction : input;
-      capacitance : 0.00124535;
+      capacitance : 0.00161789;
     }
     pin (CLK) {
       direction : input;
-      capacitance : 0.00183234;
+      capacitance : 0.00195829;
     }
     pin (NCLK) {
       direction : input;
-      capacitance : 0.00464471;
+      capacitance : 0.00354753;
     }
     pin (VREF) {
       direction : input;
@@ -612,30 +612,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.206125, 0.234278, 0.305684", \
-          "0.189832, 0.21769, 0.289112", \
-          "0.204579, 0.233878, 0.305424" \
+          "0.204325, 0.232366, 0.3038", \
+          "0.187536, 0.215523, 0.286914", \
+          "0.193359, 0.222788, 0.294366" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0244527, 0.0499861, 0.148655", \
-          "0.0240546, 0.0502959, 0.148677", \
-          "0.026577, 0.0515112, 0.148971" \
+          "0.0243153, 0.0503283, 0.148704", \
+          "0.0239639, 0.0503131, 0.148659", \
+          "0.0272114, 0.0519007, 0.148993" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.227205, 0.265258, 0.368654", \
-          "0.256512, 0.294534, 0.39792", \
-          "0.381558, 0.419691, 0.523095" \
+          "0.257506, 0.296738, 0.400209", \
+          "0.286642, 0.325822, 0.429301", \
+          "0.414998, 0.454304, 0.557755" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0281022, 0.0660423, 0.202549", \
-          "0.0285937, 0.0660666, 0.202505", \
-          "0.0290853, 0.0662661, 0.202603" \
+          "0.0304906, 0.0674384, 0.202952", \
+          "0.0311404, 0.0676679, 0.202981", \
+          "0.0310353, 0.0676973, 0.202962" \
           );
         }
       }
@@ -646,30 +646,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.216374, 0.244593, 0.316003", \
-          "0.196859, 0.225101, 0.296515", \
-          "0.205561, 0.234936, 0.30648" \
+          "0.214073, 0.242153, 0.313599", \
+          "0.193959, 0.222252, 0.293659", \
+          "0.194418, 0.223944, 0.295515" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0245402, 0.0499742, 0.148658", \
-          "0.0242202, 0.0505282, 0.148708", \
-          "0.0264387, 0.0514266, 0.149004" \
+          "0.0243589, 0.0504147, 0.148723", \
+          "0.0246108, 0.0501221, 0.148629", \
+          "0.027078, 0.0517788, 0.149044" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.224305, 0.262265, 0.365692", \
-          "0.256119, 0.294154, 0.397541", \
-          "0.401999, 0.440078, 0.543474" \
+          "0.253916, 0.29306, 0.396552", \
+          "0.285218, 0.324441, 0.427908", \
+          "0.43356, 0.472828, 0.576281" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0286549, 0.0660935, 0.202572", \
-          "0.0284855, 0.0660275, 0.2025", \
-          "0.0287708, 0.0661974, 0.202589" \
+          "0.0312049, 0.0675687, 0.203007", \
+          "0.0308019, 0.0675646, 0.202946", \
+          "0.0307898, 0.0675217, 0.202978" \
           );
         }
       }
@@ -680,30 +680,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.233924, 0.261964, 0.333414", \
-          "0.229763, 0.257758, 0.329197", \
-          "0.247135, 0.276371, 0.347858" \
+          "0.231702, 0.259758, 0.33117", \
+          "0.22721, 0.255349, 0.326754", \
+          "0.23704, 0.266376, 0.337868" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0242716, 0.0504004, 0.148716", \
-          "0.0243777, 0.0504484, 0.148715", \
-          "0.0261114, 0.051339, 0.149017" \
+          "0.0244579, 0.0505109, 0.148717", \
+          "0.0241661, 0.0504509, 0.148692", \
+          "0.026292, 0.0514603, 0.149045" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.221009, 0.258969, 0.362366", \
-          "0.24448, 0.282538, 0.385929", \
-          "0.378638, 0.416833, 0.52021" \
+          "0.250072, 0.289247, 0.392728", \
+          "0.273036, 0.312258, 0.415731", \
+          "0.411953, 0.451294, 0.554738" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0288029, 0.0661472, 0.202535", \
-          "0.0280982, 0.066023, 0.202538", \
-          "0.0299904, 0.0666669, 0.202621" \
+          "0.0311558, 0.067672, 0.202982", \
+          "0.0307451, 0.0674578, 0.202977", \
+          "0.0315461, 0.0677202, 0.203029" \
           );
         }
       }
@@ -714,30 +714,30 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.191744, 0.219645, 0.291041", \
-          "0.189832, 0.217781, 0.289217", \
-          "0.205561, 0.234936, 0.30648" \
+          "0.1912, 0.219156, 0.290548", \
+          "0.187652, 0.215724, 0.287126", \
+          "0.194418, 0.223944, 0.295515" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0240893, 0.0503265, 0.148669", \
-          "0.0240546, 0.0504066, 0.148708", \
-          "0.0264387, 0.0514266, 0.149004" \
+          "0.0240297, 0.0503208, 0.148664", \
+          "0.0241999, 0.0504304, 0.148692", \
+          "0.027078, 0.0517788, 0.149044" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.150832, 0.187099, 0.290326", \
-          "0.177691, 0.213947, 0.317166", \
-          "0.289079, 0.326162, 0.429448" \
+          "0.168352, 0.205113, 0.30843", \
+          "0.194953, 0.231716, 0.335029", \
+          "0.315902, 0.353273, 0.456582" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0240409, 0.063721, 0.201751", \
-          "0.0241101, 0.0637149, 0.201743", \
-          "0.0266614, 0.0650214, 0.201993" \
+          "0.0253165, 0.0644461, 0.20201", \
+          "0.0253359, 0.0644548, 0.202012", \
+          "0.0274688, 0.0652091, 0.202136" \
           );
         }
       }
@@ -746,16 +746,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00306749, 0.00200258, 0.00113014", \
-          "0.00290734, 0.00189442, 0.00105601", \
-          "0.00342825, 0.00222745, 0.00117659" \
+          "0.00310922, 0.00204893, 0.00114633", \
+          "0.00297212, 0.00192524, 0.00106839", \
+          "0.00362038, 0.00238281, 0.00124084" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0149399, 0.0171545, 0.0229371", \
-          "0.0151539, 0.0173664, 0.0231483", \
-          "0.0184789, 0.0206857, 0.0264673" \
+          "0.0161559, 0.0184188, 0.0242102", \
+          "0.016363, 0.0186229, 0.0244147", \
+          "0.0197305, 0.0219891, 0.0277765" \
           );
         }
       }
@@ -764,16 +764,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0031575, 0.00208211, 0.00119224", \
-          "0.00316924, 0.00209343, 0.00119563", \
-          "0.00353519, 0.00232195, 0.00125831" \
+          "0.00319741, 0.00213125, 0.00120947", \
+          "0.00322864, 0.00212794, 0.00120778", \
+          "0.00373516, 0.00248112, 0.00132499" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0150051, 0.0172149, 0.0230005", \
-          "0.0153165, 0.0175306, 0.0233138", \
-          "0.0192873, 0.0214932, 0.0272752" \
+          "0.0162303, 0.0184887, 0.0242826", \
+          "0.0165227, 0.0187856, 0.0245781", \
+          "0.0204715, 0.0227309, 0.0285193" \
           );
         }
       }
@@ -782,16 +782,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00310739, 0.00206223, 0.00117152", \
-          "0.00306185, 0.00202436, 0.00114308", \
-          "0.00382169, 0.00257171, 0.00136638" \
+          "0.00315651, 0.00209489, 0.00118693", \
+          "0.00312628, 0.0020524, 0.00115358", \
+          "0.0039712, 0.00269174, 0.00142266" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.01482, 0.0170219, 0.0227853", \
-          "0.0157085, 0.0179161, 0.0236787", \
-          "0.0232272, 0.0254173, 0.0311755" \
+          "0.0160206, 0.0182732, 0.0240461", \
+          "0.01687, 0.0191248, 0.024897", \
+          "0.0243748, 0.0266213, 0.0323864" \
           );
         }
       }
@@ -800,16 +800,16 @@ library (isofeed_tt_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00290912, 0.0018898, 0.00105634", \
-          "0.00290734, 0.00201171, 0.00113799", \
-          "0.00353519, 0.00232195, 0.00125831" \
+          "0.00296731, 0.00192563, 0.00106887", \
+          "0.00310363, 0.00204168, 0.00115067", \
+          "0.00373516, 0.00248112, 0.00132499" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0139584, 0.0161418, 0.0219973", \
-          "0.0151175, 0.0172987, 0.0231533", \
-          "0.0224912, 0.0246731, 0.0305388" \
+          "0.0145549, 0.0167556, 0.0226301", \
+          "0.0156414, 0.0178417, 0.0237152", \
+          "0.0232701, 0.0254645, 0.0313398" \
           );
         }
       }
@@ -969,16 +969,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.0154178, 0.0155678, 0.0157989", \
-          "0.015266, 0.0152833, 0.0155017", \
-          "0.0152114, 0.0151802, 0.0153515" \
+          "0.0154588, 0.0155918, 0.0158116", \
+          "0.0152836, 0.0153025, 0.0155124", \
+          "0.015221, 0.0151923, 0.0153595" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00602145, 0.00619243, 0.00637311", \
-          "0.0057041, 0.00586478, 0.00608282", \
-          "0.00555535, 0.00564725, 0.00582056" \
+          "0.00604478, 0.00620783, 0.00637738", \
+          "0.0057216, 0.00587764, 0.00608996", \
+          "0.00556486, 0.00565521, 0.00582589" \
           );
         }
       }
@@ -986,16 +986,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.0143869, 0.0145377, 0.0147443", \
-          "0.0141925, 0.0143226, 0.0145223", \
-          "0.0144646, 0.0145062, 0.0146613" \
+          "0.0144169, 0.0145503, 0.0147499", \
+          "0.0142074, 0.0143322, 0.0145273", \
+          "0.0144791, 0.0145184, 0.0146693" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00652137, 0.00670444, 0.00694207", \
-          "0.00625706, 0.00642399, 0.0066518", \
-          "0.00663879, 0.00670725, 0.00685554" \
+          "0.00656365, 0.00673027, 0.00695337", \
+          "0.00628959, 0.00644697, 0.00666375", \
+          "0.00664471, 0.00671241, 0.00685922" \
           );
         }
       }
@@ -1003,16 +1003,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.0135791, 0.0137237, 0.0139262", \
-          "0.013376, 0.013494, 0.0136872", \
-          "0.0134666, 0.0134803, 0.0136148" \
+          "0.0136082, 0.0137361, 0.0139318", \
+          "0.0133909, 0.0135036, 0.0136921", \
+          "0.0134734, 0.0134858, 0.0136183" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00766602, 0.00784749, 0.0080838", \
-          "0.00743841, 0.00759062, 0.0078087", \
-          "0.00744676, 0.00750298, 0.00765935" \
+          "0.00771019, 0.00787559, 0.00809722", \
+          "0.00747079, 0.00761352, 0.00782077", \
+          "0.00746342, 0.00751671, 0.00766824" \
           );
         }
       }
@@ -1124,16 +1124,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "A";
         rise_power (energy_3x3) {
           values ( \
-          "0.00601484, 0.00618851, 0.00642224", \
-          "0.00575863, 0.00586161, 0.00608146", \
-          "0.00555295, 0.00564547, 0.00581966" \
+          "0.00604186, 0.00620566, 0.00643053", \
+          "0.00577838, 0.00587571, 0.00608896", \
+          "0.00556318, 0.0056539, 0.00582516" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.015407, 0.0155619, 0.0157961", \
-          "0.0151437, 0.015279, 0.0154994", \
-          "0.0151166, 0.0151778, 0.01535" \
+          "0.0154542, 0.0155884, 0.0158095", \
+          "0.0151732, 0.0152998, 0.0155107", \
+          "0.0151321, 0.0151905, 0.0153583" \
           );
         }
       }
@@ -1141,16 +1141,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "B";
         rise_power (energy_3x3) {
           values ( \
-          "0.00684887, 0.00701349, 0.00722484", \
-          "0.00660824, 0.00676065, 0.00695927", \
-          "0.00663724, 0.00670607, 0.0068549" \
+          "0.00686339, 0.00702341, 0.00723075", \
+          "0.00661833, 0.00676858, 0.00696418", \
+          "0.00664358, 0.00671151, 0.00685869" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0145203, 0.0146738, 0.0149059", \
-          "0.0143222, 0.0144548, 0.0146698", \
-          "0.0144614, 0.014504, 0.0146599" \
+          "0.0145672, 0.0147022, 0.0149208", \
+          "0.0143513, 0.0144754, 0.0146811", \
+          "0.0144769, 0.0145167, 0.0146683" \
           );
         }
       }
@@ -1158,16 +1158,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CI";
         rise_power (energy_3x3) {
           values ( \
-          "0.00736838, 0.00753983, 0.00776125", \
-          "0.00714875, 0.00730251, 0.00750805", \
-          "0.00707536, 0.00714366, 0.00729564" \
+          "0.00739403, 0.00755643, 0.0077694", \
+          "0.0071679, 0.00731613, 0.00751539", \
+          "0.00708535, 0.00715193, 0.00730108" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0134181, 0.0135681, 0.0139251", \
-          "0.0132158, 0.0133468, 0.0136862", \
-          "0.0132243, 0.0132628, 0.0136142" \
+          "0.0134471, 0.0135846, 0.013931", \
+          "0.0132347, 0.0133603, 0.0136914", \
+          "0.0132341, 0.0132709, 0.0136178" \
           );
         }
       }
@@ -1318,16 +1318,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0204379, 0.0205319, 0.0206399", \
-          "0.020169, 0.0202603, 0.0203681", \
-          "0.0199807, 0.0200772, 0.0201857" \
+          "0.0204474, 0.0205375, 0.0206434", \
+          "0.020177, 0.020265, 0.0203709", \
+          "0.0199847, 0.0200804, 0.0201878" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0197712, 0.0199099, 0.0200656", \
-          "0.0195078, 0.0196422, 0.0197963", \
-          "0.0192373, 0.0193592, 0.0195104" \
+          "0.0197806, 0.019915, 0.0200687", \
+          "0.0195136, 0.0196463, 0.0197988", \
+          "0.0192408, 0.0193621, 0.0195123" \
           );
         }
       }
@@ -1373,16 +1373,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.020397, 0.0204947, 0.0206071", \
-          "0.0201279, 0.020223, 0.0203353", \
-          "0.0199398, 0.0200395, 0.0201534" \
+          "0.0204068, 0.0205002, 0.0206106", \
+          "0.020136, 0.0202277, 0.0203382", \
+          "0.0199439, 0.0200428, 0.0201556" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0196229, 0.019761, 0.0199183", \
-          "0.0193595, 0.0194934, 0.019649", \
-          "0.0190909, 0.0192123, 0.0193628" \
+          "0.0196322, 0.019766, 0.0199214", \
+          "0.0193652, 0.0194975, 0.0196515", \
+          "0.0190945, 0.0192152, 0.0193648" \
           );
         }
       }
@@ -1428,16 +1428,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0197719, 0.0199106, 0.0200656", \
-          "0.0195082, 0.0196427, 0.0197963", \
-          "0.0192374, 0.0193592, 0.0195098" \
+          "0.0197808, 0.0199151, 0.0200683", \
+          "0.0195137, 0.0196465, 0.0197985", \
+          "0.0192408, 0.019362, 0.0195115" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0204388, 0.0205332, 0.0206417", \
-          "0.0201697, 0.0202615, 0.0203697", \
-          "0.0199812, 0.0200779, 0.0201868" \
+          "0.0204478, 0.0205383, 0.0206447", \
+          "0.0201773, 0.0202658, 0.0203722", \
+          "0.019985, 0.020081, 0.0201888" \
           );
         }
       }
@@ -1483,16 +1483,16 @@ library (isofeed_tt_vrefhalf) {
         related_pin : "CK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0196236, 0.0197616, 0.0199182", \
-          "0.0193599, 0.0194939, 0.0196487", \
-          "0.019091, 0.0192123, 0.0193619" \
+          "0.0196324, 0.0197662, 0.0199208", \
+          "0.0193653, 0.0194976, 0.0196509", \
+          "0.0190945, 0.019215, 0.0193637" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0203979, 0.020496, 0.020609", \
-          "0.0201285, 0.0202242, 0.0203371", \
-          "0.0199403, 0.0200403, 0.0201549" \
+          "0.0204072, 0.020501, 0.020612", \
+          "0.0201363, 0.0202285, 0.0203396", \
+          "0.0199442, 0.0200433, 0.0201568" \
           );
         }
       }

@@ -95,3 +95,17 @@ def test_sizes_files_are_the_points_sizes():
     files = report.sizes_files(row("0001", 500, 1000))
     assert set(files) == set(points.SLICES)
     assert "block = 0.800" in files["ftl_hs_carry"]
+
+
+def test_reproduced_scores_agree_within_one_percent():
+    committed = row("0107", 2000.0, 900.0)
+    again = dict(row("0001", 2019.9, 900.0), delay_ps_tt=committed["delay_ps_tt"])
+    assert choose.reproduced(committed, [again]) == []
+    late = dict(row("0001", 2020.1, 900.0), delay_ps_tt=committed["delay_ps_tt"])
+    assert choose.reproduced(committed, [late]) == ["delay_ps_ss is 2020.1 in the other run and 2000 in the table"]
+
+
+def test_reproduced_needs_the_same_point_in_the_other_run():
+    committed = row("0107", 2000.0, 900.0)
+    other = row("0002", 2000.0, 900.0, carry_load=0.45)
+    assert "kept no point with the sizes of point 0107" in choose.reproduced(committed, [other])[0]

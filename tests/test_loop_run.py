@@ -45,11 +45,11 @@ def test_a_netlist_of_other_sizes_is_refused(screened, tmp_path):
     _, folder = screened
     copy = tmp_path / "point"
     shutil.copytree(folder, copy)
-    # the point's schematic of the carry now gives a wider block than the netlist that was extracted
+    # the point's schematic of the carry now gives a block 2% narrower than the netlist that was extracted
     name = "ftl_hs_carry"
     circuit = circuits.build(cells.load(name))
     widths = sizes.load(copy / "cells" / name / "sizes.toml", circuit.sizes)
-    widths["nmos.block"] = round(widths["nmos.block"] * 1.02, 3)
+    widths["nmos.block"] = round(widths["nmos.block"] * 0.98, 3)
     (copy / "cells" / name / f"{name}.spice").write_text(schematic.write(circuit, widths))
     with pytest.raises(run.PointFailed, match="where the point's sizes give"):
         run.scored_netlist(copy, name)
@@ -75,7 +75,7 @@ def test_a_point_over_the_pitch_limit_fails_before_extraction(tmp_path):
                         footer=3.0)
     record = run.screen(wide, tmp_path)
     assert record["status"] == "failed"
-    assert record["stage"] in ("pitch", "generate")
+    assert record["stage"] == "pitch"
     assert not (tmp_path / "build" / "extracted").exists()
 
 

@@ -99,8 +99,10 @@ def test_device_lines(cell):
 @pytest.mark.parametrize("cell, key", [(cell, key) for cell in CELLS for key in size_keys(cell)])
 def test_one_size_changes_only_its_devices(cell, key, write_sizes):
     widths = committed_widths(cell)
-    # a narrower width keeps every device at one finger
+    # a narrower width keeps every device at one finger, unless it would pass under the least width
     changed = round(widths[key] - 0.05, 3)
+    if changed < template.MIN_WIDTH:
+        changed = round(widths[key] + 0.05, 3)
     before = devices(written(cell))
     after = devices(written(cell, sizes.load(write_sizes({**widths, key: changed}), circuit_of(cell).sizes)))
     users = {f"X{device.name}" for device in circuit_of(cell).devices if device.size == key}

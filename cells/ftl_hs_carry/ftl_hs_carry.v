@@ -15,10 +15,10 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK, VREF);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
-    (A => CON) = (0:0:0.011, 0.071:0.071:0.116);
-    (B => CON) = (0:0:0.012, 0.071:0.071:0.116);
-    (CI => CON) = (0:0:0, 0.062:0.062:0.101);
-    (CLK => CON) = (0.085:0.085:0.13, 0.026:0.026:0.036);
+    (A => CON) = (0.103:0.103:0.183, 0.075:0.075:0.121);
+    (B => CON) = (0.104:0.104:0.185, 0.075:0.075:0.122);
+    (CI => CON) = (0.05:0.05:0.126, 0.063:0.063:0.103);
+    (CLK => CON) = (0.16:0.16:0.261, 0.023:0.023:0.032);
   endspecify
   // end specify
 endmodule

@@ -15,9 +15,9 @@ module ftl_hs_carry (A, B, CI, CON, CLK, NCLK, VREF);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
-    (A => CON) = (0:0:0.011, 0.069:0.069:0.114);
-    (B => CON) = (0:0:0.012, 0.069:0.069:0.113);
-    (CI => CON) = (0:0:0, 0.061:0.061:0.1);
+    (A => CON) = (0.103:0.103:0.183, 0.073:0.073:0.119);
+    (B => CON) = (0.104:0.104:0.185, 0.072:0.072:0.118);
+    (CI => CON) = (0.05:0.05:0.126, 0.062:0.062:0.1);
   endspecify
   // end specify
 endmodule

@@ -1,9 +1,9 @@
 * ftl_hs_sum_even, written by isofeed.views.schematic from its sizes file
 .subckt ftl_hs_sum_even A B CI MAJN S CLK NCLK VREF VDD VSS
-Xload sn CLK VDD VDD sg13_lv_pmos w=0.200u l=0.13u ng=1 m=1
+Xload sn CLK VDD VDD sg13_lv_pmos w=0.150u l=0.13u ng=1 m=1
 Xreset_p sn NCLK VREF VDD sg13_lv_pmos w=0.900u l=0.13u ng=1 m=1
-Xreset_n sn CLK VREF VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=1
-Xfooter f NCLK VSS VSS sg13_lv_nmos w=0.800u l=0.13u ng=1 m=2
+Xreset_n sn CLK VREF VSS sg13_lv_nmos w=0.950u l=0.13u ng=1 m=1
+Xfooter f NCLK VSS VSS sg13_lv_nmos w=0.900u l=0.13u ng=1 m=1
 Xall_c sn CI m1 VSS sg13_lv_nmos w=0.600u l=0.13u ng=1 m=1
 Xall_y m1 B m2 VSS sg13_lv_nmos w=0.600u l=0.13u ng=1 m=1
 Xall_x m2 A f VSS sg13_lv_nmos w=0.600u l=0.13u ng=1 m=1

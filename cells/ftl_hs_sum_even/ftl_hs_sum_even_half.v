@@ -15,10 +15,10 @@ module ftl_hs_sum_even (A, B, CI, MAJN, S, CLK, NCLK, VREF);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
-    (A => S) = (0.173:0.173:0.287, 0.151:0.151:0.272);
-    (B => S) = (0.17:0.17:0.283, 0.157:0.157:0.283);
-    (CI => S) = (0.167:0.167:0.278, 0.19:0.19:0.331);
-    (MAJN => S) = (0.106:0.106:0.176, 0.151:0.151:0.266);
+    (A => S) = (0.198:0.198:0.316, 0.148:0.148:0.287);
+    (B => S) = (0.195:0.195:0.31, 0.15:0.15:0.296);
+    (CI => S) = (0.191:0.191:0.304, 0.188:0.188:0.349);
+    (MAJN => S) = (0.121:0.121:0.195, 0.148:0.148:0.281);
   endspecify
   // end specify
 endmodule

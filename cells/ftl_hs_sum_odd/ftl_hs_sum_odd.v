@@ -17,11 +17,11 @@ module ftl_hs_sum_odd (AN, BN, CIN, MAJN, S, CLK, NCLK, VREF);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vref0.lib, lib/isofeed_ss_vref0.lib
   specify
-    (AN => S) = (0.19:0.19:0.34, 0.23:0.23:0.382);
-    (BN => S) = (0.192:0.192:0.346, 0.226:0.226:0.376);
-    (CIN => S) = (0.23:0.23:0.399, 0.222:0.222:0.369);
-    (CLK => S) = (0.244:0.244:0.417, 0.077:0.077:0.119);
-    (MAJN => S) = (0.19:0.19:0.333, 0.153:0.153:0.253);
+    (AN => S) = (0.188:0.188:0.357, 0.261:0.261:0.415);
+    (BN => S) = (0.189:0.189:0.361, 0.256:0.256:0.407);
+    (CIN => S) = (0.228:0.228:0.418, 0.251:0.251:0.4);
+    (CLK => S) = (0.246:0.246:0.441, 0.073:0.073:0.114);
+    (MAJN => S) = (0.188:0.188:0.35, 0.171:0.171:0.276);
   endspecify
   // end specify
 endmodule

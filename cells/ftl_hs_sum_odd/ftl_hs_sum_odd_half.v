@@ -16,10 +16,10 @@ module ftl_hs_sum_odd (AN, BN, CIN, MAJN, S, CLK, NCLK, VREF);
   // specify from Liberty
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
-    (AN => S) = (0.19:0.19:0.34, 0.228:0.228:0.378);
-    (BN => S) = (0.197:0.197:0.352, 0.225:0.225:0.374);
-    (CIN => S) = (0.23:0.23:0.399, 0.222:0.222:0.369);
-    (MAJN => S) = (0.19:0.19:0.333, 0.151:0.151:0.25);
+    (AN => S) = (0.188:0.188:0.357, 0.258:0.258:0.411);
+    (BN => S) = (0.194:0.194:0.367, 0.254:0.254:0.406);
+    (CIN => S) = (0.228:0.228:0.418, 0.251:0.251:0.4);
+    (MAJN => S) = (0.188:0.188:0.35, 0.169:0.169:0.274);
   endspecify
   // end specify
 endmodule

@@ -15,7 +15,7 @@ export ADDITIONAL_GDS = $(wildcard $(ISOFEED)/build/cells/*/*.gds)
 # around the core. The core holds two of the grid's TopMetal stripes, which are 75.6 um apart.
 export DIE_AREA = 0 0 160 160
 export CORE_AREA = 20 20 140 140
-export PLACE_DENSITY = 0.5
+export PLACE_DENSITY = 0.55
 export OR_SEED = 1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -31,11 +31,27 @@ def differences(row, root=ROOT):
     return found
 
 
+def reproduced(row, other_rows, tolerance=0.01):
+    """Differences between the chosen row's scores and those of the row of another run at the same point."""
+    same = [other for other in other_rows
+            if points.drawn(report.point_of(other)) == points.drawn(report.point_of(row))]
+    if not same:
+        return [f"the other run kept no point with the sizes of point {row['point']}"]
+    found = []
+    for name in report.SCORES:
+        committed, again = float(row[name]), float(same[0][name])
+        if abs(again - committed) > tolerance * committed:
+            found.append(f"{name} is {again:g} in the other run and {committed:g} in the table")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m isofeed.loop.choose",
                                      description="write the HS sizes files from the chosen Pareto point")
     parser.add_argument("--csv", default=str(ROOT / "doc" / "pareto_hs.csv"), help="the Pareto table")
     parser.add_argument("--check", action="store_true", help="fail if the committed sizes differ instead of writing")
+    parser.add_argument("--against", help="with --check, a table of another run whose row at the chosen point "
+                                          "must give the same scores within 1%%")
     args = parser.parse_args(argv)
     try:
         rows = report.read(args.csv)
@@ -45,6 +61,11 @@ def main(argv=None):
     row = next(row for row in rows if row["chosen"] == "yes")
     if args.check:
         found = differences(row)
+        if args.against:
+            try:
+                found += reproduced(row, report.read(args.against, chosen_mark=False))
+            except report.ReportError as error:
+                found.append(str(error))
         for line in found:
             print(f"choose: {line}", file=sys.stderr)
         if found:

@@ -48,8 +48,9 @@ def table(rows, run):
     return out.getvalue()
 
 
-def read(path):
-    """The rows of a Pareto table, every column present and every score a positive number."""
+def read(path, chosen_mark=True):
+    """The rows of a Pareto table, every column present and every score a positive number, and one
+    row marked chosen unless chosen_mark is false."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"no Pareto table at {path}")
@@ -69,7 +70,7 @@ def read(path):
             if not math.isfinite(value) or value <= 0:
                 raise ReportError(f"{path}: row {number} has {name} = {value}, not a positive number")
     marked = [row for row in rows if row["chosen"] == "yes"]
-    if len(marked) != 1:
+    if chosen_mark and len(marked) != 1:
         raise ReportError(f"{path}: {len(marked)} rows are marked chosen, not one")
     return rows
 

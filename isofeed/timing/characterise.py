@@ -214,7 +214,9 @@ def characterise_walk(cell, corner, netlist, folder, pdk_root):
     """The library at Vref = VDD/2, measured along the same walk as the sign-off's vectors, so that
     the inner nodes of the NMOS block carry the same history into each change."""
     evaluating = spec(cell, "half")
-    step = 5e-9 if corner == "ss" else 4e-9
+    # The carry's narrow load leaves a rising CON still charging 30 fF two nanoseconds after its
+    # change at ss, and the static power after a change is taken late in its step, so ss steps are long.
+    step = 8e-9 if corner == "ss" else 4e-9
     deck = WalkDeck(cell, evaluating, netlist, corner, "half", pdk_root, step=step)
     points = list(itertools.product(range(len(SLEWS)), range(len(LOADS))))
     for i, j in points:

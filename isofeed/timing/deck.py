@@ -128,7 +128,9 @@ def read_run(path, run, cell, corner):
 def window(slew, load, corner="tt"):
     """Simulated time after the input edge: enough for the slowest edge at this slew and load."""
     # The slow corner doubles the window, for the HS sum's output settles slowly on its reduced-swing input.
-    return (0.6e-9 + 2 * slew + load * 25e3) * (2 if corner == "ss" else 1)
+    # The carry's narrow load leaves a long tail on a rising CON, so the window gives the static power
+    # after an edge a nanosecond to settle even at the typical corner.
+    return (1.0e-9 + 2 * slew + load * 25e3) * (2 if corner == "ss" else 1)
 
 
 def supply_power(deck, run):

@@ -4,7 +4,7 @@ Isofeed is a library of feedthrough-logic (FTL) cells for the IHP SG13G2 process
 
 An FTL gate is an NMOS logic block with a clocked PMOS load, a footer under the block and a reset transmission gate from the output node to a reference voltage, Vref. While `CLK` is high every node is held at Vref. When `CLK` falls, every node of a cascade rises together towards its switching threshold and each gate then completes a short transition once its inputs settle, so a long chain of gates evaluates much faster than a static one. The logic family is described in the thesis "Contributions to the design of high-performance circuits in CMOS technologies: the FTL-CMOS logic family" (Navarro Botello, Las Palmas, 2015).
 
-Release 1 holds the HS (pseudo-NMOS load) slices of a ripple-carry adder. The majority function is self-dual, so one carry slice serves every bit and the carry's polarity alternates from bit to bit. The sum slice comes in an even form, which works on true operands and a true carry in, and an odd form, which works on inverted operands and the inverted carry from the bit before it. Both sum forms are drawn at the same width, so every bit of a chain has the same pitch. No slice buffers its operands. An even bit takes them from the registers' `Q` outputs and an odd bit from their `QN` outputs. The same slices work with Vref at 0 and at VDD/2. `doc/hs_slices.rst` gives their ports and sizes and how the sum gate and the reset devices were sized.
+Release 1 holds the HS (pseudo-NMOS load) slices of a ripple-carry adder. The majority function is self-dual, so one carry slice serves every bit and the carry's polarity alternates from bit to bit. The sum slice comes in an even form, which works on true operands and a true carry in, and an odd form, which works on inverted operands and the inverted carry from the bit before it. Both sum forms are drawn at the same width, so every bit of a chain has the same pitch. No slice buffers its operands. An even bit takes them from the registers' `Q` outputs and an odd bit from their `QN` outputs. The same slices work with Vref at 0 and at VDD/2. `doc/hs_slices.rst` gives their ports and their sizes, which the sizing loop chose.
 
 Two static cells complete release 1. `mirror_adder` is the 28-transistor mirror adder, sized as the kit sizes a single-drive cell with 0.74 um NMOS and 1.12 um PMOS for every device, and is the reference beside which the FTL slices are measured. `ms_reg2` holds two positive-edge master-slave bits that share one clock driver of two inverters. Each latch passes data through a transmission gate and holds it with a clocked inverter, and each bit drives `QN` from an inverter of its own. Neither static cell touches Vref, so neither carries the Vref strap. Both route their gate nets on short Metal2 risers and Metal3 trunks inside the cell, and their pins are on Metal1.
 
@@ -115,12 +115,34 @@ The drawn HS bit pitch is 28 sites, 13.44 um. It is the width of the carry slice
 <!-- static -->
 | cell | `isofeed_tt_vref0.lib` (uA) | `isofeed_ss_vref0.lib` (uA) |
 |---|---|---|
-| `ftl_hs_carry` | 104.1 | 59.3 |
-| `ftl_hs_sum_even` | 46.3 | 24.3 |
-| `ftl_hs_sum_odd` | 46.3 | 24.3 |
+| `ftl_hs_carry` | 52.5 | 28.4 |
+| `ftl_hs_sum_even` | 46.4 | 23.1 |
+| `ftl_hs_sum_odd` | 46.4 | 23.1 |
 
 Each figure is the largest supply current of the slice over its input states while it evaluates at Vref = 0, from `lib/isofeed_tt_vref0.lib` and `lib/isofeed_ss_vref0.lib`, which the CI run rebuilds and sign-off's `rebuilt` check compares with the committed ones.
 <!-- /static -->
+
+## Sizing loop
+
+The HS slices carry the sizes of a point that the sizing loop chose. `make loop` sweeps seven free variables, lays out and extracts each point, simulates 4-bit and 8-bit chains of the extracted slices, and keeps the points that no other point beats in delay, energy and area. `doc/sizing_loop.rst` describes the variables, the screens, the scores and the provenance check. The kept points are in `doc/pareto_hs.csv`, and `doc/pareto_hs.svg` plots them.
+
+The committed table comes from the run `loop-0d885bb-seed1`, which `make loop` made on commit 0d885bb with 7 workers. It screened 144 points, 96 from the coarse grid and 48 refined near the front, in 7 min 12 s of wall time and 2,863 CPU-seconds. 37 points failed, 28 of them because a sum block of 0.3 um could not pull its node down through the three-device stack in the kill addition at ss, 6 on the bit pitch and 1 on the reset level. 11 points went on to the 8-bit chain and 3 were kept.
+
+| variable | chosen value | carry slice | sum slices |
+|---|---|---|---|
+| block | 0.8 um carry, 0.6 um sum | 0.80 um | 0.60 um |
+| load ratio | 0.3 carry, 0.25 sum | 0.24 um | 0.15 um |
+| reset NMOS | 0.95 um | 0.95 um | 0.95 um |
+| reset PMOS | 0.9 um | 0.90 um | 0.90 um |
+| footer ratio | 1.5 | 1.20 um | 0.90 um |
+
+| score of the 8-bit chain | ss | tt |
+|---|---|---|
+| delay, from `CLK` falling to the last node in its band, worst of four additions | 2030.4 ps | 1235.1 ps |
+| energy per addition, clock drivers included | 900.9 fJ | 1146.0 fJ |
+| area | 406.4 um2 | 406.4 um2 |
+
+The loop chooses the kept point of least energy-delay product at ss among those whose single slices end their reset within half the 30 mV of the reset-level row, because the single-slice bench sees neither the strap along a row nor operands that change during the reset. Point 0107 ends its reset 10.06 mV from Vref at ss and Vref = VDD/2. Point 0122, with 16% less delay at ss for 11% more energy, ends it 27.27 mV away and was passed over. Every kept point has a carry block of 0.8 um, the widest that one finger of each stack allows, because two fingers would put the bit pitch over 32 sites.
 
 ## Timing views
 
@@ -143,9 +165,9 @@ Each configuration has a Liberty library for each corner, written by `python3 -m
 <!-- delay -->
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
 |---|---|---|---|---|---|---|---|
-| `ftl_hs_carry` CI to CON | 0.063 | 0.135 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
-| `ftl_hs_sum_even` CI to S | 0.256 | 0.246 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
-| `ftl_hs_sum_odd` CIN to S | 0.258 | 0.283 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_carry` CI to CON | 0.193 | 0.135 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_sum_even` CI to S | 0.288 | 0.244 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_sum_odd` CIN to S | 0.255 | 0.312 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `mirror_adder` CI to CO | 0.160 | 0.184 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
 | `mirror_adder` CI to S | 0.254 | 0.238 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 <!-- /delay -->

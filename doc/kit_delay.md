@@ -10,9 +10,9 @@ The kit's output slew is the slew that OpenSTA carries at the output port. It is
 
 | Isofeed arc | rise (ns) | fall (ns) | kit path | kit rise (ns) | kit fall (ns) | kit output slew, rise (ns) | kit output slew, fall (ns) |
 |---|---|---|---|---|---|---|---|
-| `ftl_hs_carry` CI to CON | 0.063 | 0.135 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
-| `ftl_hs_sum_even` CI to S | 0.256 | 0.246 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
-| `ftl_hs_sum_odd` CIN to S | 0.258 | 0.283 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_carry` CI to CON | 0.193 | 0.135 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
+| `ftl_hs_sum_even` CI to S | 0.288 | 0.244 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
+| `ftl_hs_sum_odd` CIN to S | 0.255 | 0.312 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 | `mirror_adder` CI to CO | 0.160 | 0.184 | CI to CO | 0.171 | 0.136 | 0.121 | 0.068 |
 | `mirror_adder` CI to S | 0.254 | 0.238 | CI to S | 0.126 | 0.138 | 0.109 | 0.072 |
 
