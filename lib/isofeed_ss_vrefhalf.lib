@@ -112,30 +112,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.277158, 0.408492, 0.818509", \
-          "0.25232, 0.384184, 0.797009", \
-          "0.182514, 0.322198, 0.734676" \
+          "0.27713, 0.408437, 0.814977", \
+          "0.252299, 0.38414, 0.793736", \
+          "0.182504, 0.322177, 0.731875" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.275716, 0.459086, 1.04528", \
-          "0.27507, 0.458319, 1.04463", \
-          "0.301006, 0.477617, 1.05049" \
+          "0.275659, 0.458973, 1.03776", \
+          "0.275028, 0.458228, 1.03766", \
+          "0.300987, 0.477577, 1.04461" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.118441, 0.186129, 0.395851", \
-          "0.14899, 0.216257, 0.426162", \
-          "0.275611, 0.344041, 0.545244" \
+          "0.118203, 0.185866, 0.395572", \
+          "0.148797, 0.21604, 0.425915", \
+          "0.275527, 0.343943, 0.545096" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.160578, 0.262516, 0.581851", \
-          "0.159968, 0.262039, 0.581663", \
-          "0.212263, 0.289951, 0.583481" \
+          "0.160281, 0.262232, 0.581562", \
+          "0.159671, 0.26176, 0.581376", \
+          "0.212091, 0.289742, 0.583199" \
           );
         }
       }
@@ -146,30 +146,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.2806, 0.41204, 0.822081", \
-          "0.255523, 0.387543, 0.800357", \
-          "0.184425, 0.325191, 0.737633" \
+          "0.280572, 0.411985, 0.818522", \
+          "0.255502, 0.387499, 0.797053", \
+          "0.184415, 0.32517, 0.734813" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.275749, 0.459049, 1.04523", \
-          "0.275104, 0.458309, 1.04461", \
-          "0.302757, 0.478888, 1.05063" \
+          "0.275693, 0.458937, 1.03766", \
+          "0.27506, 0.45822, 1.0376", \
+          "0.302738, 0.478849, 1.04473" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.117407, 0.185166, 0.395142", \
-          "0.148609, 0.215951, 0.426105", \
-          "0.275986, 0.344465, 0.545787" \
+          "0.117176, 0.184914, 0.396704", \
+          "0.148446, 0.215764, 0.427568", \
+          "0.275923, 0.34439, 0.547037" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.160523, 0.262468, 0.581592", \
-          "0.15996, 0.262014, 0.581445", \
-          "0.212826, 0.290276, 0.583336" \
+          "0.160215, 0.262152, 0.580173", \
+          "0.159651, 0.26171, 0.58013", \
+          "0.212624, 0.290038, 0.581978" \
           );
         }
       }
@@ -180,30 +180,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.229864, 0.360051, 0.765098", \
-          "0.20564, 0.335733, 0.74106", \
-          "0.125225, 0.255349, 0.656472" \
+          "0.229853, 0.360029, 0.76227", \
+          "0.205631, 0.335715, 0.738447", \
+          "0.125217, 0.255332, 0.654358" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.258215, 0.440754, 1.01291", \
-          "0.258037, 0.440597, 1.01274", \
-          "0.285315, 0.457989, 1.01902" \
+          "0.258193, 0.440706, 1.00673", \
+          "0.258019, 0.440557, 1.00703", \
+          "0.285298, 0.457954, 1.01441" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.0994992, 0.166085, 0.374985", \
-          "0.132885, 0.198285, 0.406598", \
-          "0.273786, 0.338347, 0.534085" \
+          "0.0993715, 0.165957, 0.376754", \
+          "0.132839, 0.198234, 0.408012", \
+          "0.273776, 0.338339, 0.53523" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.15975, 0.262025, 0.581493", \
-          "0.159779, 0.261465, 0.581323", \
-          "0.228305, 0.299246, 0.584066" \
+          "0.159428, 0.261719, 0.579925", \
+          "0.159491, 0.261158, 0.57985", \
+          "0.228026, 0.298964, 0.582831" \
           );
         }
       }
@@ -212,16 +212,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00411133, 0.004051, 0.00360579", \
-          "0.00407145, 0.00402209, 0.0036141", \
-          "0.00454607, 0.00406468, 0.00365859" \
+          "0.00407063, 0.0040052, 0.00166604", \
+          "0.00403955, 0.0039845, 0.00175965", \
+          "0.00453053, 0.00404666, 0.002021" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00158175, 0.00264823, 0.00575041", \
-          "0.00153196, 0.00257675, 0.00569954", \
-          "0.00295585, 0.00368531, 0.00617894" \
+          "0.0015857, 0.00265051, 0.0057507", \
+          "0.00153857, 0.0025811, 0.00570072", \
+          "0.00296789, 0.00369502, 0.00618311" \
           );
         }
       }
@@ -230,16 +230,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00411079, 0.00405053, 0.00360245", \
-          "0.0040713, 0.00402196, 0.00361125", \
-          "0.00455288, 0.00405521, 0.0036566" \
+          "0.00407012, 0.00400478, 0.00164931", \
+          "0.00403939, 0.00398433, 0.00174477", \
+          "0.00453744, 0.00403726, 0.00200931" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00162173, 0.00269336, 0.00580289", \
-          "0.00156521, 0.00261521, 0.00574721", \
-          "0.00299473, 0.00372448, 0.00621983" \
+          "0.0016257, 0.00269553, 0.0058354", \
+          "0.00157161, 0.00261934, 0.00577213", \
+          "0.003005, 0.00373261, 0.00622336" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00385002, 0.00382104, 0.00346868", \
-          "0.00383977, 0.00381411, 0.00348208", \
-          "0.00433158, 0.0039946, 0.00353263" \
+          "0.0038326, 0.00380127, 0.00188677", \
+          "0.00382592, 0.00379737, 0.00197597", \
+          "0.0043185, 0.00397896, 0.00226108" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00165563, 0.00264675, 0.00568619", \
-          "0.00175794, 0.00268348, 0.0056916", \
-          "0.00372543, 0.00426386, 0.00646672" \
+          "0.00165655, 0.00264725, 0.00572402", \
+          "0.00175954, 0.00268456, 0.00572312", \
+          "0.00372553, 0.00426391, 0.00646742" \
           );
         }
       }
@@ -336,30 +336,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.31533, 0.427885, 0.661886", \
-          "0.347014, 0.459547, 0.693544", \
-          "0.468963, 0.581152, 0.815098" \
+          "0.31504, 0.427593, 0.661594", \
+          "0.346691, 0.459226, 0.693223", \
+          "0.468798, 0.580984, 0.814928" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.101166, 0.188194, 0.450928", \
-          "0.101342, 0.188296, 0.450977", \
-          "0.10158, 0.188724, 0.451112" \
+          "0.101166, 0.188206, 0.450931", \
+          "0.101344, 0.188292, 0.450977", \
+          "0.101589, 0.188727, 0.451114" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
           "0.311391, 0.410115, 0.610192", \
-          "0.286963, 0.385654, 0.585716", \
-          "0.294, 0.394062, 0.593932" \
+          "0.286963, 0.385653, 0.585715", \
+          "0.294037, 0.394098, 0.593967" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0870174, 0.160369, 0.375995", \
+          "0.0870174, 0.160369, 0.375994", \
           "0.0870216, 0.160405, 0.376022", \
-          "0.0909811, 0.16253, 0.376344" \
+          "0.090979, 0.162527, 0.376344" \
           );
         }
       }
@@ -370,30 +370,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.309569, 0.422125, 0.656118", \
-          "0.340765, 0.45329, 0.68728", \
-          "0.479278, 0.591409, 0.825291" \
+          "0.309408, 0.421965, 0.655958", \
+          "0.340618, 0.453142, 0.687132", \
+          "0.479232, 0.591362, 0.825243" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.101342, 0.188271, 0.450972", \
-          "0.101195, 0.188262, 0.450956", \
-          "0.101488, 0.188723, 0.451127" \
+          "0.101341, 0.188268, 0.450971", \
+          "0.101205, 0.188267, 0.450958", \
+          "0.101491, 0.188725, 0.451128" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.325495, 0.424872, 0.625842", \
-          "0.302127, 0.401488, 0.60245", \
-          "0.2956, 0.396107, 0.597089" \
+          "0.326101, 0.425489, 0.626473", \
+          "0.302862, 0.402227, 0.603195", \
+          "0.29572, 0.396223, 0.597203" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.087927, 0.161277, 0.377417", \
-          "0.0880757, 0.161444, 0.377464", \
-          "0.091595, 0.163426, 0.378111" \
+          "0.087929, 0.161293, 0.377443", \
+          "0.0880655, 0.161447, 0.377479", \
+          "0.0915896, 0.163416, 0.378107" \
           );
         }
       }
@@ -420,7 +420,7 @@ library (isofeed_ss_vrefhalf) {
           values ( \
           "0.357377, 0.456604, 0.657428", \
           "0.348045, 0.44696, 0.647426", \
-          "0.362101, 0.462832, 0.663694" \
+          "0.362101, 0.462833, 0.663694" \
           );
         }
         fall_transition (delay_3x3) {
@@ -438,30 +438,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.194583, 0.280766, 0.460431", \
-          "0.217918, 0.303973, 0.483796", \
-          "0.33067, 0.418602, 0.598839" \
+          "0.194436, 0.280511, 0.460159", \
+          "0.217766, 0.303718, 0.483523", \
+          "0.330501, 0.418335, 0.598554" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0736481, 0.13873, 0.348419", \
-          "0.0737415, 0.139127, 0.348631", \
-          "0.08329, 0.142898, 0.349439" \
+          "0.0734759, 0.138657, 0.348405", \
+          "0.0735568, 0.139037, 0.348612", \
+          "0.0831178, 0.142827, 0.34943" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.287062, 0.384737, 0.584939", \
-          "0.280835, 0.379045, 0.579799", \
-          "0.2956, 0.396107, 0.597089" \
+          "0.287064, 0.384739, 0.585338", \
+          "0.280866, 0.37929, 0.580047", \
+          "0.29572, 0.396223, 0.597203" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0851449, 0.158472, 0.377443", \
-          "0.0852027, 0.160745, 0.377422", \
-          "0.091595, 0.163426, 0.378111" \
+          "0.0851448, 0.158472, 0.377449", \
+          "0.0852035, 0.160737, 0.37742", \
+          "0.0915896, 0.163416, 0.378107" \
           );
         }
       }
@@ -470,16 +470,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00763457, 0.0104257, 0.0162329", \
-          "0.0076658, 0.0104555, 0.016262", \
-          "0.00861715, 0.011373, 0.0171669" \
+          "0.00763332, 0.0104239, 0.0162296", \
+          "0.00766534, 0.0104546, 0.0162594", \
+          "0.00862352, 0.0113787, 0.01717" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00249659, 0.0015489, 0.000923061", \
-          "0.00249718, 0.00154934, 0.000923205", \
-          "0.00246836, 0.0015175, 0.00090785" \
+          "0.00249421, 0.00154661, 0.000920926", \
+          "0.00249488, 0.00154714, 0.000921147", \
+          "0.0024576, 0.00150717, 0.000898314" \
           );
         }
       }
@@ -488,16 +488,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00768743, 0.0104794, 0.0162874", \
-          "0.00773937, 0.0105291, 0.0163361", \
-          "0.00895972, 0.0117123, 0.0175012" \
+          "0.00768684, 0.0104786, 0.0162857", \
+          "0.00773967, 0.0105291, 0.0163351", \
+          "0.00896319, 0.0117155, 0.0175024" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0025935, 0.00162996, 0.000980438", \
-          "0.00259401, 0.0016291, 0.000978264", \
-          "0.00257838, 0.00161177, 0.000970147" \
+          "0.00257741, 0.00161424, 0.000965593", \
+          "0.00257835, 0.00161395, 0.000964143", \
+          "0.00255536, 0.00158965, 0.00094973" \
           );
         }
       }
@@ -506,16 +506,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00750799, 0.0102723, 0.0160211", \
-          "0.00775561, 0.0105111, 0.016254", \
-          "0.0105859, 0.0132724, 0.0189715" \
+          "0.00750799, 0.0102723, 0.0160208", \
+          "0.00775561, 0.0105111, 0.0162536", \
+          "0.0105859, 0.0132724, 0.0189705" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00256509, 0.00160648, 0.000964137", \
-          "0.00254073, 0.00158851, 0.00095354", \
-          "0.00259008, 0.00159066, 0.000935799" \
+          "0.00255182, 0.00159372, 0.000952336", \
+          "0.0025291, 0.00157733, 0.00094319", \
+          "0.00258512, 0.0015859, 0.000931383" \
           );
         }
       }
@@ -524,16 +524,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00705616, 0.00930736, 0.0138498", \
-          "0.00740915, 0.00963979, 0.0141871", \
-          "0.010541, 0.012738, 0.0172709" \
+          "0.00705261, 0.00930102, 0.0138427", \
+          "0.00740549, 0.00963345, 0.0141799", \
+          "0.0105365, 0.0127309, 0.017263" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.00240112, 0.00149117, 0.000968272", \
-          "0.00240097, 0.00159587, 0.000968302", \
-          "0.00257838, 0.00161177, 0.000970147" \
+          "0.00239042, 0.00148088, 0.000947995", \
+          "0.00239031, 0.00157402, 0.000948072", \
+          "0.00255536, 0.00158965, 0.00094973" \
           );
         }
       }
@@ -613,29 +613,29 @@ library (isofeed_ss_vrefhalf) {
         cell_rise (delay_3x3) {
           values ( \
           "0.380855, 0.42568, 0.537605", \
-          "0.356408, 0.401267, 0.513188", \
-          "0.364564, 0.409697, 0.52164" \
+          "0.356408, 0.401266, 0.513187", \
+          "0.3646, 0.409733, 0.521676" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
           "0.0389101, 0.0791613, 0.230573", \
-          "0.0391055, 0.0791866, 0.230564", \
-          "0.0397778, 0.0794343, 0.230592" \
+          "0.0391056, 0.0791866, 0.230564", \
+          "0.039777, 0.0794357, 0.230593" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.410836, 0.474513, 0.650036", \
-          "0.442463, 0.506174, 0.681706", \
-          "0.564326, 0.628037, 0.803573" \
+          "0.410535, 0.47422, 0.649745", \
+          "0.442146, 0.505854, 0.681385", \
+          "0.564159, 0.627871, 0.803406" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0474863, 0.111271, 0.342239", \
-          "0.047403, 0.111417, 0.342186", \
-          "0.0473112, 0.111373, 0.342201" \
+          "0.0474431, 0.111265, 0.342239", \
+          "0.0474488, 0.111421, 0.342191", \
+          "0.0473101, 0.11138, 0.342198" \
           );
         }
       }
@@ -646,30 +646,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.395289, 0.44023, 0.55217", \
-          "0.371958, 0.416911, 0.52886", \
-          "0.366425, 0.411612, 0.52357" \
+          "0.395891, 0.440839, 0.552789", \
+          "0.372685, 0.417644, 0.529605", \
+          "0.366545, 0.411729, 0.523687" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0392884, 0.0790098, 0.230536", \
-          "0.039315, 0.0790259, 0.230549", \
-          "0.0397924, 0.0795551, 0.230657" \
+          "0.0393798, 0.0790922, 0.230553", \
+          "0.0394181, 0.0791215, 0.230569", \
+          "0.0397773, 0.0795523, 0.230657" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.405039, 0.468744, 0.644271", \
-          "0.436227, 0.499928, 0.67546", \
-          "0.57461, 0.638317, 0.813854" \
+          "0.404881, 0.468585, 0.644111", \
+          "0.436076, 0.499778, 0.675312", \
+          "0.574562, 0.63827, 0.813807" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0475039, 0.111423, 0.342187", \
-          "0.0472583, 0.111248, 0.342216", \
-          "0.0473066, 0.111357, 0.342198" \
+          "0.0475214, 0.111423, 0.342182", \
+          "0.047263, 0.111255, 0.342215", \
+          "0.0473067, 0.111359, 0.342197" \
           );
         }
       }
@@ -714,30 +714,30 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         cell_rise (delay_3x3) {
           values ( \
-          "0.355841, 0.400487, 0.512401", \
-          "0.349648, 0.394458, 0.506386", \
-          "0.366425, 0.411612, 0.52357" \
+          "0.355843, 0.400489, 0.512403", \
+          "0.349863, 0.394703, 0.506632", \
+          "0.366545, 0.411729, 0.523687" \
           );
         }
         rise_transition (delay_3x3) {
           values ( \
-          "0.0387761, 0.0786964, 0.230462", \
-          "0.0382799, 0.0790371, 0.230574", \
-          "0.0397924, 0.0795551, 0.230657" \
+          "0.0387764, 0.0786966, 0.230462", \
+          "0.0386713, 0.079008, 0.230569", \
+          "0.0397773, 0.0795523, 0.230657" \
           );
         }
         cell_fall (delay_3x3) {
           values ( \
-          "0.273166, 0.334081, 0.509463", \
-          "0.296467, 0.357409, 0.532803", \
-          "0.411442, 0.472412, 0.64777" \
+          "0.272936, 0.333845, 0.509227", \
+          "0.296233, 0.357176, 0.532567", \
+          "0.4112, 0.472163, 0.647523" \
           );
         }
         fall_transition (delay_3x3) {
           values ( \
-          "0.0395415, 0.107581, 0.340949", \
-          "0.0398119, 0.107697, 0.340912", \
-          "0.0405074, 0.107884, 0.340981" \
+          "0.0394598, 0.107584, 0.340947", \
+          "0.0398258, 0.107701, 0.340914", \
+          "0.0404546, 0.107866, 0.34098" \
           );
         }
       }
@@ -746,16 +746,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.0024369, 0.00164083, 0.000941034", \
-          "0.00243924, 0.00164123, 0.000940944", \
-          "0.00241789, 0.0016128, 0.000919113" \
+          "0.00243457, 0.00163853, 0.000938833", \
+          "0.00243699, 0.00163901, 0.000938822", \
+          "0.00240736, 0.00160243, 0.000909221" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0122004, 0.0138582, 0.0182485", \
-          "0.0122302, 0.0138887, 0.0182793", \
-          "0.013175, 0.0148331, 0.0192228" \
+          "0.0121985, 0.0138561, 0.0182457", \
+          "0.0122294, 0.0138877, 0.0182773", \
+          "0.0131809, 0.0148386, 0.0192275" \
           );
         }
       }
@@ -764,16 +764,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00252816, 0.00172603, 0.00101089", \
-          "0.00252762, 0.00172484, 0.00100889", \
-          "0.00251745, 0.00170644, 0.000995429" \
+          "0.002513, 0.00171083, 0.000995192", \
+          "0.00251307, 0.00171028, 0.000993738", \
+          "0.00249478, 0.00168435, 0.000974337" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0122531, 0.0139119, 0.0183035", \
-          "0.0123047, 0.0139634, 0.0183551", \
-          "0.0135173, 0.0151757, 0.0195666" \
+          "0.0122524, 0.0139111, 0.0183023", \
+          "0.0123047, 0.0139633, 0.0183546", \
+          "0.0135205, 0.0151788, 0.0195693" \
           );
         }
       }
@@ -782,9 +782,9 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00250335, 0.00170257, 0.000990168", \
-          "0.00247888, 0.00168098, 0.000975769", \
-          "0.00250336, 0.00168824, 0.00096365" \
+          "0.00249039, 0.00168984, 0.000977977", \
+          "0.00246754, 0.00166982, 0.000965089", \
+          "0.00249852, 0.00168347, 0.000959093" \
           );
         }
         fall_power (energy_3x3) {
@@ -800,16 +800,16 @@ library (isofeed_ss_vrefhalf) {
         when : "!CLK";
         rise_power (energy_3x3) {
           values ( \
-          "0.00236385, 0.00158485, 0.000912044", \
-          "0.00236031, 0.00169087, 0.000991455", \
-          "0.00251745, 0.00170644, 0.000995429" \
+          "0.0023534, 0.00157456, 0.000902186", \
+          "0.00246152, 0.0016692, 0.000970692", \
+          "0.00249478, 0.00168435, 0.000974337" \
           );
         }
         fall_power (energy_3x3) {
           values ( \
-          "0.0112727, 0.0129072, 0.0173489", \
-          "0.0116221, 0.0132571, 0.0176988", \
-          "0.0147834, 0.0164073, 0.0208485" \
+          "0.0112671, 0.0129014, 0.0173427", \
+          "0.0116164, 0.0132514, 0.0176926", \
+          "0.014777, 0.0164007, 0.0208415" \
           );
         }
       }

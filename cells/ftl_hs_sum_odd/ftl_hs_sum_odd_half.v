@@ -17,9 +17,9 @@ module ftl_hs_sum_odd (AN, BN, CIN, MAJN, S, CLK, NCLK, VREF);
   // written by python3 -m isofeed.views.specify from lib/isofeed_tt_vrefhalf.lib, lib/isofeed_ss_vrefhalf.lib
   specify
     (AN => S) = (0.188:0.188:0.357, 0.258:0.258:0.411);
-    (BN => S) = (0.194:0.194:0.367, 0.254:0.254:0.406);
+    (BN => S) = (0.194:0.194:0.367, 0.254:0.254:0.405);
     (CIN => S) = (0.228:0.228:0.418, 0.251:0.251:0.4);
-    (MAJN => S) = (0.188:0.188:0.35, 0.169:0.169:0.274);
+    (MAJN => S) = (0.188:0.188:0.35, 0.169:0.169:0.273);
   endspecify
   // end specify
 endmodule

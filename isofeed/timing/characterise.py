@@ -215,8 +215,9 @@ def characterise_walk(cell, corner, netlist, folder, pdk_root):
     the inner nodes of the NMOS block carry the same history into each change."""
     evaluating = spec(cell, "half")
     # The carry's narrow load leaves a rising CON still charging 30 fF two nanoseconds after its
-    # change at ss, and the static power after a change is taken late in its step, so ss steps are long.
-    step = 8e-9 if corner == "ss" else 4e-9
+    # change at ss, and the static power after a change is taken from 0.4 to 0.5 of a step after it,
+    # so ss steps are 6 ns.
+    step = 6e-9 if corner == "ss" else 4e-9
     deck = WalkDeck(cell, evaluating, netlist, corner, "half", pdk_root, step=step)
     points = list(itertools.product(range(len(SLEWS)), range(len(LOADS))))
     for i, j in points:
