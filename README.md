@@ -190,15 +190,15 @@ The flow reads `lef/*.lef` and `lib/isofeed_tt_vref0.lib` (with `lib/isofeed_ss_
 
 ## Timing of the CI run
 
-`.ci/run` on a fresh clone of commit 60ebc8a, with a copy of the shared lock beside it, an empty HOME and `CI=true`, took 6 min 8 s of wall time and 2,417 CPU-seconds of user and system time on this machine's 8 cores, measured with `/usr/bin/time`. Its tests gave 1096 passed and 1 expected failure, and both sign-off runs ended `SIGNOFF OPEN`, with only rows of `signoff/pending` open. In that run the block's flow took 170 s of wall time and 224 CPU-seconds, against the budget of 10 CPU-minutes for the block, and gave 665.9 um2 of cells in a 14,005.4 um2 core, a utilisation of 4.8%. On commit 3fc338d, `make cells` took 4.5 CPU-seconds for the three HS slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
+`.ci/run` on a fresh clone of commit 2b08821 in a folder from `mktemp -d`, with an empty HOME and no copy of the shared lock beside it, took 4 min 9 s of wall time and 1,537 CPU-seconds of user and system time on this machine's 8 cores, measured with `/usr/bin/time`. Its tests gave 1355 passed, and both sign-off runs ended `SIGNOFF OPEN`, with only rows of `signoff/pending` open and `lock` not applicable. In that run the block's flow took 95 s of wall time and 103 CPU-seconds, against the budget of 10 CPU-minutes for the block, and gave 665.9 um2 of cells in a 14,005.4 um2 core, a utilisation of 4.8%. The loop's fixed sweep of `make loop-check` took 51 s of wall time and 90 CPU-seconds for its two points. On commit 3fc338d, `make cells` took 4.5 CPU-seconds for the three HS slices and `signoff extract signoff/isofeed.toml` 3.8 CPU-seconds, against the budget of 2 CPU-minutes for their layout and extraction.
 
 That run built the slices at the drawn bit pitch given above, and its libraries equalled the committed ones in sign-off's `rebuilt` check, so the static current table above holds for it. Its sign-off runs give these reset levels at the slow corner, as the largest distance of the slice's FTL node from Vref at the end of a 1 ns reset.
 
 | slice | Vref = 0 | Vref = VDD/2 |
 |---|---|---|
-| `ftl_hs_carry` | 0.25 mV | 10.8 mV |
-| `ftl_hs_sum_even` | 0.17 mV | 11.5 mV |
-| `ftl_hs_sum_odd` | 0.16 mV | 9.7 mV |
+| `ftl_hs_carry` | 0.24 mV | 8.6 mV |
+| `ftl_hs_sum_even` | 0.17 mV | 10.1 mV |
+| `ftl_hs_sum_odd` | 0.16 mV | 7.6 mV |
 
 ## Make targets
 
