@@ -247,3 +247,22 @@ def test_corners_are_the_specifications():
         limits = tomllib.loads((ROOT / "signoff" / name).read_text())
         stated = {corner["name"]: {key: corner[key] for key in ("process", "vdd", "temp")} for corner in limits["corner"]}
         assert stated == ngspice.CORNERS, name
+
+
+# numbers
+
+@pytest.mark.parametrize("text, number", [
+    ("0.5u", 0.5e-6), ("130.00n", 130e-9), ("8.512e-13", 8.512e-13), ("1.0224e-16", 1.0224e-16), ("0.4f", 0.4e-15),
+    ("2MEG", 2e6), ("3m", 3e-3), ("-1.5k", -1500.0), (".25p", 0.25e-12), ("7a", 7e-18),
+])
+def test_value_applies_the_scale_suffix(text, number):
+    assert ngspice.value(text) == pytest.approx(number)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.5x", "unknown unit"), ("10ff", "unknown unit"), ("big", "not a number"), ("", "not a number"),
+    ("1e999", "not a finite number"), ("0.5 u", "not a number"),
+])
+def test_value_refuses_a_garbled_number(text, message):
+    with pytest.raises(ValueError, match=message):
+        ngspice.value(text)

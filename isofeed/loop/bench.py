@@ -39,8 +39,6 @@ LAUNCH = 0.2e-9
 # so it counts as not settled.
 QUIET = 0.2
 WAVEFORM = "chain.txt"
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
 SUPPLIES = ("vvdd", "vvref", "vdrive")
 MEASURE_LINE = re.compile(r"^\s*(q_\w+)\s*=\s*(\S+)", re.M)
 
@@ -127,13 +125,10 @@ def clock_load(widths, bits):
 
 
 def spice_number(text, where):
-    match = SPICE_NUMBER.match(text.strip())
-    if not match:
-        raise BenchError(f"{where}: {text!r} is not a number")
-    value = float(match.group(1)) * UNITS.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: {text!r} is not a finite number")
-    return value
+    try:
+        return ngspice.value(text)
+    except ValueError as error:
+        raise BenchError(f"{where}: {error}") from None
 
 
 def kit_path(pdk_root, relative):

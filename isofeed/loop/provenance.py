@@ -1,15 +1,11 @@
 """The loop's provenance check: a scored netlist comes from extraction and holds the point's devices."""
 
-import re
 from pathlib import Path
 
 from isofeed.timing import ngspice
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TOLERANCE = 0.01
-# SPICE suffixes to micrometres; a bare number is in metres
-SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}
-VALUE = re.compile(r"^([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([a-z]*)$", re.I)
 
 
 class ProvenanceError(ValueError):
@@ -17,24 +13,18 @@ class ProvenanceError(ValueError):
 
 
 def micrometres(text, what):
-    found = VALUE.match(text.strip())
-    if not found:
-        raise ProvenanceError(f"{what} is {text!r}, not a number")
-    number, suffix = float(found.group(1)), found.group(2).lower()
-    if suffix not in SCALE:
-        raise ProvenanceError(f"{what} is {text!r}, with an unknown unit")
-    return number * SCALE[suffix]
+    return round(quantity(text, what) * 1e6, 9)
 
 
 def farads(text, what):
-    found = VALUE.match(text.strip())
-    if not found:
-        raise ProvenanceError(f"{what} is {text!r}, not a number")
-    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
-    suffix = found.group(2).lower()
-    if suffix not in scale:
-        raise ProvenanceError(f"{what} is {text!r}, with an unknown unit")
-    return float(found.group(1)) * scale[suffix]
+    return quantity(text, what)
+
+
+def quantity(text, what):
+    try:
+        return ngspice.value(text)
+    except ValueError as error:
+        raise ProvenanceError(f"{what}: {error}") from None
 
 
 def subcircuits(text):

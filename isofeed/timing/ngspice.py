@@ -1,5 +1,6 @@
 """The one way the project runs ngspice: the kit's models, its OSDI devices, a batch run and one error scan."""
 
+import math
 import re
 import subprocess
 from dataclasses import dataclass
@@ -14,6 +15,9 @@ OSDI = Path("ihp-sg13g2/libs.tech/ngspice/osdi")
 ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|\bfailed\b|singular|timestep too small|aborted|no such vector", re.I)
 TIMEOUT = 900
 PARAMETER_EQUALS = re.compile(r"\s*=\s*")
+SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.I)
 
 
 class NgspiceError(RuntimeError):
@@ -70,6 +74,21 @@ def run_checked(deck, folder, pdk_root, name="deck", timeout=TIMEOUT):
         shown = "; ".join(result.errors[:3]) or result.log[-300:]
         raise NgspiceError(f"ngspice failed (exit {result.returncode}, log {result.log_path}): {shown}")
     return result
+
+
+def value(text):
+    """A SPICE number in SI units with its scale suffix applied. Any other letters after it refuse it,
+    where ngspice would drop them, so that a garbled netlist is never read as a number."""
+    found = VALUE.match(text.strip())
+    if not found:
+        raise ValueError(f"{text!r} is not a number")
+    suffix = found.group(2).lower()
+    if suffix not in SCALES:
+        raise ValueError(f"{text!r} has an unknown unit")
+    number = float(found.group(1)) * SCALES[suffix]
+    if not math.isfinite(number):
+        raise ValueError(f"{text!r} is not a finite number")
+    return number
 
 
 def logical_lines(text):
